@@ -1,0 +1,147 @@
+Design review
+=============
+
+This table is our answer to the design review of the plan. Each row takes one
+finding and says in a sentence or two which case fails without the fix. It then
+gives the severity, the fix the plan now carries and the test or run that covers
+it. Where a locked row of the specification will judge the cover, the row is
+named with it.
+
+We are at step 1 of the plan's order of work, so most covers do not exist yet.
+A cover marked "exists" is in the tree today. Every other cover names the step
+of the plan that brings it, and until that step lands the item stays on
+``signoff/pending`` with a reason. For example, ``benches/ckdrv.sp`` exists and
+gives the driver's edges and delays at schematic level, while the full check of
+the same finding waits for the reference bench in step 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 29 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One inverter makes the complement of D for master nodes b and d. A
+       strike on its output while the master is transparent writes b and d
+       wrong together, and the latch closes on the flipped pair.
+     - high
+     - Every storage node has its own write driver. The master gets two
+       buffers and two inverters from D, and the slave gets four buffers from
+       the master.
+     - ``seu`` strikes on the eight write-driver outputs just before the latch
+       closes, judged by ``dice_seu_upsets`` (step 3, not built yet).
+   * - R2
+     - ``swb_bank6_tmr`` hangs eighteen cores on a driver sized for six. At ss
+       CKP swings only 0.2 to 0.4 V, no slave opens and every TMR bit is
+       wrong.
+     - high
+     - ``swb_ckdrv3_1`` has three independent inverter pairs, one per copy,
+       each loaded like the driver of ``swb_bank6``.
+     - ``benches/ckdrv.sp`` prints the edges of one pair with 38.5 fF on each
+       phase at tt and ss, which is the load each pair of ``swb_ckdrv3_1``
+       sees (exists, partial). ``refbench_tmr`` and ``clocktree_tmr`` at tt
+       and ss, judged by ``tmr_wrong_bits`` (step 6, not built yet).
+   * - R3
+     - A 0-to-1 strike of 100 fC on CKN of ``swb_bank6`` holds it above VDD/2
+       for 230 ps. That acts as an extra clock edge, so every bit whose data
+       changed reads wrong.
+     - high
+     - The plan names it as a known weakness of one shared driver. The TMR
+       copies get separate clock pairs, and a hardened clock scheme is a
+       study.
+     - ``seu_bank`` on the bank's clock nets, judged by the stretch row
+       ``bank6_clock_strike`` (step 5, not built yet). That row stays on
+       ``signoff/pending`` until a hardened clock scheme is designed and
+       measured. ``seu_tmr``, judged by the binding row ``tmr_clock_strike``
+       (step 6, not built yet).
+   * - R4
+     - Q is buffered from one slave node, so a recovered strike on that node
+       still holds Q wrong for 300 to 450 ps. A read in that window counts an
+       upset on a sound DICE, and the cut-coupling fault then has no passing
+       row to break.
+     - high
+     - Q comes from a C-element on slave nodes a and c. The state is judged
+       at the first read at least 1 ns after the strike, and the Q glitch is
+       a figure of its own.
+     - ``seu`` strikes on the eight storage nodes, judged by
+       ``dice_seu_upsets`` and ``dice_seu_glitch``, and signoff's fault entry
+       for the cut-coupling patch under ``tests/faults/`` (step 3, not built
+       yet).
+   * - R5
+     - Each ngspice process spends 6 to 8 s loading the models. With one
+       process per bisection step the setup and hold searches alone take
+       about 38 minutes on 2 cores, and CI overruns its 60 minutes.
+     - high
+     - One ngspice process runs a whole table or search. A fault rebuilds
+       only what its patch touches. CI prints the time of each stage.
+     - The wall time of each stage printed by ``.ci/run`` (exists). The
+       characteriser's stage first shows in it at step 2.
+   * - R6
+     - The first budget counted only sixteen clocked gates per core and
+       little data energy. A clocked write adds at least eight gates, and a
+       contention-write prototype spent about 500 fJ on data alone, so the
+       bank overran its budget.
+     - medium
+     - The core's design note names its write scheme and its count of
+       clocked gates. The budget now counts data switching and the write
+       fight, and the specification has a bound and two stretch rows.
+     - ``refbench`` energy at tt, judged by ``bank6_energy`` (560 fJ) with
+       the stretch rows ``bank6_energy_double`` (448 fJ) and
+       ``bank6_energy_parity`` (224.1 fJ) (step 5, not built yet). The
+       stretch rows stay on ``signoff/pending`` until they are met.
+   * - R7
+     - With C-only extraction the six cores' CKP pins are one node, so a
+       per-pin skew is zero by construction. The kit block has no CKN or CKP
+       nets at all.
+     - medium
+     - Skew is the spread of CLK-to-Q delay over the six bits for one shared
+       transition, in both banks. Balance is read at the driver outputs, and
+       in the kit block at the flops' internal clock nets.
+     - ``clocktree``, judged by ``bank6_q_skew`` and ``bank6_balance``, with
+       one skew figure checked against a hand Elmore estimate (step 5, not
+       built yet). The same figures for the kit block come with the
+       comparison (step 7, not built yet).
+   * - R8
+     - Yosys merges three equal registers and folds the vote away, so the
+       TMR kit block comes out with no voter at all.
+     - medium
+     - The TMR kit block is a structural netlist marked keep, and the flow
+       stops unless its cell count is right.
+     - A unit test that counts 18 ``dfxtp_1`` and 6 ``maj3_1`` in the TMR
+       kit block's netlist (step 7, not built yet).
+   * - R9
+     - CKP lags CKN by 130 to 240 ps at ss. The core's Liberty drives the two
+       as exact complements, so setup and hold read from it are optimistic by
+       that lag wherever the bank is timed through the core.
+     - medium
+     - The bank is a library cell with its own Liberty, with CLK as the clock
+       and a six-bit ``ff_bank``, measured on the extracted bank with its own
+       driver.
+     - Signoff's liberty and arcs checks on the Liberty of ``swb_bank6``
+       (step 4, not built yet).
+   * - R10
+     - Signoff asks for a routed block as soon as the library has a row cell,
+       but the first plan built that block only after the end cap. Signoff
+       could not pass in the steps between.
+     - medium
+     - The routed block lands with the first Liberty and uses the kit's
+       ``tapvpwrvgnd_1`` until our end cap lands in step 4. Each step is
+       sized to one issue.
+     - Signoff's routed check on the ``routed`` block (step 2, not built
+       yet).
+   * - R11
+     - Data changes 0.3 ns after the rising CLK edge. If the delay from CLK
+       to every master closed plus the hold time exceeds that at ss, each bit
+       captures the next data in the same cycle. The plan reports that the
+       kit's routed bank, with a 405 ps clock tree at ss, fails this way.
+     - high
+     - At ss we budget 200 ps from CLK to every master closed and 100 ps for
+       hold.
+     - ``benches/ckdrv.sp`` prints the CLK to CKN and CKP delays at ss at
+       schematic level, the driver's share of the closing budget (exists,
+       partial). The core's hold time comes from characterisation (step 2,
+       not built yet). ``refbench`` wrong bits at ss, judged by
+       ``bank6_wrong_bits`` (step 5, not built yet).

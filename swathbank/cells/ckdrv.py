@@ -1,0 +1,151 @@
+from dataclasses import dataclass
+
+from swathbank import rules as r
+from swathbank.cells.row import frame, new_cell, row_width
+from swathbank.pcells.contact import poly_contact
+from swathbank.pcells.mos import MosRow
+
+# finger counts and finger widths of the two inverters, as in cells/swb_ckdrv_1.spice
+CKDRV_1 = {
+    "ckn": {"n": (4, 0.65), "p": (10, 1.00)},
+    "ckp": {"n": (6, 0.65), "p": (12, 1.00)},
+}
+
+# the first source/drain column keeps the diffusion 0.145 um inside the cell, as the
+# kit does, so that diffusions of abutting cells stay 0.27 um apart (difftap.3)
+FIRST_COLUMN = 0.29
+EDGE_MARGIN = 0.145
+# two inverters' diffusions sit side by side at the least diffusion spacing
+STRIP_GAP = 2 * (r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END) + r.DIFF_SPACE
+
+
+@dataclass
+class Inverter:
+    """An inverter whose n and p rows start at the same column and share one poly bar.
+
+    Both rows have an even number of fingers, so their ends are sources and the drains
+    fall on the odd columns. Sources run to the rails on li1, and the drains meet in
+    one li1 strip between the rows. The input is a poly contact on column 0, in the
+    same band.
+    """
+
+    nmos: MosRow
+    pmos: MosRow
+
+    @classmethod
+    def place(cls, x, n_fingers, n_width, p_fingers, p_width):
+        for fingers in (n_fingers, p_fingers):
+            if fingers % 2:
+                raise ValueError(f"an inverter row needs an even finger count, not {fingers}")
+        bar_bottom = r.GATE_CONTACT_Y - r.LICON_SIZE / 2 - r.POLY_ENCLOSE_LICON_END
+        bar_top = r.GATE_CONTACT_Y + r.LICON_SIZE / 2 + r.POLY_ENCLOSE_LICON_END
+        # sources lean to the rails and drains to the output band between the rows
+        n_align = ["low" if index % 2 == 0 else "high" for index in range(n_fingers + 1)]
+        p_align = ["high" if index % 2 == 0 else "low" for index in range(p_fingers + 1)]
+        nmos = MosRow("n", n_width, n_fingers, x, r.NDIFF_BOTTOM, align=n_align)
+        nmos.poly_above = bar_bottom - nmos.top + r.POLY_WIDTH
+        pmos = MosRow("p", p_width, p_fingers, x, r.PDIFF_TOP - p_width, align=p_align)
+        pmos.poly_below = pmos.y - bar_top + r.POLY_WIDTH
+        return cls(nmos, pmos)
+
+    @property
+    def columns(self):
+        return max(self.nmos.column_x, self.pmos.column_x, key=len)
+
+    @property
+    def input_x(self):
+        return self.nmos.column_x[0]
+
+    def draw(self, canvas):
+        self.nmos.draw(canvas)
+        self.pmos.draw(canvas)
+        y = r.GATE_CONTACT_Y
+
+        # poly bar and input contact
+        half_bar = r.LICON_SIZE / 2 + r.POLY_ENCLOSE_LICON_END
+        last_gate = max(self.nmos.gate_x[-1], self.pmos.gate_x[-1])
+        canvas.box("poly", self.input_x - r.LICON_SIZE / 2 - r.POLY_ENCLOSE_LICON, y - half_bar,
+                   last_gate + r.POLY_WIDTH / 2, y + half_bar)
+        self.input_pad = poly_contact(canvas, self.input_x, y)
+
+        # sources to the rails
+        half_li = r.LI_WIDTH / 2
+        for row, rail_y in ((self.nmos, 0.0), (self.pmos, r.ROW_HEIGHT)):
+            for index in range(0, len(row.column_x), 2):
+                strip = row.strips[index]
+                x = row.column_x[index]
+                if rail_y == 0.0:
+                    canvas.box("li1", x - half_li, 0, x + half_li, strip.top)
+                else:
+                    canvas.box("li1", x - half_li, strip.bottom, x + half_li, rail_y)
+
+        # drains into the output band
+        band_bottom = y - r.LI_WIDTH / 2
+        band_top = y + r.LI_WIDTH / 2
+        for row in (self.nmos, self.pmos):
+            for index in range(1, len(row.column_x), 2):
+                strip = row.strips[index]
+                x = row.column_x[index]
+                canvas.box("li1", x - half_li, min(strip.bottom, band_bottom),
+                           x + half_li, max(strip.top, band_top))
+        drains = self.columns[1:-1:2]
+        self.output = canvas.box("li1", drains[0] - half_li, band_bottom, drains[-1] + half_li, band_top)
+        return self
+
+
+def on_track(low, high, offset, pitch):
+    """The first kit routing track strictly inside (low, high)."""
+    index = int((low - offset) // pitch) + 1
+    track = offset + index * pitch
+    if track >= high:
+        raise ValueError(f"no track between {low:.3f} and {high:.3f}")
+    return round(track, 3)
+
+
+def pin_mark(canvas, text, x1, x2):
+    """A pin shape and label on a li1 track crossing of the band between x1 and x2."""
+    x = on_track(x1 + r.LI_WIDTH / 2, x2 - r.LI_WIDTH / 2, r.LI1_OFFSET[0], r.LI1_PITCH[0])
+    y = on_track(r.GATE_CONTACT_Y - r.LI_WIDTH, r.GATE_CONTACT_Y + r.LI_WIDTH,
+                 r.LI1_OFFSET[1], r.LI1_PITCH[1])
+    half = r.LI_WIDTH / 2
+    canvas.box("li1_pin", x - half, r.GATE_CONTACT_Y - half, x + half, r.GATE_CONTACT_Y + half)
+    canvas.label("li1_label", text, x, r.GATE_CONTACT_Y)
+    return x, y
+
+
+def generate(name="swb_ckdrv_1", sizes=CKDRV_1):
+    canvas = new_cell(name)
+
+    first = Inverter.place(FIRST_COLUMN, *sizes["ckn"]["n"], *sizes["ckn"]["p"])
+    second_x = first.columns[-1] + STRIP_GAP
+    second = Inverter.place(second_x, *sizes["ckp"]["n"], *sizes["ckp"]["p"])
+    right_edge = second.columns[-1] + r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END + EDGE_MARGIN
+    width = row_width(right_edge)
+
+    frame(canvas, width)
+    canvas.box("npc", 0, r.NPC_BAND[0], width, r.NPC_BAND[1])
+    first.draw(canvas)
+    second.draw(canvas)
+
+    # CKN runs from the first inverter's drains to the second's input
+    half_li = r.LI_WIDTH / 2
+    canvas.box("li1", first.output.right - half_li, first.output.bottom,
+               second.input_pad.right, first.output.top)
+
+    # pins
+    pin_mark(canvas, "CLK", first.input_pad.left, first.input_pad.right)
+    pin_mark(canvas, "CKN", first.output.left, first.output.right)
+    pin_mark(canvas, "CKP", second.output.left, second.output.right)
+    return canvas
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python -m swathbank.cells.ckdrv")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    generate().write(args.output)
+
+
+if __name__ == "__main__":
+    main()
