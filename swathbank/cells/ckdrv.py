@@ -7,8 +7,8 @@ from swathbank.pcells.mos import MosRow
 
 # finger counts and finger widths of the two inverters, as in cells/swb_ckdrv_1.spice
 CKDRV_1 = {
-    "ckn": {"n": (4, 0.65), "p": (10, 1.00)},
-    "ckp": {"n": (6, 0.65), "p": (12, 1.00)},
+    "ckn": {"n": (8, 0.65), "p": (14, 1.00)},
+    "ckp": {"n": (6, 0.65), "p": (14, 1.00)},
 }
 
 # the first source/drain column keeps the diffusion 0.145 um inside the cell, as the
