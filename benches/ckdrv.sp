@@ -47,7 +47,8 @@ let clk_to_ckn_fall_ps = d_ckn_fall * 1e12
 let clk_to_ckp_rise_ps = d_ckp_rise * 1e12
 let clk_to_ckn_rise_ps = d_ckn_rise * 1e12
 let clk_to_ckp_fall_ps = d_ckp_fall * 1e12
-let clk_to_close_ps = max(d_ckn_fall, d_ckp_rise) * 1e12
+let clk_to_ckn_ps = max(d_ckn_fall, d_ckn_rise) * 1e12
+let clk_to_ckp_ps = max(d_ckp_rise, d_ckp_fall) * 1e12
 let ckn_rise_ps = e_ckn_rise * 1e12
 let ckn_fall_ps = e_ckn_fall * 1e12
 let ckp_rise_ps = e_ckp_rise * 1e12
@@ -62,7 +63,7 @@ let ckp_low_mv = v_ckp_min * 1000
 let ckp_high_mv = v_ckp_max * 1000
 let driver_energy_fj = -i_driver * supply * 1e-9 * 1e15
 let tree_energy_fj = -i_tree * supply * 1e-9 * 1e15
-print clk_to_ckn_fall_ps clk_to_ckp_rise_ps clk_to_ckn_rise_ps clk_to_ckp_fall_ps clk_to_close_ps
+print clk_to_ckn_fall_ps clk_to_ckp_rise_ps clk_to_ckn_rise_ps clk_to_ckp_fall_ps clk_to_ckn_ps clk_to_ckp_ps
 print ckn_rise_ps ckn_fall_ps ckp_rise_ps ckp_fall_ps clk_rise_ps clk_fall_ps
 print ckn_balance_pct ckp_balance_pct driver_energy_fj tree_energy_fj
 print ckn_low_mv ckn_high_mv ckp_low_mv ckp_high_mv

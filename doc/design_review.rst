@@ -11,8 +11,8 @@ We are at step 1 of the plan's order of work, so most covers do not exist yet.
 A cover marked "exists" is in the tree today. Every other cover names the step
 of the plan that brings it, and until that step lands the item stays on
 ``signoff/pending`` with a reason. For example, ``benches/ckdrv.sp`` exists and
-gives the driver's edges and delays at schematic level, while the full check of
-the same finding waits for the reference bench in step 5.
+gives the extracted driver's edges and delays, while the full check of the same
+finding waits for the reference bench in step 5.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,9 @@ the same finding waits for the reference bench in step 5.
      - high
      - At ss we budget 200 ps from CLK to every master closed and 100 ps for
        hold.
-     - ``benches/ckdrv.sp`` prints the CLK to CKN and CKP delays at ss at
-       schematic level, the driver's share of the closing budget (exists,
-       partial). The core's hold time comes from characterisation (step 2,
+     - ``benches/ckdrv.sp`` on the extracted driver, judged by the project's
+       rows ``ckdrv_clk_to_ckn`` and ``ckdrv_clk_to_ckp`` against the 200 ps
+       closing budget (exists, partial). CLK to CKP misses at ss and stays on
+       ``signoff/pending``, so the core is to close its master on CKN. The core's hold time comes from characterisation (step 2,
        not built yet). ``refbench`` wrong bits at ss, judged by
        ``bank6_wrong_bits`` (step 5, not built yet).

@@ -1,0 +1,52 @@
+# swathbank build: layouts, LEF, benches and sign-off
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/swathbank.toml
+
+CELLS := swb_ckdrv_1
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+PCELLS := $(wildcard swathbank/*.py swathbank/pcells/*.py) swathbank/cells/row.py
+
+.PHONY: all venv gds lef views bench signoff test clean
+
+all: gds lef
+
+venv: $(VENV)/.ready
+
+$(VENV)/.ready:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest
+	touch $@
+
+gds: $(GDS)
+
+build/gds/swb_ckdrv_1.gds: swathbank/cells/ckdrv.py $(PCELLS) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m swathbank.cells.ckdrv -o $@
+
+# LEF is written to build/lef; `make views` copies it over the committed one
+lef: $(BUILT_LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m swathbank.lef $< --verilog cells/$*.v -o $@
+
+views: lef
+	cp $(BUILT_LEF) lef/
+
+# driver bench on the extracted layout at both corners
+bench: all
+	signoff sim $(CONFIG) ckdrv --corner tt
+	signoff sim $(CONFIG) ckdrv --corner ss
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build/gds build/lef build/signoff build/extracted

@@ -1,0 +1,56 @@
+# swathbank
+
+swathbank is a standard-cell library for SKY130. Its first product is a
+radiation-hardened 6-bit register slice: six DICE flip-flop cores that read only
+CKN and CKP, one shared clock driver, a MAJ3 voter for a triple-modular variant
+and a slice end cap, stacked into a pitch-matched bank and also placed and routed
+by OpenROAD. Every layout is generated in Python with `klayout.db` from our own
+PCells.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| `swb_ckdrv_1` | shared clock driver, CKN = !CLK and CKP = CLK | drawn, DRC and LVS clean, LEF |
+| `swb_dice_1` | DICE flip-flop core | next |
+| `swb_ckdrv3_1` | three-pair clock driver for the TMR slice | planned |
+| `swb_maj3_1` | majority voter | planned |
+| `swb_endcap_1` | slice end cap with well and substrate taps | planned |
+
+`signoff/pending` lists everything that is planned but not built or not met yet,
+with its reason. Design notes and results are under `doc/`.
+
+## Set-up
+
+The machine needs the tools of the `chip` image on its PATH: `signoff`, Magic,
+Netgen, KLayout, ngspice, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the
+project's sign-off tool. Only its last line `SIGNOFF PASS` means signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Build the library and sign it off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+`.ci/run` does both on a fresh machine, after installing what they use, and
+prints the wall time of each stage.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `swathbank/rules.py` | layers, design rules and row geometry |
+| `swathbank/pcells/` | MOS, tap and contact PCells |
+| `swathbank/cells/` | one generator per cell |
+| `swathbank/lef.py` | LEF writer |
+| `cells/` | schematics and Verilog models |
+| `lef/` | committed LEF, equal to the rebuilt one |
+| `benches/` | ngspice decks |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | unit tests and their inputs |
+| `doc/` | design review table and results |
+
+Generated layouts go to `build/gds/` and are never committed.
