@@ -8,24 +8,24 @@ from pathlib import Path
 
 import klayout.db as db
 
+from swathbank import rules
+
 
 class LefError(Exception):
     pass
 
 
 # GDS layers
-OUTLINE = (235, 4)
+OUTLINE = rules.LAYERS["boundary"]
 METALS = {
-    # name: (drawing, pin, label)
-    "li1": ((67, 20), (67, 16), (67, 5)),
-    "met1": ((68, 20), (68, 16), (68, 5)),
-    "met2": ((69, 20), (69, 16), (69, 5)),
+    name: (rules.LAYERS[name], rules.LAYERS[name + "_pin"], rules.LAYERS[name + "_label"])
+    for name in ("li1", "met1", "met2")
 }
 
-# Database unit in um, row geometry in database units
-DBU = 0.001
-ROW_HEIGHT = 2720
-SITE_WIDTH = 460
+# database unit in um, row geometry in database units
+DBU = rules.DBU
+ROW_HEIGHT = round(rules.ROW_HEIGHT / rules.DBU)
+SITE_WIDTH = round(rules.SITE_WIDTH / rules.DBU)
 
 SUPPLIES = {"VPWR": "POWER", "VGND": "GROUND"}
 

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from swathbank import rules as r
-from swathbank.cells.row import frame, new_cell, row_width
+from swathbank.cells.row import frame, row_width
+from swathbank.pcells.canvas import Canvas
 from swathbank.pcells.contact import poly_contact
 from swathbank.pcells.mos import MosRow
 
@@ -114,7 +115,7 @@ def pin_mark(canvas, text, x1, x2):
 
 
 def generate(name="swb_ckdrv_1", sizes=CKDRV_1):
-    canvas = new_cell(name)
+    canvas = Canvas.new(name)
 
     first = Inverter.place(FIRST_COLUMN, *sizes["ckn"]["n"], *sizes["ckn"]["p"])
     second_x = first.columns[-1] + STRIP_GAP

@@ -1,7 +1,6 @@
 import math
 
 from swathbank import rules as r
-from swathbank.pcells.canvas import Canvas
 from swathbank.pcells.contact import mcon
 
 
@@ -38,7 +37,3 @@ def frame(canvas, width):
     # the wells carry the rails' names, and the level above joins them
     canvas.label("nwell_label", "VPWR", width / 2, (r.NWELL_BOTTOM + height) / 2)
     canvas.label("pwell_label", "VGND", width / 2, r.NWELL_BOTTOM / 2)
-
-
-def new_cell(name):
-    return Canvas.new(name)
