@@ -266,8 +266,8 @@ def parse_results(text, expected_combinations, vdd):
     pattern = result_pattern()
     results = {}
     failed = []
-    for number_of_line, line in enumerate(text.splitlines(), 1):
-        where = f"line {number_of_line}"
+    for line_number, line in enumerate(text.splitlines(), 1):
+        where = f"line {line_number}"
         stripped = line.strip()
 
         # a failed measure prints this line before its combination's echo
@@ -282,12 +282,12 @@ def parse_results(text, expected_combinations, vdd):
             raise StudyError(f"{where}: garbled result line {stripped!r}")
         sizing = Sizing(*(finger_count(match[name], name, where) for name in DEFAULT_GRID))
         where = f"{where} ({sizing})"
-        for failure in failed:
-            name = failure.split()[2]
+        if failed:
+            name = failed[0].split()[2]
             if name in MEASURES and not match[name]:
-                raise StudyError(f"{where}: failed measure: {failure}")
+                raise StudyError(f"{where}: failed measure: {failed[0]}")
             raise StudyError(f"{where}: failed measure before this line, of a combination with no "
-                             f"result line of its own: {failure}")
+                             f"result line of its own: {failed[0]}")
         measures = {name: number(match[name], name, where) for name in MEASURES}
         if sizing not in asked:
             raise StudyError(f"{where}: combination was not asked for")
@@ -336,7 +336,7 @@ def fastest(rows, count=10):
 # running
 
 def environment(folder):
-    # ngspice reads .spiceinit from SPICE_USERINIT_DIR; the sky130 models need hsa mode
+    # ngspice finds .spiceinit through SPICE_USERINIT_DIR. The sky130 models need hsa mode.
     (folder / ".spiceinit").write_text("\n".join([
         "set num_threads=1",
         "set ng_nomodcheck",
@@ -363,17 +363,18 @@ def run_corner(corner, sizings, wiring, folder, models):
     if process.returncode != 0:
         raise StudyError(f"{corner.name}: ngspice exited with {process.returncode}, see {folder / 'errors.log'}")
 
-    check_errors((folder / "errors.log").read_text(), corner.name)
+    # read the standard output first, since it names the combination that failed
     try:
         results = parse_results((folder / "run.log").read_text(), sizings, corner.vdd)
     except StudyError as error:
         raise StudyError(f"{corner.name}: {error}, see {folder / 'run.log'}") from None
+    check_errors((folder / "errors.log").read_text(), corner.name)
     return results, seconds
 
 
 def run_study(sizings, wiring, out, jobs, models):
     if not Path(models).is_file():
-        raise StudyError(f"model library {models} not found; is PDK_ROOT set?")
+        raise StudyError(f"model library {models} not found, check PDK_ROOT")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(run_corner, corner, sizings, wiring, out / name, models)
                    for name, corner in CORNERS.items()}
@@ -392,14 +393,14 @@ def run_study(sizings, wiring, out, jobs, models):
 # report
 
 HEADER = [
-    "  CKN inv    CKP inv   CLK to CKN  CLK to CKP  worst balance   energy at tt (fJ)",
-    "   n    p     n    p   at ss (ps)  at ss (ps)  tt (%)  ss (%)   driver  with tree",
+    "inverter 1  inverter 2  CLK to CKN  CLK to CKP  worst balance   energy at tt (fJ)",
+    "   n    p     n    p    at ss (ps)  at ss (ps)  tt (%)  ss (%)   driver  with tree",
 ]
 
 
 def format_row(row):
     s = row.sizing
-    return (f"{s.ckn_n:4d} {s.ckn_p:4d}  {s.ckp_n:4d} {s.ckp_p:4d}   "
+    return (f"{s.ckn_n:4d} {s.ckn_p:4d}  {s.ckp_n:4d} {s.ckp_p:4d}    "
             f"{row.ss.clk_to_ckn_ps:10.1f}  {row.ss.clk_to_ckp_ps:10.1f}  "
             f"{row.tt.worst_balance_pct:6.1f}  {row.ss.worst_balance_pct:6.1f}  "
             f"{row.driver_energy_fj:7.1f}  {row.total_energy_fj:9.1f}")
@@ -411,7 +412,7 @@ def format_table(rows):
     return "\n".join([*HEADER, *(format_row(row) for row in rows)])
 
 
-def report(rows, limits, wiring, timings, command):
+def report(rows, limits, wiring, outcomes, command):
     passing = rank([row for row in rows if meets(row, limits)])
     tt, ss = CORNERS["tt"], CORNERS["ss"]
     nfet_area, nfet_perimeter = junctions(N_WIDTH)
@@ -424,16 +425,16 @@ def report(rows, limits, wiring, timings, command):
         f"with {CLOCK_LOAD_FF:g} fF of clock load on CKN and on CKP.",
         f"Wiring adds {wiring['clk']:g} fF on CLK, {wiring['ckn']:g} fF on CKN and {wiring['ckp']:g} fF on CKP. "
         "These are estimates from the Magic extraction of the current layout.",
-        f"Each finger has junctions of {nfet_area:.4g} um2 and {nfet_perimeter:.4g} um (n) "
-        f"and {pfet_area:.4g} um2 and {pfet_perimeter:.4g} um (p) on drain and source.",
+        f"Each finger's drain and source have {nfet_area:.5g} um2 and {nfet_perimeter:.5g} um (n) "
+        f"or {pfet_area:.5g} um2 and {pfet_perimeter:.5g} um (p) of junction.",
         f"A combination meets the targets with both delays at most {limits.max_delay_ps:g} ps at ss "
         f"and all four balances at most {limits.max_balance_pct:g} % at tt and ss.",
-        *(f"{name}: {len(rows)} combinations in {seconds:.0f} s" for name, (_, seconds) in timings.items()),
+        *(f"{name} ran {len(rows)} combinations in {seconds:.0f} s." for name, (_, seconds) in outcomes.items()),
         "",
-        f"Combinations that meet all targets, by tt energy with the tree inverter ({len(passing)})",
+        f"Combinations that meet all targets, by energy at tt with the tree inverter ({len(passing)})",
         format_table(passing),
         "",
-        "Ten fastest combinations by the slower of the two delays at ss, any balance",
+        "The ten fastest combinations by the slower delay at ss, whatever their balance",
         format_table(fastest(rows)),
         "",
         f"{len(rows)} combinations ran and {len(passing)} met the targets.",
