@@ -100,10 +100,10 @@ CLK to CKN is 126 ps at ss, well inside the 200 ps that the design review
 budget by 17 ps. The same bench on the schematic gives 193 ps, so about 25 ps
 come from the drain junctions and wiring of the layout. A larger driver barely
 helps, because its input slows the CLK edge from the tree inverter (already
-282 ps at ss) as much as its output speeds CKN and CKP. The row
-``ckdrv_clk_to_ckp`` therefore stays on ``signoff/pending``. The DICE core
-should close its master on CKN, which leaves the CKP delay out of the closing
-budget.
+282 ps at ss) as much as its output speeds CKN and CKP (see the sizing study
+below). The row ``ckdrv_clk_to_ckp`` therefore stays on ``signoff/pending``.
+The DICE core should close its master on CKN, which leaves the CKP delay out of
+the closing budget.
 
 The energy is the larger concern. Charging the two loads costs 2 x 38.5 fF x
 (1.8 V)^2 = 249.5 fJ, so the driver spends about 175 fJ on its own gates and
@@ -112,7 +112,67 @@ Together the clock costs about 515 fJ per cycle at tt against a bound of 560 fJ
 for the whole bank. Once the core's real clock load and closing edge are known,
 the driver should be sized down for energy.
 
+Sizing study
+~~~~~~~~~~~~
+
+``benches/ckdrv_sizing.py`` sweeps the four finger counts on the schematic with
+the layout's junction areas and the extracted wiring as fixed loads, in one
+ngspice process per corner. It is about 5 ps optimistic against the extracted
+bench, since it gives 212.1 ps from CLK to CKP at ss for today's sizing. At
+commit ``4b4b13f``
+
+.. code-block:: sh
+
+   build/venv/bin/python benches/ckdrv_sizing.py --max-delay-ps 210
+
+ran 576 combinations (inverter 1 with 6 to 12 n and 10 to 20 p fingers,
+inverter 2 with 4 to 10 n and 10 to 20 p fingers). Five keep both phases within
+10 % balance at tt and ss and CLK to CKP within 210 ps at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers (n, p, n, p)
+     - CLK to CKN at ss (ps)
+     - CLK to CKP at ss (ps)
+     - Worst balance tt / ss (%)
+     - Energy at tt with the tree (fJ)
+   * - 12, 20, 6, 14
+     - 123.2
+     - 209.4
+     - 8.4 / 3.6
+     - 556.4
+   * - 10, 16, 8, 18
+     - 126.2
+     - 207.1
+     - 8.0 / 6.1
+     - 558.4
+   * - 12, 18, 8, 18
+     - 128.1
+     - 207.5
+     - 8.7 / 4.7
+     - 577.1
+   * - 10, 18, 8, 20
+     - 129.3
+     - 208.7
+     - 4.5 / 3.2
+     - 578.6
+   * - 12, 20, 8, 20
+     - 128.2
+     - 207.5
+     - 4.9 / 4.0
+     - 597.2
+
+The fastest combination of all reaches 201.5 ps, at 27 % imbalance. No balanced
+size reaches 200 ps, and the best balanced ones buy 5 ps with about 40 fJ more
+per cycle than today's 8, 14, 6, 14. We keep today's size.
+
+Bench check
+~~~~~~~~~~~
+
 The bench's measurements were checked against a hand calculation.
 ``tests/test_ckdrv_bench.py`` runs the same deck on an ideal driver made of
 switches (2 kohm up, 1 kohm down) and compares each delay with ln 2 RC, each
 edge with ln 9 RC and the energy with 2 C V^2, within 3 %.
+``tests/test_ckdrv_sizing.py`` runs the sizing study and the bench deck on the
+same circuit at tt and compares their delays and energies within 2 %.

@@ -1,9 +1,10 @@
 import importlib.util
 import os
-import time
 from pathlib import Path
 
 import pytest
+
+from tests.test_ckdrv_bench import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -238,12 +239,32 @@ def test_ngspice_printing_nothing_is_an_error(tmp_path, monkeypatch):
         study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
 
 
-def test_one_combination_at_tt_end_to_end(tmp_path):
-    start = time.monotonic()
+def test_one_combination_at_tt_agrees_with_the_bench_deck(tmp_path):
+    """The study's own measurements against benches/ckdrv.sp on the same circuit."""
     results, _ = study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
-    assert time.monotonic() - start < 20
     result = results[FIRST]
-    assert 40 < result.clk_to_ckn_ps < result.clk_to_ckp_ps < 200
-    assert 0 <= result.worst_balance_pct < 15
-    assert 300 < result.driver_energy_fj < 600
-    assert 50 < result.tree_energy_fj < 150
+
+    wiring = study.DEFAULT_WIRING
+    cells = tmp_path / "same_driver.spice"
+    devices = [
+        study.device_line("xckn_n", "CKN", "CLK", "VGND", "VGND", study.rules.NFET, study.N_WIDTH, FIRST.ckn_n),
+        study.device_line("xckn_p", "CKN", "CLK", "VPWR", "VPWR", study.rules.PFET, study.P_WIDTH, FIRST.ckn_p),
+        study.device_line("xckp_n", "CKP", "CKN", "VGND", "VGND", study.rules.NFET, study.N_WIDTH, FIRST.ckp_n),
+        study.device_line("xckp_p", "CKP", "CKN", "VPWR", "VPWR", study.rules.PFET, study.P_WIDTH, FIRST.ckp_p),
+    ]
+    cells.write_text("\n".join([
+        ".subckt swb_ckdrv_1 CLK CKN CKP VPWR VGND",
+        *devices,
+        f"cwire_clk CLK 0 {wiring['clk']}f",
+        f"cwire_ckn CKN 0 {wiring['ckn']}f",
+        f"cwire_ckp CKP 0 {wiring['ckp']}f",
+        ".ends", ""]))
+    (tmp_path / "bench").mkdir()
+    bench = run_deck(tmp_path / "bench", cells)
+
+    assert result.clk_to_ckn_ps == pytest.approx(bench["clk_to_ckn_ps"], rel=0.02)
+    assert result.clk_to_ckp_ps == pytest.approx(bench["clk_to_ckp_ps"], rel=0.02)
+    assert result.ckn_balance_pct == pytest.approx(bench["ckn_balance_pct"], abs=1.0)
+    assert result.ckp_balance_pct == pytest.approx(bench["ckp_balance_pct"], abs=1.0)
+    assert result.driver_energy_fj == pytest.approx(bench["driver_energy_fj"], rel=0.02)
+    assert result.tree_energy_fj == pytest.approx(bench["tree_energy_fj"], rel=0.02)
