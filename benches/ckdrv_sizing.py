@@ -18,12 +18,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from swathbank import rules  # noqa: E402
+from swathbank.cells.ckdrv import CKDRV_1  # noqa: E402
 
-# bench conditions, as in benches/ckdrv.sp
+# finger widths of the generator, and the conditions of benches/ckdrv.sp
+N_WIDTH = CKDRV_1["ckn"]["n"][1]
+P_WIDTH = CKDRV_1["ckn"]["p"][1]
 PERIOD_NS = 1.0
 CLOCK_LOAD_FF = 38.5
-N_WIDTH = 0.65
-P_WIDTH = 1.0
 TREE_N_WIDTH = 1.0
 TREE_P_WIDTH = 2.0
 

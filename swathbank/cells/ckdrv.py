@@ -105,13 +105,14 @@ def on_track(low, high, offset, pitch):
 
 def pin_mark(canvas, text, x1, x2):
     """A pin shape and label on a li1 track crossing of the band between x1 and x2."""
-    x = on_track(x1 + r.LI_WIDTH / 2, x2 - r.LI_WIDTH / 2, r.LI1_OFFSET[0], r.LI1_PITCH[0])
-    y = on_track(r.GATE_CONTACT_Y - r.LI_WIDTH, r.GATE_CONTACT_Y + r.LI_WIDTH,
-                 r.LI1_OFFSET[1], r.LI1_PITCH[1])
     half = r.LI_WIDTH / 2
-    canvas.box("li1_pin", x - half, r.GATE_CONTACT_Y - half, x + half, r.GATE_CONTACT_Y + half)
+    x = on_track(x1 + half, x2 - half, r.LI1_OFFSET[0], r.LI1_PITCH[0])
+    bottom, top = r.GATE_CONTACT_Y - half, r.GATE_CONTACT_Y + half
+
+    # the pin shape must hold a horizontal track too; on_track raises where none is
+    on_track(bottom, top, r.LI1_OFFSET[1], r.LI1_PITCH[1])
+    canvas.box("li1_pin", x - half, bottom, x + half, top)
     canvas.label("li1_label", text, x, r.GATE_CONTACT_Y)
-    return x, y
 
 
 def generate(name="swb_ckdrv_1", sizes=CKDRV_1):
