@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/swathbank.toml
 
-CELLS := swb_ckdrv_1
+CELLS := swb_ckdrv_1 swb_dice_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 PCELLS := $(wildcard swathbank/*.py swathbank/pcells/*.py) swathbank/cells/row.py
@@ -27,6 +27,10 @@ build/gds/swb_ckdrv_1.gds: swathbank/cells/ckdrv.py $(PCELLS) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.cells.ckdrv -o $@
 
+build/gds/swb_dice_1.gds: swathbank/cells/dice.py swathbank/cells/router.py $(PCELLS) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m swathbank.cells.dice -o $@
+
 # LEF is written to build/lef; `make views` copies it over the committed one
 lef: $(BUILT_LEF)
 
@@ -41,6 +45,11 @@ views: lef
 bench: all
 	signoff sim $(CONFIG) ckdrv --corner tt
 	signoff sim $(CONFIG) ckdrv --corner ss
+
+# six DICE cores on the drawn driver at tt and ss, schematic with layout junctions
+.PHONY: dice-bench
+dice-bench: venv
+	$(PYTHON) benches/dice_bank.py
 
 signoff: all
 	signoff run $(CONFIG)

@@ -17,6 +17,7 @@ LAYERS = {
     "pwell_label": (64, 59),
     "pwell_pin": (122, 16),
     "diff": (65, 20),
+    "diff_label": (65, 6),
     "tap": (65, 44),
     "poly": (66, 20),
     "licon": (66, 44),

@@ -9,12 +9,12 @@ def licon_count(length):
     return int((usable - r.LICON_SIZE) // (r.LICON_SIZE + r.LICON_SPACE) + 1e-9) + 1
 
 
-def licon_column(canvas, x, y1, y2, align="center"):
+def licon_column(canvas, x, y1, y2, align="center", li="y"):
     """A column of licons at x between y1 and y2, with its li1 strip.
 
     The column is centred, or pushed to the bottom ("low") or top ("high") of the
     range, 0.04 um from its end (licon.5a). Returns the li1 strip, which reaches
-    0.08 um past the end licons (li.5).
+    0.08 um past the end licons (li.5), along the column ("y") or across it ("x").
     """
     count = licon_count(y2 - y1)
     if count == 0:
@@ -34,6 +34,11 @@ def licon_column(canvas, x, y1, y2, align="center"):
         y = bottom + index * pitch
         canvas.box("licon", x - half, y, x + half, y + r.LICON_SIZE)
     top = bottom + span
+    if li == "x":
+        return canvas.box("li1", x - half - r.LI_ENCLOSE_LICON_END, bottom,
+                          x + half + r.LI_ENCLOSE_LICON_END, top)
+    if li != "y":
+        raise ValueError(f"li1 enclosure must run along y or x, not {li!r}")
     return canvas.box("li1", x - r.LI_WIDTH / 2, bottom - r.LI_ENCLOSE_LICON_END,
                       x + r.LI_WIDTH / 2, top + r.LI_ENCLOSE_LICON_END)
 

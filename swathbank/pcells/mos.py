@@ -28,6 +28,8 @@ class MosRow:
     align: list = None
     poly_below: float = r.POLY_ENDCAP
     poly_above: float = r.POLY_ENDCAP
+    gaps: list = None
+    li: list = None
     gate_x: list = field(default_factory=list)
     column_x: list = field(default_factory=list)
     strips: dict = field(default_factory=dict)
@@ -67,13 +69,21 @@ class MosRow:
         half_gate = self.length / 2
         contacted = r.LICON_SIZE / 2 + r.LICON_GATE_SPACE + half_gate
         contacted = max(contacted, r.GATE_PITCH / 2)
+        stacked = r.POLY_SPACE / 2 + half_gate
+        if self.gaps is not None and len(self.gaps) != 2 * self.gates:
+            raise DeviceError(f"{self.gates} gates need {2 * self.gates} gaps")
         x = self.x
         self.column_x = [x]
         self.gate_x = []
         for index in range(self.gates):
-            step_in = contacted if self.contacts[index] else (r.POLY_SPACE / 2 + half_gate)
+            step_in = contacted if self.contacts[index] else stacked
+            step_out = contacted if self.contacts[index + 1] else stacked
+            if self.gaps is not None:
+                step_in, step_out = self.gaps[2 * index], self.gaps[2 * index + 1]
+                if min(step_in, step_out) < contacted - 1e-9:
+                    raise DeviceError(f"gap {min(step_in, step_out):.3f} um is under the "
+                                      f"{contacted:.3f} um of a contacted column")
             gate = r.snap(x + step_in)
-            step_out = contacted if self.contacts[index + 1] else (r.POLY_SPACE / 2 + half_gate)
             x = r.snap(gate + step_out)
             self.gate_x.append(gate)
             self.column_x.append(x)
@@ -91,7 +101,8 @@ class MosRow:
         self.strips = {}
         for index, x in enumerate(self.column_x):
             if self.contacts[index]:
-                self.strips[index] = licon_column(canvas, x, self.y, self.top, self.align[index])
+                li = "y" if self.li is None else self.li[index]
+                self.strips[index] = licon_column(canvas, x, self.y, self.top, self.align[index], li)
         return self
 
     def implant_box(self):
