@@ -47,9 +47,17 @@ bench: all
 	signoff sim $(CONFIG) ckdrv --corner ss
 
 # six DICE cores on the drawn driver at tt and ss, schematic with layout junctions
-.PHONY: dice-bench
+.PHONY: dice-bench dice-clock-load separation
 dice-bench: venv
 	$(PYTHON) benches/dice_bank.py
+
+# one core's gate load on CKN and CKP at tt, beside a hand estimate
+dice-clock-load: venv
+	$(PYTHON) benches/dice_clock_load.py
+
+# drain-to-drain distance of the core's same-valued node pairs
+separation: build/gds/swb_dice_1.gds
+	$(PYTHON) -m swathbank.separation $<
 
 signoff: all
 	signoff run $(CONFIG)

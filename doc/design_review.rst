@@ -7,8 +7,9 @@ gives the severity, the fix the plan now carries and the test or run that covers
 it. Where a locked row of the specification will judge the cover, the row is
 named with it.
 
-We are at step 1 of the plan's order of work, so most covers do not exist yet.
-A cover marked "exists" is in the tree today. Every other cover names the step
+We are at step 1 of the plan's order of work, with the driver and the DICE core
+drawn, so most covers do not exist yet. A cover marked "exists" is in the tree
+today. Every other cover names the step
 of the plan that brings it, and until that step lands the item stays on
 ``signoff/pending`` with a reason. For example, ``benches/ckdrv.sp`` exists and
 gives the extracted driver's edges and delays, while the full check of the same
@@ -28,9 +29,9 @@ finding waits for the reference bench in step 5.
        strike on its output while the master is transparent writes b and d
        wrong together, and the latch closes on the flipped pair.
      - high
-     - Every storage node has its own write driver. The master gets two
-       buffers and two inverters from D, and the slave gets four buffers from
-       the master.
+     - Every written node has its own write driver and its own transmission
+       gate. The master's b and d are driven by two inverters on D, and the
+       slave's b and d by an inverter on master c and one on master a.
      - ``seu`` strikes on the eight write-driver outputs just before the latch
        closes, judged by ``dice_seu_upsets`` (step 3, not built yet).
    * - R2
@@ -63,9 +64,9 @@ finding waits for the reference bench in step 5.
        upset on a sound DICE, and the cut-coupling fault then has no passing
        row to break.
      - high
-     - Q comes from a C-element on slave nodes a and c. The state is judged
-       at the first read at least 1 ns after the strike, and the Q glitch is
-       a figure of its own.
+     - Q comes from a C-element on the written slave nodes b and d, which hold
+       the same value. The state is judged at the first read at least 1 ns
+       after the strike, and the Q glitch is a figure of its own.
      - ``seu`` strikes on the eight storage nodes, judged by
        ``dice_seu_upsets`` and ``dice_seu_glitch``, and signoff's fault entry
        for the cut-coupling patch under ``tests/faults/`` (step 3, not built
@@ -146,3 +147,71 @@ finding waits for the reference bench in step 5.
        ``signoff/pending``, so the core is to close its master on CKN. The core's hold time comes from characterisation (step 2,
        not built yet). ``refbench`` wrong bits at ss, judged by
        ``bank6_wrong_bits`` (step 5, not built yet).
+   * - R12
+     - At ss one copy of a TMR bit closes its master late and captures the
+       next data. The other two copies are right, so every voted sample is
+       right, and a strike on one of them later makes the voter output the
+       wrong bit. A setup or hold search that watches only the voted output has
+       the same gap.
+     - high
+     - ``refbench_tmr`` and the TMR setup and hold searches read all eighteen
+       core outputs as well as the six voted outputs, and a wrong core output
+       counts as a wrong bit.
+     - ``refbench_tmr``, judged by ``tmr_wrong_bits`` at tt and ss (step 6,
+       not built yet). The rule is on ``signoff/pending`` as
+       ``plan:case:tmr_core_outputs``.
+   * - R13
+     - The core's setup and hold are characterised with CKN and CKP as exact
+       complements, but the driver raises CKP one loaded inverter after CKN
+       falls. A D that meets a setup quoted against CKP can still arrive while
+       the master's closing is under way, which the characterisation never
+       saw.
+     - medium
+     - The core is characterised with CKP trailing CKN by the driver's
+       smallest and largest lag over its allowed loads, and the worst setup
+       and hold against CKP are published.
+     - The lag range from the driver's sizing study (issue 11) and a bench
+       that runs one setup point of the core's Liberty at the largest lag
+       (step 2, not built yet). The rule is on ``signoff/pending`` as
+       ``plan:case:core_setup_at_lag``.
+   * - R14
+     - An SEU bench that keeps the clock running rewrites a flipped latch
+       from its neighbour before the read, so a core with a cut ring passes.
+     - high
+     - After each strike the clock is held with the struck latch opaque until
+       the read, and the cut-coupling fault is planted once in the master ring
+       and once in the slave ring.
+     - ``seu`` and the two cut-coupling faults (step 3, not built yet). The
+       layout labels all eight storage nodes and the four write-driver
+       outputs in its top cell, so a faulted copy can be struck by name
+       (exists).
+   * - R15
+     - Without drain and source areas the energy study reads about 60 fJ low
+       and hides wrong samples at ss.
+     - high
+     - Every device of the core's bench takes its junction area and
+       perimeter from the layout generator, and the driver is sized on six
+       extracted cores.
+     - ``benches/dice_bank.py``, the schematic bench of six cores on today's
+       driver with the layout's junctions (exists). The driver's sizing on
+       extracted cores is issue 11 (not built yet).
+   * - R16
+     - The bench moves D 0.3 ns after the clock source's edge, so the tree
+       inverter's delay comes out of the hold margin as well as the driver's.
+     - medium
+     - The budget is the tree delay plus CLK to every master closed plus the
+       hold time, within 300 ps at ss.
+     - ``benches/dice_bank.py`` moves D 0.3 ns after the source edge and
+       prints the tree delay and CLK to the masters closed (exists). The
+       driver's own row on the sum is issue 11 (not built yet).
+   * - R17
+     - The separation report measured only storage-node pairs. The two
+       writers of a latch drive b and d with the same value, and so do the
+       keepers' stack nodes, so a track through both drains can write a
+       latch wrong.
+     - medium
+     - The report also measures the writer pairs and the keeper stack pairs,
+       and each latch's b half and d half are drawn as strips of their own.
+     - ``swathbank/separation.py`` on the drawn core, with its results in
+       ``doc/results.rst`` (exists). The two-node strike on the writer pair
+       comes with the SEU bench (step 3, not built yet).

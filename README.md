@@ -12,13 +12,14 @@ PCells.
 | Cell | Function | State |
 |---|---|---|
 | `swb_ckdrv_1` | shared clock driver, CKN = !CLK and CKP = CLK | drawn, DRC and LVS clean, LEF |
-| `swb_dice_1` | DICE flip-flop core | next |
+| `swb_dice_1` | DICE flip-flop core, captures D as CKP rises | drawn, DRC and LVS clean, LEF |
 | `swb_ckdrv3_1` | three-pair clock driver for the TMR slice | planned |
 | `swb_maj3_1` | majority voter | planned |
 | `swb_endcap_1` | slice end cap with well and substrate taps | planned |
 
 `signoff/pending` lists everything that is planned but not built or not met yet,
-with its reason. Design notes and results are under `doc/`.
+with its reason. Design notes and results are under `doc/`, with the core's
+design note in `doc/dice.rst`.
 
 ## Set-up
 
@@ -36,7 +37,12 @@ Run the tests:
     make test
 
 `.ci/run` does both on a fresh machine, after installing what they use, and
-prints the wall time of each stage.
+prints the wall time of each stage. The core's layout takes about two minutes to
+route.
+
+Studies that are not part of sign-off run with `make dice-bench` (six cores on
+the driver at tt and ss), `make dice-clock-load` (the core's clock pin load) and
+`make separation` (the node-separation report).
 
 ## Layout of the repository
 
@@ -44,7 +50,8 @@ prints the wall time of each stage.
 |---|---|
 | `swathbank/rules.py` | layers, design rules and row geometry |
 | `swathbank/pcells/` | MOS, tap and contact PCells |
-| `swathbank/cells/` | one generator per cell |
+| `swathbank/cells/` | one generator per cell, and the router of the core's nets |
+| `swathbank/separation.py` | distance between the drains of the core's same-valued node pairs |
 | `swathbank/lef.py` | LEF writer |
 | `cells/` | schematics and Verilog models |
 | `lef/` | committed LEF, equal to the rebuilt one |
