@@ -102,8 +102,9 @@ come from the drain junctions and wiring of the layout. A larger driver barely
 helps, because its input slows the CLK edge from the tree inverter (already
 282 ps at ss) as much as its output speeds CKN and CKP (see the sizing study
 below). The row ``ckdrv_clk_to_ckp`` therefore stays on ``signoff/pending``.
-The DICE core should close its master on CKN, which leaves the CKP delay out of
-the closing budget.
+The DICE core drawn since then closes its master only when CKP rises as well as
+CKN falling (its transmission gates have pfets on CKP), so the CKP delay stays
+in the closing budget, and issue 11 replaces this driver.
 
 The energy is the larger concern. Charging the two loads costs 2 x 38.5 fF x
 (1.8 V)^2 = 249.5 fJ, so the driver spends about 175 fJ on its own gates and
@@ -176,3 +177,158 @@ switches (2 kohm up, 1 kohm down) and compares each delay with ln 2 RC, each
 edge with ln 9 RC and the energy with 2 C V^2, within 3 %.
 ``tests/test_ckdrv_sizing.py`` runs the sizing study and the bench deck on the
 same circuit at tt and compares their delays and energies within 2 %.
+
+DICE flip-flop core ``swb_dice_1``
+----------------------------------
+
+The core is described in ``doc/dice.rst``. Its 44 devices are all W = 0.42 um
+and L = 0.15 um. The layout is five strips side by side: the b half and the d
+half of the master, the b half and the d half of the slave, and the output
+C-element. Each half-latch strip holds ring node a or c, its writer, its
+transmission gate and its keeper, so every same-valued pair lies one strip or
+more apart. A drain shared by the n and p rows is joined by met1 through the
+band between them. CKN runs on an li1 track between the two rows of gate
+contacts, CKP on a met2 trunk, and the other nets are placed by our own
+negotiated router (``swathbank/cells/router.py``) on met1 and met2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Area (um2)
+     - Devices
+   * - ``swb_dice_1``
+     - 17.94 (39 sites)
+     - 48.80
+     - 44
+   * - kit ``dfxtp_1``
+     - 7.36 (16 sites)
+     - 20.02
+     - 24
+
+The core is 2.4 times the area of a ``dfxtp_1``, more than the two widths that
+the plan aims for. The half-latch strips with free columns between them are what
+the router needed to close the cross-coupling, and a tighter placement is left
+as an open aim on ``signoff/pending``. CKN and CKP are met1 pin pads at x =
+16.49 um and 16.99 um, where the bank's met2 lines will cross the core.
+
+At commit ``b6c8d20``, ``make all`` and ``signoff run signoff/swathbank.toml``
+pass drc, abutment, lvs, pex, lef, original and logic for ``swb_dice_1``, with
+``swb_dice_1.area_um2`` = 48.797.
+
+Node separation
+~~~~~~~~~~~~~~~
+
+``make separation`` at commit ``b6c8d20`` measures the smallest distance between
+the drain diffusions of each same-valued pair in the drawn core. A keeper stack
+is the uncontacted diffusion between the keeper's two series devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Master (um)
+     - Slave (um)
+   * - storage nodes a and c
+     - 6.530
+     - 6.530
+   * - storage nodes b and d
+     - 2.870
+     - 2.870
+   * - write drivers of b and d
+     - 2.870
+     - 2.870
+   * - keeper stacks of b and d
+     - 3.090
+     - 3.090
+
+This is a study figure and gates nothing.
+
+Six cores on the drawn driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make dice-bench`` at commit ``b6c8d20`` runs ``benches/dice_bank.py``: six
+cores on today's ``swb_ckdrv_1`` at 1 GHz, schematic level, with the drain and
+source areas and perimeters of every core and driver device taken from the
+layout generators. There is no wiring capacitance. CLK comes from the reference
+tree inverter on a supply of its own. The tree inverter inverts, so CLK rises on
+the source's falling edge. Data changes 0.3 ns after each source edge that makes
+CLK rise, which is how review R11 and R16 read the reference bench, and each Q
+(2 fF) is read 20 ps before the next such edge, in six cycles for each bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (1.80 V, 25 C)
+     - ss (1.60 V, 100 C)
+   * - wrong samples
+     - 0 of 36
+     - 0 of 36
+   * - bank energy per cycle, data toggling (fJ)
+     - 466.4
+     - 374.1
+   * - tree inverter energy per cycle (fJ)
+     - 81.2
+     - 63.0
+   * - bank energy per cycle, data held (fJ)
+     - 256.7
+     - 203.5
+   * - source edge to CLK rising, tree inverter (ps)
+     - 101.8
+     - 129.8
+   * - CLK rising to the masters closed, 50 % (ps)
+     - 98.6
+     - 153.8
+   * - CLK rising to the masters closed, in full (ps)
+     - 119.5
+     - 182.4
+   * - CKP after CKN at 50 %, CLK rising / falling (ps)
+     - 40.4 / 37.2
+     - 60.2 / 58.8
+
+The bank energy counts the driver and the six cores, and data toggles four bits
+a cycle. With the tree inverter the bank spends 547.7 fJ per cycle at tt, under
+the 560 fJ bound but far from the 448 fJ aim. Most of it is the driver, which was
+sized for 38.5 fF on each phase while six cores load each phase with about
+18 fF of gate (below). Issue 11 resizes it.
+
+"Closed at 50 %" is the later of CKN falling and CKP rising through half the
+supply, and "in full" is CKN below 10 % and CKP above 90 %. The master is fully
+closed only when CKP rises, so the CKP lag of the driver counts in the R16
+budget. At ss the tree inverter and the closing at 50 % already take 283.6 ps of
+the 300 ps, which leaves 16 ps for the core's hold time. The hold time is not
+measured yet (issue 11 and the characteriser).
+
+``tests/test_dice_bank.py`` checks the bench's energy once against a hand
+calculation. With the cores replaced by fixed capacitors on CKN and CKP and the
+driver by ideal switches, the bank energy per cycle must equal C V^2 of the two
+phases within a few per cent.
+
+Clock load of one core
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make dice-clock-load`` at commit ``b6c8d20`` drives CKN and CKP of one core
+(with its layout junctions) as ideal complements with 50 ps ramps at tt, D held,
+and takes each pin's charge over a swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Clocked gates
+     - Load (fF)
+     - Hand estimate (fF)
+   * - CKN
+     - 4 nfet, 4 hvt pfet
+     - 2.99
+     - 3.12
+   * - CKP
+     - 4 nfet, 4 hvt pfet
+     - 2.99
+     - 3.12
+
+The hand estimate counts W L Cox only for the four devices whose channel forms
+with D held, and the overlap capacitance of all eight. Six cores therefore load
+each phase with about 18 fF of gate before the spine wiring.

@@ -155,7 +155,7 @@ class Placed:
 
 
 def place():
-    """Strips left to right, a few steps of 0.24 um apart."""
+    """Strips left to right, a few grid steps apart."""
     placed = []
     step = 0
     x = FIRST_COLUMN
@@ -254,7 +254,6 @@ ROUTE_SEED = 4
 # The bank tiler runs met2 lines for the clock phases over these columns, the rail
 # column and the stack column of the output stage, where no net crosses on met2.
 CLOCK_STEPS = {"CKN": 56, "CKP": 58}
-PINS = ("D", "CKN", "CKP", "Q")
 
 
 def clock_x(name):
