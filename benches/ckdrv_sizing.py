@@ -373,12 +373,12 @@ def run_corner(corner, sizings, wiring, folder, models):
     return results, seconds
 
 
-def run_study(sizings, wiring, out, jobs, models):
+def run_corners(run_one, jobs, models):
+    """run_one(name, corner) for every corner in a pool; all failures are raised together."""
     if not Path(models).is_file():
         raise StudyError(f"model library {models} not found, check PDK_ROOT")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_corner, corner, sizings, wiring, out / name, models)
-                   for name, corner in CORNERS.items()}
+        futures = {name: pool.submit(run_one, name, corner) for name, corner in CORNERS.items()}
         outcomes = {}
         errors = []
         for name, future in futures.items():
@@ -389,6 +389,11 @@ def run_study(sizings, wiring, out, jobs, models):
     if errors:
         raise StudyError("\n".join(errors))
     return outcomes
+
+
+def run_study(sizings, wiring, out, jobs, models):
+    return run_corners(lambda name, corner: run_corner(corner, sizings, wiring, out / name, models),
+                       jobs, models)
 
 
 # report

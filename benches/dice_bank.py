@@ -8,7 +8,6 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.ckdrv_sizing import (  # noqa: E402
     CORNERS, TREE_N_WIDTH, TREE_P_WIDTH, StudyError, check_errors, environment, junctions, number,
+    run_corners,
 )
 from swathbank import rules  # noqa: E402
 from swathbank.cells import dice  # noqa: E402
@@ -539,21 +539,7 @@ def run_corner(corner, folder, models, cells):
 
 
 def run_bench(out, jobs, models, cells):
-    if not Path(models).is_file():
-        raise StudyError(f"model library {models} not found, check PDK_ROOT")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_corner, corner, out / name, models, cells)
-                   for name, corner in CORNERS.items()}
-        outcomes = {}
-        errors = []
-        for name, future in futures.items():
-            try:
-                outcomes[name] = future.result()
-            except StudyError as error:
-                errors.append(str(error))
-    if errors:
-        raise StudyError("\n".join(errors))
-    return outcomes
+    return run_corners(lambda name, corner: run_corner(corner, out / name, models, cells), jobs, models)
 
 
 # report

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from swathbank import rules
+from swathbank import gds, rules
 
 
 class LefError(Exception):
@@ -106,32 +106,20 @@ def read_pins(gds_path, cell=None):
 
 
 def _load(gds_path):
-    if not Path(gds_path).is_file():
-        raise LefError(f"{gds_path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except Exception as error:
-        # klayout reports everything as RuntimeError, with the path and call appended.
-        raise LefError(f"{gds_path}: cannot read GDS ({error})") from None
+        layout = gds.load(gds_path)
+    except gds.GdsError as error:
+        raise LefError(str(error)) from None
     if abs(layout.dbu - DBU) > 1e-9:
         raise LefError(f"{gds_path}: database unit is {layout.dbu} um, expected {DBU} um")
     return layout
 
 
 def _top_cell(layout, gds_path, cell):
-    if cell is not None:
-        found = layout.cell(cell)
-        if found is None:
-            raise LefError(f"{gds_path}: no cell named {cell}")
-        return found
-    tops = layout.top_cells()
-    if not tops:
-        raise LefError(f"{gds_path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise LefError(f"{gds_path}: several top cells ({names}), expected one")
-    return tops[0]
+    try:
+        return gds.top_cell(layout, gds_path, cell)
+    except gds.GdsError as error:
+        raise LefError(str(error)) from None
 
 
 def _outline(layout, top):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from swathbank import rules
+from swathbank import gds, rules
 
 
 class SeparationError(Exception):
@@ -93,29 +93,17 @@ def measure(gds_path, cell=None, pairs=None):
 # Layout reading
 
 def _load(gds_path):
-    if not Path(gds_path).is_file():
-        raise SeparationError(f"{gds_path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except Exception as error:
-        raise SeparationError(f"{gds_path}: cannot read GDS ({error})") from None
-    return layout
+        return gds.load(gds_path)
+    except gds.GdsError as error:
+        raise SeparationError(str(error)) from None
 
 
 def _top_cell(layout, gds_path, cell):
-    if cell is not None:
-        found = layout.cell(cell)
-        if found is None:
-            raise SeparationError(f"{gds_path}: no cell named {cell}")
-        return found
-    tops = layout.top_cells()
-    if not tops:
-        raise SeparationError(f"{gds_path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise SeparationError(f"{gds_path}: several top cells ({names}), name one with --cell")
-    return tops[0]
+    try:
+        return gds.top_cell(layout, gds_path, cell, several="name one with --cell")
+    except gds.GdsError as error:
+        raise SeparationError(str(error)) from None
 
 
 class Nodes:
