@@ -348,21 +348,32 @@ def environment(folder):
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
 
-def run_corner(corner, sizings, wiring, folder, models):
+def kit_models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def run_ngspice(deck, folder, where, files=None):
+    """Run one deck in its own folder, standard output to run.log; returns the seconds taken."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise StudyError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(write_deck(corner, sizings, wiring, models))
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(deck)
 
     start = time.monotonic()
     with open(folder / "run.log", "w") as out, open(folder / "errors.log", "w") as err:
-        process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment(folder),
+        process = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment(folder),
                                  stdout=out, stderr=err, stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - start
     if process.returncode != 0:
-        raise StudyError(f"{corner.name}: ngspice exited with {process.returncode}, see {folder / 'errors.log'}")
+        raise StudyError(f"{where}ngspice exited with {process.returncode}, see {folder / 'errors.log'}")
+    return seconds
+
+
+def run_corner(corner, sizings, wiring, folder, models):
+    seconds = run_ngspice(write_deck(corner, sizings, wiring, models), folder, f"{corner.name}: ")
 
     # read the standard output first, since it names the combination that failed
     try:
@@ -492,7 +503,7 @@ def main(argv=None):
         sizings = combinations(grid)
         wiring = {"clk": options.clk_wiring_ff, "ckn": options.ckn_wiring_ff, "ckp": options.ckp_wiring_ff}
         limits = Limits(options.max_delay_ps, options.max_balance_pct)
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        models = kit_models()
 
         outcomes = run_study(sizings, wiring, options.out, min(options.jobs, len(CORNERS)), models)
         rows = merge(outcomes["tt"][0], outcomes["ss"][0])

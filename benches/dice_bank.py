@@ -4,10 +4,7 @@ import argparse
 import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.ckdrv_sizing import (  # noqa: E402
-    CORNERS, TREE_N_WIDTH, TREE_P_WIDTH, StudyError, check_errors, environment, junctions, number,
-    run_corners,
+    CORNERS, TREE_N_WIDTH, TREE_P_WIDTH, StudyError, check_errors, junctions, number,
+    kit_models, run_corners, run_ngspice,
 )
 from swathbank import rules  # noqa: E402
 from swathbank.cells import dice  # noqa: E402
@@ -513,21 +510,7 @@ def figures(results, vdd, where="results"):
 # running
 
 def run_corner(corner, folder, models, cells):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    deck = folder / "deck.sp"
-    deck.write_text(write_deck(corner, models))
-
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as out, open(folder / "errors.log", "w") as err:
-        process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment(folder),
-                                 stdout=out, stderr=err, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    if process.returncode != 0:
-        raise StudyError(f"{corner.name}: ngspice exited with {process.returncode}, see {folder / 'errors.log'}")
+    seconds = run_ngspice(write_deck(corner, models), folder, f"{corner.name}: ", {"cells.spice": cells})
 
     try:
         results = parse_results((folder / "run.log").read_text())
@@ -617,7 +600,7 @@ def main(argv=None):
         if options.jobs < 1:
             raise StudyError("--jobs must be at least 1")
         jobs = min(options.jobs, len(CORNERS), os.cpu_count() or 1)
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        models = kit_models()
         outcomes = run_bench(options.out, jobs, models, bank_cells())
     except StudyError as error:
         print(f"dice_bank: error: {error}", file=sys.stderr)

@@ -1,20 +1,18 @@
 """Gate load of one swb_dice_1 core on CKN and CKP at tt, from the charge of ideal clock ramps."""
 
 import argparse
-import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ckdrv_sizing import CORNERS, StudyError, check_errors, environment, number  # noqa: E402
+from benches.ckdrv_sizing import (  # noqa: E402
+    CORNERS, StudyError, check_errors, kit_models, number, run_ngspice,
+)
 from benches.dice_bank import CORE, Q_LOAD_FF, core_netlist, read_bit, read_subcircuit  # noqa: E402
 from swathbank import rules  # noqa: E402
 
@@ -251,23 +249,9 @@ def gate_capacitance(model, width_um, length_um):
 
 def measure(folder, models, cells):
     """Loads in fF from one ngspice run of both data states."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on PATH")
     if not Path(models).is_file():
         raise StudyError(f"model library {models} not found, check PDK_ROOT")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    deck = folder / "deck.sp"
-    deck.write_text(write_deck(models))
-
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as out, open(folder / "errors.log", "w") as err:
-        process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment(folder),
-                                 stdout=out, stderr=err, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    if process.returncode != 0:
-        raise StudyError(f"ngspice exited with {process.returncode}, see {folder / 'errors.log'}")
+    seconds = run_ngspice(write_deck(models), folder, "", {"cells.spice": cells})
 
     try:
         table = loads(parse_results((folder / "run.log").read_text()), CORNER.vdd)
@@ -352,7 +336,7 @@ def main(argv=None):
             raise StudyError("--factor must be at least 1")
         estimates = hand_estimate(options.netlist)
         cells = core_netlist(options.netlist)
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        models = kit_models()
         table, seconds = measure(options.out, models, cells)
     except StudyError as error:
         print(f"dice_clock_load: error: {error}", file=sys.stderr)

@@ -213,27 +213,19 @@ def test_odd_finger_counts_are_refused():
 
 # running
 
-def fake_ngspice(folder, body):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(folder)
-
-
 def test_a_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(study.StudyError, match="ngspice is not on PATH"):
         study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
 
 
-def test_ngspice_exiting_non_zero_is_an_error(tmp_path, monkeypatch):
+def test_ngspice_exiting_non_zero_is_an_error(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 3"))
     with pytest.raises(study.StudyError, match="tt: ngspice exited with 3"):
         study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
 
 
-def test_ngspice_printing_nothing_is_an_error(tmp_path, monkeypatch):
+def test_ngspice_printing_nothing_is_an_error(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 0"))
     with pytest.raises(study.StudyError, match="0 result lines for 1 combinations"):
         study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)

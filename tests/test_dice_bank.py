@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -305,33 +304,25 @@ def test_samples_are_read_just_before_the_edge_after_capture():
 
 # running
 
-def fake_ngspice(folder, body):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(folder)
-
-
 def test_a_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(bank.StudyError, match="ngspice is not on PATH"):
         bank.run_corner(TT, tmp_path / "tt", MODELS, "")
 
 
-def test_ngspice_exiting_non_zero_is_an_error(tmp_path, monkeypatch):
+def test_ngspice_exiting_non_zero_is_an_error(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 3"))
     with pytest.raises(bank.StudyError, match="tt: ngspice exited with 3"):
         bank.run_corner(TT, tmp_path / "tt", MODELS, "")
 
 
-def test_ngspice_printing_nothing_is_an_error(tmp_path, monkeypatch):
+def test_ngspice_printing_nothing_is_an_error(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 0"))
     with pytest.raises(bank.StudyError, match="tt: ngspice printed nothing"):
         bank.run_corner(TT, tmp_path / "tt", MODELS, "")
 
 
-def test_the_command_fails_with_a_message(tmp_path, monkeypatch, capsys):
+def test_the_command_fails_with_a_message(tmp_path, monkeypatch, capsys, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "echo 'dice_bank samples bit=0 s1=1.8'"))
     assert bank.main(["--out", str(tmp_path / "out")]) == 1
     error = capsys.readouterr().err
@@ -357,8 +348,7 @@ def test_the_kit_sees_the_junctions_as_written(tmp_path):
     loaded = bank.Device("xloaded", "loaded", "0", "0", "0", bank.rules.NFET, parameters)
     bare = bank.Device("xbare", "bare", "0", "0", "0", bank.rules.NFET, parameters)
     end = bank.junction_table()["XQN2"]["Q"]
-    deck = tmp_path / "junctions.sp"
-    deck.write_text("\n".join([
+    deck = "\n".join([
         "junction units",
         f".lib {MODELS} tt",
         ".temp 25",
@@ -374,11 +364,10 @@ def test_the_kit_sees_the_junctions_as_written(tmp_path):
         'echo "junction $&q_loaded $&q_bare"',
         ".endc",
         ".end",
-        ""]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            env=bank.environment(tmp_path))
-    assert result.returncode == 0, result.stdout + result.stderr
-    loaded_charge, bare_charge = map(float, re.search(r"^junction (\S+) (\S+)$", result.stdout, re.M).groups())
+        ""])
+    bank.run_ngspice(deck, tmp_path / "run", "")
+    output = (tmp_path / "run" / "run.log").read_text()
+    loaded_charge, bare_charge = map(float, re.search(r"^junction (\S+) (\S+)$", output, re.M).groups())
 
     # average capacitance over 0 to 1.8 V of reverse bias, per device
     capacitance_ff = (bare_charge - loaded_charge) / 1.8 / 100 * 1e15

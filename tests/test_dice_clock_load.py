@@ -49,14 +49,6 @@ def empty_models(tmp_path):
     return path
 
 
-def fake_ngspice(folder, body):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(folder)
-
-
 # method against ideal capacitors
 
 @pytest.mark.parametrize("ckn_ff, ckp_ff", [(3.0, 5.0), (5.0, 3.0)])
@@ -158,7 +150,7 @@ def test_missing_models_are_an_error(tmp_path):
     ("echo 'dice_clock_load data=0 ckn_fall=1e-15'", "line 1: garbled result line"),
     ("exit 3", "ngspice exited with 3"),
 ])
-def test_a_bad_ngspice_run_is_an_error(tmp_path, monkeypatch, empty_models, body, message):
+def test_a_bad_ngspice_run_is_an_error(tmp_path, monkeypatch, empty_models, body, message, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", body))
     with pytest.raises(load.StudyError, match=message):
         load.measure(tmp_path / "run", empty_models, stand_in(3, 5))
