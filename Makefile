@@ -46,10 +46,24 @@ bench: all
 	signoff sim $(CONFIG) ckdrv --corner tt
 	signoff sim $(CONFIG) ckdrv --corner ss
 
+# netlists with parasitics, as signoff extracts them, in build/extracted
+.PHONY: extract dice-bench dice-clock-load separation ckdrv-sizing lag-range
+extract: all
+	signoff extract $(CONFIG) --out build/extract
+
 # six DICE cores on the drawn driver at tt and ss, schematic with layout junctions
-.PHONY: dice-bench dice-clock-load separation
 dice-bench: venv
 	$(PYTHON) benches/dice_bank.py
+
+# driver sizes on six extracted cores, about an hour at ss
+ckdrv-sizing: extract
+	$(PYTHON) benches/ckdrv_sizing.py
+
+# CKP after CKN on one extracted core, and on six with the spine's estimated wiring
+SPINE_FF := 6
+lag-range: extract
+	$(PYTHON) benches/dice_bank.py --extracted --cores 1 --out build/lag_range/one_core
+	$(PYTHON) benches/dice_bank.py --extracted --spine-ff $(SPINE_FF) --out build/lag_range/six_cores
 
 # one core's gate load on CKN and CKP at tt, beside a hand estimate
 dice-clock-load: venv

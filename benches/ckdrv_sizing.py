@@ -1,426 +1,498 @@
-"""Finger-count sweep of swb_ckdrv_1 at tt and ss, one ngspice process per corner."""
+"""Sizing study of the split swb_ckdrv_1 on six extracted swb_dice_1, one ngspice process per corner."""
 
 import argparse
 import itertools
-import math
 import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import dice_bank as bank  # noqa: E402
+from benches.spice import (  # noqa: E402
+    CORNERS, StudyError, check_errors, junctions, kit_models, number, run_corners, run_ngspice,
+)
 from swathbank import rules  # noqa: E402
 from swathbank.cells.ckdrv import CKDRV_1  # noqa: E402
 
-# finger widths of the generator, and the conditions of benches/ckdrv.sp
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "swb_dice_1.spice"
+
+# finger widths of the generator; each stage is named after the net it drives
 N_WIDTH = CKDRV_1["ckn"]["n"][1]
 P_WIDTH = CKDRV_1["ckn"]["p"][1]
-PERIOD_NS = 1.0
-CLOCK_LOAD_FF = 38.5
-TREE_N_WIDTH = 1.0
-TREE_P_WIDTH = 2.0
+STAGES = {"ckn": "CLK", "clkb": "CLK", "ckp": "CLKB"}
 
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", 1.8, 25),
-    "ss": Corner("ss", 1.6, 100),
-}
-
+# (n, p) finger pairs of each stage. The hvt pfets on the cores' clock load need about
+# 2.5 p fingers to each n finger for a balanced edge.
 DEFAULT_GRID = {
-    "ckn_n": (6, 8, 10, 12),
-    "ckn_p": (10, 12, 14, 16, 18, 20),
-    "ckp_n": (4, 6, 8, 10),
-    "ckp_p": (10, 12, 14, 16, 18, 20),
+    "ckn": ((2, 6), (4, 8), (4, 10)),
+    "clkb": ((2, 2), (2, 4)),
+    "ckp": ((4, 10), (6, 12), (6, 14)),
 }
 
-DEFAULT_WIRING = {"clk": 2.0, "ckn": 5.0, "ckp": 2.5}
+# wiring of the drawn layout (4, 8, 2, 2, 6, 12 fingers) from its Magic extraction,
+# coupling between driver nets counted to ground
+DEFAULT_WIRING = {"CLK": 2.0, "CKN": 1.4, "CLKB": 2.6, "CKP": 2.1}
 
-# measures echoed per combination, in this order
-MEASURES = (
-    "d_ckn_fall", "d_ckn_rise", "d_ckp_rise", "d_ckp_fall",
-    "e_ckn_rise", "e_ckn_fall", "e_ckp_rise", "e_ckp_fall",
-    "i_driver", "i_tree",
-)
+# Hold search. The clock runs at a 2 ns period, so that the master is written in full
+# before the edge under test, and the data moves back to its old value this long after
+# that edge's source edge. The first step tries the top, twice the R16 budget, and a
+# combination that fails there is not searched further.
+SEARCH_PERIOD_NS = 2.0
+SEARCH_TOP_NS = 0.60
+SEARCH_STEPS = 5
+SEARCH_EDGE_NS = bank.source_edge(0) + SEARCH_PERIOD_NS
+SEARCH_READ_NS = SEARCH_EDGE_NS + 0.75 * SEARCH_PERIOD_NS - bank.READ_AHEAD_NS
+SEARCH_STOP_NS = SEARCH_READ_NS + bank.READ_AHEAD_NS / 2
 
-RESULT_TAG = "sizing"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class StudyError(Exception):
-    pass
+RESULT_TAG = "point"
 
 
 @dataclass(frozen=True, order=True)
 class Sizing:
     ckn_n: int
     ckn_p: int
+    clkb_n: int
+    clkb_p: int
     ckp_n: int
     ckp_p: int
 
     def __str__(self):
-        return f"ckn_n={self.ckn_n} ckn_p={self.ckn_p} ckp_n={self.ckp_n} ckp_p={self.ckp_p}"
+        return " ".join(f"{field.name}={getattr(self, field.name)}" for field in fields(self))
+
+    def pair(self, stage):
+        return getattr(self, f"{stage}_n"), getattr(self, f"{stage}_p")
 
 
-@dataclass(frozen=True)
-class Figures:
-    clk_to_ckn_ps: float
-    clk_to_ckp_ps: float
-    ckn_balance_pct: float
-    ckp_balance_pct: float
-    driver_energy_fj: float
-    tree_energy_fj: float
-
-    @property
-    def worst_delay_ps(self):
-        return max(self.clk_to_ckn_ps, self.clk_to_ckp_ps)
-
-    @property
-    def worst_balance_pct(self):
-        return max(self.ckn_balance_pct, self.ckp_balance_pct)
-
-
-@dataclass(frozen=True)
-class Row:
-    sizing: Sizing
-    tt: Figures
-    ss: Figures
-
-    @property
-    def worst_delay_ps(self):
-        return self.ss.worst_delay_ps
-
-    @property
-    def worst_balance_pct(self):
-        return max(self.tt.worst_balance_pct, self.ss.worst_balance_pct)
-
-    @property
-    def driver_energy_fj(self):
-        return self.tt.driver_energy_fj
-
-    @property
-    def total_energy_fj(self):
-        return self.tt.driver_energy_fj + self.tt.tree_energy_fj
-
-
-@dataclass(frozen=True)
-class Limits:
-    max_delay_ps: float = 200.0
-    max_balance_pct: float = 10.0
+PARAMETERS = tuple(field.name for field in fields(Sizing))
 
 
 def combinations(grid):
-    return [Sizing(*values) for values in itertools.product(*(grid[name] for name in DEFAULT_GRID))]
+    return [Sizing(*ckn, *clkb, *ckp) for ckn, clkb, ckp in itertools.product(*(grid[stage] for stage in STAGES))]
 
 
-def junctions(width):
-    """Drain and source area and perimeter of one finger, half a shared column each."""
-    column = rules.GATE_PITCH - rules.GATE_LENGTH
-    return column / 2 * width, column + width
+# netlists
+
+def driver_subcircuit(wiring):
+    """swb_ckdrv_1 with finger counts from the parameters, finger junctions and the drawn wiring."""
+    lines = [
+        "* swb_ckdrv_1 with finger counts from parameters",
+        ".subckt swb_ckdrv_1 CLK CKN CKP VPWR VGND",
+    ]
+    for stage, gate in STAGES.items():
+        for kind, model, width, rail in (("n", rules.NFET, N_WIDTH, "VGND"), ("p", rules.PFET, P_WIDTH, "VPWR")):
+            area, perimeter = junctions(width)
+            lines.append(f"x{stage}_{kind} {stage.upper()} {gate} {rail} {rail} {model} w={width:g} "
+                         f"l={rules.GATE_LENGTH:g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} "
+                         f"ps={perimeter:.6g} m={{{stage}_{kind}}}")
+    lines += [f"cwire_{net.lower()} {net} VGND {value:g}f" for net, value in wiring.items() if value]
+    lines += [".ends", ""]
+    return "\n".join(lines)
 
 
-def device_line(name, drain, gate, source, body, model, width, fingers):
-    area, perimeter = junctions(width)
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={rules.GATE_LENGTH:g} "
-            f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} m={{{fingers}}}")
+def study_cells(core=EXTRACTED_CORE, driver=None, wiring=DEFAULT_WIRING):
+    """The extracted core and either a fixed driver netlist or the parameterised one."""
+    core = Path(core)
+    if not core.is_file():
+        raise StudyError(f"extracted netlist {core} not found; run signoff extract first")
+    if driver is None:
+        return core.read_text() + "\n" + driver_subcircuit(wiring)
+    driver = Path(driver)
+    if not driver.is_file():
+        raise StudyError(f"driver netlist {driver} not found")
+    return core.read_text() + "\n" + driver.read_text()
 
 
 # deck writer
 
-def write_deck(corner, sizings, wiring, models):
+def search_source(bit):
+    """Data of the hold search: written old, then new, then back to old at hold_delay after the source edge."""
+    old = bit % 2
+    new = 1 - old
+    half = bank.EDGE_NS / 2
+    first = bank.source_edge(0) + bank.DATA_DELAY_NS
+    second = SEARCH_EDGE_NS
+
+    def level(value):
+        return "{vdd*search}" if value else "0"
+
+    points = [
+        f"0 {level(old)}",
+        f"{first - half:g}n {level(old)}",
+        f"{first + half:g}n {level(new)}",
+        f"{{{second - half:g}n+hold_delay}} {level(new)}",
+        f"{{{second + half:g}n+hold_delay}} {level(old)}",
+    ]
+    return f"vs{bit} s{bit} 0 pwl({' '.join(points)})"
+
+
+def data_lines():
+    lines = []
+    for bit in range(bank.BITS):
+        lines.append(bank.data_source(bit, node=f"s{bit}", gate="1-search"))
+        lines.append(search_source(bit))
+    return lines
+
+
+def write_deck(corner, sizings, models, search, cells="cells.spice"):
     if not sizings:
         raise StudyError("no combinations to run")
     first = sizings[0]
+    parameters = [(name, getattr(first, name)) for name in PARAMETERS]
+    parameters += [("search", 0), ("hold_delay", "0")]
+    title = f"swb_ckdrv_1 sizing on six extracted swb_dice_1 at {corner.name}, {len(sizings)} combinations"
     lines = [
-        f"swb_ckdrv_1 finger-count sweep at {corner.name}, {len(sizings)} combinations",
-        "",
-        f".lib {models} {corner.name}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        f".param ckn_n={first.ckn_n} ckn_p={first.ckn_p} ckp_n={first.ckp_n} ckp_p={first.ckp_p}",
-        "",
-        "* supplies, the tree inverter on its own",
-        "vpwr vpwr 0 {vdd}",
-        "vtree vtree 0 {vdd}",
-        "",
-        "* reference tree inverter from an ideal 1 GHz clock",
-        f"vsrc src 0 pulse(0 {{vdd}} 0.2n 30p 30p {PERIOD_NS / 2 - 0.03:g}n {PERIOD_NS:g}n)",
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        "",
-        "* driver with the junctions of our layout",
-        device_line("xckn_n", "ckn", "clk", "0", "0", rules.NFET, N_WIDTH, "ckn_n"),
-        device_line("xckn_p", "ckn", "clk", "vpwr", "vpwr", rules.PFET, P_WIDTH, "ckn_p"),
-        device_line("xckp_n", "ckp", "ckn", "0", "0", rules.NFET, N_WIDTH, "ckp_n"),
-        device_line("xckp_p", "ckp", "ckn", "vpwr", "vpwr", rules.PFET, P_WIDTH, "ckp_p"),
-        "",
-        "* six cores' clock load and the wiring of the current layout",
-        f"cwire_clk clk 0 {wiring['clk']:g}f",
-        f"cload_ckn ckn 0 {CLOCK_LOAD_FF + wiring['ckn']:g}f",
-        f"cload_ckp ckp 0 {CLOCK_LOAD_FF + wiring['ckp']:g}f",
-        "",
-        # constants live in the const plot, so they survive destroy and reset
-        ".csparam vmid = {vdd * 0.5}",
-        ".csparam vlow = {vdd * 0.1}",
-        ".csparam vhigh = {vdd * 0.9}",
-        *(f".csparam used_{name} = {{{name}}}" for name in DEFAULT_GRID),
-        f".tran 2p {4 * PERIOD_NS + 0.2:g}n",
+        *bank.circuit(corner, models, title, cells, parameters=parameters, data=data_lines()),
         "",
         ".control",
+        "set num_threads=1",
     ]
-    for sizing in sizings:
-        lines += control_block(sizing)
+    for index, sizing in enumerate(sizings):
+        lines += point_block(index, sizing, search)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def control_block(sizing):
-    start, stop = f"{2 * PERIOD_NS + 0.2:g}n", f"{4 * PERIOD_NS + 0.2:g}n"
-    fields = " ".join(f"{name}=$&used_{name}" for name in DEFAULT_GRID)
-    fields += " " + " ".join(f"{name}=$&{name}" for name in MEASURES)
-    return [
-        *(f"alterparam {name}={getattr(sizing, name)}" for name in DEFAULT_GRID),
+def point_block(index, sizing, search):
+    tag = f"{RESULT_TAG}{index}"
+    fields_text = " ".join(f"{name}={getattr(sizing, name)}" for name in PARAMETERS)
+    lines = [
+        "",
+        f"* combination {index}: {sizing}",
+        *(f"alterparam {name}={getattr(sizing, name)}" for name in PARAMETERS),
+        "alterparam search=0",
         "reset",
-        "save clk ckn ckp vpwr#branch vtree#branch",
-        "run",
-        "meas tran d_ckn_fall trig v(clk) val=vmid rise=3 targ v(ckn) val=vmid fall=3",
-        "meas tran d_ckn_rise trig v(clk) val=vmid fall=3 targ v(ckn) val=vmid rise=3",
-        "meas tran d_ckp_rise trig v(clk) val=vmid rise=3 targ v(ckp) val=vmid rise=3",
-        "meas tran d_ckp_fall trig v(clk) val=vmid fall=3 targ v(ckp) val=vmid fall=3",
-        "meas tran e_ckn_rise trig v(ckn) val=vlow rise=3 targ v(ckn) val=vhigh rise=3",
-        "meas tran e_ckn_fall trig v(ckn) val=vhigh fall=3 targ v(ckn) val=vlow fall=3",
-        "meas tran e_ckp_rise trig v(ckp) val=vlow rise=3 targ v(ckp) val=vhigh rise=3",
-        "meas tran e_ckp_fall trig v(ckp) val=vhigh fall=3 targ v(ckp) val=vlow fall=3",
-        f"meas tran i_driver avg i(vpwr) from={start} to={stop}",
-        f"meas tran i_tree avg i(vtree) from={start} to={stop}",
-        f'echo "{RESULT_TAG} {fields}"',
-        "destroy all",
+        f'echo "sizing {index} {fields_text}"',
+        *bank.toggling_block(tag=tag, run=f"tran 2p {bank.stop_time():g}n"),
+    ]
+    if search:
+        lines += search_block(index)
+    return lines
+
+
+def search_block(index):
+    """Bisection of the data's return time in a .control loop; the first step tries the top."""
+    reads = [f"meas tran h{bit} find v(q{bit}) at={SEARCH_READ_NS:g}n" for bit in range(bank.BITS)]
+    values = " ".join(f"q{bit}=$&h{bit}" for bit in range(bank.BITS))
+    # the bit kept is the one written at the first edge: 1 on even bits, 0 on odd ones
+    kept = " & ".join(f"h{bit} {'gt' if bit % 2 == 0 else 'lt'} vmid" for bit in range(bank.BITS))
+    return [
+        "* hold search",
+        "alterparam search=1",
+        f"alterparam period={SEARCH_PERIOD_NS:g}n",
+        "let hold_low = 0",
+        f"let hold_high = {SEARCH_TOP_NS:g}e-9",
+        "let hold_try = hold_high",
+        "let hold_step = 0",
+        f"while hold_step <= {SEARCH_STEPS}",
+        "  alterparam hold_delay=$&hold_try",
+        "  reset",
+        f"  save {' '.join(f'q{bit}' for bit in range(bank.BITS))}",
+        f"  tran 2p {SEARCH_STOP_NS:g}n",
+        *(f"  {line}" for line in reads),
+        f'  echo "hold {index} step=$&hold_step delay=$&hold_try {values}"',
+        f"  if {kept}",
+        "    let hold_high = hold_try",
+        "  else",
+        "    let hold_low = hold_try",
+        "  end",
+        "  destroy all",
+        "  if hold_step = 0 & hold_low > 0",
+        "    break",
+        "  end",
+        "  let hold_try = (hold_low + hold_high) / 2",
+        "  let hold_step = hold_step + 1",
+        "end",
+        "alterparam search=0",
+        f"alterparam period={bank.PERIOD_NS:g}n",
     ]
 
 
 # parsing
 
-def result_pattern():
-    names = [*DEFAULT_GRID, *MEASURES]
-    return re.compile(rf"{RESULT_TAG} " + " ".join(rf"{name}=(?P<{name}>\S*)" for name in names) + r"\s*")
+SIZING_PATTERN = re.compile(r"sizing (?P<index>\d+) " + " ".join(rf"{name}=(?P<{name}>\S*)" for name in PARAMETERS))
+HOLD_PATTERN = re.compile(r"hold (?P<index>\d+) step=(?P<step>\S*) delay=(?P<delay>\S*) "
+                          + " ".join(rf"q{bit}=(?P<q{bit}>\S*)" for bit in range(bank.BITS)))
 
 
-def number(text, name, where):
-    if not re.fullmatch(NUMBER, text):
-        raise StudyError(f"{where}: {name} is {text!r}, not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise StudyError(f"{where}: {name} is {text!r}, not a finite number")
-    return value
+@dataclass(frozen=True)
+class Search:
+    """The steps of one hold search, as (delay in s, passed)."""
+    steps: tuple
+
+    @property
+    def decided(self):
+        return bool(self.steps) and self.steps[0][1]
+
+    @property
+    def earliest_s(self):
+        """The earliest return of the data that still kept the bit; None where the top failed."""
+        if not self.decided:
+            return None
+        return min(delay for delay, passed in self.steps if passed)
+
+    @property
+    def latest_failing_s(self):
+        failing = [delay for delay, passed in self.steps if not passed]
+        return max(failing) if failing else 0.0
 
 
-def finger_count(text, name, where):
-    value = number(text, name, where)
-    if value != int(value) or value <= 0:
-        raise StudyError(f"{where}: {name} is {text!r}, not a finger count")
-    return int(value)
+def kept_bits(values, vdd, where):
+    """True when every Q kept the bit of the first edge, False when any took the returned one."""
+    kept = True
+    for bit, value in enumerate(values):
+        read = bank.read_bit(value, vdd)
+        if read is None:
+            raise StudyError(f"{where}: q{bit} is {value:g} V, on the threshold")
+        kept &= read == 1 - bit % 2
+    return kept
 
 
-def figures(measures, vdd, where="result"):
-    """Delays, balance and energy per cycle from one combination's measures in SI units."""
-    for name in MEASURES[:8]:
-        if measures[name] <= 0:
-            raise StudyError(f"{where}: {name} is {measures[name]:g} s, a delay or edge must be positive")
-    for name in ("i_driver", "i_tree"):
-        if measures[name] >= 0:
-            raise StudyError(f"{where}: {name} is {measures[name]:g} A, a supply must source current")
+def replay(steps, vdd, where, top=SEARCH_TOP_NS * 1e-9, count=SEARCH_STEPS):
+    """Checks that the echoed steps follow the bisection, and returns the search."""
+    if not steps:
+        raise StudyError(f"{where}: no hold search")
+    stopped = not kept_bits(steps[0][2], vdd, f"{where} hold step 0")
+    due = 1 if stopped else count + 1
+    if len(steps) != due:
+        raise StudyError(f"{where}: hold search has {len(steps)} steps, not {due}")
+    low, high, trial = 0.0, top, top
+    outcome = []
+    for step, (number_, delay, values) in enumerate(steps):
+        if number_ != step:
+            raise StudyError(f"{where}: hold step {number_} where {step} was due")
+        if abs(delay - trial) > 1e-6 * top:
+            raise StudyError(f"{where}: hold step {step} tried {delay:g} s, the bisection was due at {trial:g} s")
+        passed = kept_bits(values, vdd, f"{where} hold step {step}")
+        outcome.append((delay, passed))
+        if passed:
+            high = delay
+        else:
+            low = delay
+        trial = (low + high) / 2
+    return Search(tuple(outcome))
 
-    def balance(rise, fall):
-        return abs(rise - fall) / (rise + fall) * 200
 
-    def energy(current):
-        return -current * vdd * PERIOD_NS * 1e-9 * 1e15
-
-    return Figures(
-        clk_to_ckn_ps=max(measures["d_ckn_fall"], measures["d_ckn_rise"]) * 1e12,
-        clk_to_ckp_ps=max(measures["d_ckp_rise"], measures["d_ckp_fall"]) * 1e12,
-        ckn_balance_pct=balance(measures["e_ckn_rise"], measures["e_ckn_fall"]),
-        ckp_balance_pct=balance(measures["e_ckp_rise"], measures["e_ckp_fall"]),
-        driver_energy_fj=energy(measures["i_driver"]),
-        tree_energy_fj=energy(measures["i_tree"]),
-    )
-
-
-def parse_results(text, expected_combinations, vdd):
-    """Figures per combination from ngspice's standard output of one corner's deck."""
-    expected = list(expected_combinations)
-    asked = set(expected)
-    pattern = result_pattern()
-    results = {}
-    failed = []
+def parse_points(text, sizings, vdd, search):
+    """Bank figures and hold search of each combination from one corner's standard output."""
+    if not text.strip():
+        raise StudyError("ngspice printed nothing")
+    named = {}
+    holds = {index: [] for index in range(len(sizings))}
     for line_number, line in enumerate(text.splitlines(), 1):
-        where = f"line {line_number}"
         stripped = line.strip()
+        where = f"line {line_number}"
+        kind = stripped.split()[0] if stripped else ""
+        if kind == "sizing":
+            match = SIZING_PATTERN.fullmatch(stripped)
+            if not match:
+                raise StudyError(f"{where}: garbled result line {stripped!r}")
+            index = int(match["index"])
+            sizing = Sizing(*(int(number(match[name], name, where)) for name in PARAMETERS))
+            if index >= len(sizings) or sizings[index] != sizing:
+                raise StudyError(f"{where}: combination {index} ({sizing}) was not asked for")
+            if index in named:
+                raise StudyError(f"{where}: combination {index} reported twice")
+            named[index] = sizing
+        elif kind == "hold":
+            match = HOLD_PATTERN.fullmatch(stripped)
+            if not match:
+                raise StudyError(f"{where}: garbled result line {stripped!r}")
+            index = int(match["index"])
+            if index not in holds:
+                raise StudyError(f"{where}: combination {index} was not asked for")
+            step = number(match["step"], "step", where)
+            values = [number(match[f"q{bit}"], f"q{bit}", where) for bit in range(bank.BITS)]
+            holds[index].append((int(step), number(match["delay"], "delay", where), values))
 
-        # a failed measure prints this line before its combination's echo
-        if stripped.startswith("meas ") and stripped.endswith("failed!"):
-            failed.append(stripped)
-            continue
-        if not stripped.startswith(RESULT_TAG + " "):
-            continue
-
-        match = pattern.fullmatch(stripped)
-        if not match:
-            raise StudyError(f"{where}: garbled result line {stripped!r}")
-        sizing = Sizing(*(finger_count(match[name], name, where) for name in DEFAULT_GRID))
-        where = f"{where} ({sizing})"
-        if failed:
-            name = failed[0].split()[2]
-            if name in MEASURES and not match[name]:
-                raise StudyError(f"{where}: failed measure: {failed[0]}")
-            raise StudyError(f"{where}: failed measure before this line, of a combination with no "
-                             f"result line of its own: {failed[0]}")
-        measures = {name: number(match[name], name, where) for name in MEASURES}
-        if sizing not in asked:
-            raise StudyError(f"{where}: combination was not asked for")
-        if sizing in results:
-            raise StudyError(f"{where}: combination reported twice")
-        results[sizing] = figures(measures, vdd, where)
-
-    if failed:
-        raise StudyError(f"failed measure after the last result line: {failed[0]}")
-    missing = [sizing for sizing in expected if sizing not in results]
+    missing = [index for index in range(len(sizings)) if index not in named]
     if missing:
-        shown = ", ".join(f"({sizing})" for sizing in missing[:3])
-        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
-        raise StudyError(f"{len(results)} result lines for {len(expected)} combinations, "
-                         f"missing {shown}{more}")
+        raise StudyError(f"no result for combination {missing[0]} ({sizings[missing[0]]})"
+                         + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    results = {}
+    for index, sizing in enumerate(sizings):
+        where = f"combination {index} ({sizing})"
+        try:
+            figures = bank.figures(bank.parse_results(text, runs=("toggling",), tag=f"{RESULT_TAG}{index}"), vdd)
+        except StudyError as error:
+            raise StudyError(f"{where}: {error}") from None
+        if search:
+            hold = replay(holds[index], vdd, where)
+        elif holds[index]:
+            raise StudyError(f"{where}: hold search that was not asked for")
+        else:
+            hold = None
+        results[sizing] = (figures, hold)
     return results
-
-
-def check_errors(text, corner):
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        more = f" and {len(errors) - 1} more" if len(errors) > 1 else ""
-        raise StudyError(f"{corner}: ngspice reported {errors[0]!r}{more}")
 
 
 # ranking
 
+@dataclass(frozen=True)
+class Limits:
+    max_balance_pct: float = 15.0
+    max_sum_ps: float = 300.0
+    max_wrong: int = 0
+
+
+@dataclass(frozen=True)
+class Row:
+    sizing: Sizing
+    tt: object
+    ss: object
+    search: Search
+
+    @property
+    def wrong(self):
+        return max(self.tt.wrong, self.ss.wrong)
+
+    def balances(self):
+        """Each phase's rise and fall mismatch at each corner, in the worst cycle."""
+        return {f"{phase} {name}": getattr(figures, f"{phase}_balance_pct")
+                for name, figures in (("tt", self.tt), ("ss", self.ss)) for phase in ("ckn", "ckp")}
+
+    @property
+    def worst_balance_pct(self):
+        return max(self.balances().values())
+
+    @property
+    def sum_ps(self):
+        """R16 sum at ss: the earliest data return that keeps every bit, from the source edge."""
+        earliest = self.search.earliest_s if self.search else None
+        return None if earliest is None else earliest * 1e12
+
+    @property
+    def hold_ps(self):
+        if self.sum_ps is None:
+            return None
+        return self.sum_ps - self.ss.tree_ps - self.ss.closed_50_ps
+
+    @property
+    def energy_fj(self):
+        return self.tt.total_fj
+
+
 def merge(tt, ss):
     if set(tt) != set(ss):
         raise StudyError("tt and ss results cover different combinations")
-    return [Row(sizing, tt[sizing], ss[sizing]) for sizing in sorted(tt)]
+    return [Row(sizing, tt[sizing][0], ss[sizing][0], ss[sizing][1]) for sizing in sorted(tt)]
 
 
-def meets(row, limits):
-    return row.worst_delay_ps <= limits.max_delay_ps and row.worst_balance_pct <= limits.max_balance_pct
+def misses(row, limits, corners=("tt", "ss")):
+    """The limits that a combination misses, in words; empty when it meets all.
+
+    corners names the corners whose wrong samples count.
+    """
+    found = []
+    for corner in corners:
+        wrong = getattr(row, corner).wrong
+        if wrong > limits.max_wrong:
+            found.append(f"{wrong} wrong at {corner}")
+    if row.worst_balance_pct > limits.max_balance_pct:
+        found.append(f"balance {row.worst_balance_pct:.1f} %")
+    if row.sum_ps is None:
+        found.append("sum over the search top")
+    elif row.sum_ps > limits.max_sum_ps:
+        found.append(f"sum {row.sum_ps:.1f} ps")
+    return found
 
 
-def rank(rows):
-    return sorted(rows, key=lambda row: (row.total_energy_fj, row.driver_energy_fj, row.worst_delay_ps))
+def least_energy(rows):
+    """The row of least energy at tt; ties go to the smaller sum and then the smaller sizing."""
+    if not rows:
+        return None
+    return min(rows, key=lambda row: (row.energy_fj, row.sum_ps if row.sum_ps is not None else float("inf"),
+                                      row.sizing))
 
 
-def fastest(rows, count=10):
-    return sorted(rows, key=lambda row: (row.worst_delay_ps, row.total_energy_fj))[:count]
+def choose(rows, limits):
+    """Least energy among the rows that meet every limit.
+
+    Where no row is right at ss, the rows that meet every other limit compete on energy
+    alone, and the report says so.
+    """
+    passing = [row for row in rows if not misses(row, limits)]
+    if passing:
+        return least_energy(passing)
+    return least_energy([row for row in rows if not misses(row, limits, corners=("tt",))])
+
+
+def without_balance(rows, limits):
+    """The row that choose() picks when the balance limit is dropped."""
+    loose = Limits(float("inf"), limits.max_sum_ps, limits.max_wrong)
+    return choose(rows, loose)
+
+
+def neighbours(rows, chosen, grid):
+    """Rows one grid step away from the chosen one in one stage."""
+    found = []
+    for row in rows:
+        steps = 0
+        for stage in STAGES:
+            pairs = list(grid[stage])
+            distance = abs(pairs.index(row.sizing.pair(stage)) - pairs.index(chosen.sizing.pair(stage)))
+            steps += distance
+        if steps == 1:
+            found.append(row)
+    return found
 
 
 # running
 
-def environment(folder):
-    # ngspice finds .spiceinit through SPICE_USERINIT_DIR. The sky130 models need hsa mode.
-    (folder / ".spiceinit").write_text("\n".join([
-        "set num_threads=1",
-        "set ng_nomodcheck",
-        "set norefvalue",
-        "set ngbehavior=hsa",
-        "",
-    ]))
-    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+def run_corner(corner, sizings, folder, models, cells, search):
+    deck = write_deck(corner, sizings, models, search)
+    seconds = run_ngspice(deck, folder, f"{corner.name}: ", {"cells.spice": cells})
 
-
-def kit_models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
-def run_ngspice(deck, folder, where, files=None):
-    """Run one deck in its own folder, standard output to run.log; returns the seconds taken."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in (files or {}).items():
-        (folder / name).write_text(text)
-    (folder / "deck.sp").write_text(deck)
-
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as out, open(folder / "errors.log", "w") as err:
-        process = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment(folder),
-                                 stdout=out, stderr=err, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    if process.returncode != 0:
-        raise StudyError(f"{where}ngspice exited with {process.returncode}, see {folder / 'errors.log'}")
-    return seconds
-
-
-def run_corner(corner, sizings, wiring, folder, models):
-    seconds = run_ngspice(write_deck(corner, sizings, wiring, models), folder, f"{corner.name}: ")
-
-    # read the standard output first, since it names the combination that failed
     try:
-        results = parse_results((folder / "run.log").read_text(), sizings, corner.vdd)
+        results = parse_points((folder / "run.log").read_text(), sizings, corner.vdd, search)
     except StudyError as error:
         raise StudyError(f"{corner.name}: {error}, see {folder / 'run.log'}") from None
     check_errors((folder / "errors.log").read_text(), corner.name)
     return results, seconds
 
 
-def run_corners(run_one, jobs, models):
-    """run_one(name, corner) for every corner in a pool; all failures are raised together."""
-    if not Path(models).is_file():
-        raise StudyError(f"model library {models} not found, check PDK_ROOT")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_one, name, corner) for name, corner in CORNERS.items()}
-        outcomes = {}
-        errors = []
-        for name, future in futures.items():
-            try:
-                outcomes[name] = future.result()
-            except StudyError as error:
-                errors.append(str(error))
-    if errors:
-        raise StudyError("\n".join(errors))
-    return outcomes
-
-
-def run_study(sizings, wiring, out, jobs, models):
-    return run_corners(lambda name, corner: run_corner(corner, sizings, wiring, out / name, models),
+def run_study(sizings, out, jobs, models, cells):
+    return run_corners(lambda name, corner: run_corner(corner, sizings, out / name, models, cells, name == "ss"),
                        jobs, models)
+
+
+def read_study(sizings, out):
+    """The results of an earlier run, read again from its logs."""
+    outcomes = {}
+    for name, corner in CORNERS.items():
+        log = out / name / "run.log"
+        if not log.is_file():
+            raise StudyError(f"{name}: no log {log} of an earlier run")
+        try:
+            outcomes[name] = (parse_points(log.read_text(), sizings, corner.vdd, name == "ss"), 0.0)
+        except StudyError as error:
+            raise StudyError(f"{name}: {error}, see {log}") from None
+    return outcomes
 
 
 # report
 
 HEADER = [
-    "inverter 1  inverter 2  CLK to CKN  CLK to CKP  worst balance   energy at tt (fJ)",
-    "   n    p     n    p    at ss (ps)  at ss (ps)  tt (%)  ss (%)   driver  with tree",
+    " CKN    CLKB   CKP    wrong    balance tt   balance ss    ss (ps)                   tt (fJ)",
+    " n  p   n  p   n  p   tt ss    CKN   CKP    CKN   CKP    tree  closed  hold   sum   driver    bank",
 ]
 
 
 def format_row(row):
     s = row.sizing
-    return (f"{s.ckn_n:4d} {s.ckn_p:4d}  {s.ckp_n:4d} {s.ckp_p:4d}    "
-            f"{row.ss.clk_to_ckn_ps:10.1f}  {row.ss.clk_to_ckp_ps:10.1f}  "
-            f"{row.tt.worst_balance_pct:6.1f}  {row.ss.worst_balance_pct:6.1f}  "
-            f"{row.driver_energy_fj:7.1f}  {row.total_energy_fj:9.1f}")
+    b = row.balances()
+    fingers = (f"{s.ckn_n:2d} {s.ckn_p:2d}  {s.clkb_n:2d} {s.clkb_p:2d}  {s.ckp_n:2d} {s.ckp_p:2d}" if s.ckn_n
+               else f"{'fixed netlist':^19}")
+    hold = "-" if row.hold_ps is None else f"{row.hold_ps:.1f}"
+    total = "over" if row.sum_ps is None else f"{row.sum_ps:.1f}"
+    return (f"{fingers}  "
+            f"{row.tt.wrong:3d} {row.ss.wrong:2d}  {b['ckn tt']:5.1f} {b['ckp tt']:5.1f}  "
+            f"{b['ckn ss']:5.1f} {b['ckp ss']:5.1f}  {row.ss.tree_ps:6.1f} {row.ss.closed_50_ps:7.1f} "
+            f"{hold:>5} {total:>6}  {row.tt.driver_fj:6.1f}  {row.energy_fj:6.1f}")
 
 
 def format_table(rows):
@@ -429,33 +501,62 @@ def format_table(rows):
     return "\n".join([*HEADER, *(format_row(row) for row in rows)])
 
 
-def report(rows, limits, wiring, outcomes, command):
-    passing = rank([row for row in rows if meets(row, limits)])
+def report(rows, limits, grid, wiring, outcomes, command, fixed_driver=None):
     tt, ss = CORNERS["tt"], CORNERS["ss"]
-    nfet_area, nfet_perimeter = junctions(N_WIDTH)
-    pfet_area, pfet_perimeter = junctions(P_WIDTH)
+    passing = sorted([row for row in rows if not misses(row, limits)], key=lambda row: row.energy_fj)
+    chosen = choose(rows, limits)
+    loose = without_balance(rows, limits)
+    if fixed_driver:
+        driver = f"The driver is the fixed netlist {fixed_driver}."
+    else:
+        wires = ", ".join(f"{value:g} fF on {net}" for net, value in wiring.items())
+        driver = (f"The driver is its schematic with finger junctions, n fingers {N_WIDTH:g} um and p fingers "
+                  f"{P_WIDTH:g} um wide, and the wiring of the drawn layout ({wires}).")
     lines = [
-        "swb_ckdrv_1 finger-count sweep",
+        "swb_ckdrv_1 sizing on six extracted swb_dice_1",
         f"command: {command}",
         "",
-        f"Corners are tt ({tt.vdd:g} V, {tt.temp:g} C) and ss ({ss.vdd:g} V, {ss.temp:g} C), "
-        f"with {CLOCK_LOAD_FF:g} fF of clock load on CKN and on CKP.",
-        f"Wiring adds {wiring['clk']:g} fF on CLK, {wiring['ckn']:g} fF on CKN and {wiring['ckp']:g} fF on CKP. "
-        "These are estimates from the Magic extraction of the current layout.",
-        f"Each finger's drain and source have {nfet_area:.5g} um2 and {nfet_perimeter:.5g} um (n) "
-        f"or {pfet_area:.5g} um2 and {pfet_perimeter:.5g} um (p) of junction.",
-        f"A combination meets the targets with both delays at most {limits.max_delay_ps:g} ps at ss "
-        f"and all four balances at most {limits.max_balance_pct:g} % at tt and ss.",
-        *(f"{name} ran {len(rows)} combinations in {seconds:.0f} s." for name, (_, seconds) in outcomes.items()),
+        f"Corners are tt ({tt.vdd:g} V, {tt.temp:g} C) and ss ({ss.vdd:g} V, {ss.temp:g} C), at 1 GHz.",
+        "The cores are the netlist that signoff extract wrote, with their wiring and junctions. " + driver,
+        f"Data changes {bank.DATA_DELAY_NS:g} ns after each source edge that makes CLK rise; "
+        f"{bank.SAMPLED} cycles of six bits are read.",
+        "The sum is the earliest time after the source edge at which the data may change back and every bit "
+        "still keeps the value written at that edge, found at ss by a bisection of "
+        f"{SEARCH_STEPS} steps below {SEARCH_TOP_NS * 1e3:g} ps (to {SEARCH_TOP_NS * 1e3 / 2 ** SEARCH_STEPS:.1f} ps). "
+        "It stands for the tree delay, CLK to masters closed and hold together; "
+        "hold is the sum less the other two.",
+        f"A combination passes with no wrong sample at tt and ss, every balance at most {limits.max_balance_pct:g} % "
+        f"and a sum of at most {limits.max_sum_ps:g} ps. Energy is per cycle at tt: the driver's own supply, and "
+        "the bank's with the cores and the tree inverter.",
+        *(f"{name} ran {len(rows)} combinations in {seconds:.0f} s." for name, (_, seconds) in outcomes.items()
+          if seconds),
         "",
-        f"Combinations that meet all targets, by energy at tt with the tree inverter ({len(passing)})",
-        format_table(passing),
-        "",
-        "The ten fastest combinations by the slower delay at ss, whatever their balance",
-        format_table(fastest(rows)),
-        "",
-        f"{len(rows)} combinations ran and {len(passing)} met the targets.",
     ]
+    if chosen and passing:
+        lines += ["Chosen: the passing combination of least energy", format_table([chosen]), ""]
+    elif chosen:
+        others = [row for row in rows if not misses(row, limits, corners=("tt",))]
+        wrong = sorted({row.ss.wrong for row in others})
+        counts = f"{wrong[0]}" if len(wrong) == 1 else f"{wrong[0]} to {wrong[-1]}"
+        lines += [f"No combination is right at ss. The {len(others)} that meet every other limit read {counts} of "
+                  f"{chosen.ss.samples} samples wrong there. Chosen: the least energy among them",
+                  format_table([chosen]), ""]
+    if chosen:
+        lines += ["Its neighbours, one grid step away in one stage", format_table(neighbours(rows, chosen, grid)), ""]
+        if loose and loose is not chosen:
+            lines += [f"Without the balance limit the least energy is {loose.energy_fj:.1f} fJ, "
+                      f"{chosen.energy_fj - loose.energy_fj:.1f} fJ below the chosen one:",
+                      format_table([loose]), ""]
+        elif loose is chosen:
+            lines += ["The balance limit costs no energy: the chosen combination is also the least "
+                      "without it.", ""]
+    else:
+        lines += ["No combination meets the limits at tt, the balance and the sum.", ""]
+    lines += [f"Passing combinations by energy ({len(passing)})", format_table(passing), ""]
+    failing = [row for row in rows if misses(row, limits)]
+    lines += [f"Failing combinations ({len(failing)})"]
+    lines += [f"{format_row(row)}   {'; '.join(misses(row, limits))}" for row in failing] or ["  (none)"]
+    lines += ["", f"{len(rows)} combinations ran and {len(passing)} passed."]
     return "\n".join(lines)
 
 
@@ -464,31 +565,37 @@ def report(rows, limits, wiring, outcomes, command):
 def parse_grid(overrides):
     grid = dict(DEFAULT_GRID)
     for item in overrides:
-        name, _, values = item.partition("=")
-        if name not in grid or not values:
-            raise StudyError(f"--grid {item!r}: give NAME=COUNT,COUNT,... with NAME one of {', '.join(grid)}")
-        try:
-            counts = tuple(int(value) for value in values.split(","))
-        except ValueError:
-            raise StudyError(f"--grid {item!r}: finger counts are whole numbers") from None
-        odd = [count for count in counts if count <= 0 or count % 2]
-        if odd:
-            raise StudyError(f"--grid {item!r}: finger counts are even and positive, not {odd}")
-        grid[name] = tuple(sorted(set(counts)))
+        stage, _, values = item.partition("=")
+        if stage not in grid or not values:
+            raise StudyError(f"--grid {item!r}: give STAGE=N:P,N:P,... with STAGE one of {', '.join(grid)}")
+        pairs = []
+        for value in values.split(","):
+            try:
+                n, p = (int(count) for count in value.split(":"))
+            except ValueError:
+                raise StudyError(f"--grid {item!r}: {value!r} is not a pair of finger counts N:P") from None
+            if min(n, p) <= 0 or n % 2 or p % 2:
+                raise StudyError(f"--grid {item!r}: finger counts are even and positive, not {value}")
+            pairs.append((n, p))
+        grid[stage] = tuple(pairs)
     return grid
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Finger-count sweep of swb_ckdrv_1 at tt and ss.")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, one per corner")
-    parser.add_argument("--grid", action="append", default=[], metavar="NAME=COUNTS",
-                        help="finger counts of one row, e.g. ckn_n=6,8 (names: " + ", ".join(DEFAULT_GRID) + ")")
-    parser.add_argument("--max-delay-ps", type=float, default=200.0)
-    parser.add_argument("--max-balance-pct", type=float, default=10.0)
-    parser.add_argument("--clk-wiring-ff", type=float, default=DEFAULT_WIRING["clk"])
-    parser.add_argument("--ckn-wiring-ff", type=float, default=DEFAULT_WIRING["ckn"])
-    parser.add_argument("--ckp-wiring-ff", type=float, default=DEFAULT_WIRING["ckp"])
+    parser = argparse.ArgumentParser(description="Sizing study of swb_ckdrv_1 on six extracted swb_dice_1.")
+    parser.add_argument("--jobs", type=int, default=len(CORNERS), help="ngspice processes at once, one per corner")
+    parser.add_argument("--grid", action="append", default=[], metavar="STAGE=N:P,...",
+                        help="finger pairs of one stage, e.g. ckp=4:6,4:8 (stages: " + ", ".join(STAGES) + ")")
+    parser.add_argument("--driver", type=Path,
+                        help="a fixed driver netlist, such as the extracted one, in place of the grid")
+    parser.add_argument("--core", type=Path, default=EXTRACTED_CORE)
+    parser.add_argument("--max-balance-pct", type=float, default=15.0)
+    parser.add_argument("--max-sum-ps", type=float, default=300.0)
+    for net in DEFAULT_WIRING:
+        parser.add_argument(f"--{net.lower()}-wiring-ff", type=float, default=DEFAULT_WIRING[net])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study" / "ckdrv_sizing")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="read the logs that an earlier run with the same grid left in --out")
     return parser.parse_args(argv)
 
 
@@ -499,20 +606,30 @@ def main(argv=None):
     try:
         if options.jobs < 1:
             raise StudyError("--jobs must be at least 1")
-        grid = parse_grid(options.grid)
+        wiring = {net: getattr(options, f"{net.lower()}_wiring_ff") for net in DEFAULT_WIRING}
+        if options.driver:
+            if options.grid:
+                raise StudyError("--driver runs one fixed netlist; leave out --grid")
+            # one combination whose finger counts are unused, printed as the fixed netlist
+            grid = {stage: ((0, 0),) for stage in STAGES}
+        else:
+            grid = parse_grid(options.grid)
         sizings = combinations(grid)
-        wiring = {"clk": options.clk_wiring_ff, "ckn": options.ckn_wiring_ff, "ckp": options.ckp_wiring_ff}
-        limits = Limits(options.max_delay_ps, options.max_balance_pct)
-        models = kit_models()
-
-        outcomes = run_study(sizings, wiring, options.out, min(options.jobs, len(CORNERS)), models)
+        limits = Limits(options.max_balance_pct, options.max_sum_ps)
+        if options.from_logs:
+            outcomes = read_study(sizings, options.out)
+        else:
+            cells = study_cells(options.core, options.driver, wiring)
+            jobs = min(options.jobs, len(CORNERS), os.cpu_count() or 1)
+            outcomes = run_study(sizings, options.out, jobs, kit_models(), cells)
         rows = merge(outcomes["tt"][0], outcomes["ss"][0])
     except StudyError as error:
         print(f"ckdrv_sizing: error: {error}", file=sys.stderr)
         return 1
 
     command = shlex.join([*given, *argv])
-    text = report(rows, limits, wiring, outcomes, command)
+    text = report(rows, limits, grid, wiring, outcomes, command, options.driver)
+    options.out.mkdir(parents=True, exist_ok=True)
     (options.out / "report.txt").write_text(text + "\n")
     print(text)
     return 0

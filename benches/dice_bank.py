@@ -11,9 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ckdrv_sizing import (  # noqa: E402
+from benches.spice import (  # noqa: E402
     CORNERS, TREE_N_WIDTH, TREE_P_WIDTH, StudyError, check_errors, junctions, number,
-    kit_models, run_corners, run_ngspice,
+    kit_models, run_corners, run_ngspice, wiring_ff,
 )
 from swathbank import rules  # noqa: E402
 from swathbank.cells import dice  # noqa: E402
@@ -22,6 +22,7 @@ from swathbank.cells.dice import junction_table  # noqa: E402
 
 CORE = ROOT / "cells" / "swb_dice_1.spice"
 DRIVER = ROOT / "cells" / "swb_ckdrv_1.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 
 BITS = 6
 PERIOD_NS = 1.0
@@ -58,6 +59,8 @@ CLOCK_MEASURES = (
 CLOCK_NAMES = tuple(name for name, *_ in CLOCK_MEASURES)
 LAGS = ("lag_rise", "lag_fall")
 RUNS = ("toggling", "held")
+# supply currents of the cores, the driver and the tree inverter
+ENERGY_NAMES = ("i_bank", "i_driver", "i_tree")
 
 RESULT_TAG = "dice_bank"
 
@@ -232,64 +235,99 @@ def bank_cells(core=CORE, driver=DRIVER):
 
 # deck writer
 
-def data_level(value, held):
+def data_level(value, held, gate=None):
     if value == held:
-        return "{vdd}" if value == "1" else "0"
-    return "{vdd*toggling}" if value == "1" else "{vdd*(1-toggling)}"
+        level = "vdd" if value == "1" else None
+    else:
+        level = "vdd*toggling" if value == "1" else "vdd*(1-toggling)"
+    if level is None:
+        return "0"
+    return f"{{{level}*({gate})}}" if gate else f"{{{level}}}"
 
 
-def data_source(bit):
-    points = [f"0 {data_level(WORDS[0][bit], HELD[bit])}"]
+def data_source(bit, node="0", gate=None):
+    """D<bit> after the words; gate scales every level, to switch the source off."""
+    points = [f"0 {data_level(WORDS[0][bit], HELD[bit], gate)}"]
     for index in range(1, len(WORDS)):
         before, after = WORDS[index - 1][bit], WORDS[index][bit]
         if before == after:
             continue
         middle = source_edge(index - 1) + DATA_DELAY_NS
-        points.append(f"{middle - EDGE_NS / 2:g}n {data_level(before, HELD[bit])}")
-        points.append(f"{middle + EDGE_NS / 2:g}n {data_level(after, HELD[bit])}")
-    return f"vd{bit} d{bit} 0 pwl({' '.join(points)})"
+        points.append(f"{middle - EDGE_NS / 2:g}n {data_level(before, HELD[bit], gate)}")
+        points.append(f"{middle + EDGE_NS / 2:g}n {data_level(after, HELD[bit], gate)}")
+    return f"vd{bit} d{bit} {node} pwl({' '.join(points)})"
 
 
-def write_deck(corner, models, cells="cells.spice"):
+def check_bits(bits):
     if len(WORDS) != SETTLING + SAMPLED + 1 or any(len(word) != BITS for word in WORDS):
         raise StudyError(f"the data table needs {SETTLING + SAMPLED + 1} words of {BITS} bits")
+    if not 1 <= bits <= BITS:
+        raise StudyError(f"the bank has 1 to {BITS} cores, not {bits}")
+
+
+def circuit(corner, models, title, cells="cells.spice", bits=BITS, spine_ff=0.0, parameters=(), data=None):
+    """Netlist lines up to the analysis: supplies, tree inverter, driver, cores and data.
+
+    The clock period is the parameter period, so that a run may stretch it with alterparam.
+    """
+    check_bits(bits)
+    if spine_ff < 0:
+        raise StudyError(f"spine capacitance {spine_ff:g} fF is negative")
     delay = source_edge(0) - EDGE_NS / 2
-    width = PERIOD_NS / 2 - EDGE_NS
-    lines = [
-        f"six swb_dice_1 on one swb_ckdrv_1 at {corner.name}, schematic with layout junctions",
+    spine = []
+    if spine_ff:
+        spine = ["* spine wiring on each phase",
+                 f"cspine_ckn ckn 0 {spine_ff:g}f",
+                 f"cspine_ckp ckp 0 {spine_ff:g}f", ""]
+    return [
+        title,
         "",
         f".lib {models} {corner.name}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         ".param toggling=1",
+        f".param period={PERIOD_NS:g}n",
+        *(f".param {name}={value}" for name, value in parameters),
         f".include {cells}",
         "",
-        "* supplies, the tree inverter on its own",
+        "* supplies, the driver and the tree inverter on their own",
         "vpwr vpwr 0 {vdd}",
+        "vdriver vdriver 0 {vdd}",
         "vtree vtree 0 {vdd}",
         "",
         "* reference tree inverter from an ideal 1 GHz clock; CLK rises on the source's falling edge",
-        f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p {width:g}n {PERIOD_NS:g}n)",
+        f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p "
+        f"{{period/2-{EDGE_NS * 1e3:g}p}} {{period}})",
         f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
         f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
         "",
         "* driver and cores",
-        "xdriver clk ckn ckp vpwr 0 swb_ckdrv_1",
-        *(f"xbit{bit} d{bit} ckn ckp q{bit} vpwr 0 swb_dice_1" for bit in range(BITS)),
-        *(f"cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(BITS)),
+        "xdriver clk ckn ckp vdriver 0 swb_ckdrv_1",
+        *(f"xbit{bit} d{bit} ckn ckp q{bit} vpwr 0 swb_dice_1" for bit in range(bits)),
+        *(f"cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(bits)),
         "",
+        *spine,
         f"* data {DATA_DELAY_NS:g} ns after each source edge that makes CLK rise, held at {HELD} when toggling=0",
-        *(data_source(bit) for bit in range(BITS)),
+        *(data or [data_source(bit) for bit in range(bits)]),
         "",
         # constants live in the const plot, so they survive destroy and reset
         ".csparam vmid = {vdd * 0.5}",
         ".csparam vlow = {vdd * 0.1}",
         ".csparam vhigh = {vdd * 0.9}",
+    ]
+
+
+def write_deck(corner, models, cells="cells.spice", bits=BITS, spine_ff=0.0):
+    title = f"{bits} swb_dice_1 on one swb_ckdrv_1 at {corner.name}"
+    lines = [
+        *circuit(corner, models, title, cells, bits, spine_ff),
         f".tran 2p {stop_time():g}n",
         "",
         ".control",
         "set num_threads=1",
-        *control_block(),
+        *toggling_block(bits),
+        "",
+        *held_block(),
         ".endc",
         ".end",
         "",
@@ -297,18 +335,18 @@ def write_deck(corner, models, cells="cells.spice"):
     return "\n".join(lines)
 
 
-def control_block():
+def toggling_block(bits=BITS, tag=RESULT_TAG, run="run"):
     start, stop = energy_window()
     window = f"from={start:g}n to={stop:g}n"
-    nodes = " ".join(f"q{bit}" for bit in range(BITS))
+    nodes = " ".join(f"q{bit}" for bit in range(bits))
     lines = [
         "* data toggling",
-        f"save src clk ckn ckp {nodes} vpwr#branch vtree#branch",
-        "run",
+        f"save src clk ckn ckp {nodes} vpwr#branch vdriver#branch vtree#branch",
+        run,
     ]
 
     # samples
-    for bit in range(BITS):
+    for bit in range(bits):
         for cycle, edge in enumerate(sampled_edges(), 1):
             lines.append(f"meas tran q{bit}_{cycle} find v(q{bit}) at={source_edge(edge + 1) - READ_AHEAD_NS:g}n")
 
@@ -321,29 +359,37 @@ def control_block():
 
     lines += [
         f"meas tran i_bank avg i(vpwr) {window}",
+        f"meas tran i_driver avg i(vdriver) {window}",
         f"meas tran i_tree avg i(vtree) {window}",
     ]
-    for bit in range(BITS):
+    for bit in range(bits):
         fields = " ".join(f"s{cycle}=$&q{bit}_{cycle}" for cycle in range(1, SAMPLED + 1))
-        lines.append(f'echo "{RESULT_TAG} samples bit={bit} {fields}"')
+        lines.append(f'echo "{tag} samples bit={bit} {fields}"')
     for cycle in range(1, SAMPLED + 1):
         fields = " ".join(f"{name}=$&{name}_{cycle}" for name in CLOCK_NAMES)
-        lines.append(f'echo "{RESULT_TAG} clock cycle={cycle} {fields}"')
+        lines.append(f'echo "{tag} clock cycle={cycle} {fields}"')
     lines += [
-        f'echo "{RESULT_TAG} energy run=toggling i_bank=$&i_bank i_tree=$&i_tree"',
-        "destroy all",
-        "",
-        "* data held",
-        "alterparam toggling=0",
-        "reset",
-        "save vpwr#branch vtree#branch",
-        "run",
-        f"meas tran i_bank_held avg i(vpwr) {window}",
-        f"meas tran i_tree_held avg i(vtree) {window}",
-        f'echo "{RESULT_TAG} energy run=held i_bank=$&i_bank_held i_tree=$&i_tree_held"',
+        f'echo "{tag} energy run=toggling i_bank=$&i_bank i_driver=$&i_driver i_tree=$&i_tree"',
         "destroy all",
     ]
     return lines
+
+
+def held_block(tag=RESULT_TAG):
+    start, stop = energy_window()
+    window = f"from={start:g}n to={stop:g}n"
+    return [
+        "* data held",
+        "alterparam toggling=0",
+        "reset",
+        "save vpwr#branch vdriver#branch vtree#branch",
+        "run",
+        f"meas tran i_bank_held avg i(vpwr) {window}",
+        f"meas tran i_driver_held avg i(vdriver) {window}",
+        f"meas tran i_tree_held avg i(vtree) {window}",
+        f'echo "{tag} energy run=held i_bank=$&i_bank_held i_driver=$&i_driver_held i_tree=$&i_tree_held"',
+        "destroy all",
+    ]
 
 
 # parsing
@@ -359,46 +405,52 @@ def field_pattern(names):
     return " ".join(rf"{name}=(?P<{name}>\S*)" for name in names)
 
 
-PATTERNS = {
-    "samples": re.compile(rf"{RESULT_TAG} samples bit=(?P<index>\d+) "
-                          + field_pattern([f"s{cycle}" for cycle in range(1, SAMPLED + 1)])),
-    "clock": re.compile(rf"{RESULT_TAG} clock cycle=(?P<index>\d+) " + field_pattern(CLOCK_NAMES)),
-    "energy": re.compile(rf"{RESULT_TAG} energy run=(?P<index>\w+) " + field_pattern(("i_bank", "i_tree"))),
-}
-
-EXPECTED = {
-    "samples": [str(bit) for bit in range(BITS)],
-    "clock": [str(cycle) for cycle in range(1, SAMPLED + 1)],
-    "energy": list(RUNS),
-}
+def patterns(tag):
+    tag = re.escape(tag)
+    return {
+        "samples": re.compile(rf"{tag} samples bit=(?P<index>\d+) "
+                              + field_pattern([f"s{cycle}" for cycle in range(1, SAMPLED + 1)])),
+        "clock": re.compile(rf"{tag} clock cycle=(?P<index>\d+) " + field_pattern(CLOCK_NAMES)),
+        "energy": re.compile(rf"{tag} energy run=(?P<index>\w+) " + field_pattern(ENERGY_NAMES)),
+    }
 
 
-def parse_results(text):
+def expected_lines(bits, runs):
+    return {
+        "samples": [str(bit) for bit in range(bits)],
+        "clock": [str(cycle) for cycle in range(1, SAMPLED + 1)],
+        "energy": list(runs),
+    }
+
+
+def parse_results(text, bits=BITS, runs=RUNS, tag=RESULT_TAG):
     """Samples, clock figures and supply currents from ngspice's standard output of one corner."""
     if not text.strip():
         raise StudyError("ngspice printed nothing")
-    found = {kind: {} for kind in PATTERNS}
+    kinds = patterns(tag)
+    expected = expected_lines(bits, runs)
+    found = {kind: {} for kind in kinds}
     for line_number, line in enumerate(text.splitlines(), 1):
         where = f"line {line_number}"
         stripped = line.strip()
         if stripped.startswith("meas ") and stripped.endswith("failed!"):
             raise StudyError(f"{where}: failed measure: {stripped}")
-        if not stripped.startswith(RESULT_TAG + " "):
+        if not stripped.startswith(tag + " "):
             continue
 
-        kind = stripped.split()[1]
-        match = PATTERNS[kind].fullmatch(stripped) if kind in PATTERNS else None
+        kind = stripped[len(tag):].split()[0]
+        match = kinds[kind].fullmatch(stripped) if kind in kinds else None
         if not match:
             raise StudyError(f"{where}: garbled result line {stripped!r}")
         index = match["index"]
-        if index not in EXPECTED[kind]:
+        if index not in expected[kind]:
             raise StudyError(f"{where}: {kind} {index} was not asked for")
         if index in found[kind]:
             raise StudyError(f"{where}: {kind} {index} reported twice")
         values = {name: number(value, name, where) for name, value in match.groupdict().items() if name != "index"}
         found[kind][index] = values
 
-    missing = [f"{kind} {index}" for kind, indices in EXPECTED.items()
+    missing = [f"{kind} {index}" for kind, indices in expected.items()
                for index in indices if index not in found[kind]]
     if missing:
         shown = ", ".join(missing[:3])
@@ -418,9 +470,11 @@ def parse_results(text):
 class Figures:
     wrong: int
     samples: int
-    bank_fj: float
+    cores_fj: float
+    driver_fj: float
     tree_fj: float
-    held_bank_fj: float
+    held_cores_fj: float
+    held_driver_fj: float
     held_tree_fj: float
     tree_ps: float
     closed_50_ps: float
@@ -431,13 +485,27 @@ class Figures:
     ckp_fall_ps: float
     lag_rise_ps: float
     lag_fall_ps: float
+    ckn_balance_pct: float
+    ckp_balance_pct: float
+
+    @property
+    def bank_fj(self):
+        return self.cores_fj + self.driver_fj
 
     @property
     def total_fj(self):
         return self.bank_fj + self.tree_fj
 
     @property
+    def held_bank_fj(self):
+        if self.held_cores_fj is None:
+            return None
+        return self.held_cores_fj + self.held_driver_fj
+
+    @property
     def held_total_fj(self):
+        if self.held_cores_fj is None:
+            return None
         return self.held_bank_fj + self.held_tree_fj
 
 
@@ -469,6 +537,16 @@ def worst(clock, pick):
     return max(pick(values) for values in clock.values())
 
 
+def balance(rise, fall):
+    """Rise and fall mismatch in %, the difference over the mean."""
+    return abs(rise - fall) / (rise + fall) * 200
+
+
+def cycle_balance(values, phase):
+    """Mismatch of one phase's rise and fall within one cycle."""
+    return balance(values[f"{phase}_rise_edge"], values[f"{phase}_fall_edge"])
+
+
 def energy_fj(current, vdd):
     return -current * vdd * PERIOD_NS * 1e-9 * 1e15
 
@@ -487,14 +565,16 @@ def figures(results, vdd, where="results"):
     def slowest(name):
         return worst(results.clock, lambda values: values[name]) * 1e12
 
-    toggling, held = results.energy["toggling"], results.energy["held"]
+    toggling, held = results.energy["toggling"], results.energy.get("held")
     return Figures(
         wrong=wrong_samples(results.samples, vdd),
         samples=sum(len(values) for values in results.samples.values()),
-        bank_fj=energy_fj(toggling["i_bank"], vdd),
+        cores_fj=energy_fj(toggling["i_bank"], vdd),
+        driver_fj=energy_fj(toggling["i_driver"], vdd),
         tree_fj=energy_fj(toggling["i_tree"], vdd),
-        held_bank_fj=energy_fj(held["i_bank"], vdd),
-        held_tree_fj=energy_fj(held["i_tree"], vdd),
+        held_cores_fj=energy_fj(held["i_bank"], vdd) if held else None,
+        held_driver_fj=energy_fj(held["i_driver"], vdd) if held else None,
+        held_tree_fj=energy_fj(held["i_tree"], vdd) if held else None,
         tree_ps=slowest("tree"),
         closed_50_ps=worst(results.clock, lambda values: closing(values, "50")) * 1e12,
         closed_full_ps=worst(results.clock, lambda values: closing(values, "full")) * 1e12,
@@ -504,16 +584,26 @@ def figures(results, vdd, where="results"):
         ckp_fall_ps=slowest("ckp_fall_edge"),
         lag_rise_ps=slowest("lag_rise"),
         lag_fall_ps=slowest("lag_fall"),
+        ckn_balance_pct=worst(results.clock, lambda values: cycle_balance(values, "ckn")),
+        ckp_balance_pct=worst(results.clock, lambda values: cycle_balance(values, "ckp")),
     )
 
 
 # running
 
-def run_corner(corner, folder, models, cells):
-    seconds = run_ngspice(write_deck(corner, models), folder, f"{corner.name}: ", {"cells.spice": cells})
+@dataclass(frozen=True)
+class Setup:
+    bits: int = BITS
+    spine_ff: float = 0.0
+    extracted: bool = False
+
+
+def run_corner(corner, folder, models, cells, setup=Setup()):
+    deck = write_deck(corner, models, bits=setup.bits, spine_ff=setup.spine_ff)
+    seconds = run_ngspice(deck, folder, f"{corner.name}: ", {"cells.spice": cells})
 
     try:
-        results = parse_results((folder / "run.log").read_text())
+        results = parse_results((folder / "run.log").read_text(), setup.bits)
         result = figures(results, corner.vdd)
     except StudyError as error:
         raise StudyError(f"{corner.name}: {error}, see {folder / 'run.log'}") from None
@@ -521,17 +611,30 @@ def run_corner(corner, folder, models, cells):
     return result, seconds
 
 
-def run_bench(out, jobs, models, cells):
-    return run_corners(lambda name, corner: run_corner(corner, out / name, models, cells), jobs, models)
+def run_bench(out, jobs, models, cells, setup=Setup()):
+    return run_corners(lambda name, corner: run_corner(corner, out / name, models, cells, setup), jobs, models)
+
+
+def extracted_cells(folder=EXTRACTED):
+    """The netlists that `signoff extract` wrote, core first."""
+    texts = []
+    for cell in ("swb_dice_1", "swb_ckdrv_1"):
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise StudyError(f"extracted netlist {path} not found; run signoff extract first")
+        texts.append(path.read_text())
+    return "\n".join(texts)
 
 
 # report
 
 ROWS = (
     ("wrong samples", lambda f: f"{f.wrong} of {f.samples}"),
+    ("driver energy per cycle, data toggling (fJ)", lambda f: f"{f.driver_fj:.1f}"),
     ("bank energy per cycle, data toggling (fJ)", lambda f: f"{f.bank_fj:.1f}"),
     ("tree energy per cycle, data toggling (fJ)", lambda f: f"{f.tree_fj:.1f}"),
     ("total energy per cycle, data toggling (fJ)", lambda f: f"{f.total_fj:.1f}"),
+    ("driver energy per cycle, data held (fJ)", lambda f: f"{f.held_driver_fj:.1f}"),
     ("bank energy per cycle, data held (fJ)", lambda f: f"{f.held_bank_fj:.1f}"),
     ("tree energy per cycle, data held (fJ)", lambda f: f"{f.held_tree_fj:.1f}"),
     ("total energy per cycle, data held (fJ)", lambda f: f"{f.held_total_fj:.1f}"),
@@ -542,6 +645,8 @@ ROWS = (
     ("CKN fall, 10-90 (ps)", lambda f: f"{f.ckn_fall_ps:.1f}"),
     ("CKP rise, 10-90 (ps)", lambda f: f"{f.ckp_rise_ps:.1f}"),
     ("CKP fall, 10-90 (ps)", lambda f: f"{f.ckp_fall_ps:.1f}"),
+    ("CKN balance, worst cycle (%)", lambda f: f"{f.ckn_balance_pct:.1f}"),
+    ("CKP balance, worst cycle (%)", lambda f: f"{f.ckp_balance_pct:.1f}"),
     ("CKP after CKN at 50 %, CLK rising (ps)", lambda f: f"{f.lag_rise_ps:.1f}"),
     ("CKP after CKN at 50 %, CLK falling (ps)", lambda f: f"{f.lag_fall_ps:.1f}"),
 )
@@ -558,24 +663,36 @@ def format_table(outcomes):
     return "\n".join(lines)
 
 
-def report(outcomes, command):
+def report(outcomes, command, setup=Setup(), wiring=None):
     tt, ss = CORNERS["tt"], CORNERS["ss"]
     start, stop = energy_window()
+    if setup.extracted:
+        netlists = ("Driver and cores are the netlists extracted by signoff, with their wiring "
+                    "capacitance and junctions.")
+    else:
+        netlists = ("Every core and driver device has the drain and source junctions of the layout generator. "
+                    "There is no wiring capacitance.")
+    spine = (f"Each phase carries {setup.spine_ff:g} fF of spine wiring." if setup.spine_ff
+             else "There is no spine wiring.")
+    if wiring:
+        netlists += (" The capacitors on the clock pins of one core add up to "
+                     + " and ".join(f"{value:.2f} fF on {pin}" for pin, value in wiring.items()) + ".")
+    cores = "one core" if setup.bits == 1 else f"{setup.bits} cores"
     lines = [
-        "swb_dice_1 bank: six cores on one swb_ckdrv_1, schematic with layout junctions",
+        f"swb_dice_1 bank: {cores} on one swb_ckdrv_1, {'extracted' if setup.extracted else 'schematic'}",
         f"command: {command}",
         "",
         f"Corners are tt ({tt.vdd:g} V, {tt.temp:g} C) and ss ({ss.vdd:g} V, {ss.temp:g} C), "
         f"at {1 / PERIOD_NS:g} GHz.",
-        "Every core and driver device has the drain and source junctions of the layout generator. "
-        "There is no wiring capacitance.",
+        netlists,
+        spine,
         f"The tree inverter (W_N = {TREE_N_WIDTH:g} um, hvt W_P = {TREE_P_WIDTH:g} um) has a supply of its own "
         "and no junctions.",
-        f"Data changes {DATA_DELAY_NS:g} ns after each source edge that makes CLK rise, four bits per cycle. "
+        f"Data changes {DATA_DELAY_NS:g} ns after each source edge that makes CLK rise. "
         f"Each Q has {Q_LOAD_FF:g} fF and is read {READ_AHEAD_NS * 1e3:g} ps before the next such edge, "
         f"{SAMPLED} cycles after {SETTLING} settling cycles.",
         f"Energies are averaged over {ENERGY_CYCLES} cycles ({start:g} to {stop:g} ns). "
-        f"Held data stays at {HELD} (D0 first).",
+        f"Held data stays at {HELD[:setup.bits]} (D0 first).",
         f"Clock figures are the worst of the {SAMPLED} sampled cycles.",
         "",
         format_table(outcomes),
@@ -586,8 +703,12 @@ def report(outcomes, command):
 # command line
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Six swb_dice_1 cores on one swb_ckdrv_1 at tt and ss.")
+    parser = argparse.ArgumentParser(description="swb_dice_1 cores on one swb_ckdrv_1 at tt and ss.")
     parser.add_argument("--jobs", type=int, default=len(CORNERS), help="ngspice processes at once, one per corner")
+    parser.add_argument("--cores", type=int, default=BITS, help=f"cores on the driver, 1 to {BITS}")
+    parser.add_argument("--spine-ff", type=float, default=0.0, help="spine wiring on each phase")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the netlists of signoff extract instead of the schematics")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "dice_bank")
     return parser.parse_args(argv)
 
@@ -599,14 +720,18 @@ def main(argv=None):
     try:
         if options.jobs < 1:
             raise StudyError("--jobs must be at least 1")
+        setup = Setup(options.cores, options.spine_ff, options.extracted)
+        check_bits(setup.bits)
         jobs = min(options.jobs, len(CORNERS), os.cpu_count() or 1)
         models = kit_models()
-        outcomes = run_bench(options.out, jobs, models, bank_cells())
+        cells = extracted_cells() if setup.extracted else bank_cells()
+        wiring = {pin: wiring_ff(cells, "swb_dice_1", pin) for pin in ("CKN", "CKP")} if setup.extracted else None
+        outcomes = run_bench(options.out, jobs, models, cells, setup)
     except StudyError as error:
         print(f"dice_bank: error: {error}", file=sys.stderr)
         return 1
 
-    text = report(outcomes, shlex.join([*given, *argv]))
+    text = report(outcomes, shlex.join([*given, *argv]), setup, wiring)
     (options.out / "report.txt").write_text(text + "\n")
     print(text)
     return 0

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ckdrv_sizing import (  # noqa: E402
+from benches.spice import (  # noqa: E402
     CORNERS, StudyError, check_errors, kit_models, number, run_ngspice,
 )
 from benches.dice_bank import CORE, Q_LOAD_FF, core_netlist, read_bit, read_subcircuit  # noqa: E402

@@ -92,6 +92,14 @@ def test_rails_span_the_cell(layout):
 
 
 def test_odd_finger_count_is_refused():
-    sizes = {"ckn": {"n": (3, 0.65), "p": (14, 1.0)}, "ckp": {"n": (6, 0.65), "p": (14, 1.0)}}
+    sizes = {stage: dict(fingers) for stage, fingers in ckdrv.CKDRV_1.items()}
+    sizes["clkb"]["n"] = (3, 0.65)
     with pytest.raises(ValueError, match="even finger count"):
         ckdrv.generate(sizes=sizes)
+
+
+def test_the_clkb_stage_has_no_input_contact_of_its_own(layout):
+    # CLK reaches it on the CKN stage's poly bar, so the cell has one poly contact per input net
+    _, loaded, cell = layout
+    poly_contacts = (region(loaded, cell, "licon") & region(loaded, cell, "poly")) - region(loaded, cell, "diff")
+    assert poly_contacts.merged().count() == 2

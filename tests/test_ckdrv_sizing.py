@@ -1,10 +1,10 @@
 import importlib.util
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
-
-from tests.test_ckdrv_bench import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -13,202 +13,411 @@ CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("ckdrv_sizing", ROOT / "benches" / "ckdrv_sizing.py")
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
+bank = study.bank
 
-FIRST = study.Sizing(8, 14, 6, 14)
-SECOND = study.Sizing(8, 14, 8, 14)
-TT_VDD = study.CORNERS["tt"].vdd
+FIRST = study.Sizing(4, 6, 2, 2, 4, 8)
+SECOND = study.Sizing(4, 8, 2, 2, 4, 8)
+TT, SS = study.CORNERS["tt"], study.CORNERS["ss"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+TOP = study.SEARCH_TOP_NS * 1e-9
 
 
 def case(name):
     return (CASES / name).read_text()
 
 
-def measures(**changes):
+# stand-in output of one combination, in the deck's echo formats
+
+def clock_values(**changes):
     values = {
-        "d_ckn_fall": 80e-12, "d_ckn_rise": 80e-12, "d_ckp_rise": 140e-12, "d_ckp_fall": 140e-12,
-        "e_ckn_rise": 90e-12, "e_ckn_fall": 90e-12, "e_ckp_rise": 60e-12, "e_ckp_fall": 60e-12,
-        "i_driver": -230e-6, "i_tree": -50e-6,
+        "tree": 100e-12, "ckn_fall": 120e-12, "ckp_rise": 200e-12, "ckn_low": 170e-12, "ckp_high": 280e-12,
+        "ckn_fall_edge": 100e-12, "ckp_rise_edge": 110e-12, "lag_rise": 90e-12,
+        "ckn_rise_edge": 100e-12, "ckp_fall_edge": 110e-12, "lag_fall": 95e-12,
     }
     values.update(changes)
     return values
 
 
-def figures(ckn_ps=100.0, ckp_ps=150.0, ckn_pct=2.0, ckp_pct=3.0, driver_fj=400.0, tree_fj=80.0):
-    return study.Figures(ckn_ps, ckp_ps, ckn_pct, ckp_pct, driver_fj, tree_fj)
+def bank_lines(index, vdd, clock=None, wrong=0):
+    tag = f"point{index}"
+    lines = []
+    for bit in range(bank.BITS):
+        values = [vdd * bank.expected_bit(bit, cycle) for cycle in range(1, bank.SAMPLED + 1)]
+        if bit == 0:
+            for cycle in range(wrong):
+                values[cycle] = vdd - values[cycle]
+        lines.append(f"{tag} samples bit={bit} " + " ".join(f"s{c}={v:g}" for c, v in enumerate(values, 1)))
+    clock = clock or clock_values()
+    for cycle in range(1, bank.SAMPLED + 1):
+        lines.append(f"{tag} clock cycle={cycle} " + " ".join(f"{name}={clock[name]:g}" for name in bank.CLOCK_NAMES))
+    lines.append(f"{tag} energy run=toggling i_bank=-4e-4 i_driver=-1e-4 i_tree=-2e-5")
+    return lines
 
 
-def row(sizing=FIRST, tt=None, ss=None):
-    return study.Row(sizing, tt or figures(), ss or figures())
+def search_lines(index, vdd, earliest_s):
+    """Hold steps of a bisection whose bits are kept from earliest_s on."""
+    lines = []
+    low, high, trial = 0.0, TOP, TOP
+    for step in range(study.SEARCH_STEPS + 1):
+        kept = trial >= earliest_s
+        values = [(vdd if bit % 2 == 0 else 0.0) if kept else (0.0 if bit % 2 == 0 else vdd)
+                  for bit in range(bank.BITS)]
+        lines.append(f"hold {index} step={step} delay={trial:g} " + " ".join(f"q{b}={v:g}" for b, v in enumerate(values)))
+        if kept:
+            high = trial
+        else:
+            low = trial
+            if step == 0:
+                break
+        trial = (low + high) / 2
+    return lines
+
+
+def output(sizings, vdd, search, earliest=(40e-12,), **kwargs):
+    lines = ["Circuit: stand-in"]
+    for index, sizing in enumerate(sizings):
+        lines.append(f"sizing {index} " + " ".join(f"{name}={getattr(sizing, name)}" for name in study.PARAMETERS))
+        lines += bank_lines(index, vdd, **kwargs)
+        if search:
+            lines += search_lines(index, vdd, earliest[index % len(earliest)])
+    return "\n".join(lines) + "\n"
 
 
 # parsing
 
-def test_a_good_output_gives_every_combination():
-    results = study.parse_results(case("ckdrv_sizing_tt.out"), [FIRST, SECOND], TT_VDD)
-    assert set(results) == {FIRST, SECOND}
-
-    first = results[FIRST]
-    assert first.clk_to_ckn_ps == pytest.approx(79.8633)
-    assert first.clk_to_ckp_ps == pytest.approx(137.901)
-    assert first.ckn_balance_pct == pytest.approx(abs(93.305 - 87.4406) / (93.305 + 87.4406) * 200)
-    assert first.driver_energy_fj == pytest.approx(234.145e-6 * 1.8 * 1e-9 * 1e15)
-    assert first.tree_energy_fj == pytest.approx(48.7364e-6 * 1.8 * 1e-9 * 1e15)
+def test_a_real_output_gives_figures_and_a_search():
+    results = study.parse_points(case("ckdrv_sizing_ss.out"), [FIRST], SS.vdd, search=True)
+    figures, search = results[FIRST]
+    assert figures.samples == 36
+    assert search.decided
+    assert len(search.steps) == study.SEARCH_STEPS + 1
+    assert 0 < search.earliest_s <= TOP
 
 
-def test_a_missing_line_is_an_error():
-    third = study.Sizing(10, 14, 6, 14)
-    with pytest.raises(study.StudyError, match=r"2 result lines for 3 combinations, missing \(ckn_n=10"):
-        study.parse_results(case("ckdrv_sizing_tt.out"), [FIRST, SECOND, third], TT_VDD)
+def test_a_stand_in_output_gives_every_combination():
+    text = output([FIRST, SECOND], TT.vdd, search=False)
+    results = study.parse_points(text, [FIRST, SECOND], TT.vdd, search=False)
+    figures, search = results[SECOND]
+    assert search is None
+    assert figures.wrong == 0
+    assert figures.closed_50_ps == pytest.approx(200)
+    assert figures.driver_fj == pytest.approx(1e-4 * 1.8 * 1e-9 * 1e15)
+    assert figures.total_fj == pytest.approx(5.2e-4 * 1.8 * 1e-9 * 1e15)
 
 
-def test_a_garbled_number_is_an_error():
-    with pytest.raises(study.StudyError, match="d_ckn_rise is '7.98633E-1l', not a number"):
-        study.parse_results(case("ckdrv_sizing_garbled.out"), [FIRST], TT_VDD)
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_an_empty_output_is_an_error(text):
+    with pytest.raises(study.StudyError, match="ngspice printed nothing"):
+        study.parse_points(text, [FIRST], TT.vdd, search=False)
+
+
+def test_a_garbled_sizing_line_is_an_error():
+    text = output([FIRST], TT.vdd, search=False).replace("clkb_n=2", "clkb_n=2 extra", 1)
+    with pytest.raises(study.StudyError, match="garbled result line 'sizing 0"):
+        study.parse_points(text, [FIRST], TT.vdd, search=False)
+
+
+def test_a_garbled_hold_line_is_an_error():
+    text = output([FIRST], SS.vdd, search=True).replace("step=2 delay=", "step=2 delay= ")
+    with pytest.raises(study.StudyError, match="garbled result line 'hold 0 step=2"):
+        study.parse_points(text, [FIRST], SS.vdd, search=True)
+
+
+def test_a_garbled_bank_number_is_an_error():
+    text = output([FIRST], TT.vdd, search=False).replace("i_driver=-1e-4", "i_driver=-1e-4x")
+    with pytest.raises(study.StudyError, match=r"combination 0 .*i_driver is '-1e-4x', not a number"):
+        study.parse_points(text, [FIRST], TT.vdd, search=False)
 
 
 def test_a_failed_measure_is_an_error():
-    with pytest.raises(study.StudyError, match=r"ckp_n=8 .*failed measure: meas tran d_ckp_rise"):
-        study.parse_results(case("ckdrv_sizing_failed_measure.out"), [SECOND], TT_VDD)
+    text = output([FIRST], TT.vdd, search=False) + "meas tran ckp_high_3 failed!\n"
+    with pytest.raises(study.StudyError, match="failed measure: meas tran ckp_high_3"):
+        study.parse_points(text, [FIRST], TT.vdd, search=False)
 
 
-def test_an_empty_value_is_an_error_without_the_failed_line():
-    text = "\n".join(line for line in case("ckdrv_sizing_failed_measure.out").splitlines()
-                     if "failed!" not in line)
-    with pytest.raises(study.StudyError, match="d_ckp_rise is '', not a number"):
-        study.parse_results(text, [SECOND], TT_VDD)
-
-
-def test_a_line_cut_short_is_garbled():
-    text = case("ckdrv_sizing_tt.out").replace(" i_tree=-4.87364E-05", "")
-    with pytest.raises(study.StudyError, match="garbled result line"):
-        study.parse_results(text, [FIRST, SECOND], TT_VDD)
-
-
-def test_a_repeated_line_is_an_error():
-    text = case("ckdrv_sizing_tt.out")
-    first_line = next(line for line in text.splitlines() if line.startswith("sizing "))
-    with pytest.raises(study.StudyError, match="reported twice"):
-        study.parse_results(text + first_line + "\n", [FIRST, SECOND], TT_VDD)
+def test_a_missing_combination_is_an_error():
+    text = output([FIRST], TT.vdd, search=False)
+    with pytest.raises(study.StudyError, match=r"no result for combination 1 \(ckn_n=4 ckn_p=8"):
+        study.parse_points(text, [FIRST, SECOND], TT.vdd, search=False)
 
 
 def test_a_combination_not_asked_for_is_an_error():
-    with pytest.raises(study.StudyError, match="not asked for"):
-        study.parse_results(case("ckdrv_sizing_tt.out"), [FIRST], TT_VDD)
+    text = output([SECOND], TT.vdd, search=False)
+    with pytest.raises(study.StudyError, match="combination 0 .* was not asked for"):
+        study.parse_points(text, [FIRST], TT.vdd, search=False)
 
 
-def test_an_ngspice_error_on_stderr_is_an_error():
-    study.check_errors("\n\n", "tt")
-    with pytest.raises(study.StudyError, match="tt: ngspice reported 'Error: measure  d_ckp_rise"):
-        study.check_errors("\nError: measure  d_ckp_rise  trig(TARG) : out of interval\n", "tt")
+def test_a_repeated_combination_is_an_error():
+    text = output([FIRST], TT.vdd, search=False)
+    with pytest.raises(study.StudyError, match="combination 0 reported twice"):
+        study.parse_points(text + text.splitlines()[1] + "\n", [FIRST], TT.vdd, search=False)
 
 
-# worst picks
-
-@pytest.mark.parametrize("fall, rise", [(120e-12, 90e-12), (90e-12, 120e-12)])
-def test_the_slower_edge_sets_the_delay(fall, rise):
-    result = study.figures(measures(d_ckn_fall=fall, d_ckn_rise=rise, d_ckp_rise=fall, d_ckp_fall=rise), TT_VDD)
-    assert result.clk_to_ckn_ps == pytest.approx(120)
-    assert result.clk_to_ckp_ps == pytest.approx(120)
+def test_a_missing_bank_line_is_an_error():
+    text = "\n".join(line for line in output([FIRST], TT.vdd, search=False).splitlines()
+                     if not line.startswith("point0 energy"))
+    with pytest.raises(study.StudyError, match="missing result lines: energy toggling"):
+        study.parse_points(text, [FIRST], TT.vdd, search=False)
 
 
-@pytest.mark.parametrize("ckn_ps, ckp_ps", [(190.0, 150.0), (150.0, 190.0)])
-def test_the_slower_phase_at_ss_sets_the_delay(ckn_ps, ckp_ps):
-    candidate = row(tt=figures(ckn_ps=250, ckp_ps=250), ss=figures(ckn_ps=ckn_ps, ckp_ps=ckp_ps))
-    assert candidate.worst_delay_ps == 190.0
+def test_a_search_where_none_was_asked_for_is_an_error():
+    text = output([FIRST], SS.vdd, search=True)
+    with pytest.raises(study.StudyError, match="hold search that was not asked for"):
+        study.parse_points(text, [FIRST], SS.vdd, search=False)
 
 
-@pytest.mark.parametrize("ckn_pct, ckp_pct", [(8.0, 3.0), (3.0, 8.0)])
-def test_the_worse_phase_sets_the_balance(ckn_pct, ckp_pct):
-    assert figures(ckn_pct=ckn_pct, ckp_pct=ckp_pct).worst_balance_pct == 8.0
+def test_a_missing_search_is_an_error():
+    text = output([FIRST], SS.vdd, search=False)
+    with pytest.raises(study.StudyError, match="no hold search"):
+        study.parse_points(text, [FIRST], SS.vdd, search=True)
 
 
-@pytest.mark.parametrize("tt_pct, ss_pct", [(9.0, 4.0), (4.0, 9.0)])
-def test_the_worse_corner_sets_the_balance(tt_pct, ss_pct):
-    candidate = row(tt=figures(ckn_pct=1.0, ckp_pct=tt_pct), ss=figures(ckn_pct=ss_pct, ckp_pct=1.0))
-    assert candidate.worst_balance_pct == 9.0
+# hold search
+
+def steps(delays, kept, vdd=SS.vdd):
+    good = [vdd if bit % 2 == 0 else 0.0 for bit in range(bank.BITS)]
+    bad = [vdd - value for value in good]
+    return [(index, delay, good if keep else bad) for index, (delay, keep) in enumerate(zip(delays, kept))]
 
 
-@pytest.mark.parametrize("rise, fall", [(110e-12, 90e-12), (90e-12, 110e-12)])
-def test_balance_is_the_difference_over_the_mean(rise, fall):
-    result = study.figures(measures(e_ckn_rise=rise, e_ckn_fall=fall), TT_VDD)
-    assert result.ckn_balance_pct == pytest.approx(20.0)
+def bisection(earliest):
+    delays, kept = [], []
+    low, high, trial = 0.0, TOP, TOP
+    for _ in range(study.SEARCH_STEPS + 1):
+        keep = trial >= earliest
+        delays.append(trial)
+        kept.append(keep)
+        low, high = (low, trial) if keep else (trial, high)
+        trial = (low + high) / 2
+    return delays, kept
+
+
+def test_the_search_stops_at_the_step_count_and_gives_the_bracket():
+    delays, kept = bisection(95e-12)
+    search = study.replay(steps(delays, kept), SS.vdd, "test")
+    assert len(search.steps) == study.SEARCH_STEPS + 1
+    assert search.earliest_s >= 95e-12 > search.latest_failing_s
+    assert search.earliest_s - search.latest_failing_s == pytest.approx(TOP / 2 ** study.SEARCH_STEPS)
+
+
+def test_a_search_with_a_step_too_many_or_too_few_is_an_error():
+    delays, kept = bisection(95e-12)
+    with pytest.raises(study.StudyError, match="has 5 steps, not 6"):
+        study.replay(steps(delays[:-1], kept[:-1]), SS.vdd, "test")
+    extra = steps(delays, kept) + [(study.SEARCH_STEPS + 1, delays[-1], steps([0], [True])[0][2])]
+    with pytest.raises(study.StudyError, match="has 7 steps, not 6"):
+        study.replay(extra, SS.vdd, "test")
+
+
+def test_a_step_off_the_bisection_is_an_error():
+    delays, kept = bisection(95e-12)
+    delays[3] *= 1.01
+    with pytest.raises(study.StudyError, match="hold step 3 tried"):
+        study.replay(steps(delays, kept), SS.vdd, "test")
+
+
+def test_a_failing_top_leaves_the_sum_undecided_after_one_step():
+    search = study.replay(steps([TOP], [False]), SS.vdd, "test")
+    assert not search.decided
+    assert search.earliest_s is None
+    row = study.Row(FIRST, figures(), figures(), search)
+    assert row.sum_ps is None and row.hold_ps is None
+    assert "sum over the search top" in study.misses(row, study.Limits())
+
+
+def test_a_q_on_the_threshold_is_an_error():
+    values = [SS.vdd / 2] + [0.0] * (bank.BITS - 1)
+    with pytest.raises(study.StudyError, match="q0 is 0.8 V, on the threshold"):
+        study.replay([(0, TOP, values)], SS.vdd, "test")
+
+
+@pytest.mark.parametrize("flipped", [0, 1])
+def test_one_bit_taking_the_returned_value_fails_the_step(flipped):
+    values = [SS.vdd if bit % 2 == 0 else 0.0 for bit in range(bank.BITS)]
+    values[flipped] = SS.vdd - values[flipped]
+    assert not study.kept_bits(values, SS.vdd, "test")
+
+
+def test_the_search_deck_bisects_in_the_same_process():
+    deck = study.write_deck(SS, [FIRST, SECOND], "models", search=True)
+    lines = deck.splitlines()
+    assert sum(line == f"while hold_step <= {study.SEARCH_STEPS}" for line in lines) == 2
+    assert lines.count("alterparam search=1") == 2
+    assert lines.count(f"alterparam period={study.SEARCH_PERIOD_NS:g}n") == 2
+    assert lines.count("alterparam period=1n") == 2
+    assert "  if h0 gt vmid & h1 lt vmid & h2 gt vmid & h3 lt vmid & h4 gt vmid & h5 lt vmid" in lines
+    assert "hold_step" not in study.write_deck(TT, [FIRST], "models", search=False)
+
+
+def pwl_value(line, time_ns, **parameters):
+    """The level of a PWL line at a time, with the deck's parameters set."""
+    points = re.search(r"pwl\((.*)\)", line)[1].split()
+    values = {"vdd": SS.vdd, "hold_delay": 0.0, "search": 1, "toggling": 1, **parameters}
+
+    def evaluate(text):
+        text = text.strip("{}")
+        text = re.sub(r"(\d)n", r"\1e-9", text)
+        return eval(text, {}, values)
+
+    pairs = [(evaluate(points[i]), evaluate(points[i + 1])) for i in range(0, len(points), 2)]
+    level = pairs[0][1]
+    for time, value in pairs:
+        if time <= time_ns * 1e-9:
+            level = value
+    return level
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_search_data_goes_old_new_old_around_the_edge_under_test(bit):
+    line = study.search_source(bit)
+    old = SS.vdd * (bit % 2)
+    new = SS.vdd - old
+    edge = study.SEARCH_EDGE_NS
+    assert pwl_value(line, 1.0) == old
+    assert pwl_value(line, 1.4) == new
+    assert pwl_value(line, edge + 0.04, hold_delay=0.05e-9) == new
+    assert pwl_value(line, edge + 0.07, hold_delay=0.05e-9) == old
+    assert pwl_value(line, 1.4, search=0) == 0
+
+
+def test_the_bank_data_is_off_in_the_search():
+    line = bank.data_source(0, node="s0", gate="1-search")
+    assert pwl_value(line, 0.5, search=0) == SS.vdd
+    assert pwl_value(line, 0.5, search=1) == 0
+
+
+def test_the_search_reads_q_after_the_edge_under_test():
+    assert study.SEARCH_EDGE_NS == pytest.approx(bank.source_edge(0) + study.SEARCH_PERIOD_NS)
+    assert study.SEARCH_EDGE_NS + study.SEARCH_TOP_NS < study.SEARCH_READ_NS < study.SEARCH_STOP_NS
 
 
 # limits
 
-LIMITS = study.Limits(max_delay_ps=200, max_balance_pct=10)
+def figures(wrong=0, ckn_pct=2.0, ckp_pct=3.0, energy=500.0, tree=100.0, closed=200.0):
+    return bank.Figures(
+        wrong=wrong, samples=36, cores_fj=energy - 100.0, driver_fj=60.0, tree_fj=40.0,
+        held_cores_fj=None, held_driver_fj=None, held_tree_fj=None, tree_ps=tree, closed_50_ps=closed,
+        closed_full_ps=closed + 50, ckn_rise_ps=100.0, ckn_fall_ps=100.0, ckp_rise_ps=100.0, ckp_fall_ps=100.0,
+        lag_rise_ps=80.0, lag_fall_ps=80.0, ckn_balance_pct=ckn_pct, ckp_balance_pct=ckp_pct)
 
 
-@pytest.mark.parametrize("delay_ps, passes", [(199.9, True), (200.1, False)])
-def test_the_delay_limit(delay_ps, passes):
-    assert study.meets(row(ss=figures(ckp_ps=delay_ps)), LIMITS) is passes
-    assert study.meets(row(ss=figures(ckn_ps=delay_ps, ckp_ps=100)), LIMITS) is passes
+def decided(earliest_ps):
+    return study.Search(((TOP, True), (earliest_ps * 1e-12, True)))
 
 
-@pytest.mark.parametrize("balance_pct, passes", [(9.9, True), (10.1, False)])
-def test_the_balance_limit(balance_pct, passes):
-    assert study.meets(row(tt=figures(ckn_pct=balance_pct)), LIMITS) is passes
-    assert study.meets(row(ss=figures(ckp_pct=balance_pct)), LIMITS) is passes
+def row(sizing=FIRST, tt=None, ss=None, earliest_ps=50.0):
+    return study.Row(sizing, tt or figures(), ss or figures(), decided(earliest_ps))
 
 
-# ranking
-
-def test_ranking_by_energy_and_the_fastest_table_ignores_balance():
-    cheap = row(study.Sizing(6, 10, 4, 10), tt=figures(driver_fj=300, tree_fj=60))
-    dear = row(study.Sizing(12, 20, 10, 20), tt=figures(driver_fj=500, tree_fj=90))
-    fast_unbalanced = row(study.Sizing(12, 10, 10, 20), tt=figures(driver_fj=450, tree_fj=90, ckn_pct=30),
-                          ss=figures(ckn_ps=90, ckp_ps=120))
-    rows = [dear, fast_unbalanced, cheap]
-
-    passing = study.rank([candidate for candidate in rows if study.meets(candidate, LIMITS)])
-    assert passing == [cheap, dear]
-    assert study.fastest(rows)[0] == fast_unbalanced
-    assert study.fastest(rows, count=2) == [fast_unbalanced, cheap]
+def balanced_for(pct):
+    return {"ckn_pct": pct}
 
 
-def test_the_energy_ranked_is_the_one_with_the_tree_inverter():
-    small_driver = row(study.Sizing(6, 10, 4, 10), tt=figures(driver_fj=300, tree_fj=120))
-    small_total = row(study.Sizing(8, 10, 4, 10), tt=figures(driver_fj=320, tree_fj=60))
-    assert study.rank([small_driver, small_total]) == [small_total, small_driver]
+@pytest.mark.parametrize("pct, passes", [(14.9, True), (15.1, False)])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("phase", ["ckn", "ckp"])
+def test_the_balance_limit_at_each_corner_and_phase(pct, passes, corner, phase):
+    candidate = row(**{corner: figures(**{f"{phase}_pct": pct})})
+    assert candidate.worst_balance_pct == pytest.approx(pct)
+    assert (not study.misses(candidate, study.Limits())) is passes
 
 
-# deck writer
-
-def test_the_deck_has_one_block_per_combination_and_one_corner_section():
-    sizings = [FIRST, SECOND, study.Sizing(10, 16, 4, 12)]
-    deck = study.write_deck(study.CORNERS["ss"], sizings, study.DEFAULT_WIRING, "/kit/sky130.lib.spice")
-    lines = deck.splitlines()
-
-    assert [line for line in lines if line.startswith(".lib")] == [".lib /kit/sky130.lib.spice ss"]
-    assert ".temp 100" in lines and ".param vdd=1.6" in lines
-
-    starts = [index for index, line in enumerate(lines) if line.startswith("alterparam ckn_n=")]
-    blocks = [lines[index:index + 4] for index in starts]
-    assert blocks == [[f"alterparam {name}={getattr(sizing, name)}" for name in study.DEFAULT_GRID]
-                      for sizing in sizings]
-    assert sum(line.startswith("alterparam") for line in lines) == 4 * len(sizings)
-    for command in ("reset", "run", "destroy all"):
-        assert lines.count(command) == len(sizings)
-    assert sum(line.startswith('echo "sizing ') for line in lines) == len(sizings)
+@pytest.mark.parametrize("ckn, ckp", [(12.0, 7.0), (7.0, 12.0)])
+def test_the_worse_phase_and_corner_set_the_balance(ckn, ckp):
+    assert row(tt=figures(ckn_pct=ckn, ckp_pct=1.0), ss=figures(ckn_pct=1.0, ckp_pct=ckp)).worst_balance_pct == 12.0
 
 
-def test_the_deck_carries_the_layout_junctions_and_wiring():
-    deck = study.write_deck(study.CORNERS["tt"], [FIRST], {"clk": 2, "ckn": 5, "ckp": 2.5}, "models")
-    assert study.junctions(1.0) == pytest.approx((0.155, 1.31))
-    assert "ad=0.155 as=0.155 pd=1.31 ps=1.31 m={ckp_p}" in deck
-    assert "ad=0.10075 as=0.10075 pd=0.96 ps=0.96 m={ckn_n}" in deck
-    assert "cwire_clk clk 0 2f" in deck
-    assert "cload_ckn ckn 0 43.5f" in deck
-    assert "cload_ckp ckp 0 41f" in deck
+@pytest.mark.parametrize("earliest_ps, passes", [(299.9, True), (300.1, False)])
+def test_the_sum_limit(earliest_ps, passes):
+    candidate = row(earliest_ps=earliest_ps)
+    assert (not study.misses(candidate, study.Limits())) is passes
 
 
-def test_odd_finger_counts_are_refused():
-    assert study.parse_grid(["ckn_n=10,8"])["ckn_n"] == (8, 10)
-    with pytest.raises(study.StudyError, match="even"):
-        study.parse_grid(["ckp_p=13"])
-    with pytest.raises(study.StudyError, match="NAME one of"):
-        study.parse_grid(["first_n=8"])
+def test_the_hold_is_the_sum_less_the_tree_and_the_closing():
+    candidate = row(ss=figures(tree=90.0, closed=180.0), earliest_ps=60.0)
+    assert candidate.hold_ps == pytest.approx(60.0 - 90.0 - 180.0)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("wrong, passes", [(0, True), (1, False)])
+def test_one_wrong_sample_fails_at_either_corner(corner, wrong, passes):
+    candidate = row(**{corner: figures(wrong=wrong)})
+    assert (not study.misses(candidate, study.Limits())) is passes
+
+
+# picks
+
+def test_the_least_energy_of_two_passing_rows_is_chosen_in_either_order():
+    cheap = row(FIRST, tt=figures(energy=480.0))
+    dear = row(SECOND, tt=figures(energy=520.0))
+    assert study.choose([cheap, dear], study.Limits()) is cheap
+    assert study.choose([dear, cheap], study.Limits()) is cheap
+
+
+def test_a_cheaper_failing_row_is_not_chosen():
+    cheap_unbalanced = row(FIRST, tt=figures(energy=400.0, **balanced_for(20.0)))
+    dear = row(SECOND, tt=figures(energy=520.0))
+    rows = [cheap_unbalanced, dear]
+    assert study.choose(rows, study.Limits()) is dear
+    assert study.without_balance(rows, study.Limits()) is cheap_unbalanced
+
+
+def test_without_a_row_right_at_ss_the_least_energy_of_the_rest_wins():
+    cheap = row(FIRST, tt=figures(energy=450.0), ss=figures(wrong=25))
+    dear = row(SECOND, tt=figures(energy=520.0), ss=figures(wrong=24))
+    unbalanced = row(study.Sizing(4, 8, 2, 4, 4, 8), tt=figures(energy=400.0, **balanced_for(16.0)),
+                     ss=figures(wrong=24))
+    wrong_at_tt = row(study.Sizing(2, 4, 2, 2, 2, 4), tt=figures(energy=300.0, wrong=2), ss=figures(wrong=20))
+    for rows in ([cheap, dear, unbalanced, wrong_at_tt], [wrong_at_tt, unbalanced, dear, cheap]):
+        assert study.choose(rows, study.Limits()) is cheap
+
+
+def test_a_row_right_at_ss_beats_cheaper_ones_that_are_not():
+    cheap = row(FIRST, tt=figures(energy=450.0), ss=figures(wrong=1))
+    right = row(SECOND, tt=figures(energy=520.0))
+    for rows in ([cheap, right], [right, cheap]):
+        assert study.choose(rows, study.Limits()) is right
+
+
+def test_nothing_is_chosen_when_every_row_fails_at_tt():
+    assert study.choose([row(tt=figures(wrong=1))], study.Limits()) is None
+
+
+def test_neighbours_are_one_grid_step_away_in_one_stage():
+    grid = {"ckn": ((4, 6), (4, 8), (6, 10)), "clkb": ((2, 2), (2, 4)), "ckp": ((4, 8), (6, 12))}
+    rows = [row(sizing) for sizing in study.combinations(grid)]
+    chosen = next(candidate for candidate in rows if candidate.sizing == study.Sizing(4, 8, 2, 2, 4, 8))
+    found = {candidate.sizing for candidate in study.neighbours(rows, chosen, grid)}
+    assert found == {study.Sizing(4, 6, 2, 2, 4, 8), study.Sizing(6, 10, 2, 2, 4, 8),
+                     study.Sizing(4, 8, 2, 4, 4, 8), study.Sizing(4, 8, 2, 2, 6, 12)}
+
+
+# netlists and grid
+
+def test_the_driver_has_finger_parameters_junctions_and_wiring():
+    text = study.driver_subcircuit({"CLK": 2.4, "CKN": 1.8, "CLKB": 0, "CKP": 1.4})
+    area, perimeter = study.junctions(1.0)
+    assert (f"xckp_p CKP CLKB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} m={{ckp_p}}") in text
+    assert "xclkb_n CLKB CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.65" in text
+    assert "cwire_clk CLK VGND 2.4f" in text
+    assert "cwire_clkb" not in text
+    assert sum(line.startswith("x") for line in text.splitlines()) == 6
+
+
+def test_a_missing_extracted_core_is_an_error(tmp_path):
+    with pytest.raises(study.StudyError, match="extracted netlist .*no_core.spice not found; run signoff extract"):
+        study.study_cells(tmp_path / "no_core.spice")
+
+
+def test_the_grid_takes_even_pairs_only():
+    assert study.parse_grid(["ckp=4:8,6:12"])["ckp"] == ((4, 8), (6, 12))
+    with pytest.raises(study.StudyError, match="even and positive"):
+        study.parse_grid(["ckp=3:8"])
+    with pytest.raises(study.StudyError, match="not a pair of finger counts"):
+        study.parse_grid(["ckp=4-8"])
+    with pytest.raises(study.StudyError, match="STAGE one of"):
+        study.parse_grid(["first=4:8"])
 
 
 # running
@@ -216,47 +425,26 @@ def test_odd_finger_counts_are_refused():
 def test_a_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(study.StudyError, match="ngspice is not on PATH"):
-        study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
-
-
-def test_ngspice_exiting_non_zero_is_an_error(tmp_path, monkeypatch, fake_ngspice):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 3"))
-    with pytest.raises(study.StudyError, match="tt: ngspice exited with 3"):
-        study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
+        study.run_corner(TT, [FIRST], tmp_path / "tt", MODELS, "", search=False)
 
 
 def test_ngspice_printing_nothing_is_an_error(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 0"))
-    with pytest.raises(study.StudyError, match="0 result lines for 1 combinations"):
-        study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
+    with pytest.raises(study.StudyError, match="tt: ngspice printed nothing"):
+        study.run_corner(TT, [FIRST], tmp_path / "tt", MODELS, "", search=False)
 
 
-def test_one_combination_at_tt_agrees_with_the_bench_deck(tmp_path):
-    """The study's own measurements against benches/ckdrv.sp on the same circuit."""
-    results, _ = study.run_corner(study.CORNERS["tt"], [FIRST], study.DEFAULT_WIRING, tmp_path / "tt", MODELS)
-    result = results[FIRST]
+def test_the_command_fails_with_a_message(tmp_path, monkeypatch, capsys, fake_ngspice):
+    core = tmp_path / "core.spice"
+    core.write_text("* stand-in\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "echo 'sizing 0 ckn_n=2'"))
+    assert study.main(["--core", str(core), "--grid", "ckn=4:6", "--grid", "clkb=2:2", "--grid", "ckp=4:8",
+                       "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert "ckdrv_sizing: error: tt: line 1: garbled result line 'sizing 0 ckn_n=2'" in error
+    assert not (tmp_path / "out" / "report.txt").exists()
 
-    wiring = study.DEFAULT_WIRING
-    cells = tmp_path / "same_driver.spice"
-    devices = [
-        study.device_line("xckn_n", "CKN", "CLK", "VGND", "VGND", study.rules.NFET, study.N_WIDTH, FIRST.ckn_n),
-        study.device_line("xckn_p", "CKN", "CLK", "VPWR", "VPWR", study.rules.PFET, study.P_WIDTH, FIRST.ckn_p),
-        study.device_line("xckp_n", "CKP", "CKN", "VGND", "VGND", study.rules.NFET, study.N_WIDTH, FIRST.ckp_n),
-        study.device_line("xckp_p", "CKP", "CKN", "VPWR", "VPWR", study.rules.PFET, study.P_WIDTH, FIRST.ckp_p),
-    ]
-    cells.write_text("\n".join([
-        ".subckt swb_ckdrv_1 CLK CKN CKP VPWR VGND",
-        *devices,
-        f"cwire_clk CLK 0 {wiring['clk']}f",
-        f"cwire_ckn CKN 0 {wiring['ckn']}f",
-        f"cwire_ckp CKP 0 {wiring['ckp']}f",
-        ".ends", ""]))
-    (tmp_path / "bench").mkdir()
-    bench = run_deck(tmp_path / "bench", cells)
 
-    assert result.clk_to_ckn_ps == pytest.approx(bench["clk_to_ckn_ps"], rel=0.02)
-    assert result.clk_to_ckp_ps == pytest.approx(bench["clk_to_ckp_ps"], rel=0.02)
-    assert result.ckn_balance_pct == pytest.approx(bench["ckn_balance_pct"], abs=1.0)
-    assert result.ckp_balance_pct == pytest.approx(bench["ckp_balance_pct"], abs=1.0)
-    assert result.driver_energy_fj == pytest.approx(bench["driver_energy_fj"], rel=0.02)
-    assert result.tree_energy_fj == pytest.approx(bench["tree_energy_fj"], rel=0.02)
+def test_reading_logs_that_are_not_there_is_an_error(tmp_path, capsys):
+    assert study.main(["--from-logs", "--out", str(tmp_path)]) == 1
+    assert "no log" in capsys.readouterr().err

@@ -39,12 +39,12 @@ def right_samples():
             for bit in range(bank.BITS)}
 
 
-def results(samples=None, clock=None, toggling=(-250e-6, -45e-6), held=(-140e-6, -45e-6)):
+def results(samples=None, clock=None, toggling=(-250e-6, -100e-6, -45e-6), held=(-1e-7, -100e-6, -45e-6)):
     return bank.Results(
         samples=samples or right_samples(),
         clock=clock or {cycle: clock_values() for cycle in range(1, bank.SAMPLED + 1)},
-        energy={"toggling": {"i_bank": toggling[0], "i_tree": toggling[1]},
-                "held": {"i_bank": held[0], "i_tree": held[1]}},
+        energy={run: dict(zip(bank.ENERGY_NAMES, currents)) for run, currents in
+                (("toggling", toggling), ("held", held))},
     )
 
 
@@ -54,24 +54,24 @@ def test_a_good_output_gives_every_figure():
     figures = bank.figures(bank.parse_results(case("dice_bank_tt.out")), VDD)
 
     assert (figures.wrong, figures.samples) == (0, 36)
-    assert figures.bank_fj == pytest.approx(246.818e-6 * 1.8 * 1e-9 * 1e15)
-    assert figures.tree_fj == pytest.approx(45.125e-6 * 1.8 * 1e-9 * 1e15)
-    assert figures.held_bank_fj == pytest.approx(142.457e-6 * 1.8 * 1e-9 * 1e15)
+    assert figures.cores_fj == pytest.approx(130.166e-6 * 1.8 * 1e-9 * 1e15)
+    assert figures.driver_fj == pytest.approx(116.123e-6 * 1.8 * 1e-9 * 1e15)
+    assert figures.bank_fj == pytest.approx(figures.cores_fj + figures.driver_fj)
+    assert figures.tree_fj == pytest.approx(41.2176e-6 * 1.8 * 1e-9 * 1e15)
+    assert figures.held_bank_fj == pytest.approx((0.0805104e-6 + 116.886e-6) * 1.8 * 1e-9 * 1e15)
     assert figures.total_fj == pytest.approx(figures.bank_fj + figures.tree_fj)
-    assert figures.closed_50_ps == pytest.approx(98.4169)
-    assert figures.closed_full_ps == pytest.approx(119.502)
-    assert figures.ckn_rise_ps == pytest.approx(69.3211)
-    assert figures.lag_fall_ps == pytest.approx(37.1956)
+    assert figures.closed_50_ps == pytest.approx(108.836)
+    assert figures.closed_full_ps == pytest.approx(139.687)
 
 
 def test_a_garbled_line_is_an_error():
-    with pytest.raises(bank.StudyError, match=r"line 15: garbled result line 'dice_bank clock cycle=4 "):
+    with pytest.raises(bank.StudyError, match=r"line 16: garbled result line 'dice_bank clock cycle=4 "):
         bank.parse_results(case("dice_bank_garbled.out"))
 
 
 def test_a_garbled_number_is_an_error():
-    text = case("dice_bank_tt.out").replace("s3=0.000160985 s4=3.90861E-05", "s3=0.000160985 s4=3.9O861E-05")
-    with pytest.raises(bank.StudyError, match="s4 is '3.9O861E-05', not a number"):
+    text = case("dice_bank_tt.out").replace("s3=0.000310418 s4=7.12228E-05", "s3=0.000310418 s4=7.1222BE-05")
+    with pytest.raises(bank.StudyError, match="s4 is '7.1222BE-05', not a number"):
         bank.parse_results(text)
 
 
@@ -88,7 +88,7 @@ def test_an_empty_output_is_an_error(name):
 
 
 def test_a_failed_measure_is_an_error():
-    with pytest.raises(bank.StudyError, match=r"line 14: failed measure: meas tran ckp_high_3"):
+    with pytest.raises(bank.StudyError, match=r"line 15: failed measure: meas tran ckp_high_3"):
         bank.parse_results(case("dice_bank_failed_measure.out"))
 
 
@@ -120,7 +120,7 @@ def test_a_line_not_asked_for_is_an_error():
 
 def test_a_supply_that_sinks_current_is_an_error():
     with pytest.raises(bank.StudyError, match="i_bank with data held is 1e-05 A"):
-        bank.figures(results(held=(1e-5, -45e-6)), VDD)
+        bank.figures(results(held=(1e-5, -100e-6, -45e-6)), VDD)
 
 
 def test_a_negative_delay_is_an_error_but_a_negative_lag_is_not():
@@ -217,9 +217,10 @@ def test_junctions_are_written_in_um_not_si():
 def test_the_driver_keeps_its_fingers_and_gets_finger_junctions():
     netlist = bank.driver_netlist()
     area, perimeter = bank.junctions(1.0)
-    assert (f"XP1 CKN CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=14 "
+    fingers = bank.CKDRV_1["ckn"]["p"][0]
+    assert (f"XP1 CKN CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m={fingers} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}") in netlist
-    assert sum(" m=" in line for line in netlist.splitlines()) == 4
+    assert sum(" m=" in line for line in netlist.splitlines()) == 6
 
 
 def test_a_missing_netlist_is_an_error(tmp_path):
@@ -291,7 +292,8 @@ def test_the_deck_has_the_corner_one_thread_and_both_runs():
     assert control.count("run") == 2
     assert "alterparam toggling=0" in control and control.index("alterparam toggling=0") < control.index("reset")
     assert sum(line.startswith("meas tran q") for line in control) == 36
-    assert "vsrc src 0 pulse({vdd} 0 0.985n 30p 30p 0.47n 1n)" in lines
+    assert "vsrc src 0 pulse({vdd} 0 0.985n 30p 30p {period/2-30p} {period})" in lines
+    assert ".param period=1n" in lines
 
 
 def test_samples_are_read_just_before_the_edge_after_capture():
@@ -386,12 +388,19 @@ CKN_LOAD = 6 * 6e-15
 CKP_LOAD = 6 * 4e-15
 R_UP = 2e3
 R_DOWN = 1e3
+R_CORE = 1e6
 
 
-def test_bank_energy_is_cv2_of_both_phases(ideal):
+def test_driver_energy_is_cv2_of_both_phases(ideal):
     expected = (CKN_LOAD + CKP_LOAD) * VDD ** 2 * 1e15
-    assert ideal.bank_fj == pytest.approx(expected, rel=0.02)
-    assert ideal.held_bank_fj == pytest.approx(expected, rel=0.02)
+    assert ideal.driver_fj == pytest.approx(expected, rel=0.02)
+    assert ideal.held_driver_fj == pytest.approx(expected, rel=0.02)
+
+
+def test_core_energy_is_their_supply_resistors_over_one_cycle(ideal):
+    expected = 6 * VDD ** 2 / R_CORE * bank.PERIOD_NS * 1e-9 * 1e15
+    assert ideal.cores_fj == pytest.approx(expected, rel=0.02)
+    assert ideal.bank_fj == pytest.approx(ideal.cores_fj + ideal.driver_fj)
     assert ideal.total_fj == pytest.approx(ideal.bank_fj + ideal.tree_fj)
 
 
@@ -417,3 +426,52 @@ def test_closing_edges_and_lags_follow_the_rc_of_each_edge(ideal):
 def test_a_q_held_low_is_wrong_on_every_one(ideal):
     ones = sum(bank.expected_bit(bit, cycle) for bit in range(bank.BITS) for cycle in range(1, bank.SAMPLED + 1))
     assert (ideal.wrong, ideal.samples) == (ones, 36)
+
+
+# loads of the lag range
+
+@pytest.mark.parametrize("cores", [0, 7])
+def test_a_core_count_outside_the_bank_is_an_error(cores):
+    with pytest.raises(bank.StudyError, match=f"1 to 6 cores, not {cores}"):
+        bank.write_deck(TT, "models", bits=cores)
+
+
+def test_one_core_has_one_data_source_and_one_sample_row():
+    deck = bank.write_deck(TT, "models", bits=1)
+    assert re.findall(r"^xbit\d", deck, re.M) == ["xbit0"]
+    assert re.findall(r"^vd\d", deck, re.M) == ["vd0"]
+    assert len(re.findall(r"^meas tran q\d_", deck, re.M)) == bank.SAMPLED
+    assert 'echo "dice_bank samples bit=1 ' not in deck
+
+
+def test_the_spine_loads_each_phase_once():
+    deck = bank.write_deck(TT, "models", spine_ff=6)
+    assert "cspine_ckn ckn 0 6f" in deck and "cspine_ckp ckp 0 6f" in deck
+    assert "cspine" not in bank.write_deck(TT, "models")
+    with pytest.raises(bank.StudyError, match="negative"):
+        bank.write_deck(TT, "models", spine_ff=-1)
+
+
+def test_a_missing_extracted_netlist_is_an_error(tmp_path):
+    with pytest.raises(bank.StudyError, match="extracted netlist .*swb_dice_1.spice not found; run signoff extract"):
+        bank.extracted_cells(tmp_path)
+
+
+# balance
+
+@pytest.mark.parametrize("rise, fall", [(110e-12, 90e-12), (90e-12, 110e-12)])
+def test_balance_is_the_difference_over_the_mean_either_way(rise, fall):
+    assert bank.balance(rise, fall) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("odd_cycle", [1, 6])
+def test_balance_is_taken_within_each_cycle_and_the_worst_cycle_kept(odd_cycle):
+    # the slowest rise and the slowest fall come from different cycles, which
+    # would give 0 % if they were compared with each other
+    clock = {cycle: clock_values(ckn_rise_edge=100e-12, ckn_fall_edge=100e-12) for cycle in range(1, 7)}
+    clock[odd_cycle] = clock_values(ckn_rise_edge=70e-12, ckn_fall_edge=100e-12)
+    other = 7 - odd_cycle
+    clock[other] = clock_values(ckn_rise_edge=100e-12, ckn_fall_edge=130e-12)
+    figures = bank.figures(results(clock=clock), VDD)
+    assert figures.ckn_balance_pct == pytest.approx(200 * 30 / 170)
+    assert figures.ckn_rise_ps == pytest.approx(100) and figures.ckn_fall_ps == pytest.approx(130)

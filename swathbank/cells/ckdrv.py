@@ -6,10 +6,12 @@ from swathbank.pcells.canvas import Canvas
 from swathbank.pcells.contact import poly_contact
 from swathbank.pcells.mos import MosRow
 
-# finger counts and finger widths of the two inverters, as in cells/swb_ckdrv_1.spice
+# finger counts and finger widths of the three inverters, as in cells/swb_ckdrv_1.spice,
+# each named after the net it drives: CKN and CLKB on CLK, and CKP on CLKB
 CKDRV_1 = {
-    "ckn": {"n": (8, 0.65), "p": (14, 1.00)},
-    "ckp": {"n": (6, 0.65), "p": (14, 1.00)},
+    "ckn": {"n": (4, 0.65), "p": (8, 1.00)},
+    "clkb": {"n": (2, 0.65), "p": (2, 1.00)},
+    "ckp": {"n": (6, 0.65), "p": (12, 1.00)},
 }
 
 # the first source/drain column keeps the diffusion 0.145 um inside the cell, as the
@@ -57,17 +59,25 @@ class Inverter:
     def input_x(self):
         return self.nmos.column_x[0]
 
-    def draw(self, canvas):
+    @property
+    def first_gate(self):
+        return min(self.nmos.gate_x[0], self.pmos.gate_x[0])
+
+    @property
+    def last_gate(self):
+        return max(self.nmos.gate_x[-1], self.pmos.gate_x[-1])
+
+    def draw(self, canvas, contact=True):
+        """contact=False leaves out the input contact, for a bar fed from its neighbour."""
         self.nmos.draw(canvas)
         self.pmos.draw(canvas)
         y = r.GATE_CONTACT_Y
 
         # poly bar and input contact
         half_bar = r.LICON_SIZE / 2 + r.POLY_ENCLOSE_LICON_END
-        last_gate = max(self.nmos.gate_x[-1], self.pmos.gate_x[-1])
-        canvas.box("poly", self.input_x - r.LICON_SIZE / 2 - r.POLY_ENCLOSE_LICON, y - half_bar,
-                   last_gate + r.POLY_WIDTH / 2, y + half_bar)
-        self.input_pad = poly_contact(canvas, self.input_x, y)
+        left = self.input_x - r.LICON_SIZE / 2 - r.POLY_ENCLOSE_LICON if contact else self.first_gate
+        canvas.box("poly", left, y - half_bar, self.last_gate + r.POLY_WIDTH / 2, y + half_bar)
+        self.input_pad = poly_contact(canvas, self.input_x, y) if contact else None
 
         # sources to the rails
         half_li = r.LI_WIDTH / 2
@@ -118,26 +128,37 @@ def pin_mark(canvas, text, x1, x2):
 def generate(name="swb_ckdrv_1", sizes=CKDRV_1):
     canvas = Canvas.new(name)
 
-    first = Inverter.place(FIRST_COLUMN, *sizes["ckn"]["n"], *sizes["ckn"]["p"])
-    second_x = first.columns[-1] + STRIP_GAP
-    second = Inverter.place(second_x, *sizes["ckp"]["n"], *sizes["ckp"]["p"])
-    right_edge = second.columns[-1] + r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END + EDGE_MARGIN
+    # CKN and CLKB stages side by side, then the CKP stage
+    stages = {}
+    x = FIRST_COLUMN
+    for stage in ("ckn", "clkb", "ckp"):
+        stages[stage] = Inverter.place(x, *sizes[stage]["n"], *sizes[stage]["p"])
+        x = stages[stage].columns[-1] + STRIP_GAP
+    ckn, clkb, ckp = stages["ckn"], stages["clkb"], stages["ckp"]
+    right_edge = ckp.columns[-1] + r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END + EDGE_MARGIN
     width = row_width(right_edge)
 
     frame(canvas, width)
     canvas.box("npc", 0, r.NPC_BAND[0], width, r.NPC_BAND[1])
-    first.draw(canvas)
-    second.draw(canvas)
+    ckn.draw(canvas)
+    clkb.draw(canvas, contact=False)
+    ckp.draw(canvas)
 
-    # CKN runs from the first inverter's drains to the second's input
+    # CLK reaches the CLKB stage on the CKN stage's poly bar, which passes under the
+    # li1 between the rows and touches no diffusion
+    half_bar = r.LICON_SIZE / 2 + r.POLY_ENCLOSE_LICON_END
+    canvas.box("poly", ckn.last_gate, r.GATE_CONTACT_Y - half_bar,
+               clkb.first_gate, r.GATE_CONTACT_Y + half_bar)
+
+    # CLKB runs from its stage's drains to the CKP stage's input
     half_li = r.LI_WIDTH / 2
-    canvas.box("li1", first.output.right - half_li, first.output.bottom,
-               second.input_pad.right, first.output.top)
+    canvas.box("li1", clkb.output.right - half_li, clkb.output.bottom,
+               ckp.input_pad.right, clkb.output.top)
 
     # pins
-    pin_mark(canvas, "CLK", first.input_pad.left, first.input_pad.right)
-    pin_mark(canvas, "CKN", first.output.left, first.output.right)
-    pin_mark(canvas, "CKP", second.output.left, second.output.right)
+    pin_mark(canvas, "CLK", ckn.input_pad.left, ckn.input_pad.right)
+    pin_mark(canvas, "CKN", ckn.output.left, ckn.output.right)
+    pin_mark(canvas, "CKP", ckp.output.left, ckp.output.right)
     return canvas
 
 

@@ -41,8 +41,12 @@ prints the wall time of each stage. The core's layout takes about two minutes to
 route.
 
 Studies that are not part of sign-off run with `make dice-bench` (six cores on
-the driver at tt and ss), `make dice-clock-load` (the core's clock pin load) and
-`make separation` (the node-separation report).
+the driver at tt and ss), `make dice-clock-load` (the core's clock pin load),
+`make separation` (the node-separation report), `make ckdrv-sizing` (the driver's
+sizes on six extracted cores, about an hour) and `make lag-range` (CKP after CKN
+at the driver's smallest and largest load). The last two first run
+`signoff extract`, which writes the netlists with parasitics to
+`build/extracted/`.
 
 ## Layout of the repository
 
@@ -55,7 +59,7 @@ the driver at tt and ss), `make dice-clock-load` (the core's clock pin load) and
 | `swathbank/lef.py` | LEF writer |
 | `cells/` | schematics and Verilog models |
 | `lef/` | committed LEF, equal to the rebuilt one |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, and the Python benches and studies that write and read them |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests and their inputs |
 | `doc/` | design review table and results |
