@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.pwl import pwl_level
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "ckdrv.sp"
@@ -120,7 +122,7 @@ def test_the_bank_data_is_the_study_data_with_the_data_toggling():
         ours = bank.data_source(bit, node=f"s{bit}", gate="1-search")
         for time in [0.1 + 0.05 * step for step in range(180)]:
             for search in (0, 1):
-                assert pwl(line, time, search=search) == pytest.approx(pwl(ours, time, search=search)), (bit, time)
+                assert pwl_level(line, time, vdd=VDD, search=search) == pytest.approx(pwl_level(ours, time, vdd=VDD, search=search)), (bit, time)
 
 
 def test_the_search_data_is_the_study_search_data():
@@ -128,22 +130,6 @@ def test_the_search_data_is_the_study_search_data():
     assert sources(deck, "vs") == [study.search_source(bit) for bit in range(bank.BITS)]
     assert f"  tran 2p {study.SEARCH_STOP_NS:g}n" in deck.splitlines()
     assert f"  meas tran h0 find v(q0) at={study.SEARCH_READ_NS:g}n" in deck.splitlines()
-
-
-def pwl(line, time_ns, **parameters):
-    points = re.search(r"pwl\((.*)\)", line)[1].split()
-    values = {"vdd": VDD, "hold_delay": 0.0, "toggling": 1, **parameters}
-
-    def evaluate(text):
-        return eval(re.sub(r"(\d)n", r"\1e-9", text.strip("{}")), {}, values)
-
-    pairs = [(evaluate(points[i]), evaluate(points[i + 1])) for i in range(0, len(points), 2)]
-    level = pairs[0][1]
-    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
-        if t0 <= time_ns * 1e-9 <= t1:
-            return v0 + (v1 - v0) * (time_ns * 1e-9 - t0) / (t1 - t0) if t1 > t0 else v1
-        level = v1
-    return level
 
 
 # the study's energy against the bench deck's, on the same extracted netlists

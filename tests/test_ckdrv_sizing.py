@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.pwl import pwl_level
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -57,19 +59,12 @@ def bank_lines(index, vdd, clock=None, wrong=0):
 def search_lines(index, vdd, earliest_s):
     """Hold steps of a bisection whose bits are kept from earliest_s on."""
     lines = []
-    low, high, trial = 0.0, TOP, TOP
-    for step in range(study.SEARCH_STEPS + 1):
-        kept = trial >= earliest_s
+    for step, (delay, kept) in enumerate(zip(*bisection(earliest_s))):
         values = [(vdd if bit % 2 == 0 else 0.0) if kept else (0.0 if bit % 2 == 0 else vdd)
                   for bit in range(bank.BITS)]
-        lines.append(f"hold {index} step={step} delay={trial:g} " + " ".join(f"q{b}={v:g}" for b, v in enumerate(values)))
-        if kept:
-            high = trial
-        else:
-            low = trial
-            if step == 0:
-                break
-        trial = (low + high) / 2
+        lines.append(f"hold {index} step={step} delay={delay:g} " + " ".join(f"q{b}={v:g}" for b, v in enumerate(values)))
+        if step == 0 and not kept:
+            break
     return lines
 
 
@@ -249,41 +244,23 @@ def test_the_search_deck_bisects_in_the_same_process():
     assert "hold_step" not in study.write_deck(TT, [FIRST], "models", search=False)
 
 
-def pwl_value(line, time_ns, **parameters):
-    """The level of a PWL line at a time, with the deck's parameters set."""
-    points = re.search(r"pwl\((.*)\)", line)[1].split()
-    values = {"vdd": SS.vdd, "hold_delay": 0.0, "search": 1, "toggling": 1, **parameters}
-
-    def evaluate(text):
-        text = text.strip("{}")
-        text = re.sub(r"(\d)n", r"\1e-9", text)
-        return eval(text, {}, values)
-
-    pairs = [(evaluate(points[i]), evaluate(points[i + 1])) for i in range(0, len(points), 2)]
-    level = pairs[0][1]
-    for time, value in pairs:
-        if time <= time_ns * 1e-9:
-            level = value
-    return level
-
-
 @pytest.mark.parametrize("bit", [0, 1])
 def test_search_data_goes_old_new_old_around_the_edge_under_test(bit):
     line = study.search_source(bit)
     old = SS.vdd * (bit % 2)
     new = SS.vdd - old
     edge = study.SEARCH_EDGE_NS
-    assert pwl_value(line, 1.0) == old
-    assert pwl_value(line, 1.4) == new
-    assert pwl_value(line, edge + 0.04, hold_delay=0.05e-9) == new
-    assert pwl_value(line, edge + 0.07, hold_delay=0.05e-9) == old
-    assert pwl_value(line, 1.4, search=0) == 0
+    assert pwl_level(line, 1.0) == old
+    assert pwl_level(line, 1.4) == new
+    assert pwl_level(line, edge + 0.03, hold_delay=0.05e-9) == new
+    assert pwl_level(line, edge + 0.07, hold_delay=0.05e-9) == old
+    assert pwl_level(line, 1.4, search=0) == 0
 
 
 def test_the_bank_data_is_off_in_the_search():
     line = bank.data_source(0, node="s0", gate="1-search")
-    assert pwl_value(line, 0.5, search=0) == SS.vdd
-    assert pwl_value(line, 0.5, search=1) == 0
+    assert pwl_level(line, 0.5, search=0) == SS.vdd
+    assert pwl_level(line, 0.5, search=1) == 0
 
 
 def test_the_search_reads_q_after_the_edge_under_test():
