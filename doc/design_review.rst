@@ -170,10 +170,11 @@ finding waits for the reference bench in step 5.
      - The core is characterised with CKP trailing CKN by the driver's
        smallest and largest lag over its allowed loads, and the worst setup
        and hold against CKP are published.
-     - The lag range from the driver's sizing study (issue 11) and a bench
-       that runs one setup point of the core's Liberty at the largest lag
-       (step 2, not built yet). The rule is on ``signoff/pending`` as
-       ``plan:case:core_setup_at_lag``.
+     - The lag range on one extracted core and on six with the spine's
+       estimated wiring is in ``doc/results.rst`` (``make lag-range``,
+       exists). A bench that runs one setup point of the core's Liberty at
+       the largest lag comes with step 2 (not built yet). The rule is on
+       ``signoff/pending`` as ``plan:case:core_setup_at_lag``.
    * - R14
      - An SEU bench that keeps the clock running rewrites a flipped latch
        from its neighbour before the read, so a core with a cut ring passes.
@@ -192,18 +193,20 @@ finding waits for the reference bench in step 5.
      - Every device of the core's bench takes its junction area and
        perimeter from the layout generator, and the driver is sized on six
        extracted cores.
-     - ``benches/dice_bank.py``, the schematic bench of six cores on today's
-       driver with the layout's junctions (exists). The driver's sizing on
-       extracted cores is issue 11 (not built yet).
+     - ``benches/dice_bank.py``, the schematic bench of six cores with the
+       layout's junctions, and ``benches/ckdrv_sizing.py``, which sizes the
+       driver on six extracted cores (both exist). On extracted cores no
+       driver size keeps every bit at ss, which is on ``signoff/pending`` as
+       ``plan:goal:swb_dice_1_write_at_ss``.
    * - R16
      - The bench moves D 0.3 ns after the clock source's edge, so the tree
        inverter's delay comes out of the hold margin as well as the driver's.
      - medium
      - The budget is the tree delay plus CLK to every master closed plus the
        hold time, within 300 ps at ss.
-     - ``benches/dice_bank.py`` moves D 0.3 ns after the source edge and
-       prints the tree delay and CLK to the masters closed (exists). The
-       driver's own row on the sum is issue 11 (not built yet).
+     - ``benches/ckdrv.sp`` searches the sum directly on six extracted cores
+       and the extracted driver, and the row ``ckdrv_sum`` judges it at ss
+       (exists).
    * - R17
      - The separation report measured only storage-node pairs. The two
        writers of a latch drive b and d with the same value, and so do the

@@ -337,6 +337,14 @@ Six cores put about 18 fF of gate on each phase of the driver, and the spine
 wiring adds to it. Each phase rises once per cycle, so at 3.24 fJ per fF the
 clock gates of one core cost the driver about 19 fJ per cycle.
 
+The drawn core adds wiring of its own. ``make lag-range`` at commit ``ea963a8``
+sums the capacitors of the extracted core on each clock pin, 4.20 fF on CKN and
+6.91 fF on CKP. CKP runs on a met2 trunk over most of the cell's width, above the
+strips' met1, which is why it carries more. With the gates one core loads CKN
+with about 7.2 fF and CKP with about 9.9 fF, so the wiring more than doubles the
+clock load and its energy. The storage nodes are wired in the same way, and
+``doc/results.rst`` shows what this costs the bank.
+
 Transistor count
 ----------------
 

@@ -4,10 +4,12 @@ Results
 Shared clock driver ``swb_ckdrv_1``
 -----------------------------------
 
-The driver is two inverters. The first makes CKN from CLK and the second makes
-CKP from CKN. Both carry the clock load of six cores, taken as 38.5 fF on each
-phase. Every finger is L = 0.15 um, 0.65 um wide in the nfets and 1.0 um wide in
-the hvt pfets.
+The driver is three inverters. The first makes CKN from CLK. The second is a
+small pre-driver on CLK that makes CLKB, and the third makes CKP from CLKB. CKN
+therefore carries only the cores, and CLK sees the inputs of the first two. The
+first inverter's poly bar runs on under the li1 between the rows to the gates of
+the pre-driver, so CLK needs one contact. Every finger is L = 0.15 um, 0.65 um
+wide in the nfets and 1.0 um wide in the hvt pfets.
 
 .. list-table::
    :header-rows: 1
@@ -18,33 +20,174 @@ the hvt pfets.
      - pfet fingers
      - pfet W (um)
    * - CLK to CKN
+     - 4
+     - 2.6
      - 8
-     - 5.2
-     - 14
-     - 14.0
-   * - CKN to CKP
+     - 8.0
+   * - CLK to CLKB
+     - 2
+     - 1.3
+     - 2
+     - 2.0
+   * - CLKB to CKP
      - 6
      - 3.9
-     - 14
-     - 14.0
+     - 12
+     - 12.0
 
-The cell is 14.26 um wide on the ``unithd`` site (31 sites), 38.79 um2 in all.
+The cell is 11.96 um wide on the ``unithd`` site (26 sites), 32.53 um2 in all.
+At commit ``ea963a8``, ``signoff run signoff/swathbank.toml`` passes drc,
+abutment, lvs, pex, lef, original, logic, rebuilt and lock for it.
 
-The figures below were made at commit ``bd9c0b0`` by
+The sizes come from the sizing study below, which loads the driver with six
+extracted cores. Every figure in this section is taken on those netlists, as
+``signoff extract`` writes them. The bench drives CLK from the reference tree
+inverter (W_N = 1 um, hvt W_P = 2 um) at 1 GHz and changes the data 0.3 ns
+after each source edge that makes CLK rise. Delays are 50 % to 50 % and edges
+10 % to 90 %. The driver and the tree inverter have supplies of their own, so
+the driver's energy is the clock energy of the six cores together with its own.
 
-.. code-block:: sh
+Old and new driver
+~~~~~~~~~~~~~~~~~~
 
-   make all
-   signoff sim signoff/swathbank.toml ckdrv --corner tt
-   signoff sim signoff/swathbank.toml ckdrv --corner ss
+Both columns come from the same run at commit ``ea963a8``,
+``benches/ckdrv_sizing.py --driver NETLIST``, which takes one fixed driver
+netlist instead of the grid. The old driver's netlist is ``signoff extract`` of
+its layout at commit ``bb0e2dd``. Balance is the rise and fall mismatch of one
+phase within a cycle, in the worst of six cycles. The sum is searched at ss to
+18.8 ps.
 
-which runs ``benches/ckdrv.sp`` on the netlist that signoff extracts from our
-layout (C only). The bench drives CLK from the reference tree inverter (W_N =
-1 um, W_P = 2 um) at 1 GHz and loads CKN and CKP with 38.5 fF each. Delays are
-50 % to 50 % from CLK, edges are 10 % to 90 %, and everything is read in the
-third cycle. The driver's energy is the charge from its own supply over two
-cycles, so it includes charging the two 38.5 fF loads. The tree inverter has a
-supply of its own.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - old (``bb0e2dd``)
+     - new (``ea963a8``)
+   * - stages
+     - CKN on CLK, CKP on CKN
+     - CKN on CLK, CLKB on CLK, CKP on CLKB
+   * - area (um2)
+     - 38.79
+     - 32.53
+   * - driver energy per cycle at tt, six cores (fJ)
+     - 523.7
+     - 495.1
+   * - bank energy per cycle at tt, with the tree inverter (fJ)
+     - 1078.9
+     - 1048.1
+   * - balance of CKN, CKP at tt (%)
+     - 11.0, 10.6
+     - 3.0, 7.1
+   * - balance of CKN, CKP at ss (%)
+     - 15.3, 6.5
+     - 3.1, 6.6
+   * - tree inverter at ss (ps)
+     - 142.1
+     - 108.1
+   * - CLK to masters closed at ss, 50 % (ps)
+     - 241.8
+     - 234.9
+   * - R16 sum at ss (ps)
+     - 75.0
+     - 56.2
+   * - wrong samples at tt, ss
+     - 0, 24 of 36
+     - 0, 24 of 36
+
+The split driver takes 34 ps off the tree inverter at ss and brings both phases
+well inside 15 % balance, but it saves only 31 fJ of the bank's energy. Most of
+the energy is the cores' own wiring, which no driver size changes (below).
+
+Sizing study
+~~~~~~~~~~~~
+
+``make ckdrv-sizing`` at commit ``ea963a8`` runs ``benches/ckdrv_sizing.py``. It
+loads the driver's schematic with six extracted cores, gives every finger its
+drain and source junctions and every driver net the wiring of the drawn layout,
+and runs one ngspice process per corner. For each size it reads six cycles of
+each bit at 1 GHz at tt and ss, and at ss it searches the R16 sum in the same
+process, in a bisection of five steps below 600 ps (to 18.8 ps). The grid puts
+2 to 3 p fingers on each n finger, which is what the weak hvt pfets need for
+balanced edges on this load, and tries the pre-driver at 1 to 1 as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - (n, p) fingers
+   * - CLK to CKN
+     - (2, 6), (4, 8), (4, 10)
+   * - CLK to CLKB
+     - (2, 2), (2, 4)
+   * - CLKB to CKP
+     - (4, 10), (6, 12), (6, 14)
+
+A size passes with no wrong sample at tt and ss, both phases within 15 %
+balance at both corners and an R16 sum of at most 300 ps, and the passing size
+of least bank energy at tt is chosen. tt took 509 s and ss 1866 s.
+
+No size is right at ss: all 18 read 23 to 25 of 36 samples wrong there, which
+the section on extracted cores below explains. The study therefore chooses the
+least energy among the sizes that meet every other limit, and only one does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers (n, p) of CKN, CLKB, CKP
+     - Balance CKN, CKP at tt (%)
+     - Balance CKN, CKP at ss (%)
+     - Tree / closed / sum at ss (ps)
+     - Driver / bank energy at tt (fJ)
+   * - **4, 8 / 2, 2 / 6, 12 (chosen)**
+     - 3.8, 7.7
+     - 2.0, 6.0
+     - 108.7 / 232.2 / 56.2
+     - 492.3 / 1043.7
+   * - 2, 6 / 2, 2 / 6, 12
+     - 20.7, 8.7
+     - 36.6, 5.1
+     - 91.0 / 215.4 / 56.2
+     - 489.4 / 1017.1
+   * - 4, 10 / 2, 2 / 6, 12
+     - 19.8, 9.1
+     - 23.8, 7.4
+     - 120.5 / 238.1 / 75.0
+     - 494.1 / 1058.5
+   * - 4, 8 / 2, 4 / 6, 12
+     - 15.1, 26.1
+     - 22.6, 23.4
+     - 121.8 / 244.4 / 56.2
+     - 501.5 / 1035.8
+   * - 4, 8 / 2, 2 / 4, 10
+     - 4.8, 12.5
+     - 2.0, 18.3
+     - 108.9 / 226.6 / 56.2
+     - 475.2 / 1024.2
+   * - 4, 8 / 2, 2 / 6, 14
+     - 2.5, 20.2
+     - 2.6, 19.7
+     - 108.3 / 229.7 / 56.2
+     - 500.5 / 1056.8
+
+The rows below the chosen size are its five neighbours, one grid step away in
+one stage. Each of them misses the balance limit, by 3 to 22 points. Without
+the balance limit the study would choose (2, 6 / 2, 4 / 4, 10) at 993.0 fJ, so
+the balance row costs 50.7 fJ per bank cycle, about 5 %. The schematic driver
+with the estimated wiring reads 1043.7 fJ for the chosen size, and the drawn
+and extracted one 1048.1 fJ.
+
+Driver bench on six extracted cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/ckdrv.sp`` is the bench that signoff runs for the driver's rows. It
+reads six cycles of each bit at 1 GHz, then searches the R16 sum directly: at a
+2 ns period, so that the master is written in full, it moves the data back to
+its old value a little after the source edge, and a bisection of seven steps
+below 600 ps (to 4.7 ps) finds the earliest return at which every bit keeps the
+value written at that edge. The sum therefore holds the tree delay, CLK to the
+masters closed and the hold time together, and the hold time is the sum less
+the other two. ``signoff run signoff/swathbank.toml`` at commit ``ea963a8``
+gives
 
 .. list-table::
    :header-rows: 1
@@ -52,131 +195,164 @@ supply of its own.
    * - Figure
      - tt (1.80 V, 25 C)
      - ss (1.60 V, 100 C)
-   * - CLK rising to CKN falling (ps)
-     - 80.0
-     - 126.1
-   * - CLK falling to CKN rising (ps)
-     - 81.5
-     - 122.8
-   * - CLK rising to CKP rising (ps)
-     - 140.6
-     - 217.4
-   * - CLK falling to CKP falling (ps)
-     - 140.2
-     - 216.1
-   * - CKN rise / fall (ps)
-     - 95.1 / 90.4
-     - 135.1 / 130.6
-   * - CKP rise / fall (ps)
-     - 65.2 / 61.5
-     - 92.3 / 94.0
-   * - CLK rise / fall at the driver input (ps)
-     - 218.1 / 88.4
-     - 281.5 / 134.1
+   * - wrong samples of 36
+     - 0
+     - 24
+   * - source edge to CLK rising, tree inverter (ps)
+     - 85.0
+     - 108.0
+   * - CLK rising to masters closed, 50 % (ps)
+     - 154.2
+     - 232.1
+   * - hold time after the masters closed (ps)
+     - -197.0
+     - -293.2
+   * - R16 sum (ps)
+     - 42.2
+     - 46.9
    * - CKN balance (%)
-     - 5.1
-     - 3.4
+     - 3.0
+     - 3.1
    * - CKP balance (%)
-     - 5.8
-     - 1.8
-   * - CKN swing (mV)
-     - -41 to 1850
-     - -41 to 1651
-   * - CKP swing (mV)
-     - -44 to 1884
-     - -47 to 1680
-   * - Driver energy per cycle, with its loads (fJ)
-     - 424.3
-     - 338.2
-   * - Tree inverter energy per cycle (fJ)
-     - 91.4
-     - 70.5
-
-Both phases swing rail to rail at 1 GHz at both corners, and CKN and CKP are
-balanced well inside the 15 % that the bank's ``balance_pct`` row allows.
-
-CLK to CKN is 126 ps at ss, well inside the 200 ps that the design review
-(finding R11) gives the closing edge. CLK to CKP is 217 ps at ss and misses that
-budget by 17 ps. The same bench on the schematic gives 193 ps, so about 25 ps
-come from the drain junctions and wiring of the layout. A larger driver barely
-helps, because its input slows the CLK edge from the tree inverter (already
-282 ps at ss) as much as its output speeds CKN and CKP (see the sizing study
-below). The row ``ckdrv_clk_to_ckp`` therefore stays on ``signoff/pending``.
-The DICE core drawn since then closes its master only when CKP rises as well as
-CKN falling (its transmission gates have pfets on CKP), so the CKP delay stays
-in the closing budget, and issue 11 replaces this driver.
-
-The energy is the larger concern. Charging the two loads costs 2 x 38.5 fF x
-(1.8 V)^2 = 249.5 fJ, so the driver spends about 175 fJ on its own gates and
-junctions and the tree inverter another 91 fJ. The plan budgets 65 fJ for both.
-Together the clock costs about 515 fJ per cycle at tt against a bound of 560 fJ
-for the whole bank. Once the core's real clock load and closing edge are known,
-the driver should be sized down for energy.
-
-Sizing study
-~~~~~~~~~~~~
-
-``benches/ckdrv_sizing.py`` sweeps the four finger counts on the schematic with
-the layout's junction areas and the extracted wiring as fixed loads, in one
-ngspice process per corner. It is about 5 ps optimistic against the extracted
-bench, since it gives 212.1 ps from CLK to CKP at ss for today's sizing. At
-commit ``4b4b13f``
-
-.. code-block:: sh
-
-   build/venv/bin/python benches/ckdrv_sizing.py --max-delay-ps 210
-
-ran 576 combinations (inverter 1 with 6 to 12 n and 10 to 20 p fingers,
-inverter 2 with 4 to 10 n and 10 to 20 p fingers). Five keep both phases within
-10 % balance at tt and ss and CLK to CKP within 210 ps at ss.
+     - 7.1
+     - 6.6
+   * - CKP after CKN at 50 %, CLK rising / falling (ps)
+     - 67.5 / 138.9
+     - 97.0 / 206.3
+   * - driver energy per cycle (fJ)
+     - 495.1
+     - 384.8
+   * - cores' energy per cycle (fJ)
+     - 484.4
+     - 291.2
+   * - tree inverter energy per cycle (fJ)
+     - 68.6
+     - 52.9
+   * - bank energy per cycle with the tree inverter (fJ)
+     - 1048.1
+     - 728.9
 
 .. list-table::
    :header-rows: 1
 
-   * - Fingers (n, p, n, p)
-     - CLK to CKN at ss (ps)
-     - CLK to CKP at ss (ps)
-     - Worst balance tt / ss (%)
-     - Energy at tt with the tree (fJ)
-   * - 12, 20, 6, 14
-     - 123.2
-     - 209.4
-     - 8.4 / 3.6
-     - 556.4
-   * - 10, 16, 8, 18
-     - 126.2
-     - 207.1
-     - 8.0 / 6.1
-     - 558.4
-   * - 12, 18, 8, 18
-     - 128.1
-     - 207.5
-     - 8.7 / 4.7
-     - 577.1
-   * - 10, 18, 8, 20
-     - 129.3
-     - 208.7
-     - 4.5 / 3.2
-     - 578.6
-   * - 12, 20, 8, 20
-     - 128.2
-     - 207.5
-     - 4.9 / 4.0
-     - 597.2
+   * - Row
+     - Limit
+     - Result
+   * - ``ckdrv_sum``, at ss
+     - 300 ps
+     - 46.9 ps, met
+   * - ``ckdrv_ckn_balance``, tt and ss
+     - 15 %
+     - 3.1 %, met
+   * - ``ckdrv_ckp_balance``, tt and ss
+     - 15 %
+     - 7.1 %, met
+   * - ``ckdrv_energy``, at tt
+     - 448 fJ
+     - 1048.1 fJ, on ``signoff/pending``
 
-The fastest combination of all reaches 201.5 ps, at 27 % imbalance. No balanced
-size reaches 200 ps, and the best balanced ones buy 5 ps with about 40 fJ more
-per cycle than today's 8, 14, 6, 14. We keep today's size.
+The hold time is strongly negative, because D reaches the master's nodes
+through a write inverter and a transmission gate into well-loaded nodes, so the
+R16 sum is met with a wide margin. The energy row is missed by more than a
+factor of two.
 
-Bench check
-~~~~~~~~~~~
+Extracted cores at ss
+~~~~~~~~~~~~~~~~~~~~~
 
-The bench's measurements were checked against a hand calculation.
-``tests/test_ckdrv_bench.py`` runs the same deck on an ideal driver made of
-switches (2 kohm up, 1 kohm down) and compares each delay with ln 2 RC, each
-edge with ln 9 RC and the energy with 2 C V^2, within 3 %.
-``tests/test_ckdrv_sizing.py`` runs the sizing study and the bench deck on the
-same circuit at tt and compares their delays and energies within 2 %.
+No driver size keeps every bit at ss at 1 GHz, and the driver is not the cause.
+The evidence, all at commit ``ea963a8``:
+
+- Every one of the study's 18 sizes reads 23 to 25 of 36 samples wrong at ss,
+  with closing times from 209 to 249 ps and balances from 2 to 38 %.
+- The same six cores keep every bit at ss in the hold search, whose clock runs
+  at a 2 ns period.
+- ``make lag-range`` runs the driver with a single core, whose clock edges are
+  under 75 ps at ss, and still reads 3 of 6 samples wrong at ss.
+- ``make dice-bench`` runs the schematic cores, with the layout's junctions but
+  no wiring, on the same driver and reads 0 of 36 wrong at ss.
+
+So the drawn core is not written within a 500 ps clock phase at ss. The
+writers, transmission gates and keepers are minimum devices (W = 0.42 um), and
+the extracted wiring puts 3 to 6 fF on each storage node. The same wiring sets
+the energy. On the same driver at tt the schematic bank spends 535.5 fJ per
+cycle with the tree inverter (``make dice-bench``), and the extracted bank
+1048.1 fJ. Both points are on ``signoff/pending``
+(``plan:goal:swb_dice_1_write_at_ss`` and ``ckdrv_energy``), and they belong
+to the core's layout, not to the driver.
+
+CKP lag range and the largest load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lag-range`` at commit ``ea963a8`` runs the extracted driver with the
+smallest load it serves, one core, and with the largest, six cores and the
+spine's estimated wiring on each phase. The lag is CKP after CKN at 50 %, the
+worst of six cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - CLK rising, tt (ps)
+     - CLK rising, ss (ps)
+     - CLK falling, tt (ps)
+     - CLK falling, ss (ps)
+   * - one core
+     - 76.9
+     - 113.5
+     - 133.7
+     - 199.4
+   * - six cores and 6 fF of spine
+     - 65.8
+     - 99.6
+     - 137.3
+     - 204.0
+
+CKP rises 66 to 114 ps after CKN falls, and falls 134 to 204 ps after CKN
+rises. The lag hardly depends on the load, because the load slows both phases
+alike. The falling edge's lag is the larger one, since the pre-driver's two pfet
+fingers raise CLKB slowly. These are the lags that the core's
+characterisation must cover (review R13).
+
+The spine estimate is a hand calculation from the plan's row pitch. Each phase
+is a met2 line 0.14 um wide through seven rows of 2.72 um, 19.04 um long, with
+the other phase 0.36 um beside it. Over met1 all the way, Magic's sky130A
+rules give 133.86 aF/um2 and 67.05 aF/um on each edge, or 2.91 fF. The side
+coupling to the other phase is 50 aF/um over (0.36 + 0.30) um, 1.44 fF, which
+counts twice because the two phases switch in opposite directions. Together
+this is 5.8 fF, taken as 6 fF.
+
+The largest allowed load on each phase is then six core pins and the spine. A
+core's pin is its gates, 2.99 fF on each phase (``make dice-clock-load``), and
+its extracted wiring, 4.20 fF on CKN and 6.91 fF on CKP:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of ``swb_ckdrv_1``
+     - One core (fF)
+     - Six cores and spine (fF)
+   * - CKN
+     - 7.19
+     - 49.1
+   * - CKP
+     - 9.90
+     - 65.2
+
+The Liberty work gives these as ``max_capacitance`` on CKN and CKP.
+
+Checks of the bench and the study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_ckdrv_bench.py`` runs ``benches/ckdrv.sp`` on ideal cells: a
+driver of switches (2 kohm up, 1 kohm down) and cores that are fixed
+capacitors, a supply resistor and a flip-flop of switches that closes when CKN
+falls through VDD/2. It compares the closing time and lags with ln 2 RC, the
+balance with the 2 to 1 ratio of the resistors, the driver's energy with C V^2
+of both phases and the cores' with V^2/R, each within 3 %, and the R16 sum with
+the tree delay plus ln 2 RC of CKN within one search step. The same test runs
+the study and the bench on the same extracted netlists at tt, and their bank
+energy, driver energy and balances agree within 2 % and 1 point. In the runs
+above the two give the same 1048.1 fJ.
 
 DICE flip-flop core ``swb_dice_1``
 ----------------------------------
@@ -245,17 +421,18 @@ is the uncontacted diffusion between the keeper's two series devices.
 
 This is a study figure and gates nothing.
 
-Six cores on the drawn driver
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Six schematic cores on the driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make dice-bench`` at commit ``b6c8d20`` runs ``benches/dice_bank.py``: six
-cores on today's ``swb_ckdrv_1`` at 1 GHz, schematic level, with the drain and
+``make dice-bench`` at commit ``ea963a8`` runs ``benches/dice_bank.py``: six
+cores on the drawn ``swb_ckdrv_1`` at 1 GHz, schematic level, with the drain and
 source areas and perimeters of every core and driver device taken from the
 layout generators. There is no wiring capacitance. CLK comes from the reference
-tree inverter on a supply of its own. The tree inverter inverts, so CLK rises on
-the source's falling edge. Data changes 0.3 ns after each source edge that makes
-CLK rise, which is how review R11 and R16 read the reference bench, and each Q
-(2 fF) is read 20 ps before the next such edge, in six cycles for each bit.
+tree inverter on a supply of its own, and the driver has its own supply too. The
+tree inverter inverts, so CLK rises on the source's falling edge. Data changes
+0.3 ns after each source edge that makes CLK rise, which is how review R11 and
+R16 read the reference bench, and each Q (2 fF) is read 20 ps before the next
+such edge, in six cycles for each bit.
 
 .. list-table::
    :header-rows: 1
@@ -266,45 +443,46 @@ CLK rise, which is how review R11 and R16 read the reference bench, and each Q
    * - wrong samples
      - 0 of 36
      - 0 of 36
+   * - driver energy per cycle, data toggling (fJ)
+     - 234.0
+     - 183.9
    * - bank energy per cycle, data toggling (fJ)
-     - 466.4
-     - 374.1
+     - 474.7
+     - 377.8
    * - tree inverter energy per cycle (fJ)
-     - 81.2
-     - 63.0
+     - 60.7
+     - 47.2
    * - bank energy per cycle, data held (fJ)
-     - 256.7
-     - 203.5
+     - 234.5
+     - 185.4
    * - source edge to CLK rising, tree inverter (ps)
-     - 101.8
-     - 129.8
+     - 77.7
+     - 99.1
    * - CLK rising to the masters closed, 50 % (ps)
-     - 98.6
-     - 153.8
+     - 111.0
+     - 169.8
    * - CLK rising to the masters closed, in full (ps)
-     - 119.5
-     - 182.4
+     - 136.4
+     - 205.3
    * - CKP after CKN at 50 %, CLK rising / falling (ps)
-     - 40.4 / 37.2
-     - 60.2 / 58.8
+     - 58.1 / 115.3
+     - 86.1 / 172.0
 
 The bank energy counts the driver and the six cores, and data toggles four bits
-a cycle. With the tree inverter the bank spends 547.7 fJ per cycle at tt, under
-the 560 fJ bound but far from the 448 fJ aim. Most of it is the driver, which was
-sized for 38.5 fF on each phase while six cores load each phase with about
-18 fF of gate (below). Issue 11 resizes it.
+a cycle. With the tree inverter the schematic bank spends 535.5 fJ per cycle at
+tt. The extracted bank on the same driver spends 1048.1 fJ, and at ss it reads
+24 samples wrong where the schematic reads none (see the driver's section
+above).
 
 "Closed at 50 %" is the later of CKN falling and CKP rising through half the
 supply, and "in full" is CKN below 10 % and CKP above 90 %. The master is fully
 closed only when CKP rises, so the CKP lag of the driver counts in the R16
-budget. At ss the tree inverter and the closing at 50 % already take 283.6 ps of
-the 300 ps, which leaves 16 ps for the core's hold time. The hold time is not
-measured yet (issue 11 and the characteriser).
+budget.
 
 ``tests/test_dice_bank.py`` checks the bench's energy once against a hand
-calculation. With the cores replaced by fixed capacitors on CKN and CKP and the
-driver by ideal switches, the bank energy per cycle must equal C V^2 of the two
-phases within a few per cent.
+calculation. With the cores replaced by fixed capacitors on CKN and CKP and a
+supply resistor, and the driver by ideal switches, the driver's energy per cycle
+must equal C V^2 of the two phases and the cores' V^2/R, within a few per cent.
 
 Clock load of one core
 ~~~~~~~~~~~~~~~~~~~~~~
