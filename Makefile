@@ -9,10 +9,14 @@ CELLS := swb_ckdrv_1 swb_dice_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 PCELLS := $(wildcard swathbank/*.py swathbank/pcells/*.py) swathbank/cells/row.py
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBRARIES := build/lib/swathbank__tt_025C_1v80.lib build/lib/swathbank__ss_100C_1v60.lib
+CHARACTERISER := $(wildcard swathbank/liberty/*.py) swathbank/spice.py
+MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv gds lef views bench signoff test clean
+.PHONY: all venv gds lef lib verilog views bench signoff test clean
 
-all: gds lef
+all: gds lef lib verilog
 
 venv: $(VENV)/.ready
 
@@ -38,8 +42,28 @@ build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.lef $< --verilog cells/$*.v -o $@
 
-views: lef
+# Liberty at tt and ss from the extracted netlists, about 15 minutes on two cores
+lib: $(LIBRARIES)
+
+$(NETLISTS) &: $(GDS)
+	signoff extract $(CONFIG) --out build/extract
+
+$(LIBRARIES) &: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) | venv
+	$(PYTHON) -m swathbank.liberty.characterise --netlists build/extracted --lef lef --out build/lib
+
+# Verilog takes its delays from the committed typical Liberty, so that it does not
+# depend on the last digits of a fresh characterisation
+verilog: $(MODELS)
+
+$(MODELS) &: lib/swathbank__tt_025C_1v80.lib swathbank/liberty/verilog.py swathbank/liberty/reader.py | venv
+	$(PYTHON) -m swathbank.liberty.verilog $< --out build/verilog
+
+views: lef lib
 	cp $(BUILT_LEF) lef/
+	mkdir -p lib
+	cp $(LIBRARIES) lib/
+	$(MAKE) verilog
+	cp $(MODELS) cells/
 
 # driver bench on the extracted layout at both corners
 bench: all
@@ -48,8 +72,7 @@ bench: all
 
 # netlists with parasitics, as signoff extracts them, in build/extracted
 .PHONY: extract dice-bench dice-clock-load separation ckdrv-sizing lag-range
-extract: all
-	signoff extract $(CONFIG) --out build/extract
+extract: $(NETLISTS)
 
 # six DICE cores on the drawn driver at tt and ss, schematic with layout junctions
 dice-bench: venv
@@ -64,6 +87,11 @@ SPINE_FF := 6
 lag-range: extract
 	$(PYTHON) benches/dice_bank.py --extracted --cores 1 --out build/lag_range/one_core
 	$(PYTHON) benches/dice_bank.py --extracted --spine-ff $(SPINE_FF) --out build/lag_range/six_cores
+
+# our core and driver beside the kit's dfxtp_1, from the committed Liberty
+.PHONY: compare
+compare: venv
+	$(PYTHON) -m swathbank.liberty.compare
 
 # one core's gate load on CKN and CKP at tt, beside a hand estimate
 dice-clock-load: venv
@@ -80,4 +108,4 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted
+	rm -rf build/gds build/lef build/signoff build/extract build/extracted build/liberty build/lib build/verilog

@@ -1,0 +1,100 @@
+"""The core's published setup at the driver's largest lag, on signoff's extracted netlist (review R13)."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from swathbank.liberty import characterise, decks, grids  # noqa: E402
+from swathbank.liberty.reader import parse, table  # noqa: E402
+from swathbank.spice import StudyError, check_errors, run_ngspice  # noqa: E402
+
+# first constraint entry: CKP and D transitions
+ENTRY = (0, 0)
+
+
+def published_setup(library, edge):
+    cell = parse(Path(library).read_text()).one("cell", "swb_dice_1")
+    found = [timing for timing in cell.one("pin", "D").find("timing")
+             if timing.attributes.get("timing_type") == "setup_rising"]
+    if len(found) != 1:
+        raise StudyError(f"{library}: {len(found)} setup_rising groups on D, not one")
+    return table(found[0].one(f"{edge}_constraint"))[ENTRY[0]][ENTRY[1]]
+
+
+def deck(header, netlist, vdd, edge, setup_ns, lag):
+    clock_slew = grids.CONSTRAINT_SLEWS[ENTRY[0]]
+    data_slew = grids.CONSTRAINT_SLEWS[ENTRY[1]]
+    _, top = decks.bracket_ns(clock_slew, data_slew, grids.SEARCH_MARGIN_NS)
+    sources, middle, stop = decks.search_events("setup", edge, clock_slew, data_slew, lag, top, top)
+    parameters = decks.circuit(sources, grids.SEARCH_LOAD)
+    lines = [f"swb_dice_1 setup at the largest lag, D {edge}", f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={value:.6g}{unit}" for name, value, unit in parameters]
+    # signoff's header sets vdd
+    lines.append("vpwr vpwr 0 {vdd}")
+    lines += [source.line() for source in sources]
+    lines += ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1", ".control",
+              "let nominal = 0", f"let middle = {middle * 1e-9:.9g}"]
+    trial = decks.trial_lines("setup", edge, vdd, middle, stop, decks.ramp_ns(data_slew))
+    for step, value in enumerate((top, setup_ns)):
+        lines += [f"let step = {step}", f"let try = {value * 1e-9:.6g}"] + trial
+        lines.append(f"echo {decks.TAG} trial {step} $&passed")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def outcome(text, where):
+    """Whether the nominal run and the run at the published setup passed."""
+    check_errors(text, where)
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[:2] == [decks.TAG, "trial"]:
+            if words[3] not in ("0", "1"):
+                raise StudyError(f"{where}: trial {words[2]} printed {words[3]!r}, not 0 or 1")
+            found[int(words[2])] = words[3] == "1"
+    if sorted(found) != [0, 1]:
+        raise StudyError(f"{where}: ngspice printed trials {sorted(found)}, not 0 and 1")
+    if not found[0]:
+        raise StudyError(f"{where}: the core does not capture with D {grids.SEARCH_MARGIN_NS:g} ns early")
+    return found[1]
+
+
+def main():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder = (os.environ[name] for name in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except (KeyError, ValueError) as error:
+        print(f"setup_at_lag: signoff's environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    try:
+        if corner not in characterise.CORNERS:
+            raise StudyError(f"no Liberty for corner {corner!r}")
+        library = ROOT / "lib" / f"swathbank__{characterise.CORNERS[corner][3]}.lib"
+        lag = grids.LAGS_PS[corner]["largest"]
+        wrong = 0
+        # a case is wrong unless Q holds the new value by its nominal delay plus the pushout
+        for edge in ("rise", "fall"):
+            setup = published_setup(library, edge)
+            where = f"{corner} D {edge}"
+            run = Path(folder) / edge
+            run_ngspice(deck(header, netlist, vdd, edge, setup, lag), run, f"{where}: ")
+            check_errors((run / "errors.log").read_text(), where)
+            passed = outcome((run / "run.log").read_text(), where)
+            print(f"setup_{edge}_ps = {setup * 1e3:.1f}")
+            wrong += not passed
+    except (StudyError, OSError) as error:
+        print(f"setup_at_lag: {error}", file=sys.stderr)
+        return 1
+    print(f"lag_ps = {lag[0]:.1f}")
+    print(f"wrong = {wrong}")
+    print("cases = 2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,256 @@
+"""Characterise swb_ckdrv_1 and swb_dice_1 on their extracted netlists and write Liberty."""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from swathbank.liberty import decks, grids
+from swathbank.liberty.writer import write_library
+from swathbank.spice import NUMBER, StudyError, check_errors, kit_models, run_ngspice
+
+# corners of the specification: process, VDD, temperature and the library's name
+CORNERS = {
+    "tt": ("tt", 1.8, 25.0, "tt_025C_1v80"),
+    "ss": ("ss", 1.6, 100.0, "ss_100C_1v60"),
+}
+
+CELLS = ("swb_ckdrv_1", "swb_dice_1")
+KINDS = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Job:
+    corner: str
+    name: str
+    text: str
+
+
+@dataclass
+class Search:
+    """One bracket of a bisection, in ns; high passed, low failed."""
+
+    low: float
+    high: float
+    trials: int
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    library: str
+    driver: dict = field(default_factory=dict)
+    core: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    searches: dict = field(default_factory=dict)
+
+
+# jobs
+
+def settings(corner, netlists, models):
+    process, vdd, temp, _ = CORNERS[corner]
+    return {
+        cell: decks.Setting(corner, process, vdd, temp, str(Path(models).resolve()),
+                            str((Path(netlists) / f"{cell}.spice").resolve()))
+        for cell in CELLS
+    }
+
+
+def jobs(corner, netlists, models):
+    setting = settings(corner, netlists, models)
+    for cell in CELLS:
+        if not Path(setting[cell].netlist).is_file():
+            raise StudyError(f"netlist {setting[cell].netlist} not found; run `make extract`")
+    core = setting["swb_dice_1"]
+    listed = [
+        Job(corner, "driver", decks.driver_table(setting["swb_ckdrv_1"], grids.SLEWS, grids.DRIVER_LOADS)),
+        Job(corner, "core", decks.core_table(core, grids.SLEWS, grids.CORE_LOADS)),
+        Job(corner, "pins", decks.core_pins(core, grids.SLEWS, grids.SEARCH_LOAD)),
+        Job(corner, "driver_leakage", decks.driver_leakage(setting["swb_ckdrv_1"])),
+        Job(corner, "core_leakage", decks.core_leakage(core)),
+    ]
+    for kind in KINDS:
+        for edge in EDGES:
+            for lag_name, lag in grids.LAGS_PS[corner].items():
+                listed.append(Job(corner, f"{kind}_{edge}_{lag_name}", decks.search_deck(
+                    core, kind, edge, lag, grids.CONSTRAINT_SLEWS, grids.CONSTRAINT_SLEWS,
+                    grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_STEPS)))
+    return listed
+
+
+def run_jobs(listed, work, workers):
+    """Each job in its own folder; every failure is raised together."""
+    def run(job):
+        folder = Path(work) / job.corner / job.name
+        run_ngspice(job.text, folder, f"{job.corner} {job.name}: ")
+        check_errors((folder / "errors.log").read_text(), f"{job.corner} {job.name}")
+        return (folder / "run.log").read_text()
+
+    # the core's tables and searches are the long runs, so they start first
+    ordered = sorted(listed, key=lambda job: job.name in ("driver", "pins", "driver_leakage", "core_leakage"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {(job.corner, job.name): pool.submit(run, job) for job in ordered}
+    outputs, errors = {}, []
+    for key, future in futures.items():
+        try:
+            outputs[key] = future.result()
+        except (StudyError, OSError) as error:
+            errors.append(str(error))
+    if errors:
+        raise StudyError("\n".join(errors))
+    return outputs
+
+
+# reading
+
+def tagged(text, name, where):
+    """Rows of `@ name ...` lines, each a list of fields after the name."""
+    check_errors(text, where)
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == decks.TAG and words[1] == name:
+            rows.append(words[2:])
+    return rows
+
+
+def read_numbers(fields, where):
+    values = []
+    for text in fields:
+        if not re.fullmatch(NUMBER, text):
+            raise StudyError(f"{where}: {text!r} is not a number")
+        values.append(float(text))
+    return values
+
+
+def read_grid(text, name, shape, names, where):
+    """Values of a table deck by index tuple; every point once, every value a number."""
+    table = {}
+    for fields in tagged(text, name, where):
+        if len(fields) != len(shape) + len(names):
+            raise StudyError(f"{where}: {name} line has {len(fields)} fields, not {len(shape) + len(names)}: "
+                             f"{' '.join(fields)!r}")
+        index = tuple(int(field) for field in fields[:len(shape)])
+        if index in table:
+            raise StudyError(f"{where}: {name} point {index} printed twice")
+        table[index] = dict(zip(names, read_numbers(fields[len(shape):], f"{where} {name} {index}")))
+    expected = {()}
+    for size in shape:
+        expected = {index + (position,) for index in expected for position in range(size)}
+    missing = sorted(expected - set(table))
+    if missing:
+        raise StudyError(f"{where}: {name} has no values for {len(missing)} points, first {missing[0]}")
+    return table
+
+
+def read_searches(text, shape, steps, where):
+    """Brackets of a search deck by grid point, checked against the trials printed."""
+    trials = {}
+    for fields in tagged(text, "trial", where):
+        if len(fields) != 4:
+            raise StudyError(f"{where}: trial line {' '.join(fields)!r} is not NAME STEP TRY PASSED")
+        step, value, passed = read_numbers(fields[1:], where)
+        trials.setdefault(fields[0], []).append((int(step), value, passed))
+    brackets = {}
+    for fields in tagged(text, "bracket", where):
+        if len(fields) != 4:
+            raise StudyError(f"{where}: bracket line {' '.join(fields)!r} is not NAME LOW HIGH DECIDED")
+        low, high, decided = read_numbers(fields[1:], where)
+        name = fields[0]
+        if not decided:
+            raise StudyError(f"{where}: search {name} fails at the top of its bracket, {high * 1e9:g} ns")
+        done = trials.get(name, [])
+        if [step for step, *_ in done] != list(range(steps + 1)):
+            raise StudyError(f"{where}: search {name} ran {len(done)} trials, not {steps + 1}")
+        if not done[0][2]:
+            raise StudyError(f"{where}: search {name} fails at the top of its bracket")
+        if all(passed for *_, passed in done):
+            raise StudyError(f"{where}: search {name} passes at every trial; the bracket holds no failure")
+        brackets[tuple(int(part) for part in name.split("_"))] = Search(low * 1e9, high * 1e9, len(done))
+    expected = {(i, j) for i in range(shape[0]) for j in range(shape[1])}
+    missing = sorted(expected - set(brackets))
+    if missing:
+        raise StudyError(f"{where}: no bracket for {len(missing)} grid points, first {missing[0]}")
+    return brackets
+
+
+def read_corner(corner, outputs):
+    _, vdd, temp, suffix = CORNERS[corner]
+    result = Corner(corner, vdd, temp, f"swathbank__{suffix}")
+    size = (len(grids.SLEWS),)
+    result.driver = read_grid(outputs[corner, "driver"], "driver", size + (len(grids.DRIVER_LOADS),),
+                              decks.DRIVER_VALUES, f"{corner} driver")
+    result.core = read_grid(outputs[corner, "core"], "core", size + (len(grids.CORE_LOADS),),
+                            decks.CORE_VALUES, f"{corner} core")
+    result.pins = read_grid(outputs[corner, "pins"], "pins", size, decks.PIN_VALUES, f"{corner} pins")
+    core_names = decks.CORE_LEAKAGE + [f"{state}_q" for state in decks.CORE_STATES]
+    for cell, names in (("driver", decks.DRIVER_LEAKAGE), ("core", core_names)):
+        job = f"{cell}_leakage"
+        result.leakage[cell] = read_grid(outputs[corner, job], "leakage", (), names, f"{corner} {job}")[()]
+    shape = (len(grids.CONSTRAINT_SLEWS), len(grids.CONSTRAINT_SLEWS))
+    for kind in KINDS:
+        for edge in EDGES:
+            for lag_name in grids.LAGS_PS[corner]:
+                name = f"{kind}_{edge}_{lag_name}"
+                result.searches[kind, edge, lag_name] = read_searches(
+                    outputs[corner, name], shape, grids.SEARCH_STEPS, f"{corner} {name}")
+    return result
+
+
+def read_logs(listed, work):
+    """The outputs of an earlier run, from each job's folder."""
+    outputs = {}
+    for job in listed:
+        folder = Path(work) / job.corner / job.name
+        if not (folder / "run.log").is_file():
+            raise StudyError(f"{folder / 'run.log'} not found; run without --from-logs first")
+        check_errors((folder / "errors.log").read_text(), f"{job.corner} {job.name}")
+        outputs[job.corner, job.name] = (folder / "run.log").read_text()
+    return outputs
+
+
+def characterise(corners, netlists, work, workers, models=None, from_logs=False):
+    models = Path(models or kit_models())
+    if not models.is_file():
+        raise StudyError(f"model library {models} not found, check PDK_ROOT")
+    listed = [job for corner in corners for job in jobs(corner, netlists, models)]
+    outputs = read_logs(listed, work) if from_logs else run_jobs(listed, work, workers)
+    return {corner: read_corner(corner, outputs) for corner in corners}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                        help="corner to characterise, default all")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--lef", default="lef", help="folder of CELL.lef, for the areas")
+    parser.add_argument("--work", default="build/liberty", help="run folders")
+    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once, default the cores this process may use")
+    parser.add_argument("--from-logs", action="store_true", help="read the run folders of an earlier run again")
+    arguments = parser.parse_args(argv)
+    try:
+        results = characterise(arguments.corner or list(CORNERS), arguments.netlists, arguments.work,
+                               arguments.jobs, from_logs=arguments.from_logs)
+        out = Path(arguments.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for corner in results.values():
+            path = out / f"{corner.library}.lib"
+            path.write_text(write_library(corner, Path(arguments.lef)))
+            print(f"wrote {path}")
+    except StudyError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+"""Table indices, thresholds and search settings of the characteriser."""
+
+# slew thresholds in % of the swing, as in the kit's own libraries
+SLEW_LOW = 20
+SLEW_HIGH = 80
+
+# input transitions, ns
+SLEWS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.5)
+
+# output loads, pF; the driver's reach past its largest allowed loads (49.1 fF on CKN,
+# 65.2 fF on CKP, doc/results.rst)
+DRIVER_LOADS = (0.001, 0.003, 0.006, 0.012, 0.02, 0.03, 0.045, 0.07)
+CORE_LOADS = (0.0005, 0.001, 0.002, 0.003, 0.005, 0.008, 0.012, 0.02)
+
+# an output's max_capacitance is the load at which its slowest transition reaches this, ns
+MAX_TRANSITION = 1.5
+
+# setup and hold tables: CKP transition by D transition, ns
+CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
+
+# Q's load during the setup and hold searches, pF
+SEARCH_LOAD = 0.002
+
+# Searches start at the top of the bracket, which must pass, and halve it this many
+# times. The bracket reaches this far past both edges' full ramps, so that slow edges
+# still start in a passing place. The pass side of the last bracket is published.
+SEARCH_MARGIN_NS = 1.0
+SEARCH_STEPS = 10
+
+# CKP after CKN at 50 % on CLK's rising and falling edge, ps, from `make lag-range` at
+# commit ea963a8: none (CKN the exact complement), the smallest and the largest load
+LAGS_PS = {
+    "tt": {"none": (0.0, 0.0), "smallest": (65.8, 133.7), "largest": (76.9, 137.3)},
+    "ss": {"none": (0.0, 0.0), "smallest": (99.6, 199.4), "largest": (113.5, 204.0)},
+}
+
+# where each Verilog specify value is read: transition index and load index
+SPECIFY_POINT = (3, 2)
+SPECIFY_CONSTRAINT_POINT = (0, 0)
