@@ -251,6 +251,11 @@ TRUNKS = {"CKP": ("met2", 4, 5, 58)}
 # the router's order of rerouting is shuffled from this fixed seed
 ROUTE_SEED = 4
 
+# Pins that a block router reaches on their met2. D's met1 pad sits beside a storage
+# node's pad with no legal access, so D is a met2 pin only. CKP keeps its met1 pad
+# for the bank's clock line and adds its met2, which was an obstruction beside the pad.
+MET2_PINS = {"D": False, "CKP": True}
+
 # The bank tiler runs met2 lines for the clock phases over these columns, the rail
 # column and the stack column of the output stage, where no net crosses on met2.
 CLOCK_STEPS = {"CKN": 56, "CKP": 58}
@@ -462,6 +467,21 @@ def close_gaps(canvas, shapes):
             canvas.cell.shapes(canvas.layer(layer)).insert(polygon)
 
 
+def met2_pins(canvas, name, rects):
+    """A pin shape on each of a net's met2 rectangles and a label on each piece they form."""
+    if not rects:
+        raise RoutingError(f"{name} is to be a met2 pin but has no met2")
+    region = db.Region()
+    for rect in rects:
+        canvas.box("met2_pin", *rect)
+        region.insert(db.DBox(*rect).to_itype(r.DBU))
+    for polygon in region.merged().each():
+        inside = next(rect for rect in rects
+                      if polygon.inside(db.DBox(*rect).center().to_itype(r.DBU)))
+        centre = db.DBox(*inside).center()
+        canvas.label("met2_label", name, centre.x, centre.y)
+
+
 def draw_routes(canvas, router, placed):
     half_li = r.LI_WIDTH / 2
     gate_x = {item.gate_step(index): x for item in placed for index, x in enumerate(item.nmos.gate_x)}
@@ -478,8 +498,10 @@ def draw_routes(canvas, router, placed):
                 if layer == "mcon":
                     canvas.box("li1", *rect)
         close_gaps(canvas, metal)
+        if net.name in MET2_PINS:
+            met2_pins(canvas, net.name, metal["met2"])
         for name, access in net.chosen.items():
-            if access.kind == "pin":
+            if access.kind == "pin" and MET2_PINS.get(net.name, True):
                 x, y = router.point(access.step, access.track)
                 canvas.box("met1_pin", *router.pad_shapes("pin", access.step, access.track)[0][1])
                 canvas.label("met1_label", net.name, x, y)
