@@ -8,7 +8,7 @@ CONFIG := signoff/swathbank.toml
 CELLS := swb_ckdrv_1 swb_dice_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
-PCELLS := $(wildcard swathbank/*.py swathbank/pcells/*.py) swathbank/cells/row.py
+PCELLS := $(filter-out swathbank/spice.py,$(wildcard swathbank/*.py swathbank/pcells/*.py)) swathbank/cells/row.py
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBRARIES := build/lib/swathbank__tt_025C_1v80.lib build/lib/swathbank__ss_100C_1v60.lib
 CHARACTERISER := $(wildcard swathbank/liberty/*.py) swathbank/spice.py
@@ -16,7 +16,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all venv gds lef lib verilog views bench signoff test clean
 
-all: gds lef lib verilog
+all: gds lef lib verilog routed
 
 venv: $(VENV)/.ready
 
@@ -93,6 +93,11 @@ lag-range: extract
 compare: venv
 	$(PYTHON) -m swathbank.liberty.compare
 
+# delay and transition tables between their points against ngspice, a few minutes
+.PHONY: midpoints
+midpoints: extract venv
+	$(PYTHON) -m swathbank.liberty.midpoints
+
 # one core's gate load on CKN and CKP at tt, beside a hand estimate
 dice-clock-load: venv
 	$(PYTHON) benches/dice_clock_load.py
@@ -101,6 +106,36 @@ dice-clock-load: venv
 separation: build/gds/swb_dice_1.gds
 	$(PYTHON) -m swathbank.separation $<
 
+# placed and routed block, from ORFS on our copy of its sky130hd platform
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_PLATFORM := build/flow/platform/sky130hd
+ROUTED := build/routed
+ROUTED_RESULTS := $(ROUTED)/results/sky130hd/swb_routed/base
+ROUTED_SOURCES := $(wildcard flow/routed/*)
+ROUTED_LIBERTY := lib/swathbank__tt_025C_1v80.lib
+ROUTED_CORES ?= 2
+
+.PHONY: routed
+routed: $(ROUTED)/6_final.odb $(ROUTED)/6_final.gds
+
+# The platform links rcx_patterns.rules from sky130hs, so the copy follows links.
+$(FLOW_PLATFORM)/config.mk: $(FLOW_HOME)/platforms/sky130hd/config.mk
+	rm -rf $(FLOW_PLATFORM)
+	@mkdir -p $(dir $(FLOW_PLATFORM))
+	cp -rL $(FLOW_HOME)/platforms/sky130hd $(FLOW_PLATFORM)
+	touch $@
+
+# ORFS's own dependencies miss config.mk and our Tcl scripts, so any change
+# starts the flow over. It takes about two minutes on two cores.
+$(ROUTED)/6_final.odb $(ROUTED)/6_final.gds &: $(ROUTED_SOURCES) $(FLOW_PLATFORM)/config.mk $(GDS) $(CELLS:%=lef/%.lef) $(ROUTED_LIBERTY)
+	rm -rf $(ROUTED)
+	@start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/routed/config.mk NUM_CORES=$(ROUTED_CORES) finish; \
+	status=$$?; \
+	echo "ORFS wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+	cp $(ROUTED_RESULTS)/6_final.odb $(ROUTED_RESULTS)/6_final.gds $(ROUTED)/
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -108,4 +143,5 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extract build/extracted build/liberty build/lib build/verilog
+	rm -rf build/gds build/lef build/signoff build/extract build/extracted build/liberty build/lib build/verilog \
+		build/flow build/routed

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -7,9 +6,6 @@ from swathbank.liberty import characterise, decks, grids, verilog, writer
 from swathbank.liberty.characterise import Search, read_grid, read_searches
 from swathbank.liberty.reader import parse, table
 from swathbank.spice import StudyError
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 # bisection in the deck's control loop, on a deck with no devices to simulate
 
@@ -26,7 +22,6 @@ def run_bisection(tmp_path, threshold, low=-1e-9, high=1e-9, steps=6):
     return run.stdout
 
 
-@needs_ngspice
 def test_the_bisection_stops_at_its_step_count_and_brackets_the_threshold(tmp_path):
     output = run_bisection(tmp_path, 0.3e-9)
     found = read_searches(output, (1, 1), 6, "test")[0, 0]
@@ -35,14 +30,12 @@ def test_the_bisection_stops_at_its_step_count_and_brackets_the_threshold(tmp_pa
     assert found.high - found.low == pytest.approx(2.0 / 2 ** 6)
 
 
-@needs_ngspice
 def test_a_bisection_that_fails_at_the_top_is_undecided(tmp_path):
     output = run_bisection(tmp_path, 2e-9)
     with pytest.raises(StudyError, match="fails at the top of its bracket"):
         read_searches(output, (1, 1), 6, "test")
 
 
-@needs_ngspice
 def test_a_bisection_that_never_fails_has_no_bracket(tmp_path):
     output = run_bisection(tmp_path, -2e-9)
     with pytest.raises(StudyError, match="passes at every trial"):
@@ -230,3 +223,46 @@ def test_the_reach_at_a_point_just_past_the_limit_stops_before_it():
 def test_a_transition_past_the_limit_at_the_smallest_load_is_an_error():
     with pytest.raises(StudyError, match="at the smallest load"):
         writer.largest_load(LOADS, (1.6, 1.7, 1.8), 1.5)
+
+
+# between grid points
+
+from swathbank.liberty import midpoints  # noqa: E402
+
+FIRST = (0.01, 0.02, 0.04)
+SECOND = (0.001, 0.003)
+
+
+def plane(x, y):
+    return 0.1 + 2.0 * x + 30.0 * y
+
+
+def test_interpolation_is_exact_on_a_plane():
+    rows = [[plane(x, y) for y in SECOND] for x in FIRST]
+    assert midpoints.interpolate(rows, FIRST, SECOND, 0.03, 0.002) == pytest.approx(plane(0.03, 0.002))
+    assert midpoints.interpolate(rows, FIRST, SECOND, 0.04, 0.003) == pytest.approx(plane(0.04, 0.003))
+
+
+def test_a_point_outside_the_index_is_an_error():
+    rows = [[plane(x, y) for y in SECOND] for x in FIRST]
+    with pytest.raises(StudyError, match="outside the index"):
+        midpoints.interpolate(rows, FIRST, SECOND, 0.05, 0.002)
+
+
+def test_the_midpoints_are_geometric_means():
+    assert midpoints.between((0.01, 0.04, 0.16)) == pytest.approx((0.02, 0.08))
+
+
+def test_an_error_within_the_floor_counts_as_none_and_just_past_it_counts():
+    assert midpoints.error(0.100, 0.1019) == 0.0
+    assert midpoints.error(0.100, 0.1021) == pytest.approx(2.1)
+
+
+def test_the_worst_error_is_picked_in_either_order():
+    assert midpoints.worst([(1.0, "a"), (6.0, "b")]) == (6.0, "b")
+    assert midpoints.worst([(6.0, "b"), (1.0, "a")]) == (6.0, "b")
+
+
+def test_no_errors_is_an_error():
+    with pytest.raises(StudyError, match="no errors"):
+        midpoints.worst([])

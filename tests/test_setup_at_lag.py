@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
@@ -31,7 +30,6 @@ def run(tmp_path, setup_ns):
     return setup_at_lag.outcome((folder / "run.log").read_text(), "test")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_the_published_setup_holds_at_the_largest_lag_and_less_does_not(tmp_path):
     published = setup_at_lag.published_setup(LIBRARY, "rise")
     assert run(tmp_path / "at", published)

@@ -5,7 +5,7 @@ SLEW_LOW = 20
 SLEW_HIGH = 80
 
 # input transitions, ns
-SLEWS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.5)
+SLEWS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.45, 0.64, 1.0, 1.5)
 
 # output loads, pF; the driver's reach past its largest allowed loads (49.1 fF on CKN,
 # 65.2 fF on CKP, doc/results.rst)

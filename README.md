@@ -11,8 +11,8 @@ PCells.
 
 | Cell | Function | State |
 |---|---|---|
-| `swb_ckdrv_1` | shared clock driver, CKN = !CLK and CKP = CLK | drawn, DRC and LVS clean, LEF |
-| `swb_dice_1` | DICE flip-flop core, captures D as CKP rises | drawn, DRC and LVS clean, LEF |
+| `swb_ckdrv_1` | shared clock driver, CKN = !CLK and CKP = CLK | drawn, DRC and LVS clean, LEF, Liberty, Verilog |
+| `swb_dice_1` | DICE flip-flop core, captures D as CKP rises | drawn, DRC and LVS clean, LEF, Liberty, Verilog |
 | `swb_ckdrv3_1` | three-pair clock driver for the TMR slice | planned |
 | `swb_maj3_1` | majority voter | planned |
 | `swb_endcap_1` | slice end cap with well and substrate taps | planned |
@@ -38,9 +38,21 @@ Run the tests:
 
 `.ci/run` does both on a fresh machine, after installing what they use, and
 prints the wall time of each stage. The core's layout takes about two minutes to
-route.
+route, and the characterisation about four minutes on eight cores.
 
-Studies that are not part of sign-off run with `make dice-bench` (six cores on
+`make all` also places and routes a small block, `swb_routed`, with
+OpenROAD-flow-scripts from `$FLOW_HOME`. It runs on a copy of the sky130hd
+platform in `build/flow/` and writes to `build/routed/`. The block is one
+`swb_ckdrv_1` and six `swb_dice_1` with the kit's tap cell, and signoff's
+routed check runs DRC and LVS on it.
+
+The Liberty files in `lib/` and the Verilog models in `cells/` are committed
+views, and signoff checks that they equal the ones just built. After a change
+to a layout or to the characteriser, `make views` copies the new LEF, Liberty
+and Verilog over the committed ones.
+
+Studies that are not part of sign-off run with `make compare` (the core beside
+the kit's `dfxtp_1`, from the Liberty), `make dice-bench` (six cores on
 the driver at tt and ss), `make dice-clock-load` (the core's clock pin load),
 `make separation` (the node-separation report), `make ckdrv-sizing` (the driver's
 sizes on six extracted cores, about an hour) and `make lag-range` (CKP after CKN
@@ -57,9 +69,13 @@ at the driver's smallest and largest load). The last two first run
 | `swathbank/cells/` | one generator per cell, and the router of the core's nets |
 | `swathbank/separation.py` | distance between the drains of the core's same-valued node pairs |
 | `swathbank/lef.py` | LEF writer |
+| `swathbank/liberty/` | characteriser, Liberty writer and reader, Verilog writer |
+| `swathbank/spice.py` | corners and the ngspice runner |
 | `cells/` | schematics and Verilog models |
 | `lef/` | committed LEF, equal to the rebuilt one |
+| `lib/` | committed Liberty at tt and ss, equal to the rebuilt one |
 | `benches/` | ngspice decks, and the Python benches and studies that write and read them |
+| `flow/routed/` | netlist, constraints and ORFS configuration of the routed block |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests and their inputs |
 | `doc/` | design review table and results |
