@@ -7,8 +7,8 @@ gives the severity, the fix the plan now carries and the test or run that covers
 it. Where a locked row of the specification will judge the cover, the row is
 named with it.
 
-We are at step 1 of the plan's order of work, with the driver and the DICE core
-drawn, so most covers do not exist yet. A cover marked "exists" is in the tree
+We are at step 2 of the plan's order of work, with the driver and the DICE core
+drawn and characterised, so most covers do not exist yet. A cover marked "exists" is in the tree
 today. Every other cover names the step
 of the plan that brings it, and until that step lands the item stays on
 ``signoff/pending`` with a reason. For example, ``benches/ckdrv.sp`` exists and
@@ -78,8 +78,10 @@ finding waits for the reference bench in step 5.
      - high
      - One ngspice process runs a whole table or search. A fault rebuilds
        only what its patch touches. CI prints the time of each stage.
-     - The wall time of each stage printed by ``.ci/run`` (exists). The
-       characteriser's stage first shows in it at step 2.
+     - The wall time of each stage printed by ``.ci/run``, the
+       characteriser's among them (exists). The characteriser runs each table
+       and each set of searches for one D edge and one lag in one ngspice
+       process (exists).
    * - R6
      - The first budget counted only sixteen clocked gates per core and
        little data energy. A clocked write adds at least eight gates, and a
@@ -131,8 +133,8 @@ finding waits for the reference bench in step 5.
      - The routed block lands with the first Liberty and uses the kit's
        ``tapvpwrvgnd_1`` until our end cap lands in step 4. Each step is
        sized to one issue.
-     - Signoff's routed check on the ``routed`` block (step 2, not built
-       yet).
+     - Signoff's routed check on the block ``swb_routed`` of one driver and
+       six cores, ``make routed`` (exists).
    * - R11
      - Data changes 0.3 ns after the rising CLK edge. If the delay from CLK
        to every master closed plus the hold time exceeds that at ss, each bit
@@ -141,12 +143,10 @@ finding waits for the reference bench in step 5.
      - high
      - At ss we budget 200 ps from CLK to every master closed and 100 ps for
        hold.
-     - ``benches/ckdrv.sp`` on the extracted driver, judged by the project's
-       rows ``ckdrv_clk_to_ckn`` and ``ckdrv_clk_to_ckp`` against the 200 ps
-       closing budget (exists, partial). CLK to CKP misses at ss and stays on
-       ``signoff/pending``, so the core is to close its master on CKN. The core's hold time comes from characterisation (step 2,
-       not built yet). ``refbench`` wrong bits at ss, judged by
-       ``bank6_wrong_bits`` (step 5, not built yet).
+     - ``benches/ckdrv.sp`` on the driver and six extracted cores, judged
+       by the project's row ``ckdrv_sum`` at ss (exists, see R16). The core's
+       hold time is in its Liberty (exists). ``refbench`` wrong bits at ss,
+       judged by ``bank6_wrong_bits`` (step 5, not built yet).
    * - R12
      - At ss one copy of a TMR bit closes its master late and captures the
        next data. The other two copies are right, so every voted sample is
@@ -172,9 +172,10 @@ finding waits for the reference bench in step 5.
        and hold against CKP are published.
      - The lag range on one extracted core and on six with the spine's
        estimated wiring is in ``doc/results.rst`` (``make lag-range``,
-       exists). A bench that runs one setup point of the core's Liberty at
-       the largest lag comes with step 2 (not built yet). The rule is on
-       ``signoff/pending`` as ``plan:case:core_setup_at_lag``.
+       exists). The characteriser searches setup and hold with no lag and with
+       the smallest and largest lag, and publishes the worst (exists).
+       ``benches/setup_at_lag.py`` runs the published setup at the largest
+       lag, judged by the project's row ``dice_setup_at_lag`` (exists).
    * - R14
      - An SEU bench that keeps the clock running rewrites a flipped latch
        from its neighbour before the read, so a core with a cut ring passes.

@@ -510,3 +510,234 @@ and takes each pin's charge over a swing.
 The hand estimate counts W L Cox only for the four devices whose channel forms
 with D held, and the overlap capacitance of all eight. Six cores therefore load
 each phase with about 18 fF of gate before the spine wiring.
+
+Liberty views
+-------------
+
+Both cells have Liberty at the two corners of the specification,
+``lib/swathbank__tt_025C_1v80.lib`` and ``lib/swathbank__ss_100C_1v60.lib``.
+``make lib`` writes them with ``swathbank/liberty/characterise.py``, which runs
+ngspice on the netlists that ``signoff extract`` writes, with the kit's combined
+models. Every figure in this section comes from the Liberty of commit
+``b68d286``, and ``make compare`` and ``make midpoints`` at that commit print
+the tables below.
+
+How the figures are measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each table, and each set of searches for one D edge and one lag, is one ngspice
+process with a ``.control`` loop, so the models load once per table (review
+R5). The runs share a pool as large as the cores the process may use, one
+thread and one run folder each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - delay, transition
+     - 50 % to 50 %, and 20 % to 80 % as in the kit's libraries, from a
+       straight input ramp. Ten input transitions from 10 ps to 1.5 ns by
+       eight loads. The core's CKN is CKP's exact complement here.
+   * - setup, hold
+     - Bisection of D's 50 % time against CKP's, ten halvings from the top
+       of a bracket that must pass. A trial passes when Q holds the new value
+       at its nominal delay plus 10 %. Three CKP by three D transitions, each
+       searched with CKN leading CKP by no lag and by the driver's smallest
+       and largest lag at that corner (review R13). The worst of the three is
+       published.
+   * - capacitance
+     - Charge from the pin's source over the swing, at an 80 ps input
+       transition. CKN and CKP are driven together.
+   * - internal energy
+     - Energy from VPWR over the edge, less the settled current and the
+       load's C V^2 where the edge charges it. The driver's energy for one
+       CLK edge is shared evenly by CKN and CKP. A Q edge loses the energy of
+       the same clock edge with Q held, which the CKP pin carries.
+   * - leakage
+     - DC operating point in each state, from every source. The core's latches
+       are set by ``.nodeset`` on their eight storage nodes.
+   * - max_capacitance
+     - The driver's largest allowed loads from the lag range above. Q's is the
+       load at which its slower transition reaches 1.5 ns at a 1.5 ns clock
+       transition.
+
+The core beside the kit's flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both libraries' first table entry is a 10 ps input transition and a 0.5 fF
+load, and their constraint tables start at 10 ps on both pins, so the figures
+below are read there without interpolation. The core's clock is CKP. The kit's
+``sky130_fd_sc_hd__dfxtp_1`` comes from its own ``tt_025C_1v80`` and
+``ss_100C_1v60`` libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``swb_dice_1`` tt
+     - ``dfxtp_1`` tt
+     - ``swb_dice_1`` ss
+     - ``dfxtp_1`` ss
+   * - clock to Q, Q rising (ps)
+     - 229.4
+     - 269.2
+     - 416.2
+     - 565.7
+   * - clock to Q, Q falling (ps)
+     - 307.9
+     - 265.2
+     - 600.3
+     - 523.4
+   * - setup, D rising (ps)
+     - 369.3
+     - 50.8
+     - 637.4
+     - 122.8
+   * - setup, D falling (ps)
+     - 458.7
+     - 103.3
+     - 792.3
+     - 260.2
+   * - hold, D rising (ps)
+     - -95.3
+     - -28.5
+     - -170.8
+     - -67.6
+   * - hold, D falling (ps)
+     - -236.3
+     - -46.8
+     - -430.9
+     - -96.9
+   * - D capacitance (fF)
+     - 4.4
+     - 1.7
+     - 4.2
+     - 1.6
+   * - clock pins of one flip-flop (fF)
+     - 18.4
+     - 1.8
+     - 18.3
+     - 1.7
+   * - CLK of six bits (fF)
+     - 19.1
+     - 10.8
+     - 18.7
+     - 9.9
+   * - Q max_capacitance (fF)
+     - 20.0
+     - 162.1
+     - 16.5
+     - 102.5
+
+For the clock pins, the core's row is CKN plus CKP, and the kit's is CLK. For
+six bits, ours is the CLK pin of ``swb_ckdrv_1`` and the kit's is six CLK pins.
+
+The core's clock to Q is close to the kit flop's. Its setup is four to seven
+times longer, because the master's write drivers and transmission gates are
+minimum devices that drive wired storage nodes. At ss the setup of 637 to
+792 ps is longer than the 500 ps clock phase at 1 GHz, which is the same
+weakness as the failed writes at ss above (``plan:goal:swb_dice_1_write_at_ss``).
+The hold times are negative, and most so for a falling D. Q is the output of
+a C-element with two stacked minimum pfets, so it reaches only 16.5 fF at ss
+against the kit's 102.5 fF. The slice's CLK pin loads the tree with 19.1 fF,
+about 1.8 times six kit flops, since it drives the whole driver.
+
+The leakage figures are not compared with the kit's. Ours are about 100 pW in
+every state at both corners, and about half of that is ngspice's default gmin
+across each junction, which signoff's arcs check uses too. The kit's ss library
+gives 14.7 nW for ``dfxtp_1``.
+
+Lag and the published setup
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the first constraint entry the setup grows with the lag and the hold falls
+with it, so the published setup comes from the largest lag and the published
+hold from no lag. For a falling D at tt the setup is 403.1 ps with no lag,
+444.8 ps at the smallest lag and 458.7 ps at the largest, and the hold is in
+the same order -236.3, -250.2 and -252.2 ps.
+
+The spec row ``dice_setup_at_lag`` runs ``benches/setup_at_lag.py`` under
+signoff at both corners. It moves D by the published setup before CKP at the
+first entry, with CKN leading CKP by the largest lag, and counts the D edges
+whose Q misses the pass rule above. Both edges pass at both corners. Its test
+moves D 20 ps later at tt and sees the case fail.
+
+Between grid points
+~~~~~~~~~~~~~~~~~~~
+
+``make midpoints`` runs the delay and transition decks again at the log
+midpoints of every pair of neighbouring indices, 9 by 7 points a table, and
+compares ngspice with the Liberty's bilinear interpolation. An error counts
+where it is over 2 ps. The first grid, with eight transitions up to 0.64 ns
+and then 1.5 ns, missed 5 % in two tables. CLK to CKN falling at tt was
+9.8 % off between 0.64 and 1.5 ns, and CKP's fall transition at ss 5.6 % off
+between 0.32 and 0.64 ns. With 0.45 ns and 1.0 ns added, the worst of the 24
+tables is 2.3 %, CKN's rise transition at ss.
+
+Checks of the characteriser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff's liberty, arcs and logic checks pass on both files, so its fresh
+ngspice runs agree with the tables' delays, transitions, constraints,
+capacitances, energies and leakage. ``tests/test_liberty.py`` runs the deck's
+bisection on a circuit without devices and checks that it stops after its step
+count with a bracket that holds the threshold, and that a search that fails at
+its top or never fails is an error. ``tests/test_liberty_figures.py`` compares
+the CLK capacitance, 19.1 fF, with its gate area times Cox, 17.4 fF. It also
+compares the driver's internal energy per cycle at the first entry, 143.2 fJ,
+with C V^2 of CLKB and of CKN's and CKP's own junctions and wiring, 110.5 fJ.
+Both bounds break at a factor of 2 either way.
+
+Routed block
+------------
+
+``make routed`` places and routes ``swb_routed``, one ``swb_ckdrv_1`` driving
+CKN and CKP of six ``swb_dice_1``, with OpenROAD-flow-scripts on a copy of the
+sky130hd platform. The netlist is ``flow/routed/swb_routed.v`` and goes in as
+written, without synthesis. CKN and CKP are marked dont_touch and are skipped by
+clock tree synthesis, so they reach the cores from the driver alone. The kit's
+``tapvpwrvgnd_1`` is the tap until our end cap lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die area (um2)
+     - 2202.4
+   * - core area (um2)
+     - 963.4
+   * - cells
+     - 1 driver, 6 cores, 13 taps, 6 output buffers
+   * - utilisation of the core area
+     - 40.1 %
+   * - clock period in the constraints (ns)
+     - 1.5
+   * - worst setup and hold slack at tt (ns)
+     - 0.156 and 0.145
+   * - ORFS wall time with two threads (s)
+     - 270
+
+These figures come from ``make routed`` at commit ``b68d286``. At that commit
+``signoff run signoff/swathbank.toml --only routed`` passes. It finds both cells
+as now drawn, Magic and KLayout DRC clean, and 330 devices matching in LVS.
+
+Two changes to the core were needed before the router could finish. OpenROAD's
+detailed router found no access point on CKP, whose met2 next to its met1 pad
+was written to the LEF as an obstruction, and none on D, whose met1 pad sits
+beside a storage node's pad. Since commit ``e0b14d4`` D is a pin on its met2
+only, and CKP on its met1 pad and its met2.
+
+The core also routes met2 over its rails. The platform's power grid drops via
+stacks from the met1 rails to met4 straps and does not look at a cell's
+obstructions, so straps over the cores shorted storage nodes to the supplies,
+which LVS showed. ``flow/routed/pdn.tcl`` therefore ties the rails to a met4 and
+met5 ring outside the core area and draws no straps over the rows. A kit-style
+grid over the cores needs met2 clear above the rails, which stays open as
+``plan:goal:swb_dice_1_rails_clear``.
+
+The block is timed at 1.5 ns, not at the bank's 1 GHz. While the flow was
+brought up, a run at 1 ns with a development copy of the core's abstract missed
+by 0.27 ns at tt on the path from a core's Q to an output port, where Q drives
+the port buffer with a 0.48 ns transition. That run is not repeated at a commit.
