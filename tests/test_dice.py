@@ -80,16 +80,21 @@ def test_clock_x_is_the_same_in_every_build():
     assert dice.clock_x("CKP") == pytest.approx(16.99)
 
 
-def test_pins_are_met1_inside_the_cell(layout):
+# D is reached on its met2 only, and CKP on its met1 pad and its met2
+PIN_LAYERS = {"D": {"met2"}, "CKN": {"met1"}, "CKP": {"met1", "met2"}, "Q": {"met1"}}
+
+
+def test_pins_are_on_their_layers_inside_the_cell(layout):
     path, loaded, cell = layout
     macro = read_pins(path)
     assert set(macro.pins) == {"D", "CKN", "CKP", "Q", "VPWR", "VGND"}
     width = region(loaded, cell, "boundary").bbox().to_dtype(loaded.dbu).width()
-    for name in ("D", "CKN", "CKP", "Q"):
+    for name, layers in PIN_LAYERS.items():
+        assert {layer for port in macro.pins[name] for layer in port} == layers, name
         for port in macro.pins[name]:
-            assert set(port) == {"met1"}, name
-            for x1, y1, x2, y2 in port["met1"]:
-                assert 0 < x1 and x2 < width and 0 < y1 and y2 < r.ROW_HEIGHT, name
+            for rects in port.values():
+                for x1, y1, x2, y2 in rects:
+                    assert 0 < x1 and x2 < width and 0 < y1 and y2 < r.ROW_HEIGHT, name
 
 
 def test_outline_is_whole_sites(layout):
