@@ -42,7 +42,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.lef $< --verilog cells/$*.v -o $@
 
-# Liberty at tt and ss from the extracted netlists, about 15 minutes on two cores
+# Liberty at tt and ss from the extracted netlists, about 12 minutes on two cores
 lib: $(LIBRARIES)
 
 $(NETLISTS) &: $(GDS)
