@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from swathbank.liberty import characterise, decks, grids  # noqa: E402
-from swathbank.liberty.reader import parse, table  # noqa: E402
+from swathbank.liberty.reader import parse, table, timing  # noqa: E402
 from swathbank.spice import StudyError, check_errors, run_ngspice  # noqa: E402
 
 # first constraint entry: CKP and D transitions
@@ -17,11 +17,8 @@ ENTRY = (0, 0)
 
 def published_setup(library, edge):
     cell = parse(Path(library).read_text()).one("cell", "swb_dice_1")
-    found = [timing for timing in cell.one("pin", "D").find("timing")
-             if timing.attributes.get("timing_type") == "setup_rising"]
-    if len(found) != 1:
-        raise StudyError(f"{library}: {len(found)} setup_rising groups on D, not one")
-    return table(found[0].one(f"{edge}_constraint"))[ENTRY[0]][ENTRY[1]]
+    setup = timing(cell, "D", "CKP", "setup_rising")
+    return table(setup.one(f"{edge}_constraint"))[ENTRY[0]][ENTRY[1]]
 
 
 def deck(header, netlist, vdd, edge, setup_ns, lag):
@@ -47,14 +44,13 @@ def deck(header, netlist, vdd, edge, setup_ns, lag):
 
 def outcome(text, where):
     """Whether the nominal run and the run at the published setup passed."""
-    check_errors(text, where)
     found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[:2] == [decks.TAG, "trial"]:
-            if words[3] not in ("0", "1"):
-                raise StudyError(f"{where}: trial {words[2]} printed {words[3]!r}, not 0 or 1")
-            found[int(words[2])] = words[3] == "1"
+    for fields in characterise.tagged(text, "trial", where):
+        if len(fields) != 2:
+            raise StudyError(f"{where}: trial line {' '.join(fields)!r} is not STEP PASSED")
+        if fields[1] not in ("0", "1"):
+            raise StudyError(f"{where}: trial {fields[0]} printed {fields[1]!r}, not 0 or 1")
+        found[int(fields[0])] = fields[1] == "1"
     if sorted(found) != [0, 1]:
         raise StudyError(f"{where}: ngspice printed trials {sorted(found)}, not 0 and 1")
     if not found[0]:

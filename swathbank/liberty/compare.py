@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from swathbank.liberty.reader import parse, table
+from swathbank.liberty.reader import parse, table, timing
 from swathbank.spice import StudyError
 
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -23,14 +23,6 @@ def kit_library(corner):
 
 def first(group, kind):
     return table(group.one(kind))[FIRST[0]][FIRST[1]]
-
-
-def timing(cell, pin, related, timing_type):
-    found = [group for group in cell.one("pin", pin).find("timing")
-             if group.value("related_pin") == related and group.attributes.get("timing_type") == timing_type]
-    if len(found) != 1:
-        raise StudyError(f"{pin}: {len(found)} {timing_type} groups from {related}, not one")
-    return found[0]
 
 
 def flop_figures(cell, clock):

@@ -335,17 +335,9 @@ def kept(names):
 
 def driver_leakage(setting):
     """CLK low and high at DC."""
-    lines = [
-        "swb_ckdrv_1 leakage",
-        f".lib {setting.models} {setting.process}",
-        f".temp {setting.temp:g}",
-        f".include {setting.netlist}",
-        f".param vdd={setting.vdd:g} clk=0",
-        "vpwr vpwr 0 {vdd}",
-        "vclk clk 0 {clk*vdd}",
-        "xdut clk ckn ckp vpwr 0 swb_ckdrv_1",
-        ".control",
-    ] + kept(DRIVER_LEAKAGE)
+    lines = header(setting, "swb_ckdrv_1 leakage", [("clk", 0, "")], [])
+    lines += ["vclk clk 0 {clk*vdd}", "xdut clk ckn ckp vpwr 0 swb_ckdrv_1", ".control"]
+    lines += kept(DRIVER_LEAKAGE)
     for value, state in enumerate(DRIVER_STATES):
         lines.append(f"alterparam clk={value}")
         lines += operating_point(state, DRIVER_SOURCES)
@@ -361,13 +353,9 @@ def stored(state):
 
 def core_leakage(setting):
     """Each state of CKP, D and Q at DC; master nodes a and c hold the master's value, b and d its complement."""
-    lines = [
-        "swb_dice_1 leakage",
-        f".lib {setting.models} {setting.process}",
-        f".temp {setting.temp:g}",
-        f".include {setting.netlist}",
-        f".param vdd={setting.vdd:g} ckp=0 data=0 master=0 slave=0",
-        "vpwr vpwr 0 {vdd}",
+    parameters = [(name, 0, "") for name in ("ckp", "data", "master", "slave")]
+    lines = header(setting, "swb_dice_1 leakage", parameters, [])
+    lines += [
         "vckp ckp 0 {ckp*vdd}",
         "vckn ckn 0 {(1-ckp)*vdd}",
         "vd d 0 {data*vdd}",

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from swathbank.liberty import characterise, decks, grids
-from swathbank.liberty.reader import parse, table
+from swathbank.liberty.reader import parse, table, timing
 from swathbank.spice import StudyError, kit_models
 
 # a point between grid points passes within this share, or within the absolute floor
@@ -61,22 +61,14 @@ def worst(errors):
     return max(errors, key=lambda pair: pair[0])
 
 
-def arc_tables(library, cell, pin, related):
-    group = parse(Path(library).read_text()).one("cell", cell).one("pin", pin)
-    found = [timing for timing in group.find("timing") if timing.value("related_pin") == related]
-    if len(found) != 1:
-        raise StudyError(f"{cell} {pin}: {len(found)} timing groups from {related}, not one")
-    return found[0]
-
-
 def compare(library, cell, grid, slews, loads):
     """Worst error of each delay and transition table at the simulated midpoints."""
     load_index = grids.DRIVER_LOADS if cell == "swb_ckdrv_1" else grids.CORE_LOADS
     results = []
     for pin, related, edge, figure in ARCS[cell]:
-        timing = arc_tables(library, cell, pin, related)
+        group = timing(parse(Path(library).read_text()).one("cell", cell), pin, related)
         for kind, name in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-            rows = table(timing.one(kind))
+            rows = table(group.one(kind))
             errors = []
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):

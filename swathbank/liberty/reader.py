@@ -114,6 +114,17 @@ def parse(text):
     return top
 
 
+def timing(cell, pin, related=None, timing_type=None):
+    """The one timing group of a cell's pin from a related pin and of a timing type, where given."""
+    found = [group for group in cell.one("pin", pin).find("timing")
+             if (related is None or group.value("related_pin") == related)
+             and (timing_type is None or group.attributes.get("timing_type") == timing_type)]
+    if len(found) != 1:
+        raise StudyError(f"{' '.join(cell.names)} {pin}: {len(found)} {timing_type or 'timing'} groups "
+                         f"from {related or 'any pin'}, not one")
+    return found[0]
+
+
 def table(group):
     """Rows of a table group's values."""
     rows = group.value("values")

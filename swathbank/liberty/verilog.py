@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from swathbank.liberty import grids
-from swathbank.liberty.reader import parse, table
+from swathbank.liberty.reader import parse, table, timing
 from swathbank.spice import StudyError
 
 PORTS = {
@@ -35,25 +35,15 @@ def entry(group, kind, point):
         raise StudyError(f"{kind} has no entry {point}") from None
 
 
-def arc(cell, output, related, timing_type=None):
-    pin = cell.one("pin", output)
-    found = [timing for timing in pin.find("timing")
-             if timing.value("related_pin") == related
-             and (timing_type is None or timing.attributes.get("timing_type") == timing_type)]
-    if len(found) != 1:
-        raise StudyError(f"{output}: {len(found)} timing groups from {related}, not one")
-    return found[0]
-
-
 def delays(cell, output, related, timing_type=None):
-    timing = arc(cell, output, related, timing_type)
-    return (entry(timing, "cell_rise", grids.SPECIFY_POINT), entry(timing, "cell_fall", grids.SPECIFY_POINT))
+    group = timing(cell, output, related, timing_type)
+    return (entry(group, "cell_rise", grids.SPECIFY_POINT), entry(group, "cell_fall", grids.SPECIFY_POINT))
 
 
 def constraints(cell, kind):
-    timing = arc(cell, "D", "CKP", f"{kind}_rising")
+    group = timing(cell, "D", "CKP", f"{kind}_rising")
     point = grids.SPECIFY_CONSTRAINT_POINT
-    return entry(timing, "rise_constraint", point), entry(timing, "fall_constraint", point)
+    return entry(group, "rise_constraint", point), entry(group, "fall_constraint", point)
 
 
 def specify(name, cell):
