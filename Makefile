@@ -8,7 +8,7 @@ CONFIG := signoff/swathbank.toml
 CELLS := swb_ckdrv_1 swb_dice_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
-PCELLS := $(filter-out swathbank/spice.py,$(wildcard swathbank/*.py swathbank/pcells/*.py)) swathbank/cells/row.py
+PCELLS := swathbank/rules.py $(wildcard swathbank/pcells/*.py) swathbank/cells/row.py
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBRARIES := build/lib/swathbank__tt_025C_1v80.lib build/lib/swathbank__ss_100C_1v60.lib
 CHARACTERISER := $(wildcard swathbank/liberty/*.py) swathbank/spice.py
@@ -71,12 +71,16 @@ bench: all
 	signoff sim $(CONFIG) ckdrv --corner ss
 
 # netlists with parasitics, as signoff extracts them, in build/extracted
-.PHONY: extract dice-bench dice-clock-load separation ckdrv-sizing lag-range
+.PHONY: extract dice-bench dice-bench-extracted dice-clock-load separation ckdrv-sizing lag-range picture
 extract: $(NETLISTS)
 
 # six DICE cores on the drawn driver at tt and ss, schematic with layout junctions
 dice-bench: venv
 	$(PYTHON) benches/dice_bank.py
+
+# the same on the netlists of signoff extract, about a minute a corner
+dice-bench-extracted: extract
+	$(PYTHON) benches/dice_bank.py --extracted --out build/dice_bank_extracted
 
 # driver sizes on six extracted cores, about an hour at ss
 ckdrv-sizing: extract
@@ -102,9 +106,20 @@ midpoints: extract venv
 dice-clock-load: venv
 	$(PYTHON) benches/dice_clock_load.py
 
+# picture of the core's layout for doc/dice.rst
+picture: doc/swb_dice_1.png
+
+doc/swb_dice_1.png: build/gds/swb_dice_1.gds swathbank/picture.py | venv
+	$(PYTHON) -m swathbank.picture $< --width 1600 -o $@
+
 # drain-to-drain distance of the core's same-valued node pairs
 separation: build/gds/swb_dice_1.gds
 	$(PYTHON) -m swathbank.separation $<
+
+.PHONY: wiring
+# wiring on every net of the extracted core, judged by the rows of review R18
+wiring: build/extracted/swb_dice_1.spice | venv
+	$(PYTHON) -m swathbank.wiring $<
 
 # placed and routed block, from ORFS on our copy of its sky130hd platform
 FLOW_HOME ?= /opt/orfs/flow

@@ -219,3 +219,55 @@ finding waits for the reference bench in step 5.
      - ``swathbank/separation.py`` on the drawn core, with its results in
        ``doc/results.rst`` (exists). The two-node strike on the writer pair
        comes with the SEU bench (step 3, not built yet).
+   * - R18
+     - The 1.0 fF budget on CKN and CKP cannot be met. Each phase has eight
+       gates spread over four strips, and the kit's ``dfxtp_1`` already
+       carries 2.4 to 3.0 fF on its clock nets. With heavier clock pins a
+       driver that captures every sample at ss spends more than 560 fJ.
+     - high
+     - The clock gates of each strip sit on shared poly columns, the clock
+       budget is 1.4 fF a phase, and the driver is resized on the extracted
+       redrawn cores with the tiler's clock lines counted.
+     - ``benches/wiring.py`` sums the extracted capacitors of every net of the
+       core, judged by the project's rows ``dice_wiring_storage``,
+       ``dice_wiring_writers``, ``dice_wiring_ckn`` and ``dice_wiring_ckp``
+       (exists; today's core misses three of them, which are on
+       ``signoff/pending``). The redrawn core is not drawn yet. The driver's
+       rows ``ckdrv_wrong`` and ``ckdrv_energy`` on the resized driver come
+       with the driver's resize.
+   * - R19
+     - With six-pitch strips and master d right after master b, the writers,
+       b and d, and the keeper stacks of one latch come within 1.5 to 2.5 um
+       of each other.
+     - high
+     - About 1 um of spacer between the two halves of each latch, and the
+       slave writers stay in their own strips.
+     - ``benches/separation.py`` prints the smallest distance of
+       ``swathbank/separation.py`` for the project's row ``dice_separation``
+       (exists). signoff cannot run that bench, so the row is on
+       ``signoff/pending`` with a ``tool:`` reason, and
+       ``tests/test_separation_bench.py`` judges the built core against 2.5 um
+       in its place. The redrawn core's strip plan, with its spacers, is in
+       ``doc/dice.rst``.
+   * - R20
+     - The p row order first given for master b puts only one of five gate
+       columns on the n row's nets, so each clock net needs eight poly
+       contacts per core.
+     - low
+     - The p row runs VPWR, ma, mbp, CKN, mb, CKP, wmb, D, VPWR, md, ma, which
+       puts CKN and CKP on shared columns.
+     - The wiring rows on CKN and CKP, on the redrawn core (not drawn yet).
+   * - R21
+     - The plan quoted 30 to 40 ps for the tree inverter at ss. On the drawn
+       driver it takes about 108 ps, and on budget cores the tree plus CLK to
+       both phases is about 306 ps before hold.
+     - low
+     - The R16 terms are measured again on the resized driver.
+     - ``ckdrv_sum`` at ss on six extracted cores (exists), run again on the
+       resized driver.
+   * - R22
+     - Step 2 characterised a core and then redrew it in the same step.
+     - low
+     - The redraw comes first, then the driver resized on it, then the
+       Liberty again and the routed block on the platform's power grid.
+     - The order of the issues.
