@@ -394,6 +394,54 @@ before the latch closes (design review R17). ``swathbank/separation.py`` measure
 the smallest drain-to-drain distance of each pair in a layout, and its results
 are in ``doc/results.rst``.
 
+.. figure:: swb_dice_1.png
+
+   The core as drawn by ``swathbank/cells/dice.py``, master on the left, drawn
+   by ``make picture``. Diffusion is green, poly red, li1 light blue, met1 dark
+   blue and met2 purple.
+
+Planned redraw
+--------------
+
+The core is to be redrawn for short wiring (plan, "Core layout", and review
+R18 to R20). This section records the placement that the redraw uses and what is
+still open. The drawn core described above is unchanged.
+
+Each half-latch is one strip of shared diffusion in the order of an Euler path.
+From the a column, the n row runs a, VGND, W, b, bn, VGND and the p row a, VPWR,
+bp, b, W, VPWR, where W is the write-driver output. The gates between them are
+(b | d), (in | a), clock A, clock B and (c | in), n row first. Clock A gates the
+n transmission gate and the p keeper, and clock B the n keeper and the p
+transmission gate, so both clocks sit on shared poly columns. A gate is 0.25 um
+from its columns and 0.34 um from the b column.
+
+Two nets cross the band inside a strip. W runs from its n drain on one side of
+b to its p drain on the other, and b joins its own n and p drains. We draw W in
+li1 and b as a met1 strap over it. W leaves its n drain low, steps over clock
+A's gate below that gate's contact, climbs the b column and steps down over
+clock B's gate above its contact. Clock A is therefore contacted between 1.285
+and 1.745 um and clock B between 0.93 and 1.435 um. The a node is an li1 strap at
+the strip's end, moved 0.09 um outward to clear the pads of the gate beside it.
+
+The strips are placed master b, master d, slave d and slave b, with the slave
+halves mirrored so that master d's last rail column is also slave d's first. A
+gap of 1.36 um between the last column of one half and the first of the other
+keeps every same-valued pair of a latch 2.5 um apart. The C-element follows
+after a diffusion break, and the bank's CKN and CKP lines cross past it at
+x = 15.50 and 15.22 um. The core is then 34 sites (15.64 um), and the master's
+gap can grow to 1.56 um.
+
+Routing between the strips is the open part. Only met2 crosses a b column,
+since li1 holds W and met1 the strap there, so each b column passes five met2
+tracks: the two clocks and the three nets that cross it. We modelled the
+placement as tracks (five of met2, met1 at five heights and the li1 window
+between the gate contacts) with the links that each site allows, and solved the
+model with OR-Tools' ``solve`` program, which is not part of this repository.
+It routes the slave's nets with both clocks, and any five of CKN, CKP, D, ma, mc
+and md, but finds no assignment for all six. The master needs more room for its
+vias between the halves, or another way across them, before the redraw can be
+drawn.
+
 Benches
 -------
 

@@ -419,7 +419,56 @@ is the uncontacted diffusion between the keeper's two series devices.
      - 3.090
      - 3.090
 
-This is a study figure and gates nothing.
+The smallest of these distances is the figure of the project's row
+``dice_separation`` (at least 2.5 um, review R19), printed by
+``benches/separation.py``. signoff does not run that bench, because it reads the
+layout and not the netlist that signoff extracts, so the row stays on
+``signoff/pending`` with a ``tool:`` reason. ``tests/test_separation_bench.py``
+runs the bench on the built core and judges the row in its place. At commit
+``d5195a5`` it reads 2.870 um, between master b and master d.
+
+Wiring of the core
+~~~~~~~~~~~~~~~~~~
+
+``make wiring`` sums the capacitors that ``signoff extract`` writes on each net of
+the core, a coupling capacitor counting toward both of its nets. The project's
+rows of review R18 judge the largest storage node, the largest write-driver
+output and each clock pin, through the signoff bench ``benches/wiring.py``. The
+figures below are from ``make wiring`` at commit ``d5195a5``, whose core layout
+is the one drawn at ``f89dad6``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Wiring (fF)
+     - Row limit (fF)
+   * - master a, b, c, d
+     - 5.206, 2.828, 3.545, 3.104
+     - 1.2
+   * - slave a, b, c, d
+     - 3.295, 5.778, 2.886, 4.286
+     - 1.2
+   * - writers wmb, wmd, wsb, wsd
+     - 0.638, 0.619, 0.692, 0.685
+     - 0.8
+   * - CKN, CKP
+     - 4.200, 6.909
+     - 1.4 each
+
+The writers hold their row. The storage nodes and both clock pins miss theirs by
+a factor of 2.4 to 5, and those three rows are on ``signoff/pending`` until the
+core is redrawn for short wiring. The sum is checked once against a second
+method in ``tests/test_wiring.py``: ngspice ramps the most loaded storage node in
+a copy of the extracted netlist that keeps only its capacitors, with every other
+net held at 0 V, and the charge it draws must give the same capacitance within
+2 %. A halved or doubled capacitor on that node fails the comparison.
+
+``make dice-bench-extracted`` runs ``benches/dice_bank.py --extracted``: six
+extracted cores on the extracted driver at 1 GHz. At commit ``71ed4cc``, with the
+same core layout, it reads 0 of 36 samples wrong at tt and 24 of 36 at ss, and
+spends 1048.1 fJ per bank cycle at tt with data toggling, of which 68.6 fJ is the
+tree inverter. These are the figures the redrawn core is to be compared with.
 
 Six schematic cores on the driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,14 +51,19 @@ views, and signoff checks that they equal the ones just built. After a change
 to a layout or to the characteriser, `make views` copies the new LEF, Liberty
 and Verilog over the committed ones.
 
+`make wiring` prints the wiring capacitance of every net of the extracted core
+beside the limits of review R18, and `make separation` the distance between the
+drains of its same-valued pairs. signoff judges both through its own benches.
+
 Studies that are not part of sign-off run with `make compare` (the core beside
 the kit's `dfxtp_1`, from the Liberty), `make dice-bench` (six cores on
-the driver at tt and ss), `make dice-clock-load` (the core's clock pin load),
-`make separation` (the node-separation report), `make ckdrv-sizing` (the driver's
-sizes on six extracted cores, about an hour) and `make lag-range` (CKP after CKN
-at the driver's smallest and largest load). The last two first run
-`signoff extract`, which writes the netlists with parasitics to
-`build/extracted/`.
+the driver at tt and ss), `make dice-bench-extracted` (the same with the
+extracted cores and driver), `make dice-clock-load` (the core's clock pin load),
+`make ckdrv-sizing` (the driver's sizes on six extracted cores, about an hour)
+and `make lag-range` (CKP after CKN at the driver's smallest and largest load).
+Those on extracted netlists first run `signoff extract`, which writes the
+netlists with parasitics to `build/extracted/`. `make picture` draws the core's
+layout into `doc/swb_dice_1.png`.
 
 ## Layout of the repository
 
@@ -68,6 +73,8 @@ at the driver's smallest and largest load). The last two first run
 | `swathbank/pcells/` | MOS, tap and contact PCells |
 | `swathbank/cells/` | one generator per cell, and the router of the core's nets |
 | `swathbank/separation.py` | distance between the drains of the core's same-valued node pairs |
+| `swathbank/wiring.py` | wiring capacitance of every net of an extracted cell |
+| `swathbank/picture.py` | PNG picture of a layout, drawn by KLayout |
 | `swathbank/lef.py` | LEF writer |
 | `swathbank/liberty/` | characteriser, Liberty writer and reader, Verilog writer |
 | `swathbank/spice.py` | corners and the ngspice runner |
