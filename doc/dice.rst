@@ -438,9 +438,10 @@ placement as tracks (five of met2, met1 at five heights and the li1 window
 between the gate contacts) with the links that each site allows, and solved the
 model with OR-Tools' ``solve`` program, which is not part of this repository.
 It routes the slave's nets with both clocks, and any five of CKN, CKP, D, ma, mc
-and md, but finds no assignment for all six. The master needs more room for its
-vias between the halves, or another way across them, before the redraw can be
-drawn.
+and md, but finds no assignment for all six. With the master's gap widened to
+2.24 um, room for two more via columns, the master's seven nets route, but the
+whole cell still does not, and the core would be 36 sites. The master needs
+another way across its halves before the redraw can be drawn within 34 sites.
 
 Benches
 -------
