@@ -19,6 +19,7 @@ from swathbank import rules  # noqa: E402
 from swathbank.cells import dice  # noqa: E402
 from swathbank.cells.ckdrv import CKDRV_1  # noqa: E402
 from swathbank.cells.dice import junction_table  # noqa: E402
+from swathbank.wiring import statements  # noqa: E402
 
 CORE = ROOT / "cells" / "swb_dice_1.spice"
 DRIVER = ROOT / "cells" / "swb_ckdrv_1.spice"
@@ -120,24 +121,16 @@ def read_subcircuit(path):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"netlist {path} not found")
-    lines = []
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise StudyError(f"{path}:{line_number}: continuation without a line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-            continue
-        lines.append((line_number, stripped))
+    try:
+        lines = statements(path.read_text())
+    except StudyError as error:
+        raise StudyError(f"{path}: {error}") from None
 
     header = None
     devices = []
     ended = False
-    for line_number, text in lines:
+    for line_number, words, text in lines:
         where = f"{path}:{line_number}"
-        words = text.split()
         keyword = words[0].lower()
         if ended:
             raise StudyError(f"{where}: text after .ends")
