@@ -31,7 +31,7 @@ build/gds/swb_ckdrv_1.gds: swathbank/cells/ckdrv.py $(PCELLS) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.cells.ckdrv -o $@
 
-build/gds/swb_dice_1.gds: swathbank/cells/dice.py swathbank/cells/router.py $(PCELLS) | venv
+build/gds/swb_dice_1.gds: swathbank/cells/dice.py $(PCELLS) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.cells.dice -o $@
 

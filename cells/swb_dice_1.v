@@ -21,9 +21,9 @@ module swb_dice_1 (
         Q <= D;
 
     specify
-        (posedge CKP => (Q +: D)) = (0.3233, 0.3901);
-        $setuphold(posedge CKP, posedge D, 0.3693, -0.0953);
-        $setuphold(posedge CKP, negedge D, 0.4587, -0.2363);
+        (posedge CKP => (Q +: D)) = (0.2836, 0.3188);
+        $setuphold(posedge CKP, posedge D, 0.3415, -0.0913);
+        $setuphold(posedge CKP, negedge D, 0.4031, -0.1906);
     endspecify
 
 endmodule

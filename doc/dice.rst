@@ -380,19 +380,103 @@ Transistor count
      - 22
      - 44
 
-Layout and node separation
---------------------------
+Layout
+------
 
-A particle track can deposit charge on two nearby drains, and a DICE latch flips
-when two nodes of the same value collect charge together. The layout therefore
-keeps the drains of every same-valued pair apart. Each latch is drawn as a b half
-(node a with the writer, transmission gate and keeper of b) and a d half (the
-writer, transmission gate and keeper of d with node c), so a and c, b and d, the
-two writers and the two keeper stacks each lie one half apart. The writers and
-the keeper stacks count as pairs because they carry the value of b and d just
-before the latch closes (design review R17). ``swathbank/separation.py`` measures
-the smallest drain-to-drain distance of each pair in a layout, and its results
-are in ``doc/results.rst``.
+The layout is planned, not searched. ``swathbank/cells/dice.py`` places the
+devices and writes every route as a track and a layer, so the same source always
+gives the same core. It is 34 sites (15.64 um) wide.
+
+Each half-latch is one strip of shared diffusion in the order of an Euler path.
+From the a column, the n row runs a, VGND, W, b, bn, VGND and the p row a, VPWR,
+bp, b, W, VPWR, where W is the write-driver output. The gates between them are
+(b | d), (in | a), clock A, clock B and (c | in), n row first. Clock A gates the
+n transmission gate and the p keeper, and clock B the n keeper and the p
+transmission gate, so both clocks sit on shared poly columns (design review
+R20). A gate is 0.25 um from its columns and 0.34 um from the b column.
+
+The strips are placed master b, master d, slave d and slave b, with the slave
+halves mirrored so that master d's last rail column is also slave d's first.
+The master's halves are 1.43 um apart and the slave's 1.36 um, which keeps every
+same-valued pair of a latch at least 2.5 um apart (review R19). The C-element
+follows after a diffusion break, with its two gates 0.42 um apart so that one
+can be contacted low and the other high.
+
+Inside a strip two nets cross the band between the rows. W runs in li1 from its
+n drain on one side of b to its p drain on the other, and b joins its own drains
+with a met1 strap over it. Only met2 crosses a b column. The other links are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - Layer
+     - Route
+   * - b to its own a-ring n gate
+     - met1
+     - along the bottom track (y = 0.51 um) from the strap
+   * - a to its own writer-side p gate
+     - li1
+     - at y = 1.90 um over the a-ring gate, whose p contact sits at 1.47 um
+   * - mc to master b, ma between master d and slave d, sc to slave b
+     - li1
+     - at y = 1.30 um between the two rows of gate contacts
+   * - mb to master d, sb to slave d
+     - met1
+     - along the top track (y = 2.21 um) from the strap
+   * - sb and sd to the C-element
+     - met1
+     - along the bottom and top tracks
+
+The nets that cross b columns run on six met2 tracks 0.34 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track (y)
+     - Nets, left to right
+   * - 2.21 um
+     - md from its strap to master b, sd from its strap to slave b
+   * - 1.87 um
+     - ma from master b to slave d, sa from the slave's gap to slave b
+   * - 1.53 um
+     - CKN, on to its pin
+   * - 1.19 um
+     - CKP, down to its met1 pin past slave b
+   * - 0.85 um
+     - D over the master, sa from slave d to the slave's gap, mc over slave b
+   * - 0.51 um
+     - mc from the master's gap to the slave's gap
+
+A net reaches a gate contact through a via and a short met1 drop at the gate's
+own x. Split gates are contacted at 0.93 um in the n row and 1.745 um in the p
+row, the limits of licon.14 and licon.9. The clocks' contacts sit on or next to
+their tracks. No metal other than the rails lies over the rails, so a kit power
+grid can drop via stacks onto them anywhere.
+
+The pins are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - D
+     - met2
+     - on its track in the master's gap
+   * - CKN
+     - met2
+     - end of its track, x = 14.35 um
+   * - CKP
+     - met1
+     - pad at x = 14.81 um, y = 1.355 um
+   * - Q
+     - met1
+     - strap of the output column
+
+The bank's CKN and CKP lines cross the output stage at the pins' x, where no
+other met2 of the core comes within 0.14 um of a 0.14 um line.
 
 .. figure:: swb_dice_1.png
 
@@ -400,48 +484,17 @@ are in ``doc/results.rst``.
    by ``make picture``. Diffusion is green, poly red, li1 light blue, met1 dark
    blue and met2 purple.
 
-Planned redraw
---------------
+Node separation
+---------------
 
-The core is to be redrawn for short wiring (plan, "Core layout", and review
-R18 to R20). This section records the placement that the redraw uses and what is
-still open. The drawn core described above is unchanged.
-
-Each half-latch is one strip of shared diffusion in the order of an Euler path.
-From the a column, the n row runs a, VGND, W, b, bn, VGND and the p row a, VPWR,
-bp, b, W, VPWR, where W is the write-driver output. The gates between them are
-(b | d), (in | a), clock A, clock B and (c | in), n row first. Clock A gates the
-n transmission gate and the p keeper, and clock B the n keeper and the p
-transmission gate, so both clocks sit on shared poly columns. A gate is 0.25 um
-from its columns and 0.34 um from the b column.
-
-Two nets cross the band inside a strip. W runs from its n drain on one side of
-b to its p drain on the other, and b joins its own n and p drains. We draw W in
-li1 and b as a met1 strap over it. W leaves its n drain low, steps over clock
-A's gate below that gate's contact, climbs the b column and steps down over
-clock B's gate above its contact. Clock A is therefore contacted between 1.285
-and 1.745 um and clock B between 0.93 and 1.435 um. The a node is an li1 strap at
-the strip's end, moved 0.09 um outward to clear the pads of the gate beside it.
-
-The strips are placed master b, master d, slave d and slave b, with the slave
-halves mirrored so that master d's last rail column is also slave d's first. A
-gap of 1.36 um between the last column of one half and the first of the other
-keeps every same-valued pair of a latch 2.5 um apart. The C-element follows
-after a diffusion break, and the bank's CKN and CKP lines cross past it at
-x = 15.50 and 15.22 um. The core is then 34 sites (15.64 um), and the master's
-gap can grow to 1.56 um.
-
-Routing between the strips is the open part. Only met2 crosses a b column,
-since li1 holds W and met1 the strap there, so each b column passes five met2
-tracks: the two clocks and the three nets that cross it. We modelled the
-placement as tracks (five of met2, met1 at five heights and the li1 window
-between the gate contacts) with the links that each site allows, and solved the
-model with OR-Tools' ``solve`` program, which is not part of this repository.
-It routes the slave's nets with both clocks, and any five of CKN, CKP, D, ma, mc
-and md, but finds no assignment for all six. With the master's gap widened to
-2.24 um, room for two more via columns, the master's seven nets route, but the
-whole cell still does not, and the core would be 36 sites. The master needs
-another way across its halves before the redraw can be drawn within 34 sites.
+A particle track can deposit charge on two nearby drains, and a DICE latch flips
+when two nodes of the same value collect charge together. The layout therefore
+keeps the drains of every same-valued pair apart, with a and c, b and d, the two
+writers and the two keeper stacks each one half apart. The writers and the
+keeper stacks count as pairs because they carry the value of b and d just before
+the latch closes (design review R17). ``swathbank/separation.py`` measures the
+smallest drain-to-drain distance of each pair in a layout, and its results are
+in ``doc/results.rst``.
 
 Benches
 -------

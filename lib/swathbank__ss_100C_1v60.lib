@@ -283,38 +283,38 @@ library ("swathbank__ss_100C_1v60") {
         }
     }
     cell ("swb_dice_1") {
-        area : 48.7968;
-        cell_leakage_power : 0.101776;
+        area : 42.5408;
+        cell_leakage_power : 0.0960103;
         leakage_power () {
-            value : 0.100895;
+            value : 0.0949653;
             when : "!CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0991782;
+            value : 0.093155;
             when : "!CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.104896;
+            value : 0.0993874;
             when : "!CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.102134;
+            value : 0.0965333;
             when : "!CKP&D&Q";
         }
         leakage_power () {
-            value : 0.100895;
+            value : 0.0949654;
             when : "CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0995946;
+            value : 0.0937426;
             when : "CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.104478;
+            value : 0.0988002;
             when : "CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.102134;
+            value : 0.0965333;
             when : "CKP&D&Q";
         }
         ff ("IQ", "IQN") {
@@ -331,9 +331,9 @@ library ("swathbank__ss_100C_1v60") {
         }
         pin ("CKN") {
             direction : "input";
-            capacitance : 0.00776687;
-            rise_capacitance : 0.00771194;
-            fall_capacitance : 0.00782181;
+            capacitance : 0.00949322;
+            rise_capacitance : 0.00943925;
+            fall_capacitance : 0.00954719;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -341,28 +341,28 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CKP") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0105262;
-            rise_capacitance : 0.0105222;
-            fall_capacitance : 0.0105302;
+            capacitance : 0.00956847;
+            rise_capacitance : 0.00956362;
+            fall_capacitance : 0.00957331;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_input") {
                     values( \
-                    "-0.00400464, -0.00401993, -0.00400993, -0.00401889, -0.00401889, -0.00402154, -0.00402365, -0.00402651, -0.00403228, -0.00403989");
+                    "0.000240828, 0.000234155, 0.000232757, 0.00022501, 0.000224224, 0.000221753, 0.000219595, 0.000216701, 0.000210248, 0.0002019");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.00567307, 0.00566523, 0.00565811, 0.00564992, 0.00564973, 0.00564474, 0.00564123, 0.00563534, 0.0056223, 0.00560664");
+                    "0.00143942, 0.00145039, 0.00143268, 0.00143427, 0.00143429, 0.00142855, 0.00142373, 0.00141718, 0.00140386, 0.00140084");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00424162;
-            rise_capacitance : 0.00423804;
-            fall_capacitance : 0.00424521;
+            capacitance : 0.00515219;
+            rise_capacitance : 0.00514832;
+            fall_capacitance : 0.00515605;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -370,22 +370,22 @@ library ("swathbank__ss_100C_1v60") {
                 when : "CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "7.35063e-05, -1.39408e-06, -0.000117105, -0.000237358, -0.000422051, -0.000547811, -0.000575865, -0.000583353, -0.000531803, -0.000406893");
+                    "-0.00101616, -0.00108614, -0.00117542, -0.00129395, -0.00147487, -0.00157627, -0.00160623, -0.00159845, -0.00153721, -0.00139954");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0110775, 0.0109323, 0.010729, 0.0105669, 0.0104557, 0.0103976, 0.0103893, 0.0103978, 0.0104495, 0.0105548");
+                    "0.010702, 0.0105635, 0.0103775, 0.0102361, 0.0101415, 0.0100988, 0.010095, 0.010109, 0.010168, 0.0102812");
                 }
             }
             internal_power () {
                 when : "!CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "0.0386687, 0.0386246, 0.0385477, 0.0384001, 0.038151, 0.0376978, 0.0374404, 0.0371617, 0.0368428, 0.0366229");
+                    "0.0382624, 0.0382414, 0.0382032, 0.038059, 0.0377851, 0.0372387, 0.0369557, 0.036681, 0.0363755, 0.036186");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0536447, 0.0535284, 0.0533, 0.0529991, 0.052619, 0.0522189, 0.0520284, 0.0518204, 0.0515685, 0.0514023");
+                    "0.048211, 0.04813, 0.0479796, 0.0477919, 0.0475622, 0.0473054, 0.0471537, 0.0469746, 0.0467436, 0.0465807");
                 }
             }
             timing () {
@@ -393,15 +393,15 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.637404, 0.818262, 1.05859", \
-                    "0.559424, 0.737629, 0.968751", \
-                    "0.802766, 0.968751, 1.18262");
+                    "0.593719, 0.770947, 1.00566", \
+                    "0.531592, 0.701822, 0.921876", \
+                    "0.767479, 0.927084, 1.12793");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.792288, 1.03257, 1.50849", \
-                    "0.779297, 1.02051, 1.49479", \
-                    "1.20415, 1.44271, 1.90039");
+                    "0.700946, 0.943506, 1.40705", \
+                    "0.734766, 0.977537, 1.44271", \
+                    "1.15122, 1.39584, 1.83887");
                 }
             }
             timing () {
@@ -409,22 +409,22 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "-0.170769, -0.350684, -0.564582", \
-                    "-0.3479, -0.519205, -0.713543", \
-                    "-0.573404, -0.734376, -0.936523");
+                    "-0.158855, -0.328418, -0.538118", \
+                    "-0.317285, -0.479817, -0.656251", \
+                    "-0.520474, -0.677084, -0.847656");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "-0.430893, -0.667969, -1.12475", \
-                    "-0.612305, -0.848631, -1.30208", \
-                    "-1.02772, -1.26042, -1.70215");
+                    "-0.345509, -0.587256, -1.02331", \
+                    "-0.56499, -0.805663, -1.24479", \
+                    "-0.957144, -1.20313, -1.62695");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.0165355;
+            max_capacitance : 0.016893;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -432,84 +432,84 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_core") {
                     values( \
-                    "0.4162, 0.455487, 0.530778, 0.602815, 0.737757, 0.928517, 1.17742, 1.67213", \
-                    "0.420829, 0.460152, 0.535492, 0.607563, 0.742663, 0.933472, 1.18238, 1.67704", \
-                    "0.429847, 0.469197, 0.544636, 0.616818, 0.752084, 0.943026, 1.19197, 1.68658", \
-                    "0.447262, 0.486584, 0.562018, 0.634272, 0.769749, 0.960933, 1.2101, 1.70473", \
-                    "0.481566, 0.520643, 0.595721, 0.667842, 0.803386, 0.994958, 1.24453, 1.7397", \
-                    "0.547301, 0.585868, 0.660264, 0.73202, 0.867532, 1.05957, 1.30993, 1.80632", \
-                    "0.598815, 0.637237, 0.711416, 0.783033, 0.918454, 1.1106, 1.36127, 1.85832", \
-                    "0.668368, 0.706703, 0.780692, 0.852133, 0.987379, 1.1795, 1.43035, 1.92793", \
-                    "0.778911, 0.817651, 0.892496, 0.964008, 1.09908, 1.29105, 1.54192, 2.03991", \
-                    "0.90366, 0.943173, 1.01863, 1.09076, 1.22663, 1.41918, 1.66995, 2.16806");
+                    "0.352212, 0.39015, 0.462144, 0.530977, 0.662708, 0.852704, 1.10208, 1.5977", \
+                    "0.356244, 0.394197, 0.466237, 0.535095, 0.666857, 0.856859, 1.10622, 1.60181", \
+                    "0.364019, 0.402028, 0.474102, 0.542999, 0.674802, 0.864829, 1.11419, 1.60975", \
+                    "0.379526, 0.417446, 0.489484, 0.558393, 0.690257, 0.880386, 1.12985, 1.62548", \
+                    "0.411448, 0.449095, 0.520769, 0.589491, 0.721316, 0.911651, 1.1614, 1.65743", \
+                    "0.474314, 0.511551, 0.582714, 0.651182, 0.782936, 0.973584, 1.22388, 1.72076", \
+                    "0.522439, 0.559558, 0.630538, 0.698891, 0.830566, 1.02128, 1.27179, 1.76909", \
+                    "0.584678, 0.621835, 0.692701, 0.760927, 0.892467, 1.08315, 1.33377, 1.83144", \
+                    "0.681883, 0.719441, 0.790762, 0.859284, 0.990886, 1.18144, 1.43206, 1.93001", \
+                    "0.790006, 0.828228, 0.900215, 0.968958, 1.10097, 1.29202, 1.54267, 2.04068");
                 }
                 rise_transition ("delay_core") {
                     values( \
-                    "0.204166, 0.247972, 0.332889, 0.41378, 0.571845, 0.809138, 1.12942, 1.78191", \
-                    "0.204124, 0.247951, 0.332856, 0.413792, 0.57179, 0.809015, 1.12922, 1.78179", \
-                    "0.204161, 0.247982, 0.332867, 0.413746, 0.571745, 0.809001, 1.12929, 1.78178", \
-                    "0.204226, 0.247953, 0.332859, 0.413757, 0.57172, 0.809012, 1.1293, 1.78187", \
-                    "0.204289, 0.248088, 0.333009, 0.413879, 0.571849, 0.809055, 1.1293, 1.78191", \
-                    "0.204636, 0.24836, 0.333309, 0.4142, 0.572133, 0.809236, 1.12936, 1.78189", \
-                    "0.204887, 0.248555, 0.333376, 0.414309, 0.572195, 0.80925, 1.12935, 1.78188", \
-                    "0.206132, 0.249432, 0.333798, 0.414537, 0.572298, 0.80928, 1.12935, 1.78186", \
-                    "0.21082, 0.253754, 0.337133, 0.417083, 0.573869, 0.809642, 1.12945, 1.78187", \
-                    "0.21723, 0.259482, 0.342029, 0.421814, 0.577524, 0.812306, 1.13087, 1.78196");
+                    "0.164211, 0.205997, 0.2889, 0.37012, 0.530891, 0.772954, 1.09809, 1.75397", \
+                    "0.164241, 0.206052, 0.288857, 0.370126, 0.530867, 0.772966, 1.09808, 1.75391", \
+                    "0.16427, 0.206064, 0.288893, 0.370133, 0.530867, 0.772948, 1.09809, 1.75398", \
+                    "0.164298, 0.2061, 0.288963, 0.370166, 0.530882, 0.772925, 1.09807, 1.75395", \
+                    "0.16438, 0.206236, 0.289038, 0.370264, 0.530937, 0.772969, 1.09808, 1.75398", \
+                    "0.16463, 0.206485, 0.289311, 0.370481, 0.531122, 0.773033, 1.09808, 1.75399", \
+                    "0.164996, 0.206753, 0.289493, 0.370622, 0.53121, 0.773063, 1.09807, 1.75395", \
+                    "0.166649, 0.208073, 0.290169, 0.371058, 0.531371, 0.773152, 1.0981, 1.75392", \
+                    "0.170019, 0.21112, 0.293067, 0.373411, 0.532862, 0.773862, 1.09824, 1.75391", \
+                    "0.175604, 0.216127, 0.296957, 0.376723, 0.535615, 0.775827, 1.09957, 1.75427");
                 }
                 cell_fall ("delay_core") {
                     values( \
-                    "0.600303, 0.636306, 0.696879, 0.745795, 0.823818, 0.91374, 1.01018, 1.17103", \
-                    "0.605254, 0.641255, 0.70184, 0.750755, 0.828774, 0.918721, 1.01519, 1.17607", \
-                    "0.614453, 0.650406, 0.71096, 0.759909, 0.837987, 0.927962, 1.02445, 1.18539", \
-                    "0.631563, 0.667414, 0.727919, 0.776869, 0.854988, 0.945027, 1.04158, 1.2026", \
-                    "0.664773, 0.700519, 0.760935, 0.80992, 0.888148, 0.978296, 1.07492, 1.23612", \
-                    "0.737677, 0.7732, 0.833521, 0.882617, 0.961061, 1.05146, 1.14829, 1.3098", \
-                    "0.802871, 0.838232, 0.89848, 0.94762, 1.0262, 1.11676, 1.21376, 1.37546", \
-                    "0.902023, 0.937182, 0.997218, 1.04631, 1.12495, 1.21568, 1.31284, 1.47477", \
-                    "1.08786, 1.12262, 1.18203, 1.23076, 1.3092, 1.40004, 1.49737, 1.65953", \
-                    "1.33618, 1.37054, 1.42898, 1.47695, 1.55473, 1.64537, 1.74266, 1.90488");
+                    "0.474244, 0.505386, 0.557624, 0.599317, 0.664661, 0.74222, 0.829163, 0.979433", \
+                    "0.478913, 0.510076, 0.562339, 0.603997, 0.669297, 0.746839, 0.833792, 0.984067", \
+                    "0.48743, 0.518606, 0.570835, 0.612477, 0.677767, 0.755274, 0.842211, 0.992513", \
+                    "0.503384, 0.534552, 0.58677, 0.628399, 0.693649, 0.771167, 0.85809, 1.00843", \
+                    "0.536525, 0.567657, 0.619866, 0.661505, 0.726799, 0.804348, 0.89132, 1.04173", \
+                    "0.613232, 0.644216, 0.696405, 0.738201, 0.803738, 0.881514, 0.968618, 1.11924", \
+                    "0.681347, 0.712252, 0.76444, 0.806331, 0.872046, 0.94999, 1.03722, 1.18798", \
+                    "0.781958, 0.812814, 0.865002, 0.906961, 0.972774, 1.05087, 1.13825, 1.28917", \
+                    "0.965053, 0.99592, 1.04807, 1.08992, 1.15573, 1.2339, 1.32141, 1.4725", \
+                    "1.2005, 1.23332, 1.28697, 1.32913, 1.39515, 1.47349, 1.56117, 1.71249");
                 }
                 fall_transition ("delay_core") {
                     values( \
-                    "0.187327, 0.208345, 0.241029, 0.266401, 0.305807, 0.357034, 0.424082, 0.562801", \
-                    "0.187296, 0.208478, 0.241195, 0.266533, 0.30589, 0.357112, 0.424123, 0.562847", \
-                    "0.187481, 0.208587, 0.241323, 0.266676, 0.305994, 0.357149, 0.424108, 0.562804", \
-                    "0.187594, 0.208678, 0.241545, 0.266913, 0.306286, 0.357254, 0.424178, 0.562797", \
-                    "0.187858, 0.209156, 0.242162, 0.267625, 0.306874, 0.357706, 0.4244, 0.562812", \
-                    "0.188407, 0.210059, 0.243509, 0.269168, 0.308357, 0.358755, 0.424995, 0.563038", \
-                    "0.188654, 0.210622, 0.244349, 0.27012, 0.30934, 0.359444, 0.425387, 0.563169", \
-                    "0.188929, 0.211007, 0.244924, 0.27082, 0.31007, 0.360026, 0.425755, 0.563298", \
-                    "0.188623, 0.210503, 0.244495, 0.270566, 0.310081, 0.360156, 0.426043, 0.563413", \
-                    "0.189108, 0.209887, 0.243139, 0.269011, 0.308617, 0.359339, 0.425653, 0.563158");
+                    "0.1461, 0.165954, 0.195238, 0.217986, 0.256213, 0.308304, 0.378952, 0.525077", \
+                    "0.14622, 0.166073, 0.195339, 0.218084, 0.256141, 0.308341, 0.378904, 0.525072", \
+                    "0.146376, 0.166172, 0.19538, 0.218052, 0.256116, 0.308259, 0.3789, 0.525056", \
+                    "0.146557, 0.1663, 0.19547, 0.218085, 0.25617, 0.3082, 0.378882, 0.525038", \
+                    "0.146712, 0.166541, 0.195742, 0.218392, 0.256292, 0.308378, 0.37893, 0.525014", \
+                    "0.147015, 0.16698, 0.196392, 0.219034, 0.256993, 0.308699, 0.379142, 0.525075", \
+                    "0.14734, 0.167412, 0.196931, 0.219575, 0.257442, 0.308964, 0.379262, 0.525091", \
+                    "0.148024, 0.168151, 0.197681, 0.220287, 0.257866, 0.309258, 0.379281, 0.525098", \
+                    "0.149595, 0.169565, 0.198731, 0.221119, 0.258228, 0.309401, 0.379367, 0.525043", \
+                    "0.164462, 0.182091, 0.207494, 0.227319, 0.261484, 0.310922, 0.380358, 0.525594");
                 }
             }
             internal_power () {
                 related_pin : "CKP";
                 rise_power ("energy_core") {
                     values( \
-                    "0.0418652, 0.0419209, 0.0420075, 0.0420686, 0.0421261, 0.0416637, 0.0368222, 0.00470314", \
-                    "0.0418818, 0.0419382, 0.0420261, 0.0420882, 0.0421489, 0.041691, 0.036862, 0.00469963", \
-                    "0.0418727, 0.0419295, 0.0420189, 0.0420834, 0.0421486, 0.0417003, 0.0368962, 0.00465399", \
-                    "0.0418354, 0.0418916, 0.0419813, 0.0420473, 0.0421178, 0.0416891, 0.0369495, 0.00458074", \
-                    "0.0416928, 0.0417443, 0.0418261, 0.041889, 0.0419615, 0.041571, 0.0369829, 0.00444647", \
-                    "0.0412116, 0.0412525, 0.0413205, 0.0413755, 0.0414482, 0.0411282, 0.036882, 0.00427728", \
-                    "0.0408329, 0.0408707, 0.0409343, 0.0409865, 0.0410592, 0.0407883, 0.036828, 0.00438573", \
-                    "0.040455, 0.0404895, 0.0405481, 0.0405969, 0.0406682, 0.0404625, 0.0369513, 0.00517947", \
-                    "0.0400359, 0.0400665, 0.0401187, 0.0401626, 0.040231, 0.040129, 0.037496, 0.00827772", \
-                    "0.0397504, 0.0397773, 0.0398232, 0.0398626, 0.0399269, 0.0399162, 0.038313, 0.014242");
+                    "0.0310793, 0.0311445, 0.0312433, 0.031314, 0.0313985, 0.0311403, 0.027336, -0.0024875", \
+                    "0.031113, 0.0311786, 0.0312787, 0.03135, 0.0314352, 0.0311802, 0.0273927, -0.00244064", \
+                    "0.0311, 0.0311669, 0.0312672, 0.0313396, 0.031426, 0.0311772, 0.0274235, -0.00242357", \
+                    "0.0310916, 0.0311564, 0.0312562, 0.0313284, 0.0314171, 0.0311836, 0.027506, -0.00235073", \
+                    "0.0309883, 0.0310477, 0.0311393, 0.0312073, 0.0312954, 0.0310888, 0.0275619, -0.00228337", \
+                    "0.0307213, 0.0307726, 0.0308535, 0.030916, 0.0310036, 0.0308461, 0.0276225, -0.00202562", \
+                    "0.030565, 0.0306135, 0.0306901, 0.03075, 0.0308365, 0.0307132, 0.0277464, -0.00150869", \
+                    "0.0304192, 0.0304646, 0.0305369, 0.0305938, 0.0306779, 0.0305995, 0.0280327, -0.000189949", \
+                    "0.030297, 0.0303387, 0.0304048, 0.0304571, 0.0305373, 0.0305248, 0.0286938, 0.00351107", \
+                    "0.0302468, 0.0302841, 0.0303443, 0.0303923, 0.030468, 0.0305083, 0.0294732, 0.00958353");
                 }
                 fall_power ("energy_core") {
                     values( \
-                    "0.0432405, 0.0433136, 0.0434323, 0.043522, 0.0436394, 0.043736, 0.0437983, 0.0438213", \
-                    "0.043281, 0.043353, 0.0434706, 0.0435586, 0.0436758, 0.0437716, 0.0438347, 0.0438589", \
-                    "0.0432929, 0.0433627, 0.0434785, 0.043565, 0.0436842, 0.0437801, 0.0438439, 0.0438719", \
-                    "0.043312, 0.0433796, 0.0434918, 0.0435773, 0.0436938, 0.0437917, 0.0438582, 0.0438913", \
-                    "0.04334, 0.0434039, 0.0435095, 0.0435908, 0.0437042, 0.0438036, 0.0438733, 0.0439149", \
-                    "0.0433235, 0.0433807, 0.0434757, 0.0435508, 0.0436588, 0.0437597, 0.0438356, 0.043892", \
-                    "0.0432939, 0.0433459, 0.0434338, 0.0435043, 0.0436091, 0.0437104, 0.0437907, 0.0438574", \
-                    "0.0432729, 0.043319, 0.0433984, 0.0434637, 0.0435633, 0.0436649, 0.0437493, 0.0438267", \
-                    "0.0433442, 0.0433832, 0.0434518, 0.0435093, 0.0436013, 0.0436999, 0.0437873, 0.0438791", \
-                    "0.0436155, 0.0436483, 0.0437066, 0.0437572, 0.0438401, 0.0439333, 0.0440208, 0.0441234");
+                    "0.0327404, 0.0328025, 0.032893, 0.032957, 0.0330359, 0.0330981, 0.0331402, 0.0331731", \
+                    "0.0327556, 0.0328169, 0.0329089, 0.0329721, 0.0330503, 0.0331126, 0.0331544, 0.0331876", \
+                    "0.0326965, 0.032756, 0.0328476, 0.0329098, 0.0329875, 0.0330489, 0.0330902, 0.0331237", \
+                    "0.0326399, 0.0327001, 0.0327909, 0.0328539, 0.0329324, 0.0329946, 0.0330371, 0.0330722", \
+                    "0.0325294, 0.0325872, 0.032675, 0.0327362, 0.0328152, 0.0328795, 0.0329241, 0.0329643", \
+                    "0.0323778, 0.0324283, 0.0325094, 0.0325695, 0.0326501, 0.0327199, 0.0327714, 0.0328201", \
+                    "0.0323029, 0.0323488, 0.0324232, 0.0324807, 0.0325621, 0.0326364, 0.0326929, 0.0327484", \
+                    "0.0322569, 0.0322973, 0.0323654, 0.0324206, 0.0325018, 0.03258, 0.0326425, 0.0327064", \
+                    "0.0323166, 0.0323507, 0.0324104, 0.0324604, 0.0325384, 0.0326189, 0.0326877, 0.0327629", \
+                    "0.0325855, 0.0326131, 0.0326627, 0.0327067, 0.0327782, 0.0328565, 0.0329277, 0.0330112");
                 }
             }
         }

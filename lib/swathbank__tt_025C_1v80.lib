@@ -283,38 +283,38 @@ library ("swathbank__tt_025C_1v80") {
         }
     }
     cell ("swb_dice_1") {
-        area : 48.7968;
-        cell_leakage_power : 0.108489;
+        area : 42.5408;
+        cell_leakage_power : 0.108485;
         leakage_power () {
-            value : 0.0985484;
+            value : 0.0985446;
             when : "!CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0943157;
+            value : 0.0943133;
             when : "!CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.122777;
+            value : 0.122775;
             when : "!CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.118312;
+            value : 0.118309;
             when : "!CKP&D&Q";
         }
         leakage_power () {
-            value : 0.0985491;
+            value : 0.098545;
             when : "CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.102342;
+            value : 0.102338;
             when : "CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.114754;
+            value : 0.11475;
             when : "CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.118313;
+            value : 0.118309;
             when : "CKP&D&Q";
         }
         ff ("IQ", "IQN") {
@@ -331,9 +331,9 @@ library ("swathbank__tt_025C_1v80") {
         }
         pin ("CKN") {
             direction : "input";
-            capacitance : 0.00783678;
-            rise_capacitance : 0.00777772;
-            fall_capacitance : 0.00789583;
+            capacitance : 0.00956278;
+            rise_capacitance : 0.00950433;
+            fall_capacitance : 0.00962122;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -341,28 +341,28 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CKP") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0106002;
-            rise_capacitance : 0.0105957;
-            fall_capacitance : 0.0106047;
+            capacitance : 0.00964258;
+            rise_capacitance : 0.00963817;
+            fall_capacitance : 0.009647;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_input") {
                     values( \
-                    "-0.00506897, -0.00508374, -0.00506304, -0.00509012, -0.00509278, -0.00509532, -0.00509735, -0.00509996, -0.00510502, -0.00511196");
+                    "0.000306866, 0.000307446, 0.000303369, 0.000278298, 0.000277607, 0.000276007, 0.000274237, 0.000271338, 0.000265337, 0.000258175");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.00707835, 0.00707158, 0.0070899, 0.00705499, 0.00705456, 0.00704731, 0.00704464, 0.0070419, 0.00705135, 0.00708167");
+                    "0.00174057, 0.00171238, 0.0017284, 0.00170494, 0.00171108, 0.00169863, 0.0016973, 0.00169684, 0.00173605, 0.00175538");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00435055;
-            rise_capacitance : 0.00436238;
-            fall_capacitance : 0.00433872;
+            capacitance : 0.00526733;
+            rise_capacitance : 0.00528442;
+            fall_capacitance : 0.00525024;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -370,22 +370,22 @@ library ("swathbank__tt_025C_1v80") {
                 when : "CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "-0.000378726, -0.000432403, -0.000569162, -0.000799902, -0.000977161, -0.000940405, -0.000814758, -0.000567157, -1.97387e-06, 0.000899983");
+                    "-0.00163919, -0.00169574, -0.00183358, -0.00215671, -0.002195, -0.00214272, -0.0020042, -0.00175237, -0.00116214, -0.000231413");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0133977, 0.0131759, 0.0129406, 0.0128147, 0.0127932, 0.0129044, 0.0130343, 0.0132624, 0.0137605, 0.0145362");
+                    "0.0130831, 0.0128782, 0.0126731, 0.0125725, 0.0125782, 0.0126957, 0.0128343, 0.0130725, 0.0135885, 0.0143893");
                 }
             }
             internal_power () {
                 when : "!CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "0.0480747, 0.0480015, 0.0477965, 0.0475651, 0.0470215, 0.0464107, 0.0461618, 0.045986, 0.0459718, 0.0463278");
+                    "0.047925, 0.0478107, 0.0476275, 0.0473387, 0.0466774, 0.0460276, 0.0457384, 0.0455715, 0.0455905, 0.0460067");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0670468, 0.0668008, 0.0663402, 0.0658378, 0.0653344, 0.064882, 0.0647102, 0.064643, 0.0647628, 0.0651964");
+                    "0.0604757, 0.0603165, 0.0600209, 0.0597052, 0.0594032, 0.0590743, 0.0589369, 0.0588796, 0.0590095, 0.0594591");
                 }
             }
             timing () {
@@ -393,15 +393,15 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.369337, 0.489844, 0.582226", \
-                    "0.359033, 0.469075, 0.546876", \
-                    "0.507242, 0.609376, 0.683594");
+                    "0.341538, 0.459229, 0.55135", \
+                    "0.342334, 0.44759, 0.520834", \
+                    "0.49401, 0.593751, 0.663086");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.458693, 0.679102, 1.03654", \
-                    "0.517676, 0.737629, 1.08333", \
-                    "0.82482, 1.04688, 1.3877");
+                    "0.403094, 0.626221, 0.970376", \
+                    "0.49541, 0.712564, 1.05208", \
+                    "0.793944, 1.01042, 1.33984");
                 }
             }
             timing () {
@@ -409,15 +409,15 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "-0.0953128, -0.211523, -0.282291", \
-                    "-0.222656, -0.325846, -0.385417", \
-                    "-0.308756, -0.406251, -0.464844");
+                    "-0.0913414, -0.200391, -0.269059", \
+                    "-0.200391, -0.2972, -0.34375", \
+                    "-0.269059, -0.359375, -0.410156");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "-0.236296, -0.453662, -0.780712", \
-                    "-0.43418, -0.651692, -0.97396", \
-                    "-0.745425, -0.958335, -1.27832");
+                    "-0.190626, -0.406348, -0.705728", \
+                    "-0.400781, -0.619465, -0.932293", \
+                    "-0.688085, -0.906251, -1.2168");
                 }
             }
         }
@@ -432,84 +432,84 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_core") {
                     values( \
-                    "0.22937, 0.252351, 0.296476, 0.338958, 0.419381, 0.533386, 0.681895, 0.976596", \
-                    "0.233323, 0.256333, 0.300468, 0.342996, 0.423493, 0.537559, 0.686094, 0.980779", \
-                    "0.241086, 0.264074, 0.308198, 0.350759, 0.431349, 0.545541, 0.694142, 0.988857", \
-                    "0.256533, 0.279387, 0.323325, 0.365778, 0.446378, 0.560743, 0.709562, 1.00453", \
-                    "0.286183, 0.308688, 0.352147, 0.394316, 0.474803, 0.589408, 0.738677, 1.03425", \
-                    "0.337296, 0.359646, 0.402808, 0.444764, 0.525043, 0.639683, 0.789268, 1.08567", \
-                    "0.369306, 0.392014, 0.43544, 0.477348, 0.557495, 0.672053, 0.821665, 1.11831", \
-                    "0.407076, 0.429749, 0.473256, 0.51531, 0.595866, 0.710357, 0.859921, 1.15669", \
-                    "0.45957, 0.482847, 0.527072, 0.569471, 0.650091, 0.764752, 0.914562, 1.21136", \
-                    "0.50866, 0.533048, 0.578618, 0.621698, 0.702997, 0.81789, 0.967438, 1.26441");
+                    "0.194156, 0.216549, 0.259259, 0.300232, 0.378939, 0.492497, 0.641264, 0.936519", \
+                    "0.197636, 0.220041, 0.262761, 0.303766, 0.38248, 0.496066, 0.644836, 0.940086", \
+                    "0.204565, 0.22694, 0.269625, 0.310634, 0.38937, 0.502998, 0.651804, 0.947085", \
+                    "0.218876, 0.241107, 0.283594, 0.32447, 0.403159, 0.516878, 0.665842, 0.96133", \
+                    "0.246495, 0.268451, 0.310549, 0.351209, 0.429787, 0.543658, 0.69295, 0.988953", \
+                    "0.291335, 0.313249, 0.355111, 0.395572, 0.473959, 0.587844, 0.737329, 1.03384", \
+                    "0.318517, 0.340499, 0.382475, 0.423028, 0.501325, 0.615114, 0.764605, 1.06128", \
+                    "0.349681, 0.371821, 0.413897, 0.454417, 0.532839, 0.646718, 0.796161, 1.09291", \
+                    "0.391786, 0.414446, 0.456963, 0.497623, 0.576064, 0.689848, 0.839469, 1.13633", \
+                    "0.428953, 0.452627, 0.49615, 0.537228, 0.615935, 0.729638, 0.87897, 1.17595");
                 }
                 rise_transition ("delay_core") {
                     values( \
-                    "0.11882, 0.145031, 0.19675, 0.246508, 0.344068, 0.490189, 0.686714, 1.08553", \
-                    "0.118831, 0.145109, 0.196756, 0.246548, 0.344014, 0.490209, 0.686748, 1.08551", \
-                    "0.118779, 0.145126, 0.196747, 0.246543, 0.344011, 0.490211, 0.686726, 1.08553", \
-                    "0.118799, 0.145132, 0.196762, 0.246574, 0.344091, 0.490222, 0.686719, 1.08553", \
-                    "0.119089, 0.14524, 0.19698, 0.246749, 0.344256, 0.490316, 0.686751, 1.08552", \
-                    "0.120191, 0.146079, 0.197318, 0.24699, 0.344335, 0.490364, 0.686743, 1.0855", \
-                    "0.121993, 0.147761, 0.198721, 0.248062, 0.344791, 0.490451, 0.686773, 1.08549", \
-                    "0.123739, 0.149113, 0.20034, 0.249463, 0.346032, 0.49131, 0.687067, 1.0855", \
-                    "0.12933, 0.154154, 0.203809, 0.252156, 0.347703, 0.492782, 0.68812, 1.08601", \
-                    "0.138016, 0.162006, 0.210276, 0.257524, 0.351441, 0.49438, 0.689041, 1.08649");
+                    "0.0965202, 0.121761, 0.172333, 0.222105, 0.320845, 0.469167, 0.668058, 1.06867", \
+                    "0.096342, 0.121864, 0.172369, 0.222188, 0.320825, 0.469199, 0.668081, 1.06867", \
+                    "0.096384, 0.121881, 0.172388, 0.222207, 0.320832, 0.469202, 0.668077, 1.06861", \
+                    "0.0964942, 0.121905, 0.172426, 0.222261, 0.32087, 0.469225, 0.668093, 1.06869", \
+                    "0.09667, 0.122007, 0.172539, 0.22238, 0.320968, 0.469278, 0.668108, 1.06869", \
+                    "0.0978494, 0.122826, 0.173034, 0.222684, 0.321081, 0.469318, 0.668094, 1.06864", \
+                    "0.0988273, 0.124035, 0.174042, 0.223504, 0.321619, 0.469483, 0.668128, 1.06862", \
+                    "0.100904, 0.125559, 0.17521, 0.224584, 0.322537, 0.470166, 0.66851, 1.06862", \
+                    "0.105187, 0.129349, 0.178088, 0.226638, 0.323874, 0.471248, 0.66934, 1.0692", \
+                    "0.112297, 0.13565, 0.182958, 0.230535, 0.326187, 0.472352, 0.669798, 1.06972");
                 }
                 cell_fall ("delay_core") {
                     values( \
-                    "0.307923, 0.328852, 0.364638, 0.393819, 0.439866, 0.492544, 0.548558, 0.641317", \
-                    "0.31202, 0.332923, 0.368661, 0.397826, 0.44394, 0.496593, 0.552657, 0.645405", \
-                    "0.319444, 0.340316, 0.376044, 0.405215, 0.451338, 0.504022, 0.560097, 0.652869", \
-                    "0.333575, 0.35438, 0.390069, 0.41926, 0.465429, 0.518171, 0.574282, 0.667101", \
-                    "0.364502, 0.385183, 0.420791, 0.450101, 0.496463, 0.549355, 0.605552, 0.698493", \
-                    "0.440608, 0.461065, 0.496506, 0.525955, 0.572656, 0.625779, 0.682229, 0.775371", \
-                    "0.506944, 0.527213, 0.562455, 0.591785, 0.638402, 0.691634, 0.748152, 0.841421", \
-                    "0.601119, 0.621143, 0.655948, 0.684841, 0.731082, 0.784235, 0.840777, 0.934093", \
-                    "0.762999, 0.784488, 0.820486, 0.849274, 0.895127, 0.94822, 1.00471, 1.09807", \
-                    "0.950092, 0.975184, 1.016, 1.04778, 1.09741, 1.1532, 1.21137, 1.30601");
+                    "0.246821, 0.264906, 0.295371, 0.320048, 0.358646, 0.404129, 0.454679, 0.541256", \
+                    "0.250243, 0.268303, 0.298773, 0.323463, 0.362074, 0.407489, 0.458047, 0.544626", \
+                    "0.256767, 0.27482, 0.305278, 0.329962, 0.368562, 0.413969, 0.464526, 0.551104", \
+                    "0.270373, 0.288389, 0.318833, 0.343523, 0.382145, 0.427578, 0.478151, 0.564743", \
+                    "0.303422, 0.321373, 0.351784, 0.376565, 0.4153, 0.460892, 0.511536, 0.598196", \
+                    "0.383924, 0.401767, 0.432176, 0.457031, 0.496056, 0.541911, 0.592705, 0.679503", \
+                    "0.449833, 0.46761, 0.498025, 0.522916, 0.561962, 0.60784, 0.658721, 0.745602", \
+                    "0.538921, 0.557148, 0.587923, 0.612813, 0.651833, 0.697774, 0.74871, 0.835675", \
+                    "0.681492, 0.702694, 0.737323, 0.764236, 0.805033, 0.852199, 0.903917, 0.991581", \
+                    "0.844571, 0.869487, 0.909612, 0.939836, 0.984583, 1.03501, 1.08932, 1.17981");
                 }
                 fall_transition ("delay_core") {
                     values( \
-                    "0.105821, 0.118835, 0.139261, 0.154703, 0.178172, 0.207192, 0.244819, 0.322016", \
-                    "0.105745, 0.119066, 0.139233, 0.154762, 0.178158, 0.207293, 0.24481, 0.321987", \
-                    "0.105779, 0.119117, 0.139287, 0.154873, 0.178227, 0.207322, 0.244826, 0.321955", \
-                    "0.105934, 0.119242, 0.139504, 0.15515, 0.178471, 0.207479, 0.244914, 0.321994", \
-                    "0.10624, 0.119695, 0.140427, 0.155928, 0.179428, 0.208083, 0.245243, 0.322225", \
-                    "0.106513, 0.120413, 0.141475, 0.157235, 0.180698, 0.209119, 0.24581, 0.322419", \
-                    "0.106235, 0.12014, 0.141394, 0.157147, 0.180786, 0.209151, 0.245824, 0.322445", \
-                    "0.105854, 0.119504, 0.140381, 0.156365, 0.17987, 0.208576, 0.245548, 0.322149", \
-                    "0.117895, 0.129184, 0.146776, 0.160204, 0.181086, 0.208377, 0.245425, 0.322061", \
-                    "0.138829, 0.150554, 0.166968, 0.178992, 0.196313, 0.219786, 0.253403, 0.326472");
+                    "0.0824276, 0.094525, 0.112545, 0.126402, 0.14907, 0.179271, 0.219057, 0.300371", \
+                    "0.0825155, 0.0945371, 0.112621, 0.126394, 0.149231, 0.179289, 0.218917, 0.300295", \
+                    "0.0825669, 0.0945852, 0.112667, 0.126428, 0.149251, 0.179298, 0.218919, 0.300291", \
+                    "0.0826063, 0.0946711, 0.112758, 0.126526, 0.149338, 0.179348, 0.218946, 0.300312", \
+                    "0.0826589, 0.0948154, 0.113033, 0.126907, 0.14956, 0.17958, 0.219178, 0.300387", \
+                    "0.0827786, 0.0951816, 0.11352, 0.127361, 0.149977, 0.179777, 0.21932, 0.300436", \
+                    "0.0835291, 0.0959358, 0.114118, 0.127841, 0.150358, 0.179832, 0.219251, 0.300401", \
+                    "0.0886402, 0.100073, 0.116728, 0.129601, 0.151235, 0.180165, 0.219512, 0.300522", \
+                    "0.105876, 0.117315, 0.132209, 0.143063, 0.161079, 0.186744, 0.223802, 0.303057", \
+                    "0.127265, 0.139466, 0.154051, 0.16364, 0.178822, 0.201272, 0.235997, 0.312542");
                 }
             }
             internal_power () {
                 related_pin : "CKP";
                 rise_power ("energy_core") {
                     values( \
-                    "0.0521731, 0.0522506, 0.0523755, 0.0524682, 0.0525899, 0.0526814, 0.0525078, 0.0456452", \
-                    "0.0521807, 0.0522585, 0.0523851, 0.0524799, 0.0526047, 0.0526997, 0.0525297, 0.0456924", \
-                    "0.0520976, 0.0521745, 0.0523006, 0.0523966, 0.0525261, 0.0526263, 0.052465, 0.045687", \
-                    "0.0519911, 0.0520623, 0.0521789, 0.0522699, 0.0523986, 0.0525065, 0.0523642, 0.0457198", \
-                    "0.0514925, 0.0515489, 0.0516446, 0.0517233, 0.0518447, 0.0519632, 0.0518606, 0.0455131", \
-                    "0.0505699, 0.0506161, 0.0506964, 0.0507647, 0.0508764, 0.0509973, 0.0509471, 0.0452658", \
-                    "0.0501818, 0.0502245, 0.0502978, 0.0503606, 0.0504647, 0.0505825, 0.0505644, 0.0454813", \
-                    "0.04991, 0.0499469, 0.0500117, 0.0500683, 0.0501639, 0.0502754, 0.0502926, 0.0460829", \
-                    "0.0497718, 0.0498031, 0.049859, 0.0499081, 0.0499924, 0.0500944, 0.0501542, 0.0473779", \
-                    "0.0499575, 0.0499843, 0.0500322, 0.0500747, 0.050149, 0.0502409, 0.0503229, 0.0489113");
+                    "0.03883, 0.038915, 0.0390514, 0.0391522, 0.0392885, 0.039402, 0.0393122, 0.0333748", \
+                    "0.0388311, 0.0389166, 0.039053, 0.0391548, 0.039292, 0.0394064, 0.039319, 0.0334136", \
+                    "0.0387673, 0.0388528, 0.0389887, 0.0390914, 0.0392304, 0.0393467, 0.0392653, 0.0334275", \
+                    "0.0387145, 0.0387934, 0.0389192, 0.0390153, 0.0391516, 0.0392728, 0.039206, 0.0335053", \
+                    "0.03842, 0.0384882, 0.0385978, 0.038685, 0.0388161, 0.0389447, 0.0389085, 0.0334962", \
+                    "0.0381075, 0.0381662, 0.0382623, 0.0383401, 0.0384623, 0.0385926, 0.038597, 0.0338348", \
+                    "0.038023, 0.0380763, 0.0381648, 0.0382377, 0.0383533, 0.0384798, 0.0385086, 0.0343138", \
+                    "0.0380172, 0.0380659, 0.0381467, 0.0382137, 0.0383212, 0.0384421, 0.0384973, 0.0350983", \
+                    "0.0382297, 0.0382731, 0.0383455, 0.0384052, 0.0385022, 0.0386159, 0.0387002, 0.0365495", \
+                    "0.0387311, 0.0387679, 0.0388308, 0.038884, 0.0389714, 0.0390731, 0.0391691, 0.0381457");
                 }
                 fall_power ("energy_core") {
                     values( \
-                    "0.0553879, 0.0554783, 0.0556241, 0.0557348, 0.0558819, 0.0560062, 0.0560947, 0.0561773", \
-                    "0.0554272, 0.0555155, 0.0556632, 0.0557737, 0.0559215, 0.0560475, 0.0561367, 0.0562208", \
-                    "0.05542, 0.055505, 0.0556452, 0.0557532, 0.0558988, 0.0560226, 0.0561126, 0.0561992", \
-                    "0.055497, 0.0555781, 0.0557136, 0.055817, 0.0559607, 0.0560875, 0.056181, 0.056272", \
-                    "0.055556, 0.05563, 0.0557556, 0.055854, 0.0559967, 0.0561271, 0.0562275, 0.0563297", \
-                    "0.0556546, 0.0557137, 0.0558208, 0.0559097, 0.0560446, 0.0561808, 0.0562944, 0.0564185", \
-                    "0.0559304, 0.0559821, 0.0560766, 0.0561572, 0.056286, 0.0564217, 0.0565404, 0.0566766", \
-                    "0.0565764, 0.0566192, 0.0566991, 0.0567703, 0.0568881, 0.0570196, 0.0571404, 0.0572861", \
-                    "0.0581613, 0.0581932, 0.0582574, 0.0583161, 0.0584194, 0.0585397, 0.058657, 0.0588079", \
-                    "0.0605571, 0.0605803, 0.0606275, 0.0606741, 0.0607587, 0.0608627, 0.0609713, 0.061119");
+                    "0.0417918, 0.0418664, 0.0419804, 0.0420587, 0.0421532, 0.0422292, 0.0422813, 0.0423286", \
+                    "0.0417431, 0.0418197, 0.041933, 0.0420112, 0.0421056, 0.0421823, 0.0422337, 0.0422808", \
+                    "0.0416358, 0.0417084, 0.0418179, 0.0418933, 0.0419876, 0.0420624, 0.0421138, 0.0421616", \
+                    "0.0415453, 0.0416151, 0.0417233, 0.041798, 0.0418941, 0.0419709, 0.0420249, 0.0420753", \
+                    "0.0414741, 0.041539, 0.0416406, 0.0417155, 0.0418139, 0.0418992, 0.0419611, 0.042021", \
+                    "0.0415683, 0.0416185, 0.041706, 0.0417781, 0.0418834, 0.0419828, 0.0420602, 0.0421416", \
+                    "0.041914, 0.0419574, 0.0420366, 0.0421026, 0.0422045, 0.042308, 0.0423934, 0.0424859", \
+                    "0.0426232, 0.0426552, 0.0427193, 0.0427767, 0.0428725, 0.0429746, 0.0430643, 0.0431663", \
+                    "0.0442177, 0.0442402, 0.0442882, 0.0443346, 0.0444177, 0.0445136, 0.0446039, 0.0447139", \
+                    "0.0465667, 0.04658, 0.0466132, 0.0466505, 0.0467195, 0.0468045, 0.046891, 0.0470026");
                 }
             }
         }

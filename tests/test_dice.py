@@ -50,7 +50,8 @@ def test_devices_match_the_schematic(layout):
 
 
 def test_every_schematic_device_is_placed_once():
-    placed = [name for strip in dice.STRIPS for gate in strip.gates for name in (gate.n_device, gate.p_device)]
+    gates = [gate for half in dice.STRIPS for gate in half.gates] + list(dice.OUTPUT_GATES)
+    placed = [name for gate in gates for name in (gate.n_device, gate.p_device)]
     assert sorted(placed) == sorted(name for name, _, _ in schematic_devices())
 
 
@@ -76,12 +77,40 @@ def test_clock_pins_sit_at_their_fixed_x(layout):
 
 
 def test_clock_x_is_the_same_in_every_build():
-    assert dice.clock_x("CKN") == pytest.approx(16.49)
-    assert dice.clock_x("CKP") == pytest.approx(16.99)
+    assert dice.clock_x("CKN") == pytest.approx(14.35)
+    assert dice.clock_x("CKP") == pytest.approx(14.81)
 
 
-# D is reached on its met2 only, and CKP on its met1 pad and its met2
-PIN_LAYERS = {"D": {"met2"}, "CKN": {"met1"}, "CKP": {"met1", "met2"}, "Q": {"met1"}}
+def test_bank_clock_lines_cross_no_other_met2(layout):
+    _, loaded, cell = layout
+    met2 = region(loaded, cell, "met2").merged()
+    labels = {shape.text.string: db.Point(shape.text.x, shape.text.y)
+              for shape in cell.shapes(r.layer(loaded, "met2_label")).each()}
+
+    # a 0.14 um line at each pin's x and the least spacing on either side of it
+    for name in ("CKN", "CKP"):
+        x = dice.clock_x(name)
+        band = db.Region(db.DBox(x - 0.07 - r.M2_SPACE, -1, x + 0.07 + r.M2_SPACE, 4).to_itype(loaded.dbu))
+        for polygon in met2.interacting(band).each():
+            assert name in labels and polygon.inside(labels[name]), name
+
+
+def test_no_metal_but_the_rails_over_the_rails(layout):
+    _, loaded, cell = layout
+    half = r.RAIL_WIDTH / 2
+    rails = db.Region()
+    for y in (0, r.ROW_HEIGHT):
+        rails.insert(db.DBox(-1, y - half, 20, y + half).to_itype(loaded.dbu))
+    width = region(loaded, cell, "boundary").bbox().to_dtype(loaded.dbu).width()
+    rail_metal = db.Region()
+    for y in (0, r.ROW_HEIGHT):
+        rail_metal.insert(db.DBox(0, y - half, width, y + half).to_itype(loaded.dbu))
+    assert ((region(loaded, cell, "met1") & rails) - rail_metal).is_empty()
+    assert (region(loaded, cell, "met2") & rails).is_empty()
+
+
+# D and CKN are reached on their met2, CKP and Q on met1
+PIN_LAYERS = {"D": {"met2"}, "CKN": {"met2"}, "CKP": {"met1"}, "Q": {"met1"}}
 
 
 def test_pins_are_on_their_layers_inside_the_cell(layout):
@@ -125,6 +154,6 @@ def test_shared_piece_is_split_between_its_devices():
     gate = table["XTMBN"]["wmb"]
     assert writer == gate
     width = dice.WIDTH
-    length = 2 * dice.STRAP_PITCH - r.GATE_LENGTH
+    length = 2 * dice.HALF_PITCH - r.GATE_LENGTH
     assert writer[0] == pytest.approx(length * width / 2)
     assert writer[1] == pytest.approx(length + width)

@@ -1,9 +1,6 @@
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from swathbank import rules as r
-from swathbank.cells.router import SPACING, VIA_PAD as VIA_HALF, Access, Net, Router, RoutingError, Terminal
 from swathbank.cells.row import frame, row_width
 from swathbank.pcells.canvas import Canvas
 from swathbank.pcells.contact import poly_contact
@@ -11,19 +8,58 @@ from swathbank.pcells.mos import MosRow
 
 RAILS = ("VGND", "VPWR")
 WIDTH = 0.42
+HALF_LI = r.LI_WIDTH / 2
+HALF_M1 = r.M1_WIDTH / 2
+HALF_M2 = r.M2_WIDTH / 2
 
-# A gate sits 0.25 um from a column, so that the li1 of gate contacts in the band
-# between the rows clears its neighbours (li.3), and 0.36 um from a column whose n and
-# p drains are joined by met1 through the band, so that the met1 clears the gate's
-# contact pads (m1.2).
+# A gate sits 0.25 um from its columns, and 0.34 um from the b column, whose n and p
+# drains are joined by a met1 strap; that keeps the clock gates' pads beside the strap
+# 0.14 um away (m1.2) and their li1 0.17 um from the write net under it (li.3).
 HALF_PITCH = 0.25
-STRAP_PITCH = 0.36
-FIRST_COLUMN = 0.29
-EDGE_MARGIN = 0.145
-# Steps between the strips. The gaps between the halves of a latch leave free columns
-# where nets change layer, and the last is wide enough for the nets that cross the
-# slave's last strap into the output stage on met2.
-STRIP_GAP_STEPS = (4, 4, 4, 4)
+STRAP_PITCH = 0.34
+
+# The first column keeps the diffusion 0.135 um inside the cell, half of difftap.3.
+FIRST_COLUMN = 0.28
+EDGE_MARGIN = 0.135
+
+# Column steps between the two halves of each latch. The spacer keeps every same-valued
+# pair of the latch 2.5 um apart drain to drain (review R19), and holds the vias and jogs
+# of the nets that change layer between the halves.
+MASTER_SPACER = 1.43
+SLAVE_SPACER = 1.36
+
+# Between the last half-latch and the output stage the diffusions are broken at the
+# least spacing (difftap.3).
+BREAK = 2 * (r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END) + r.DIFF_SPACE
+
+# The output stage's two gates are 0.42 um apart, so that their contacts, one low and
+# one high, each clear the other gate's poly (poly.2). Q is joined by a met1 strap, and
+# its column stays a strap pitch from the gate beside it.
+OUTPUT_GATE_PITCH = 0.42
+
+# Gate contacts. A split gate is contacted as low in the n row and as high in the p row
+# as licon.14 and licon.9 allow. The p contact of the a-ring gate is lower, so that the
+# a link passes over it on li1 to the writer side, and the c links run between the two
+# rows of contacts.
+LOW = 0.93
+HIGH = 1.745
+RING_HIGH = 1.47
+A_LINK = 1.90
+C_LINK = 1.30
+
+# Clock gates are shared and contacted on their own met2 track, CKP on the lower and CKN
+# on the upper. The write net passes under clock A's contact and over clock B's, which
+# bounds them to 1.285 um and up and 1.435 um and down (li.3).
+CKP_TRACK = 1.19
+CKN_TRACK = 1.53
+CLOCK_A_LEAST = 1.285
+CLOCK_B_MOST = 1.435
+
+# met1 and met2 tracks, clear of the rails by m1.2 and m2.2
+BOTTOM = 0.51
+LOWER = 0.85
+UPPER = 1.87
+TOP = 2.21
 
 
 @dataclass(frozen=True)
@@ -39,85 +75,114 @@ class Gate:
 
 
 @dataclass(frozen=True)
-class Strip:
-    """One n row and one p row on the same columns, node names left to right."""
+class Half:
+    """One half-latch as a strip of shared diffusion, in the order of its Euler path.
+
+    From left to right the n row runs a, VGND, W, b, bn, VGND and the p row a, VPWR,
+    bp, b, W, VPWR, with gates (b | d), (in | a), clock A, clock B and (c | in) between
+    them. Clock A gates the n transmission gate and the p keeper, clock B the n keeper
+    and the p transmission gate, so both clocks sit on shared poly columns (review R20).
+    """
 
     name: str
-    n_nodes: tuple
-    p_nodes: tuple
-    gates: tuple
+    a: str
+    b: str
+    c: str
+    d: str
+    write: str
+    data: str
+    clock_a: str
+    clock_b: str
+    devices: dict
+
+    @property
+    def n_nodes(self):
+        return (self.a, "VGND", self.write, self.b, self.b + "n", "VGND")
+
+    @property
+    def p_nodes(self):
+        return (self.a, "VPWR", self.b + "p", self.b, self.write, "VPWR")
+
+    @property
+    def gates(self):
+        d = self.devices
+        return (
+            Gate(d["an"], self.b, d["ap"], self.d),
+            Gate(d["wn"], self.data, d["kp1"], self.a),
+            Gate(d["tn"], self.clock_a, d["kp2"], self.clock_a),
+            Gate(d["kn2"], self.clock_b, d["tp"], self.clock_b),
+            Gate(d["kn1"], self.c, d["wp"], self.data),
+        )
 
 
-# The master and the slave are each one strip. The b half of a latch (ring node a,
-# writer, transmission gate and keeper of b) is on the left and the d half on the
-# right, so that every same-valued pair (a and c, b and d, the two writers and the two
-# keeper stacks) lies one half apart.
-MASTER_B = Strip(
-    "master b",
-    ("ma", "VGND", "wmb", "mb", "mbn", "VGND"),
-    ("ma", "VPWR", "wmb", "mb", "mbp", "VPWR"),
-    (
-        Gate("XMAN", "mb", "XMAP", "md"),
-        Gate("XWMBN", "D", "XWMBP", "D"),
-        Gate("XTMBN", "CKN", "XTMBP", "CKP"),
-        Gate("XMBN2", "CKP", "XMBP2", "CKN"),
-        Gate("XMBN1", "mc", "XMBP1", "ma"),
-    ),
-)
+def devices(prefix, node, ring):
+    return {"an": f"X{prefix}{ring}N", "ap": f"X{prefix}{ring}P", "wn": f"XW{prefix}{node}N",
+            "wp": f"XW{prefix}{node}P", "tn": f"XT{prefix}{node}N", "tp": f"XT{prefix}{node}P",
+            "kn1": f"X{prefix}{node}N1", "kn2": f"X{prefix}{node}N2", "kp1": f"X{prefix}{node}P1",
+            "kp2": f"X{prefix}{node}P2"}
 
-MASTER_D = Strip(
-    "master d",
-    ("VGND", "wmd", "md", "mdn", "VGND", "mc"),
-    ("VPWR", "wmd", "md", "mdp", "VPWR", "mc"),
-    (
-        Gate("XWMDN", "D", "XWMDP", "D"),
-        Gate("XTMDN", "CKN", "XTMDP", "CKP"),
-        Gate("XMDN2", "CKP", "XMDP2", "CKN"),
-        Gate("XMDN1", "ma", "XMDP1", "mc"),
-        Gate("XMCN", "md", "XMCP", "mb"),
-    ),
-)
 
-SLAVE_B = Strip(
-    "slave b",
-    ("sa", "VGND", "wsb", "sb", "sbn", "VGND"),
-    ("sa", "VPWR", "wsb", "sb", "sbp", "VPWR"),
-    (
-        Gate("XSAN", "sb", "XSAP", "sd"),
-        Gate("XWSBN", "mc", "XWSBP", "mc"),
-        Gate("XTSBN", "CKP", "XTSBP", "CKN"),
-        Gate("XSBN2", "CKN", "XSBP2", "CKP"),
-        Gate("XSBN1", "sc", "XSBP1", "sa"),
-    ),
-)
+MASTER_B = Half("master b", "ma", "mb", "mc", "md", "wmb", "D", "CKN", "CKP", devices("M", "B", "A"))
+MASTER_D = Half("master d", "mc", "md", "ma", "mb", "wmd", "D", "CKN", "CKP", devices("M", "D", "C"))
+SLAVE_D = Half("slave d", "sc", "sd", "sa", "sb", "wsd", "ma", "CKP", "CKN", devices("S", "D", "C"))
+SLAVE_B = Half("slave b", "sa", "sb", "sc", "sd", "wsb", "mc", "CKP", "CKN", devices("S", "B", "A"))
 
-SLAVE_D = Strip(
-    "slave d",
-    ("VGND", "wsd", "sd", "sdn", "VGND", "sc"),
-    ("VPWR", "wsd", "sd", "sdp", "VPWR", "sc"),
-    (
-        Gate("XWSDN", "ma", "XWSDP", "ma"),
-        Gate("XTSDN", "CKP", "XTSDP", "CKN"),
-        Gate("XSDN2", "CKN", "XSDP2", "CKP"),
-        Gate("XSDN1", "sa", "XSDP1", "sc"),
-        Gate("XSCN", "sd", "XSCP", "sb"),
-    ),
-)
-
-OUTPUT = Strip(
-    "output",
-    ("VGND", "qn", "Q"),
-    ("VPWR", "qp", "Q"),
-    (
-        Gate("XQN1", "sb", "XQP1", "sb"),
-        Gate("XQN2", "sd", "XQP2", "sd"),
-    ),
-)
-
-STRIPS = (MASTER_B, MASTER_D, SLAVE_B, SLAVE_D, OUTPUT)
+# output C-element on slave b and d
+OUTPUT_N = ("VGND", "qn", "Q")
+OUTPUT_P = ("VPWR", "qp", "Q")
+OUTPUT_GATES = (Gate("XQN1", "sb", "XQP1", "sb"), Gate("XQN2", "sd", "XQP2", "sd"))
 
 # storage nodes and write-driver outputs, labelled in the top cell
 NODES = ("ma", "mb", "mc", "md", "sa", "sb", "sc", "sd", "wmb", "wmd", "wsb", "wsd")
+
+# Strips left to right. Master b and master d face the same way, so that each pair of
+# the master lies one strip apart; the slave's halves are mirrored, so that master d's
+# last rail column is also slave d's first, and slave b ends on its a column.
+ORDER = ((MASTER_B, False), (MASTER_D, False), (SLAVE_D, True), (SLAVE_B, True))
+JOINS = (MASTER_SPACER, 0.0, SLAVE_SPACER)
+
+
+@dataclass
+class Strip:
+    """A placed half-latch: its rows, and x of its columns and gates in its own order."""
+
+    half: Half
+    mirrored: bool
+    nmos: MosRow
+    pmos: MosRow
+    n_nodes: tuple
+    p_nodes: tuple
+
+    def column(self, index):
+        columns = self.nmos.column_x
+        return columns[len(columns) - 1 - index] if self.mirrored else columns[index]
+
+    def gate(self, index):
+        gates = self.nmos.gate_x
+        return gates[len(gates) - 1 - index] if self.mirrored else gates[index]
+
+    @property
+    def inward(self):
+        """Side of the a column towards the strip: +1 right, -1 left."""
+        return -1 if self.mirrored else 1
+
+    @property
+    def a_strap(self):
+        """x of the li1 strap of the a column, pushed outward by 0.09 um so that it stays
+        0.17 um from the pads of the gate beside it (li.3)."""
+        return r.snap(self.column(0) - self.inward * 0.09)
+
+    @property
+    def strap(self):
+        return self.column(3)
+
+
+def half_gaps(mirrored):
+    gaps = [(HALF_PITCH, HALF_PITCH), (HALF_PITCH, HALF_PITCH), (HALF_PITCH, STRAP_PITCH),
+            (STRAP_PITCH, HALF_PITCH), (HALF_PITCH, HALF_PITCH)]
+    if mirrored:
+        gaps = [(out, into) for into, out in reversed(gaps)]
+    return [step for pair in gaps for step in pair]
 
 
 def is_stack(net):
@@ -125,69 +190,62 @@ def is_stack(net):
     return net in ("mbn", "mbp", "mdn", "mdp", "sbn", "sbp", "sdn", "sdp", "qn", "qp")
 
 
-def is_strap(strip, index):
-    """A column whose n and p drains are one net, joined by met1 through the band."""
-    net = strip.n_nodes[index]
-    return net == strip.p_nodes[index] and net not in RAILS and not is_stack(net)
+def place_half(half, x, mirrored):
+    n_nodes, p_nodes = half.n_nodes, half.p_nodes
+    if mirrored:
+        n_nodes, p_nodes = n_nodes[::-1], p_nodes[::-1]
+    gaps = half_gaps(mirrored)
+    rows = []
+    for kind, nodes, y in (("n", n_nodes, r.NDIFF_BOTTOM), ("p", p_nodes, r.PDIFF_TOP - WIDTH)):
+        rows.append(MosRow(kind, WIDTH, 5, x, y, contacts=[not is_stack(net) for net in nodes],
+                           gaps=gaps))
+    return Strip(half, mirrored, rows[0], rows[1], n_nodes, p_nodes)
 
 
 @dataclass
-class Placed:
-    strip: Strip
-    first_step: int
-    nmos: MosRow
-    pmos: MosRow
+class OutputStage:
+    x: float
 
-    def column_step(self, index):
-        return self.first_step + 2 * index
+    def __post_init__(self):
+        gaps = [HALF_PITCH, OUTPUT_GATE_PITCH / 2, OUTPUT_GATE_PITCH / 2, STRAP_PITCH]
+        contacts = [True, False, True]
+        self.nmos = MosRow("n", WIDTH, 2, self.x, r.NDIFF_BOTTOM, contacts=contacts, gaps=gaps)
+        self.pmos = MosRow("p", WIDTH, 2, self.x, r.PDIFF_TOP - WIDTH, contacts=contacts, gaps=gaps)
+        self.gate_x = list(self.nmos.gate_x)
+        self.q = self.nmos.column_x[-1]
 
-    def gate_step(self, index):
-        return self.first_step + 2 * index + 1
 
-    def steps(self):
-        """x of each column and gate, by step."""
-        xs = {}
-        for index, x in enumerate(self.nmos.column_x):
-            xs[self.column_step(index)] = x
-        for index, x in enumerate(self.nmos.gate_x):
-            xs[self.gate_step(index)] = x
-        return xs
+@dataclass
+class Placement:
+    strips: tuple
+    output: OutputStage
+
+    def __getitem__(self, name):
+        return next(strip for strip in self.strips if strip.half.name == name)
 
 
 def place():
-    """Strips left to right, a few grid steps apart."""
-    placed = []
-    step = 0
+    strips = []
     x = FIRST_COLUMN
-    for strip, gap in zip(STRIPS, STRIP_GAP_STEPS + (0,)):
-        gaps = []
-        for index in range(len(strip.gates)):
-            gaps.append(STRAP_PITCH if is_strap(strip, index) else HALF_PITCH)
-            gaps.append(STRAP_PITCH if is_strap(strip, index + 1) else HALF_PITCH)
-        contacts_n = [not is_stack(net) for net in strip.n_nodes]
-        contacts_p = [not is_stack(net) for net in strip.p_nodes]
-        gates = len(strip.gates)
-        nmos = MosRow("n", WIDTH, gates, x, r.NDIFF_BOTTOM, contacts=contacts_n, gaps=gaps)
-        pmos = MosRow("p", WIDTH, gates, x, r.PDIFF_TOP - WIDTH, contacts=contacts_p, gaps=gaps)
-        placed.append(Placed(strip, step, nmos, pmos))
-        step += 2 * gates + gap
-        x = r.snap(nmos.column_x[-1] + gap * HALF_PITCH)
-    return placed
+    for (half, mirrored), join in zip(ORDER, JOINS + (None,)):
+        strip = place_half(half, x, mirrored)
+        strips.append(strip)
+        if join is not None:
+            x = r.snap(strip.nmos.column_x[-1] + join)
+    output = OutputStage(r.snap(strips[-1].nmos.column_x[-1] + BREAK))
+    return Placement(tuple(strips), output)
 
 
-def step_positions(placed):
-    """x of every step of the routing grid, the gaps between strips included."""
-    xs = {}
-    for item in placed:
-        xs.update(item.steps())
-    for item, gap in zip(placed, STRIP_GAP_STEPS):
-        last = item.column_step(len(item.strip.n_nodes) - 1)
-        for offset in range(1, gap):
-            xs[last + offset] = r.snap(xs[last] + offset * HALF_PITCH)
-    return [xs[step] for step in range(len(xs))]
+def cell_width(placement):
+    right = placement.output.q + r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END + EDGE_MARGIN
+    return row_width(right)
 
 
-def junction_table(placed=None):
+# Every strip and its output stage, as the tests and the benches name them
+STRIPS = (MASTER_B, MASTER_D, SLAVE_D, SLAVE_B)
+
+
+def junction_table(placement=None):
     """Drain and source area (um2) and perimeter (um) of every device, from the layout.
 
     A diffusion piece between two gates is shared half and half by their devices, and
@@ -196,15 +254,20 @@ def junction_table(placed=None):
     Returns {instance: {net: (area, perimeter)}} for the two source/drain nets of
     each device.
     """
-    placed = place() if placed is None else placed
+    placement = place() if placement is None else placement
     table = {}
-    for item in placed:
-        for row, names, nodes in ((item.nmos, "n", item.strip.n_nodes), (item.pmos, "p", item.strip.p_nodes)):
-            pieces = _pieces(row)
-            for index, gate in enumerate(item.strip.gates):
-                device = gate.n_device if names == "n" else gate.p_device
-                left, right = pieces[index], pieces[index + 1]
-                table[device] = {nodes[index]: left, nodes[index + 1]: right}
+    rows = []
+    for strip in placement.strips:
+        gates = strip.half.gates[::-1] if strip.mirrored else strip.half.gates
+        rows.append((strip.nmos, strip.n_nodes, [gate.n_device for gate in gates]))
+        rows.append((strip.pmos, strip.p_nodes, [gate.p_device for gate in gates]))
+    output = placement.output
+    rows.append((output.nmos, OUTPUT_N, [gate.n_device for gate in OUTPUT_GATES]))
+    rows.append((output.pmos, OUTPUT_P, [gate.p_device for gate in OUTPUT_GATES]))
+    for row, nodes, names in rows:
+        pieces = _pieces(row)
+        for index, device in enumerate(names):
+            table[device] = {nodes[index]: pieces[index], nodes[index + 1]: pieces[index + 1]}
     return table
 
 
@@ -225,327 +288,367 @@ def _pieces(row):
     return pieces
 
 
-# router tracks on met1: diffusion contacts at the outer two and gate contacts of the n
-# and p rows next to them; 0.39 um between the outer pairs keeps an mcon pad clear of a
-# via pad on the next track (m1.2)
-TRACKS = (0.51, 0.90, 1.36, 1.82, 2.21)
-N_DIFF, N_GATE, MIDDLE, P_GATE, P_DIFF = range(5)
+# drawing primitives
 
-# met2 has no rails, so it gets two more tracks over them; a via pad on a met1 track
-# covers the met2 track within 0.05 um of it
-MET2_TRACKS = (0.17, 0.51, 0.85, 1.36, 1.87, 2.21, 2.55)
-VIAS = {N_DIFF: 1, N_GATE: 2, MIDDLE: 3, P_GATE: 4, P_DIFF: 5}
-
-# Gate licons sit as close to their diffusion as licon.14 and, in the p row, psdm.5a
-# with licon.9 allow. The li1 of an n-row contact spreads sideways (li.5), so that its
-# top stays low enough for one li1 track to run between the two rows of contacts. That
-# track carries CKN through the whole core, and each CKN gate reaches it from its
-# contact.
-N_CONTACT_Y = 0.93
-P_CONTACT_Y = 1.745
-CLOCK_TRACK_Y = 1.30
-
-# CKP runs on met2 level with the p-row gate contacts, from its first gate to its pin
-TRUNKS = {"CKP": ("met2", 4, 5, 58)}
-
-# the router's order of rerouting is shuffled from this fixed seed
-ROUTE_SEED = 4
-
-# Pins that a block router reaches on their met2. D's met1 pad sits beside a storage
-# node's pad with no legal access, so D is a met2 pin only. CKP keeps its met1 pad
-# for the bank's clock line and adds its met2, which was an obstruction beside the pad.
-MET2_PINS = {"D": False, "CKP": True}
-
-# The bank tiler runs met2 lines for the clock phases over these columns, the rail
-# column and the stack column of the output stage, where no net crosses on met2.
-CLOCK_STEPS = {"CKN": 56, "CKP": 58}
+def hline(canvas, layer, x1, x2, y, half):
+    canvas.box(layer, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
 
 
-def clock_x(name):
-    """x of the CKN or CKP pin, where the bank's met2 line crosses the core."""
-    return step_positions(place())[CLOCK_STEPS[name]]
+def vline(canvas, layer, x, y1, y2, half):
+    canvas.box(layer, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
 
-def cell_width(placed):
-    last = placed[-1].nmos.column_x[-1]
-    return row_width(last + r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END + EDGE_MARGIN)
+def li1(canvas, *points):
+    """li1 along a path of horizontal and vertical steps."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if y1 == y2:
+            hline(canvas, "li1", x1, x2, y1, HALF_LI)
+        elif x1 == x2:
+            vline(canvas, "li1", x1, y1, y2, HALF_LI)
+        else:
+            raise ValueError(f"li1 step ({x1}, {y1}) to ({x2}, {y2}) is not straight")
 
 
-# placement
-
-def build_rows(placed):
-    """Contact alignment and li1 direction of every column.
-
-    Rail columns lean to their rail with li1 along the column, which runs on to the rail.
-    Other columns are centred with li1 across the column, so that it stays 0.17 um below
-    the gate contacts' li1 (li.3).
-    """
-    for item in placed:
-        for row, nodes, rail_side in ((item.nmos, item.strip.n_nodes, "low"),
-                                      (item.pmos, item.strip.p_nodes, "high")):
-            row.align = [rail_side if net in RAILS else "center" for net in nodes]
-            row.li = ["y" if net in RAILS else "x" for net in nodes]
+def met1(canvas, *points):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if y1 == y2:
+            hline(canvas, "met1", x1, x2, y1, HALF_M1)
+        elif x1 == x2:
+            vline(canvas, "met1", x1, y1, y2, HALF_M1)
+        else:
+            raise ValueError(f"met1 step ({x1}, {y1}) to ({x2}, {y2}) is not straight")
 
 
-def draw_rows(canvas, placed):
-    half_li = r.LI_WIDTH / 2
-    for item in placed:
-        item.nmos.draw(canvas)
-        item.pmos.draw(canvas)
-
-        # rail columns down to VGND and up to VPWR
-        for row, nodes, rail_y in ((item.nmos, item.strip.n_nodes, 0.0),
-                                   (item.pmos, item.strip.p_nodes, r.ROW_HEIGHT)):
-            for index, net in enumerate(nodes):
-                if net not in RAILS:
-                    continue
-                strip = row.strips[index]
-                x = row.column_x[index]
-                if rail_y == 0.0:
-                    canvas.box("li1", x - half_li, 0, x + half_li, strip.top)
-                else:
-                    canvas.box("li1", x - half_li, strip.bottom, x + half_li, rail_y)
+def met2(canvas, x1, x2, y):
+    hline(canvas, "met2", x1, x2, y, HALF_M2)
 
 
-def gate_poly(canvas, placed):
-    """Poly from each row into the band, where the contacts go."""
-    half_poly = r.GATE_LENGTH / 2
-    n_top = r.NDIFF_BOTTOM + WIDTH
-    p_bottom = r.PDIFF_TOP - WIDTH
-    pad_half = r.LICON_SIZE / 2 + r.POLY_ENCLOSE_LICON_END
-    for item in placed:
-        for index, gate in enumerate(item.strip.gates):
-            x = item.nmos.gate_x[index]
-            if gate.shared:
-                canvas.box("poly", x - half_poly, n_top, x + half_poly, p_bottom)
+def mcon(canvas, x, y, upright=True):
+    """An mcon on li1 with its met1 pad, 0.23 um wide and 0.29 um tall or the other way."""
+    half = r.MCON_SIZE / 2
+    canvas.box("mcon", x - half, y - half, x + half, y + half)
+    canvas.box("li1", x - half, y - half, x + half, y + half)
+    wide, narrow = half + r.M1_ENCLOSE_MCON_END, half + r.M1_ENCLOSE_MCON
+    hx, hy = (narrow, wide) if upright else (wide, narrow)
+    canvas.box("met1", x - hx, y - hy, x + hx, y + hy)
+
+
+def via(canvas, x, y, upright=True):
+    """A via with a flat met2 pad (0.32 by 0.26 um) and a met1 pad 0.26 um wide and
+    0.32 um tall, or flat as well where it sits beside a rail."""
+    half = r.VIA_SIZE / 2
+    canvas.box("via", x - half, y - half, x + half, y + half)
+    wide, narrow = half + r.M1_ENCLOSE_VIA_END, half + r.M1_ENCLOSE_VIA
+    hx, hy = (narrow, wide) if upright else (wide, narrow)
+    canvas.box("met1", x - hx, y - hy, x + hx, y + hy)
+    wide, narrow = half + r.M2_ENCLOSE_VIA_END, half + r.M2_ENCLOSE_VIA
+    canvas.box("met2", x - wide, y - narrow, x + wide, y + narrow)
+
+
+# devices
+
+def draw_rows(canvas, rows):
+    for row, nodes, rail_y, align in rows:
+        row.align = align
+        row.li = ["y"] * len(nodes)
+        row.draw(canvas)
+        for index, net in enumerate(nodes):
+            if net not in RAILS:
+                continue
+            strip = row.strips[index]
+            x = row.column_x[index]
+            if rail_y == 0.0:
+                canvas.box("li1", x - HALF_LI, 0, x + HALF_LI, strip.top)
             else:
-                canvas.box("poly", x - half_poly, n_top, x + half_poly, N_CONTACT_Y + pad_half)
-                canvas.box("poly", x - half_poly, P_CONTACT_Y - pad_half, x + half_poly, p_bottom)
+                canvas.box("li1", x - HALF_LI, strip.bottom, x + HALF_LI, rail_y)
 
 
-def contact(canvas, x, y):
-    """A gate contact with its li1, across the licon in the n row and along it in the p row."""
+def gate_contact(canvas, x, y, reach=None, flat=False):
+    """Poly contact at (x, y) with an li1 pad along the gate, as tall as licon.8a's poly
+    pad, or across it, stretched to y = reach where the pad joins an li1 track."""
     poly_contact(canvas, x, y, li_pad=False)
     half = r.LICON_SIZE / 2
-    if y == N_CONTACT_Y:
-        pad = canvas.box("li1", x - half - r.LI_ENCLOSE_LICON_END, y - half,
-                         x + half + r.LI_ENCLOSE_LICON_END, y + half)
-        canvas.box("li1", x - half, TRACKS[N_GATE] - half, x + half, y + half)
-        return pad
-    return canvas.box("li1", x - half, y - half - r.LI_ENCLOSE_LICON_END,
-                      x + half, y + half + r.LI_ENCLOSE_LICON_END)
+    if flat:
+        canvas.box("li1", x - half - r.LI_ENCLOSE_LICON_END, y - half,
+                   x + half + r.LI_ENCLOSE_LICON_END, y + half)
+        bottom, top = y - half, y + half
+    else:
+        bottom = y - half - r.LI_ENCLOSE_LICON_END
+        top = y + half + r.LI_ENCLOSE_LICON_END
+    if reach is not None:
+        bottom, top = min(bottom, reach - HALF_LI), max(top, reach + HALF_LI)
+    canvas.box("li1", x - half, bottom, x + half, top)
 
 
-def clock_gates(placed):
-    """Step, x and contact y of each gate side on CKN, which takes the li1 clock track."""
-    sides = []
-    for item in placed:
-        for index, gate in enumerate(item.strip.gates):
-            x = item.nmos.gate_x[index]
-            if gate.n_net == "CKN":
-                sides.append((item.gate_step(index), x, N_CONTACT_Y))
-            if gate.p_net == "CKN" and not gate.shared:
-                sides.append((item.gate_step(index), x, P_CONTACT_Y))
-    return sides
+def gate_poly(canvas, x, n_y=None, p_y=None):
+    """Poly of one gate column from the n row to its n contact and from the p row to its
+    p contact, or across the band when the column is shared."""
+    half = r.GATE_LENGTH / 2
+    pad = r.LICON_SIZE / 2 + r.POLY_ENCLOSE_LICON_END
+    n_top = r.NDIFF_BOTTOM + WIDTH
+    p_bottom = r.PDIFF_TOP - WIDTH
+    if p_y is None:
+        canvas.box("poly", x - half, n_top, x + half, p_bottom)
+        return
+    canvas.box("poly", x - half, n_top, x + half, n_y + pad)
+    canvas.box("poly", x - half, p_y - pad, x + half, p_bottom)
 
 
-def draw_clock_track(canvas, placed, xs):
-    half_li = r.LI_WIDTH / 2
-    sides = clock_gates(placed)
-    for _, x, y in sides:
-        pad = contact(canvas, x, y)
-        canvas.box("li1", x - half_li, min(pad.bottom, CLOCK_TRACK_Y - half_li),
-                   x + half_li, max(pad.top, CLOCK_TRACK_Y + half_li))
-    left = min(x for _, x, _ in sides)
-    right = max(max(x for _, x, _ in sides), xs[CLOCK_STEPS["CKN"]])
-    canvas.box("li1", left - half_li, CLOCK_TRACK_Y - half_li, right + half_li, CLOCK_TRACK_Y + half_li)
+# split gates whose pad reaches the c link's li1 track: (half, gate, "n" or "p")
+C_LINK_TAPS = {("master b", 4, "n"), ("master d", 4, "n"), ("slave d", 4, "p"), ("slave b", 4, "n")}
 
-    # the pin, an mcon up from the track to a pad on the middle met1 track
-    x = xs[CLOCK_STEPS["CKN"]]
-    half = r.MCON_SIZE / 2
-    canvas.box("li1", x - half_li, CLOCK_TRACK_Y - half_li, x + half_li, TRACKS[MIDDLE] + half)
-    canvas.box("mcon", x - half, TRACKS[MIDDLE] - half, x + half, TRACKS[MIDDLE] + half)
+# Slave d's n writer gate is contacted through a flat pad, 0.17 um tall, so that the c
+# link above it clears it (li.3) on its way to the p pad.
+FLAT_PADS = {("slave d", 4, "n")}
+
+
+def clock_contact_y(half, net):
+    """Contact height of a clock gate: on its net's track, within clock A's or B's range."""
+    track = CKN_TRACK if net == "CKN" else CKP_TRACK
+    if net == half.clock_a:
+        return max(track, CLOCK_A_LEAST)
+    return min(track, CLOCK_B_MOST)
+
+
+def draw_strip(canvas, strip):
+    # the VPWR column between the a ring and the writer is contacted high, under the a link
+    align = ["center"] * 6
+    align[len(align) - 2 if strip.mirrored else 1] = "high"
+    draw_rows(canvas, ((strip.nmos, strip.n_nodes, 0.0, ["center"] * 6),
+                       (strip.pmos, strip.p_nodes, r.ROW_HEIGHT, align)))
+    half = strip.half
+    for index in (0, 1, 4):
+        x = strip.gate(index)
+        high = RING_HIGH if index == 0 else HIGH
+        gate_poly(canvas, x, LOW, high)
+        for y, side in ((LOW, "n"), (high, "p")):
+            key = (half.name, index, side)
+            gate_contact(canvas, x, y, C_LINK if key in C_LINK_TAPS else None, key in FLAT_PADS)
+    for index, net in ((2, half.clock_a), (3, half.clock_b)):
+        x = strip.gate(index)
+        gate_poly(canvas, x)
+        gate_contact(canvas, x, clock_contact_y(half, net))
+
+    # b strap on met1 from the n drain to the p drain, over the write net's li1
+    x = strip.strap
+    mcon(canvas, x, BOTTOM, upright=False)
+    mcon(canvas, x, TOP, upright=False)
+    met1(canvas, (x, BOTTOM), (x, TOP))
+
+    # a strap on li1 from the n drain to the p drain
+    x = strip.a_strap
+    canvas.box("li1", x - HALF_LI, 0.28, x + HALF_LI, 2.44)
+
+    draw_write(canvas, strip)
+
+
+# The write net joins the n drain on column 2 to the p drain on column 4 in li1 under the b
+# strap. It leaves column 2 low, climbs over clock A's gate below its contact, crosses the
+# band on column 3 and comes down to column 4 over clock B's gate above its contact.
+WRITE_LOW = 0.525
+WRITE_STEP_LOW = 0.865
+WRITE_STEP_HIGH = 1.855
+WRITE_HIGH = 2.195
+
+
+def draw_write(canvas, strip):
+    c2, g2, c3, g3, c4 = strip.column(2), strip.gate(2), strip.column(3), strip.gate(3), strip.column(4)
+    li1(canvas, (c2, WRITE_LOW), (g2, WRITE_LOW), (g2, WRITE_STEP_LOW), (c3, WRITE_STEP_LOW),
+        (c3, WRITE_STEP_HIGH), (g3, WRITE_STEP_HIGH), (g3, WRITE_HIGH), (c4, WRITE_HIGH))
+
+
+def draw_output(canvas, output):
+    draw_rows(canvas, ((output.nmos, OUTPUT_N, 0.0, ["center"] * 3),
+                       (output.pmos, OUTPUT_P, r.ROW_HEIGHT, ["center"] * 3)))
+    (sb_x, sd_x) = output.gate_x
+    gate_poly(canvas, sb_x)
+    gate_poly(canvas, sd_x)
+    gate_contact(canvas, sb_x, LOW)
+    gate_contact(canvas, sd_x, HIGH)
+
+    # Q strap, also the pin; its mcons stand upright 0.02 um inside the tracks, clear of
+    # the rails and of sd's met1 beside the top one
+    x = output.q
+    mcon(canvas, x, BOTTOM + 0.02)
+    mcon(canvas, x, TOP - 0.02)
+    canvas.pin("met1", "Q", x - HALF_M1, BOTTOM + 0.02, x + HALF_M1, TOP - 0.02)
 
 
 # routing
 
-def build_nets(placed):
-    """Terminals of every routed net: diffusion contacts, gate contacts and pins."""
-    terminals = {}
+# Where nets change layer in the spacers: mc comes up from the li1 track of the master's
+# spacer to the bottom met2 track, and in the slave's spacer it moves to the lower track
+# while sa moves from the lower track to the upper one.
+MC_RISE = 0.87
+SA_JOG = 0.21
+MC_JOG = 0.71
 
-    def add(net, name, choices):
-        terminals.setdefault(net, []).append(Terminal(name, choices))
+# The bank's clock lines cross the output stage, CKN over its rail column and CKP
+# between its gates, where no met2 of the core comes within 0.37 um. CKN's pin is the end
+# of its met2 track and CKP's a met1 pad; CKP's track comes down to met1 before CKN's line.
+CKP_DROP = 0.40
+CKP_PIN_Y = 1.355
 
-    xs = step_positions(placed)
-    for item in placed:
-        for index, (n_net, p_net) in enumerate(zip(item.strip.n_nodes, item.strip.p_nodes)):
-            step = item.column_step(index)
-            for net, track, side in ((n_net, N_DIFF, "n"), (p_net, P_DIFF, "p")):
-                if net not in RAILS and not is_stack(net):
-                    add(net, f"{side}diff@{step}", [Access(step, track)])
-        for index, gate in enumerate(item.strip.gates):
-            step = item.gate_step(index)
-
-            # a shared gate beside the CKN pin takes its n-row contact, clear of the
-            # pin's li1 above the clock track
-            if gate.shared and abs(step - CLOCK_STEPS["CKN"]) == 1:
-                add(gate.n_net, f"gate@{step}", [Access(step, N_GATE)])
-                continue
-            if gate.shared:
-                add(gate.n_net, f"gate@{step}", [Access(step, N_GATE), Access(step, P_GATE)])
-                continue
-            if gate.n_net != "CKN":
-                add(gate.n_net, f"ngate@{step}", [Access(step, N_GATE)])
-            if gate.p_net != "CKN":
-                add(gate.p_net, f"pgate@{step}", [Access(step, P_GATE)])
-
-    # pins; CKN is on li1, and its pin is a pad on the mcon up from the track
-    add("CKN", "pin", [Access(CLOCK_STEPS["CKN"], MIDDLE, "pin")])
-    add("CKP", "pin", [Access(CLOCK_STEPS["CKP"], track, "pin") for track in range(len(TRACKS))])
-    last = last_step(placed)
-    for name in ("D", "Q"):
-        steps = sorted(choice.step for terminal in terminals[name] for choice in terminal.choices)
-        add(name, "pin", [Access(step, track, "pin")
-                          for step in range(max(steps[0] - 4, 0), min(steps[-1] + 4, last) + 1)
-                          for track in (N_DIFF, P_DIFF) if on_kit_track(xs[step], 0.05)])
-    return [Net(name, items) for name, items in terminals.items()]
+# sd's mcon on the output stage sits at the top of its contact's li1 pad, 0.14 um above
+# CKP's pin and clear of Q's strap (m1.2)
+SD_MCON = 1.80
 
 
-def on_kit_track(x, tolerance=0.02):
-    """A vertical met1 track of the kit's grid crosses a pin pad here."""
-    offset, pitch = r.MET1_OFFSET[0], r.MET1_PITCH[0]
-    track = offset + round((x - offset) / pitch) * pitch
-    return abs(track - x) <= tolerance + 1e-9
+def clock_x(name):
+    """x of the CKN or CKP pin, where the bank's met2 line crosses the core."""
+    output = place().output
+    if name == "CKN":
+        return output.nmos.column_x[0]
+    if name == "CKP":
+        return r.snap(sum(output.gate_x) / 2)
+    raise ValueError(f"no clock pin {name!r}")
 
 
-def last_step(placed):
-    return max(item.column_step(len(item.strip.n_nodes) - 1) for item in placed)
+def drop(canvas, x, track, contact, flat=False):
+    """A via from a met2 track down to a gate contact at the same x."""
+    via(canvas, x, track, upright=not flat)
+    if abs(track - contact) > 0.2:
+        met1(canvas, (x, track), (x, contact))
+    mcon(canvas, x, contact)
 
 
-def route(placed, width):
-    xs = step_positions(placed)
-    router = Router(xs, TRACKS, MET2_TRACKS, VIAS, busy=(N_DIFF, N_GATE, P_GATE, P_DIFF))
+def route(canvas, placement):
+    master_b, master_d = placement["master b"], placement["master d"]
+    slave_d, slave_b = placement["slave d"], placement["slave b"]
+    output = placement.output
+    strips = placement.strips
 
-    # rails, and the bank's clock lines over their columns
-    half_rail = r.RAIL_WIDTH / 2
-    router.block("met1", (0, -half_rail, width, half_rail), "VGND")
-    router.block("met1", (0, r.ROW_HEIGHT - half_rail, width, r.ROW_HEIGHT + half_rail), "VPWR")
-    for name, step in CLOCK_STEPS.items():
-        x = xs[step]
-        router.block("met2", (x - VIA_HALF[0], 0, x + VIA_HALF[0], r.ROW_HEIGHT), name)
+    # b links: each strap to its own a-ring n gate on the bottom met1 track, and slave
+    # b's on to the output stage
+    for strip in strips:
+        x = strip.gate(0)
+        met1(canvas, (strip.strap, BOTTOM), (x, BOTTOM), (x, LOW))
+        mcon(canvas, x, LOW)
+    x = output.gate_x[0]
+    met1(canvas, (slave_b.gate(0), BOTTOM), (x, BOTTOM), (x, LOW))
+    mcon(canvas, x, LOW)
 
-    straps = {}
-    for item in placed:
-        for index, net in enumerate(item.strip.n_nodes):
-            if is_strap(item.strip, index):
-                step = item.column_step(index)
-                straps.setdefault(net, []).append([("met1", step, track) for track in range(len(TRACKS))])
-    for net in build_nets(placed):
-        net.trunks = list(straps.get(net.name, []))
-        if net.name in TRUNKS:
-            layer, track, first, last = TRUNKS[net.name]
-            net.trunks.append([(layer, step, track) for step in range(first, last + 1)])
-        router.add(net)
-    router.route_all(seed=ROUTE_SEED)
-    return router
+    # a links on li1 over the a-ring gate, from the a strap to the p gate of the writer
+    # side; the li1 between the link and the a column's p contact is filled, which would
+    # otherwise leave a notch under li.3
+    for strip in strips:
+        li1(canvas, (strip.a_strap, A_LINK), (strip.gate(1), A_LINK))
+        column = strip.column(0)
+        canvas.box("li1", strip.a_strap, A_LINK - HALF_LI, column + strip.inward * HALF_LI, 2.44)
+
+    # c links on li1 between the rows of contacts: mc to master b, ma between master d and
+    # slave d, sc to slave b
+    li1(canvas, (master_b.gate(4), C_LINK), (master_d.a_strap, C_LINK))
+    li1(canvas, (master_d.gate(4), C_LINK), (slave_d.gate(4), C_LINK))
+    li1(canvas, (slave_d.a_strap, C_LINK), (slave_b.gate(4), C_LINK))
+
+    # D on the lower met2 track to the master's writers
+    met2(canvas, master_b.gate(1), master_d.gate(4), LOWER)
+    for strip in (master_b, master_d):
+        drop(canvas, strip.gate(1), LOWER, LOW, flat=True)
+        drop(canvas, strip.gate(4), LOWER, HIGH, flat=True)
+    x = r.snap(master_b.column(5) + MC_RISE + 0.45)
+    canvas.pin("met2", "D", x - 0.2, LOWER - HALF_M2, x + 0.2, LOWER + HALF_M2)
+
+    # ma on the upper met2 track, from master b's a link to master d's c link and slave d
+    met2(canvas, master_b.gate(1), slave_d.gate(1), UPPER)
+    drop(canvas, master_b.gate(1), UPPER, HIGH)
+    drop(canvas, slave_d.gate(4), UPPER, HIGH)
+    drop(canvas, slave_d.gate(1), UPPER, LOW)
+
+    # md from its strap over master b on the top met2 track; mb on the top met1 track
+    met2(canvas, master_b.gate(0), master_d.strap, TOP)
+    via(canvas, master_d.strap, TOP, upright=False)
+    drop(canvas, master_b.gate(0), TOP, RING_HIGH, flat=True)
+    x = master_d.gate(0)
+    met1(canvas, (master_b.strap, TOP), (x, TOP), (x, RING_HIGH))
+    mcon(canvas, x, RING_HIGH)
+
+    # mc from the master's spacer on the bottom met2 track, then on the lower one
+    x = r.snap(master_b.column(5) + MC_RISE - 0.53)
+    mcon(canvas, x, C_LINK)
+    met1(canvas, (x, C_LINK), (x, BOTTOM))
+    via(canvas, x, BOTTOM, upright=False)
+    jog = r.snap(slave_d.column(0) + MC_JOG)
+    met2(canvas, x, jog, BOTTOM)
+    via(canvas, jog, BOTTOM, upright=False)
+    x = slave_b.gate(4)
+    met1(canvas, (jog, BOTTOM), (jog, LOWER), (x, LOWER))
+    drop(canvas, x, LOWER, HIGH, flat=True)
+    met2(canvas, x, slave_b.gate(1), LOWER)
+    drop(canvas, slave_b.gate(1), LOWER, LOW, flat=True)
+
+    # sa from slave b's a link on the upper met2 track, then on the lower one to slave d
+    jog = r.snap(slave_d.column(0) + SA_JOG)
+    drop(canvas, slave_b.gate(1), UPPER, HIGH)
+    met2(canvas, jog, slave_b.gate(1), UPPER)
+    via(canvas, jog, UPPER, upright=False)
+    met1(canvas, (jog, UPPER), (jog, LOWER))
+    via(canvas, jog, LOWER, upright=False)
+    met2(canvas, slave_d.gate(4), jog, LOWER)
+    drop(canvas, slave_d.gate(4), LOWER, LOW, flat=True)
+
+    # sd from its strap on the top met2 track, and on the top met1 track to the output
+    met2(canvas, slave_d.strap, slave_b.gate(0), TOP)
+    via(canvas, slave_d.strap, TOP, upright=False)
+    drop(canvas, slave_b.gate(0), TOP, RING_HIGH, flat=True)
+    x = output.gate_x[1]
+    met1(canvas, (slave_b.gate(0), TOP), (x, TOP), (x, SD_MCON))
+    mcon(canvas, x, SD_MCON)
+
+    # sb on the top met1 track to slave d
+    x = slave_d.gate(0)
+    met1(canvas, (slave_b.strap, TOP), (x, TOP), (x, RING_HIGH))
+    mcon(canvas, x, RING_HIGH)
+
+    # clocks on their own met2 tracks
+    clocks = {"CKN": [], "CKP": []}
+    for strip in strips:
+        for index, net in ((2, strip.half.clock_a), (3, strip.half.clock_b)):
+            clocks[net].append((strip.gate(index), clock_contact_y(strip.half, net)))
+    for net, track in (("CKN", CKN_TRACK), ("CKP", CKP_TRACK)):
+        for x, y in clocks[net]:
+            via(canvas, x, track)
+            mcon(canvas, x, y)
+    first = min(x for x, _ in clocks["CKN"])
+    pin = clock_x("CKN")
+    met2(canvas, first, pin, CKN_TRACK)
+    half = r.VIA_SIZE / 2 + r.M2_ENCLOSE_VIA_END
+    canvas.pin("met2", "CKN", pin - half, CKN_TRACK - HALF_M2, pin + half, CKN_TRACK + HALF_M2)
+
+    first = min(x for x, _ in clocks["CKP"])
+    x = r.snap(slave_b.gate(0) + CKP_DROP)
+    met2(canvas, first, x, CKP_TRACK)
+    via(canvas, x, CKP_TRACK)
+    pin = clock_x("CKP")
+    met1(canvas, (x, CKP_TRACK), (x, CKP_PIN_Y), (pin, CKP_PIN_Y))
+    half = r.VIA_SIZE / 2 + r.M1_ENCLOSE_VIA_END
+    canvas.pin("met1", "CKP", pin - half, CKP_PIN_Y - 0.13, pin + half, CKP_PIN_Y + 0.13)
 
 
-def close_gaps(canvas, shapes):
-    """Close the gaps and notches under the spacing rule within one net on one layer.
-
-    The router keeps other nets apart by the rules, but two branches of the same net
-    can end closer than m1.2 or m2.2 allow without touching, and pads of two sizes can
-    leave a notch. Sizing the net's metal out and back by half the spacing fills both.
-    """
-    for layer, rects in shapes.items():
-        region = db.Region()
-        for rect in rects:
-            region.insert(db.DBox(*rect).to_itype(r.DBU))
-        half = round(SPACING[layer] / 2 / r.DBU)
-        closed = region.sized(half).sized(-half) - region
-        for polygon in closed.each():
-            canvas.cell.shapes(canvas.layer(layer)).insert(polygon)
-
-
-def met2_pins(canvas, name, rects):
-    """A pin shape on each of a net's met2 rectangles and a label on each piece they form."""
-    if not rects:
-        raise RoutingError(f"{name} is to be a met2 pin but has no met2")
-    region = db.Region()
-    for rect in rects:
-        canvas.box("met2_pin", *rect)
-        region.insert(db.DBox(*rect).to_itype(r.DBU))
-    for polygon in region.merged().each():
-        inside = next(rect for rect in rects
-                      if polygon.inside(db.DBox(*rect).center().to_itype(r.DBU)))
-        centre = db.DBox(*inside).center()
-        canvas.label("met2_label", name, centre.x, centre.y)
-
-
-def draw_routes(canvas, router, placed):
-    half_li = r.LI_WIDTH / 2
-    gate_x = {item.gate_step(index): x for item in placed for index, x in enumerate(item.nmos.gate_x)}
-    split = {item.gate_step(index) for item in placed
-             for index, gate in enumerate(item.strip.gates) if not gate.shared}
-    drawn = {(step, y) for step, _, y in clock_gates(placed)}
-    for net in router.nets:
-        metal = {"met1": [], "met2": []}
-        for move in net.moves:
-            for layer, rect in router.move_shapes(move):
-                canvas.box(layer, *rect)
-                if layer in metal:
-                    metal[layer].append(rect)
-                if layer == "mcon":
-                    canvas.box("li1", *rect)
-        close_gaps(canvas, metal)
-        if net.name in MET2_PINS:
-            met2_pins(canvas, net.name, metal["met2"])
-        for name, access in net.chosen.items():
-            if access.kind == "pin" and MET2_PINS.get(net.name, True):
-                x, y = router.point(access.step, access.track)
-                canvas.box("met1_pin", *router.pad_shapes("pin", access.step, access.track)[0][1])
-                canvas.label("met1_label", net.name, x, y)
-
-            # gate contacts where the route took them
-            if name.startswith(("gate@", "ngate@", "pgate@")):
-                y = N_CONTACT_Y if access.track == N_GATE else P_CONTACT_Y
-                contact(canvas, gate_x[access.step], y)
-                drawn.add((access.step, y))
-
-    # the other contact of a split gate whose net is routed elsewhere cannot be missing
-    for step in split:
-        for y in (N_CONTACT_Y, P_CONTACT_Y):
-            if (step, y) not in drawn:
-                raise RoutingError(f"gate at step {step} has no contact at y = {y}")
-
-
-def label_nodes(canvas, placed):
+def label_nodes(canvas, placement):
     middle = r.NDIFF_BOTTOM + WIDTH / 2
-    for item in placed:
-        for index, net in enumerate(item.strip.n_nodes):
+    for strip in placement.strips:
+        for index, net in enumerate(strip.n_nodes):
             if net in NODES:
-                canvas.label("diff_label", net, item.nmos.column_x[index], middle)
+                canvas.label("diff_label", net, strip.nmos.column_x[index], middle)
 
 
 def generate(name="swb_dice_1"):
     canvas = Canvas.new(name)
-    placed = place()
-    build_rows(placed)
-    width = cell_width(placed)
-    xs = step_positions(placed)
+    placement = place()
+    width = cell_width(placement)
 
     # place rows
     frame(canvas, width)
-    canvas.box("npc", 0, N_CONTACT_Y - r.LICON_SIZE / 2 - r.NPC_ENCLOSE_LICON,
-               width, P_CONTACT_Y + r.LICON_SIZE / 2 + r.NPC_ENCLOSE_LICON)
-    draw_rows(canvas, placed)
-    gate_poly(canvas, placed)
+    canvas.box("npc", 0, LOW - r.LICON_SIZE / 2 - r.NPC_ENCLOSE_LICON,
+               width, HIGH + r.LICON_SIZE / 2 + r.NPC_ENCLOSE_LICON)
+    for strip in placement.strips:
+        draw_strip(canvas, strip)
+    draw_output(canvas, placement.output)
 
-    # the clock track on li1, then the router for the rest
-    draw_clock_track(canvas, placed, xs)
-    router = route(placed, width)
-    draw_routes(canvas, router, placed)
-    label_nodes(canvas, placed)
+    route(canvas, placement)
+    label_nodes(canvas, placement)
     return canvas
 
 

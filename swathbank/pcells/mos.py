@@ -79,10 +79,13 @@ class MosRow:
             step_in = contacted if self.contacts[index] else stacked
             step_out = contacted if self.contacts[index + 1] else stacked
             if self.gaps is not None:
+                least_in, least_out = step_in, step_out
                 step_in, step_out = self.gaps[2 * index], self.gaps[2 * index + 1]
-                if min(step_in, step_out) < contacted - 1e-9:
-                    raise DeviceError(f"gap {min(step_in, step_out):.3f} um is under the "
-                                      f"{contacted:.3f} um of a contacted column")
+                for step, least in ((step_in, least_in), (step_out, least_out)):
+                    if step < least - 1e-9:
+                        kind = "a contacted" if least == contacted else "an uncontacted"
+                        raise DeviceError(f"gap {step:.3f} um is under the {least:.3f} um of "
+                                          f"{kind} column")
             gate = r.snap(x + step_in)
             x = r.snap(gate + step_out)
             self.gate_x.append(gate)
