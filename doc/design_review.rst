@@ -231,8 +231,9 @@ finding waits for the reference bench in step 5.
      - ``benches/wiring.py`` sums the extracted capacitors of every net of the
        core, judged by the project's rows ``dice_wiring_storage``,
        ``dice_wiring_writers``, ``dice_wiring_ckn`` and ``dice_wiring_ckp``
-       (exists; today's core misses three of them, which are on
-       ``signoff/pending``). The redrawn core is not drawn yet. The driver's
+       (exists). The redrawn core (exists) meets the writers' row and misses
+       the other three with 4.09 fF on mc and 5.1 fF on each clock pin, and
+       those rows are on ``signoff/pending`` with their figures. The driver's
        rows ``ckdrv_wrong`` and ``ckdrv_energy`` on the resized driver come
        with the driver's resize.
    * - R19
@@ -247,8 +248,9 @@ finding waits for the reference bench in step 5.
        (exists). signoff cannot run that bench, so the row is on
        ``signoff/pending`` with a ``tool:`` reason, and
        ``tests/test_separation_bench.py`` judges the built core against 2.5 um
-       in its place. The redrawn core's strip plan, with its spacers, is in
-       ``doc/dice.rst``.
+       in its place. The redrawn core (exists) keeps 2.879 um between its
+       closest pair, the slave writers, with spacers of 1.43 um and 1.36 um
+       between the halves (``doc/dice.rst``, "Layout").
    * - R20
      - The p row order first given for master b puts only one of five gate
        columns on the n row's nets, so each clock net needs eight poly
@@ -256,7 +258,10 @@ finding waits for the reference bench in step 5.
      - low
      - The p row runs VPWR, ma, mbp, CKN, mb, CKP, wmb, D, VPWR, md, ma, which
        puts CKN and CKP on shared columns.
-     - The wiring rows on CKN and CKP, on the redrawn core (not drawn yet).
+     - The redrawn core (exists) draws each strip's clock gates on shared
+       columns with one contact each, four a phase, and LVS on it passes. The
+       wiring rows on CKN and CKP judge the result and are on
+       ``signoff/pending`` with 5.1 fF each.
    * - R21
      - The plan quoted 30 to 40 ps for the tree inverter at ss. On the drawn
        driver it takes about 108 ps, and on budget cores the tree plus CLK to
@@ -270,4 +275,5 @@ finding waits for the reference bench in step 5.
      - low
      - The redraw comes first, then the driver resized on it, then the
        Liberty again and the routed block on the platform's power grid.
-     - The order of the issues.
+     - The order of the issues. The redrawn core has landed with its Liberty
+       characterised again (exists), and the driver's resize on it is next.

@@ -358,14 +358,12 @@ DICE flip-flop core ``swb_dice_1``
 ----------------------------------
 
 The core is described in ``doc/dice.rst``. Its 44 devices are all W = 0.42 um
-and L = 0.15 um. The layout is five strips side by side: the b half and the d
-half of the master, the b half and the d half of the slave, and the output
-C-element. Each half-latch strip holds ring node a or c, its writer, its
-transmission gate and its keeper, so every same-valued pair lies one strip or
-more apart. A drain shared by the n and p rows is joined by met1 through the
-band between them. CKN runs on an li1 track between the two rows of gate
-contacts, CKP on a met2 trunk, and the other nets are placed by our own
-negotiated router (``swathbank/cells/router.py``) on met1 and met2.
+and L = 0.15 um. The first drawn core put each half-latch in a strip of its own
+and closed the cross-coupling with a negotiated maze router. The redrawn core,
+drawn at commit ``5f02203``, keeps the strips but places them as the plan's
+Euler paths, with the clock gates of each strip on shared poly columns, and
+writes every route as a named track. Below, "first" is the core of commit
+``f89dad6`` and "redrawn" the one of commit ``5f02203``.
 
 .. list-table::
    :header-rows: 1
@@ -374,58 +372,78 @@ negotiated router (``swathbank/cells/router.py``) on met1 and met2.
      - Width (um)
      - Area (um2)
      - Devices
-   * - ``swb_dice_1``
+   * - ``swb_dice_1``, first
      - 17.94 (39 sites)
      - 48.80
+     - 44
+   * - ``swb_dice_1``, redrawn
+     - 15.64 (34 sites)
+     - 42.54
      - 44
    * - kit ``dfxtp_1``
      - 7.36 (16 sites)
      - 20.02
      - 24
 
-The core is 2.4 times the area of a ``dfxtp_1``, more than the two widths that
-the plan aims for. The half-latch strips with free columns between them are what
-the router needed to close the cross-coupling, and a tighter placement is left
-as an open aim on ``signoff/pending``. CKN and CKP are met1 pin pads at x =
-16.49 um and 16.99 um, where the bank's met2 lines will cross the core.
+The redrawn core is 2.1 times the area of a ``dfxtp_1``. No metal other than the
+rails lies over its rails. Its CKN pin is the end of its met2 track at x =
+14.35 um and its CKP pin a met1 pad at x = 14.81 um, where the bank's met2 lines
+will cross the core.
 
-At commit ``b6c8d20``, ``make all`` and ``signoff run signoff/swathbank.toml``
-pass drc, abutment, lvs, pex, lef, original and logic for ``swb_dice_1``, with
-``swb_dice_1.area_um2`` = 48.797.
+At commit ``5f02203``, ``make all`` and ``signoff run signoff/swathbank.toml``
+pass drc, abutment, lvs, pex, lef, original, rebuilt, liberty, arcs, logic and
+routed, with ``swb_dice_1.area_um2`` = 42.541. The routed block still feeds its
+rails from the ring around the core area, which the redrawn core no longer needs.
+
+The driver sections above, the comparison with the kit's flip-flop and the lag
+study below were measured on the first core, and they name their commits. The
+driver is resized on the redrawn core next, and those figures are measured again
+with it.
 
 Node separation
 ~~~~~~~~~~~~~~~
 
-``make separation`` at commit ``b6c8d20`` measures the smallest distance between
-the drain diffusions of each same-valued pair in the drawn core. A keeper stack
-is the uncontacted diffusion between the keeper's two series devices.
+``make separation`` measures the smallest distance between the drain diffusions
+of each same-valued pair. A keeper stack is the uncontacted diffusion between the
+keeper's two series devices. The first core's figures are from commit
+``b6c8d20`` and the redrawn core's from commit ``5f02203``.
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
-     - Master (um)
-     - Slave (um)
+     - First, master (um)
+     - First, slave (um)
+     - Redrawn, master (um)
+     - Redrawn, slave (um)
    * - storage nodes a and c
      - 6.530
      - 6.530
+     - 3.790
+     - 3.720
    * - storage nodes b and d
      - 2.870
      - 2.870
+     - 3.580
+     - 3.510
    * - write drivers of b and d
      - 2.870
      - 2.870
+     - 2.940
+     - 2.879
    * - keeper stacks of b and d
      - 3.090
      - 3.090
+     - 2.940
+     - 2.879
 
 The smallest of these distances is the figure of the project's row
 ``dice_separation`` (at least 2.5 um, review R19), printed by
 ``benches/separation.py``. signoff does not run that bench, because it reads the
 layout and not the netlist that signoff extracts, so the row stays on
 ``signoff/pending`` with a ``tool:`` reason. ``tests/test_separation_bench.py``
-runs the bench on the built core and judges the row in its place. At commit
-``d5195a5`` it reads 2.870 um, between master b and master d.
+runs the bench on the built core and judges the row in its place. On the
+redrawn core it reads 2.879 um, between the slave's writers.
 
 Wiring of the core
 ~~~~~~~~~~~~~~~~~~
@@ -434,41 +452,73 @@ Wiring of the core
 the core, a coupling capacitor counting toward both of its nets. The project's
 rows of review R18 judge the largest storage node, the largest write-driver
 output and each clock pin, through the signoff bench ``benches/wiring.py``. The
-figures below are from ``make wiring`` at commit ``d5195a5``, whose core layout
-is the one drawn at ``f89dad6``.
+first core's figures are from ``make wiring`` at commit ``d5195a5`` on the layout
+of ``f89dad6``, and the redrawn core's from ``make wiring`` at ``5f02203``.
 
 .. list-table::
    :header-rows: 1
 
    * - Nets
-     - Wiring (fF)
+     - First (fF)
+     - Redrawn (fF)
      - Row limit (fF)
    * - master a, b, c, d
      - 5.206, 2.828, 3.545, 3.104
+     - 3.799, 2.169, 4.086, 2.783
      - 1.2
    * - slave a, b, c, d
      - 3.295, 5.778, 2.886, 4.286
+     - 3.057, 2.866, 1.117, 3.530
      - 1.2
    * - writers wmb, wmd, wsb, wsd
      - 0.638, 0.619, 0.692, 0.685
+     - 0.603, 0.604, 0.625, 0.624
      - 0.8
    * - CKN, CKP
      - 4.200, 6.909
+     - 5.105, 5.131
      - 1.4 each
 
-The writers hold their row. The storage nodes and both clock pins miss theirs by
-a factor of 2.4 to 5, and those three rows are on ``signoff/pending`` until the
-core is redrawn for short wiring. The sum is checked once against a second
-method in ``tests/test_wiring.py``: ngspice ramps the most loaded storage node in
-a copy of the extracted netlist that keeps only its capacitors, with every other
-net held at 0 V, and the charge it draws must give the same capacitance within
-2 %. A halved or doubled capacitor on that node fails the comparison.
+The storage nodes carry 22 % less wiring in all (23.4 fF against 31.0 fF) and
+the clock pins 8 % less, but only slave c, which is joined in li1 alone, meets
+its row. The others run on met2 across one or two b columns, on six tracks 0.34
+um apart that are all taken over master d and slave d, so each long net lies
+0.2 um from its neighbours for 3 to 9 um. The largest couplings are CKN to CKP
+(1.53 fF), CKN to ma (0.97 fF) and mc to the VGND rail and its columns
+(1.18 fF). The storage and clock rows stay on ``signoff/pending`` with these
+figures. The sum is checked once against a second method in
+``tests/test_wiring.py``: ngspice ramps the most loaded storage node in a copy of
+the extracted netlist that keeps only its capacitors, with every other net held
+at 0 V, and the charge it draws must give the same capacitance within 2 %. A
+halved or doubled capacitor on that node fails the comparison.
 
 ``make dice-bench-extracted`` runs ``benches/dice_bank.py --extracted``: six
-extracted cores on the extracted driver at 1 GHz. At commit ``71ed4cc``, with the
-same core layout, it reads 0 of 36 samples wrong at tt and 24 of 36 at ss, and
-spends 1048.1 fJ per bank cycle at tt with data toggling, of which 68.6 fJ is the
-tree inverter. These are the figures the redrawn core is to be compared with.
+extracted cores on the extracted driver at 1 GHz. The first core's figures are
+from commit ``71ed4cc`` and the redrawn core's from commit ``5f02203``, both on
+today's driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Wrong at tt
+     - Wrong at ss
+     - Bank and tree at tt, data toggling (fJ)
+     - Tree inverter (fJ)
+   * - first
+     - 0 of 36
+     - 24 of 36
+     - 1048.1
+     - 68.6
+   * - redrawn
+     - 0 of 36
+     - 23 of 36
+     - 989.6
+     - 68.5
+
+Of the redrawn bank's 989.6 fJ the driver spends 499.6 fJ, sized as it is for
+the first core's clock load. The driver is resized on the redrawn core next, and
+these figures are not judged here.
 
 Six schematic cores on the driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -778,13 +828,15 @@ was written to the LEF as an obstruction, and none on D, whose met1 pad sits
 beside a storage node's pad. Since commit ``e0b14d4`` D is a pin on its met2
 only, and CKP on its met1 pad and its met2.
 
-The core also routes met2 over its rails. The platform's power grid drops via
-stacks from the met1 rails to met4 straps and does not look at a cell's
+The first core also routed met2 over its rails. The platform's power grid drops
+via stacks from the met1 rails to met4 straps and does not look at a cell's
 obstructions, so straps over the cores shorted storage nodes to the supplies,
 which LVS showed. ``flow/routed/pdn.tcl`` therefore ties the rails to a met4 and
-met5 ring outside the core area and draws no straps over the rows. A kit-style
-grid over the cores needs met2 clear above the rails, which stays open as
-``plan:goal:swb_dice_1_rails_clear``.
+met5 ring outside the core area and draws no straps over the rows. The redrawn
+core keeps all metal but its rails off the rails, and the block moves to the
+platform's own grid with the driver's resize. At commit ``5f02203``, with the
+redrawn core and the ring, ``make routed`` and ``signoff run
+signoff/swathbank.toml --only routed`` pass.
 
 The block is timed at 1.5 ns, not at the bank's 1 GHz. While the flow was
 brought up, a run at 1 ns with a development copy of the core's abstract missed

@@ -37,8 +37,8 @@ Run the tests:
     make test
 
 `.ci/run` does both on a fresh machine, after installing what they use, and
-prints the wall time of each stage. The core's layout takes about two minutes to
-route, and the characterisation about four minutes on eight cores.
+prints the wall time of each stage. The characterisation takes about four
+minutes on eight cores.
 
 `make all` also places and routes a small block, `swb_routed`, with
 OpenROAD-flow-scripts from `$FLOW_HOME`. It runs on a copy of the sky130hd
@@ -71,7 +71,7 @@ layout into `doc/swb_dice_1.png`.
 |---|---|
 | `swathbank/rules.py` | layers, design rules and row geometry |
 | `swathbank/pcells/` | MOS, tap and contact PCells |
-| `swathbank/cells/` | one generator per cell, and the router of the core's nets |
+| `swathbank/cells/` | one generator per cell |
 | `swathbank/separation.py` | distance between the drains of the core's same-valued node pairs |
 | `swathbank/wiring.py` | wiring capacitance of every net of an extracted cell |
 | `swathbank/picture.py` | PNG picture of a layout, drawn by KLayout |
