@@ -6,6 +6,7 @@ import os
 import re
 import shlex
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import dice_bank as bank  # noqa: E402
 from benches.spice import (  # noqa: E402
-    CORNERS, StudyError, check_errors, junctions, kit_models, number, run_corners, run_ngspice,
+    CORNERS, StudyError, check_errors, junctions, kit_models, number, run_ngspice,
 )
 from swathbank import rules  # noqa: E402
 from swathbank.cells.ckdrv import CKDRV_1  # noqa: E402
@@ -26,12 +27,13 @@ N_WIDTH = CKDRV_1["ckn"]["n"][1]
 P_WIDTH = CKDRV_1["ckn"]["p"][1]
 STAGES = {"ckn": "CLK", "clkb": "CLK", "ckp": "CLKB"}
 
-# (n, p) finger pairs of each stage. The hvt pfets on the cores' clock load need about
-# 2.5 p fingers to each n finger for a balanced edge.
+# (n, p) finger pairs of each stage, around the redrawn cores' clock load of about 49 fF
+# on each phase. The hvt pfets on that load need 2 to 2.5 p fingers to each n finger for
+# a balanced edge; the pre-driver is tried at 1 to 1 and 1 to 2.
 DEFAULT_GRID = {
     "ckn": ((2, 6), (4, 8), (4, 10)),
     "clkb": ((2, 2), (2, 4)),
-    "ckp": ((4, 10), (6, 12), (6, 14)),
+    "ckp": ((2, 6), (4, 8), (4, 10)),
 }
 
 # wiring of the drawn layout (4, 8, 2, 2, 6, 12 fingers) from its Magic extraction,
@@ -94,17 +96,67 @@ def driver_subcircuit(wiring):
     return "\n".join(lines)
 
 
-def study_cells(core=EXTRACTED_CORE, driver=None, wiring=DEFAULT_WIRING):
+# Write-driver outputs of the core. Every device with a source or drain on one of them is a
+# writer or a transmission gate, two of each on each output.
+WRITE_NETS = ("wmb", "wmd", "wsb", "wsd")
+WRITE_DEVICES = 16
+DRAWN_WRITER_WIDTH = 0.42
+
+
+def widen_writers(text, width):
+    """The extracted core with its writers and transmission gates at width um.
+
+    Junction areas grow with the width and perimeters by twice the step, as for a wider
+    diffusion of the same length. The rest of the netlist, wiring included, is kept.
+    """
+    lines = text.splitlines()
+    inside = False
+    widened = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "swb_dice_1"
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(fields) > 4 and set(WRITE_NETS) & {fields[1], fields[3]}:
+            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            try:
+                old = float(values["w"])
+                sizes = {name: float(values[name]) for name in ("ad", "as", "pd", "ps")}
+            except (KeyError, ValueError):
+                raise StudyError(f"core device {fields[0]} has no readable w, ad, as, pd and ps") from None
+            if abs(old - DRAWN_WRITER_WIDTH) > 1e-6:
+                raise StudyError(f"core device {fields[0]} has w={old:g}, not the drawn {DRAWN_WRITER_WIDTH:g}")
+            sizes["ad"] *= width / old
+            sizes["as"] *= width / old
+            sizes["pd"] += 2 * (width - old)
+            sizes["ps"] += 2 * (width - old)
+            sizes["w"] = width
+            kept = [field for field in fields[6:] if field.split("=", 1)[0] not in sizes]
+            lines[index] = " ".join(fields[:6] + [f"{name}={value:.6g}" for name, value in sizes.items()] + kept)
+            widened += 1
+    if widened != WRITE_DEVICES:
+        raise StudyError(f"found {widened} writers and transmission gates in swb_dice_1, not {WRITE_DEVICES}")
+    return "\n".join(lines) + "\n"
+
+
+def study_cells(core=EXTRACTED_CORE, driver=None, wiring=DEFAULT_WIRING, writer_width=DRAWN_WRITER_WIDTH):
     """The extracted core and either a fixed driver netlist or the parameterised one."""
     core = Path(core)
     if not core.is_file():
         raise StudyError(f"extracted netlist {core} not found; run signoff extract first")
+    text = core.read_text()
+    if abs(writer_width - DRAWN_WRITER_WIDTH) > 1e-6:
+        text = widen_writers(text, writer_width)
     if driver is None:
-        return core.read_text() + "\n" + driver_subcircuit(wiring)
+        return text + "\n" + driver_subcircuit(wiring)
     driver = Path(driver)
     if not driver.is_file():
         raise StudyError(f"driver netlist {driver} not found")
-    return core.read_text() + "\n" + driver.read_text()
+    return text + "\n" + driver.read_text()
 
 
 # deck writer
@@ -345,6 +397,7 @@ class Row:
     tt: object
     ss: object
     search: Search
+    width: float = DRAWN_WRITER_WIDTH
 
     @property
     def wrong(self):
@@ -376,10 +429,10 @@ class Row:
         return self.tt.total_fj
 
 
-def merge(tt, ss):
+def merge(tt, ss, width=DRAWN_WRITER_WIDTH):
     if set(tt) != set(ss):
         raise StudyError("tt and ss results cover different combinations")
-    return [Row(sizing, tt[sizing][0], ss[sizing][0], ss[sizing][1]) for sizing in sorted(tt)]
+    return [Row(sizing, tt[sizing][0], ss[sizing][0], ss[sizing][1], width) for sizing in sorted(tt)]
 
 
 def misses(row, limits, corners=("tt", "ss")):
@@ -406,7 +459,7 @@ def least_energy(rows):
     if not rows:
         return None
     return min(rows, key=lambda row: (row.energy_fj, row.sum_ps if row.sum_ps is not None else float("inf"),
-                                      row.sizing))
+                                      row.width, row.sizing))
 
 
 def choose(rows, limits):
@@ -428,9 +481,11 @@ def without_balance(rows, limits):
 
 
 def neighbours(rows, chosen, grid):
-    """Rows one grid step away from the chosen one in one stage."""
+    """Rows of the same writer width one grid step away from the chosen one in one stage."""
     found = []
     for row in rows:
+        if row.width != chosen.width:
+            continue
         steps = 0
         for stage in STAGES:
             pairs = list(grid[stage])
@@ -455,30 +510,73 @@ def run_corner(corner, sizings, folder, models, cells, search):
     return results, seconds
 
 
-def run_study(sizings, out, jobs, models, cells):
-    return run_corners(lambda name, corner: run_corner(corner, sizings, out / name, models, cells, name == "ss"),
-                       jobs, models)
+def parts_of(sizings, parts):
+    """The combinations dealt round into parts, so that each part takes small and large sizes."""
+    if parts < 1:
+        raise StudyError("--parts must be at least 1")
+    return [chunk for chunk in (sizings[index::parts] for index in range(parts)) if chunk]
 
 
-def read_study(sizings, out):
+def part_folder(out, width, corner, part):
+    return out / f"w{width:g}" / corner / f"part{part}"
+
+
+def run_study(sizings, out, jobs, models, cells, parts=1):
+    """Every part of the grid at every corner for each writer width, jobs ngspice processes at once.
+
+    cells maps each writer width to its netlists. Returns {width: {corner: (results, seconds)}},
+    seconds being the longest part.
+    """
+    if not Path(models).is_file():
+        raise StudyError(f"model library {models} not found, check PDK_ROOT")
+    chunks = parts_of(sizings, parts)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for width, netlists in cells.items():
+            for name, corner in CORNERS.items():
+                for part, chunk in enumerate(chunks):
+                    folder = part_folder(out, width, name, part)
+                    futures[(width, name, part)] = pool.submit(
+                        run_corner, corner, chunk, folder, models, netlists, name == "ss")
+        outcomes = {}
+        errors = []
+        for (width, name, part), future in futures.items():
+            try:
+                results, seconds = future.result()
+            except StudyError as error:
+                errors.append(f"writers at {width:g} um, part {part}: {error}")
+                continue
+            merged, longest = outcomes.setdefault(width, {}).get(name, ({}, 0.0))
+            outcomes[width][name] = ({**merged, **results}, max(longest, seconds))
+    if errors:
+        raise StudyError("\n".join(errors))
+    return outcomes
+
+
+def read_study(sizings, out, widths, parts=1):
     """The results of an earlier run, read again from its logs."""
+    chunks = parts_of(sizings, parts)
     outcomes = {}
-    for name, corner in CORNERS.items():
-        log = out / name / "run.log"
-        if not log.is_file():
-            raise StudyError(f"{name}: no log {log} of an earlier run")
-        try:
-            outcomes[name] = (parse_points(log.read_text(), sizings, corner.vdd, name == "ss"), 0.0)
-        except StudyError as error:
-            raise StudyError(f"{name}: {error}, see {log}") from None
+    for width in widths:
+        for name, corner in CORNERS.items():
+            results = {}
+            for part, chunk in enumerate(chunks):
+                log = part_folder(out, width, name, part) / "run.log"
+                if not log.is_file():
+                    raise StudyError(f"{name}: no log {log} of an earlier run")
+                try:
+                    results.update(parse_points(log.read_text(), chunk, corner.vdd, name == "ss"))
+                except StudyError as error:
+                    raise StudyError(f"{name}: {error}, see {log}") from None
+            outcomes.setdefault(width, {})[name] = (results, 0.0)
     return outcomes
 
 
 # report
 
 HEADER = [
-    " CKN    CLKB   CKP    wrong    balance tt   balance ss    ss (ps)                   tt (fJ)",
-    " n  p   n  p   n  p   tt ss    CKN   CKP    CKN   CKP    tree  closed  hold   sum   driver    bank",
+    "        CKN    CLKB   CKP    wrong    balance tt   balance ss    ss (ps)                   tt (fJ)",
+    "   W    n  p   n  p   n  p   tt ss    CKN   CKP    CKN   CKP    tree  closed  hold   sum   driver    bank",
 ]
 
 
@@ -489,7 +587,7 @@ def format_row(row):
                else f"{'fixed netlist':^19}")
     hold = "-" if row.hold_ps is None else f"{row.hold_ps:.1f}"
     total = "over" if row.sum_ps is None else f"{row.sum_ps:.1f}"
-    return (f"{fingers}  "
+    return (f"{row.width:4.2f}  {fingers}  "
             f"{row.tt.wrong:3d} {row.ss.wrong:2d}  {b['ckn tt']:5.1f} {b['ckp tt']:5.1f}  "
             f"{b['ckn ss']:5.1f} {b['ckp ss']:5.1f}  {row.ss.tree_ps:6.1f} {row.ss.closed_50_ps:7.1f} "
             f"{hold:>5} {total:>6}  {row.tt.driver_fj:6.1f}  {row.energy_fj:6.1f}")
@@ -501,9 +599,15 @@ def format_table(rows):
     return "\n".join([*HEADER, *(format_row(row) for row in rows)])
 
 
+def width_steps(rows, limits):
+    """The pick at each writer width, narrowest first, as (width, row or None)."""
+    widths = sorted({row.width for row in rows})
+    return [(width, choose([row for row in rows if row.width == width], limits)) for width in widths]
+
+
 def report(rows, limits, grid, wiring, outcomes, command, fixed_driver=None):
     tt, ss = CORNERS["tt"], CORNERS["ss"]
-    passing = sorted([row for row in rows if not misses(row, limits)], key=lambda row: row.energy_fj)
+    passing = sorted([row for row in rows if not misses(row, limits)], key=lambda row: (row.energy_fj, row.width))
     chosen = choose(rows, limits)
     loose = without_balance(rows, limits)
     if fixed_driver:
@@ -512,12 +616,17 @@ def report(rows, limits, grid, wiring, outcomes, command, fixed_driver=None):
         wires = ", ".join(f"{value:g} fF on {net}" for net, value in wiring.items())
         driver = (f"The driver is its schematic with finger junctions, n fingers {N_WIDTH:g} um and p fingers "
                   f"{P_WIDTH:g} um wide, and the wiring of the drawn layout ({wires}).")
+    widths = sorted(outcomes)
     lines = [
         "swb_ckdrv_1 sizing on six extracted swb_dice_1",
         f"command: {command}",
         "",
         f"Corners are tt ({tt.vdd:g} V, {tt.temp:g} C) and ss ({ss.vdd:g} V, {ss.temp:g} C), at 1 GHz.",
         "The cores are the netlist that signoff extract wrote, with their wiring and junctions. " + driver,
+        "The cores' writers and transmission gates (column W, um) are tried at "
+        + ", ".join(f"{width:g}" for width in widths) + f" um. At a width other than the drawn "
+        f"{DRAWN_WRITER_WIDTH:g} um those {WRITE_DEVICES} devices of the extracted core are widened, with their "
+        "junctions, and the wiring is kept.",
         f"Data changes {bank.DATA_DELAY_NS:g} ns after each source edge that makes CLK rise; "
         f"{bank.SAMPLED} cycles of six bits are read.",
         "The sum is the earliest time after the source edge at which the data may change back and every bit "
@@ -528,8 +637,8 @@ def report(rows, limits, grid, wiring, outcomes, command, fixed_driver=None):
         f"A combination passes with no wrong sample at tt and ss, every balance at most {limits.max_balance_pct:g} % "
         f"and a sum of at most {limits.max_sum_ps:g} ps. Energy is per cycle at tt: the driver's own supply, and "
         "the bank's with the cores and the tree inverter.",
-        *(f"{name} ran {len(rows)} combinations in {seconds:.0f} s." for name, (_, seconds) in outcomes.items()
-          if seconds),
+        *(f"{name} at {width:g} um ran {len(results)} combinations, the longest part in {seconds:.0f} s."
+          for width in widths for name, (results, seconds) in outcomes[width].items() if seconds),
         "",
     ]
     if chosen and passing:
@@ -552,6 +661,21 @@ def report(rows, limits, grid, wiring, outcomes, command, fixed_driver=None):
                       "without it.", ""]
     else:
         lines += ["No combination meets the limits at tt, the balance and the sum.", ""]
+    if len(widths) > 1:
+        steps = width_steps(rows, limits)
+        lines += ["Each writer width, with the combination picked at that width alone",
+                  format_table([row for _, row in steps if row])]
+        previous = None
+        for width, row in steps:
+            if row is None:
+                lines.append(f"At {width:g} um no combination meets the limits at tt, the balance and the sum.")
+                continue
+            cost = "" if previous is None else \
+                f", {row.energy_fj - previous[1].energy_fj:+.1f} fJ against {previous[0]:g} um"
+            lines.append(f"At {width:g} um: {row.ss.wrong} of {row.ss.samples} wrong at ss, "
+                         f"{row.energy_fj:.1f} fJ{cost}.")
+            previous = (width, row)
+        lines.append("")
     lines += [f"Passing combinations by energy ({len(passing)})", format_table(passing), ""]
     failing = [row for row in rows if misses(row, limits)]
     lines += [f"Failing combinations ({len(failing)})"]
@@ -583,7 +707,12 @@ def parse_grid(overrides):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Sizing study of swb_ckdrv_1 on six extracted swb_dice_1.")
-    parser.add_argument("--jobs", type=int, default=len(CORNERS), help="ngspice processes at once, one per corner")
+    parser.add_argument("--jobs", type=int, default=len(CORNERS), help="ngspice processes at once")
+    parser.add_argument("--parts", type=int, default=1,
+                        help="ngspice processes that share the grid at each corner and writer width")
+    parser.add_argument("--writer-width", type=float, action="append", metavar="UM",
+                        help="width of the cores' writers and transmission gates, once for each width tried "
+                             f"(default {DRAWN_WRITER_WIDTH:g}, as drawn)")
     parser.add_argument("--grid", action="append", default=[], metavar="STAGE=N:P,...",
                         help="finger pairs of one stage, e.g. ckp=4:6,4:8 (stages: " + ", ".join(STAGES) + ")")
     parser.add_argument("--driver", type=Path,
@@ -616,13 +745,17 @@ def main(argv=None):
             grid = parse_grid(options.grid)
         sizings = combinations(grid)
         limits = Limits(options.max_balance_pct, options.max_sum_ps)
+        widths = sorted(set(options.writer_width or [DRAWN_WRITER_WIDTH]))
+        if min(widths) < rules.MIN_GATE_WIDTH:
+            raise StudyError(f"--writer-width must be at least {rules.MIN_GATE_WIDTH:g} um")
         if options.from_logs:
-            outcomes = read_study(sizings, options.out)
+            outcomes = read_study(sizings, options.out, widths, options.parts)
         else:
-            cells = study_cells(options.core, options.driver, wiring)
-            jobs = min(options.jobs, len(CORNERS), os.cpu_count() or 1)
-            outcomes = run_study(sizings, options.out, jobs, kit_models(), cells)
-        rows = merge(outcomes["tt"][0], outcomes["ss"][0])
+            cells = {width: study_cells(options.core, options.driver, wiring, width) for width in widths}
+            jobs = min(options.jobs, os.cpu_count() or 1)
+            outcomes = run_study(sizings, options.out, jobs, kit_models(), cells, options.parts)
+        rows = [row for width in widths
+                for row in merge(outcomes[width]["tt"][0], outcomes[width]["ss"][0], width)]
     except StudyError as error:
         print(f"ckdrv_sizing: error: {error}", file=sys.stderr)
         return 1

@@ -21,6 +21,11 @@ def published_setup(library, edge):
     return table(setup.one(f"{edge}_constraint"))[ENTRY[0]][ENTRY[1]]
 
 
+def worst_setup_ps(library):
+    """The larger of the two D edges' published setup at the first entry, in ps."""
+    return max(published_setup(library, edge) for edge in ("rise", "fall")) * 1e3
+
+
 def deck(header, netlist, vdd, edge, setup_ns, lag):
     clock_slew = grids.CONSTRAINT_SLEWS[ENTRY[0]]
     data_slew = grids.CONSTRAINT_SLEWS[ENTRY[1]]
@@ -86,6 +91,7 @@ def main():
     except (StudyError, OSError) as error:
         print(f"setup_at_lag: {error}", file=sys.stderr)
         return 1
+    print(f"setup_ps = {worst_setup_ps(library):.1f}")
     print(f"lag_ps = {lag[0]:.1f}")
     print(f"wrong = {wrong}")
     print("cases = 2")

@@ -23,6 +23,9 @@ TT, SS = study.CORNERS["tt"], study.CORNERS["ss"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 TOP = study.SEARCH_TOP_NS * 1e-9
 
+# a keeper device of the case core, which no width step changes
+RING_DEVICE = "X2"
+
 
 def case(name):
     return (CASES / name).read_text()
@@ -282,8 +285,8 @@ def decided(earliest_ps):
     return study.Search(((TOP, True), (earliest_ps * 1e-12, True)))
 
 
-def row(sizing=FIRST, tt=None, ss=None, earliest_ps=50.0):
-    return study.Row(sizing, tt or figures(), ss or figures(), decided(earliest_ps))
+def row(sizing=FIRST, tt=None, ss=None, earliest_ps=50.0, width=0.42):
+    return study.Row(sizing, tt or figures(), ss or figures(), decided(earliest_ps), width)
 
 
 def balanced_for(pct):
@@ -369,7 +372,93 @@ def test_neighbours_are_one_grid_step_away_in_one_stage():
                      study.Sizing(4, 8, 2, 4, 4, 8), study.Sizing(4, 8, 2, 2, 6, 12)}
 
 
+def test_the_least_energy_of_two_writer_widths_is_chosen_in_either_order():
+    narrow = row(FIRST, tt=figures(energy=520.0), width=0.42)
+    wide = row(FIRST, tt=figures(energy=560.0), width=0.55)
+    assert study.choose([narrow, wide], study.Limits()) is narrow
+    assert study.choose([wide, narrow], study.Limits()) is narrow
+
+
+def test_a_wider_writer_right_at_ss_beats_a_narrower_one_that_is_not():
+    narrow = row(FIRST, tt=figures(energy=520.0), ss=figures(wrong=13), width=0.42)
+    wide = row(FIRST, tt=figures(energy=560.0), width=0.65)
+    for rows in ([narrow, wide], [wide, narrow]):
+        assert study.choose(rows, study.Limits()) is wide
+
+
+def test_neighbours_keep_the_writer_width():
+    grid = {"ckn": ((4, 6), (4, 8)), "clkb": ((2, 2),), "ckp": ((4, 8),)}
+    chosen = row(study.Sizing(4, 8, 2, 2, 4, 8))
+    same = row(study.Sizing(4, 6, 2, 2, 4, 8))
+    wider = row(study.Sizing(4, 6, 2, 2, 4, 8), width=0.55)
+    assert study.neighbours([chosen, same, wider], chosen, grid) == [same]
+
+
+def test_each_width_step_reports_its_pick_and_cost():
+    rows = [row(FIRST, tt=figures(energy=500.0), ss=figures(wrong=20), width=0.42),
+            row(FIRST, tt=figures(energy=530.0), width=0.55)]
+    steps = study.width_steps(rows, study.Limits())
+    assert [(width, chosen.energy_fj) for width, chosen in steps] == [(0.42, 500.0), (0.55, 530.0)]
+    grid = {"ckn": ((4, 6),), "clkb": ((2, 2),), "ckp": ((4, 8),)}
+    text = study.report(rows, study.Limits(), grid, {}, {0.42: {}, 0.55: {}}, "stand-in")
+    assert "At 0.42 um: 20 of 36 wrong at ss, 500.0 fJ." in text
+    assert "At 0.55 um: 0 of 36 wrong at ss, 530.0 fJ, +30.0 fJ against 0.42 um." in text
+
+
 # netlists and grid
+
+def test_the_writers_and_transmission_gates_are_widened_with_their_junctions():
+    text = study.widen_writers(case("sizing_core.spice"), 0.55)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    writer = dict(field.split("=") for field in lines["X3"].split()[6:])
+    assert float(writer["w"]) == pytest.approx(0.55)
+    assert float(writer["ad"]) == pytest.approx(0.0735 * 0.55 / 0.42)
+    assert float(writer["pd"]) == pytest.approx(0.77 + 0.26)
+    assert "w=0.42" in lines[RING_DEVICE]
+    assert sum("w=0.55" in line for line in lines.values()) == 16
+
+
+def test_a_core_with_a_writer_missing_is_an_error():
+    text = "\n".join(line for line in case("sizing_core.spice").splitlines() if not line.startswith("X37 "))
+    with pytest.raises(study.StudyError, match="found 15 writers and transmission gates"):
+        study.widen_writers(text, 0.55)
+
+
+def test_a_writer_of_another_width_or_without_junctions_is_an_error():
+    with pytest.raises(study.StudyError, match="has w=0.5, not the drawn 0.42"):
+        study.widen_writers(case("sizing_core.spice").replace("X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.42",
+                                                              "X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.5"), 0.55)
+    with pytest.raises(study.StudyError, match="X3 has no readable w, ad, as, pd and ps"):
+        study.widen_writers(case("sizing_core.spice").replace("X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0735 ",
+                                                              "X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 "), 0.55)
+
+
+def test_the_drawn_width_leaves_the_core_as_extracted(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(case("sizing_core.spice"))
+    assert study.study_cells(core, wiring={}).startswith(case("sizing_core.spice"))
+
+
+def test_the_parts_share_every_combination_once():
+    sizings = study.combinations(study.DEFAULT_GRID)
+    parts = study.parts_of(sizings, 4)
+    assert len(parts) == 4
+    assert sorted(sizing for part in parts for sizing in part) == sorted(sizings)
+    assert study.parts_of(sizings[:2], 4) == [[sizings[0]], [sizings[1]]]
+    with pytest.raises(study.StudyError, match="--parts must be at least 1"):
+        study.parts_of(sizings, 0)
+
+
+def test_a_missing_part_log_is_an_error(tmp_path):
+    sizings = [FIRST, SECOND]
+    for corner in ("tt", "ss"):
+        folder = study.part_folder(tmp_path, 0.42, corner, 0)
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(output([FIRST], study.CORNERS[corner].vdd, corner == "ss"))
+    with pytest.raises(study.StudyError, match="part1/run.log of an earlier run"):
+        study.read_study(sizings, tmp_path, [0.42], parts=2)
+
+
 
 def test_the_driver_has_finger_parameters_junctions_and_wiring():
     text = study.driver_subcircuit({"CLK": 2.4, "CKN": 1.8, "CLKB": 0, "CKP": 1.4})
@@ -418,7 +507,7 @@ def test_the_command_fails_with_a_message(tmp_path, monkeypatch, capsys, fake_ng
     assert study.main(["--core", str(core), "--grid", "ckn=4:6", "--grid", "clkb=2:2", "--grid", "ckp=4:8",
                        "--out", str(tmp_path / "out")]) == 1
     error = capsys.readouterr().err
-    assert "ckdrv_sizing: error: tt: line 1: garbled result line 'sizing 0 ckn_n=2'" in error
+    assert "ckdrv_sizing: error: writers at 0.42 um, part 0: tt: line 1: garbled result line 'sizing 0 ckn_n=2'" in error
     assert not (tmp_path / "out" / "report.txt").exists()
 
 

@@ -56,3 +56,22 @@ def test_a_liberty_without_setup_is_an_error(tmp_path):
     path.write_text('library ("test") { cell ("swb_dice_1") { pin ("D") { direction : "input"; } } }\n')
     with pytest.raises(StudyError, match="0 setup_rising groups"):
         setup_at_lag.published_setup(path, "rise")
+
+
+# published setup of the row on the slow corner
+
+def setup_library(tmp_path, rise, fall, group="setup_rising"):
+    text = (ROOT / "tests" / "cases" / "setup_library.lib").read_text()
+    path = tmp_path / "setup.lib"
+    path.write_text(text.replace("RISE", f"{rise:g}").replace("FALL", f"{fall:g}").replace("setup_rising", group))
+    return path
+
+
+@pytest.mark.parametrize("rise, fall", [(0.4001, 0.3), (0.3, 0.4001)])
+def test_the_later_d_edge_sets_the_published_setup(tmp_path, rise, fall):
+    assert setup_at_lag.worst_setup_ps(setup_library(tmp_path, rise, fall)) == pytest.approx(400.1)
+
+
+def test_a_library_without_the_setup_group_is_an_error(tmp_path):
+    with pytest.raises(StudyError, match="0 setup_rising groups"):
+        setup_at_lag.worst_setup_ps(setup_library(tmp_path, 0.3, 0.3, group="hold_rising"))

@@ -16,19 +16,14 @@ export ADDITIONAL_LEFS = $(SWATHBANK)/lef/swb_ckdrv_1.lef $(SWATHBANK)/lef/swb_d
 export ADDITIONAL_LIBS = $(SWATHBANK)/lib/swathbank__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(SWATHBANK)/build/gds/swb_ckdrv_1.gds $(SWATHBANK)/build/gds/swb_dice_1.gds
 
-# floorplan
-# The margin holds the supply ring of pdn.tcl.
-export CORE_UTILIZATION = 30
-export CORE_MARGIN = 7
+# floorplan, with the platform's own power grid over the rows; its met5 straps are
+# 27.2 um apart, which a core area under about 30 um on a side cannot hold
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.50
-export PDN_TCL = $(SWATHBANK)/flow/routed/pdn.tcl
 
 # ports
-# D and Q go straight to the cores, as in the bank, without port buffers. The pins
-# sit on the top and bottom edges. On the left and right, the ring's via stacks at
-# every rail crowd met3, and detailed routing took six minutes instead of 20 s.
+# D and Q go straight to the cores, as in the bank, without port buffers.
 export DONT_BUFFER_PORTS = 1
-export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # clock pair
 # CKN and CKP must reach the six cores from swb_ckdrv_1 alone. The script sets
