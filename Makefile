@@ -83,8 +83,8 @@ dice-bench-extracted: extract
 	$(PYTHON) benches/dice_bank.py --extracted --out build/dice_bank_extracted
 
 # driver sizes on six extracted cores, with the cores' writers and transmission gates as
-# drawn and one and two width steps wider; about 40 minutes on six cores
-SIZING_JOBS ?= 6
+# drawn and one and two width steps wider; about 30 minutes on seven cores
+SIZING_JOBS ?= 7
 ckdrv-sizing: extract
 	$(PYTHON) benches/ckdrv_sizing.py --writer-width 0.42 --writer-width 0.55 --writer-width 0.65 \
 		--parts 6 --jobs $(SIZING_JOBS)

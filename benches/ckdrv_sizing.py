@@ -27,13 +27,15 @@ N_WIDTH = CKDRV_1["ckn"]["n"][1]
 P_WIDTH = CKDRV_1["ckn"]["p"][1]
 STAGES = {"ckn": "CLK", "clkb": "CLK", "ckp": "CLKB"}
 
-# (n, p) finger pairs of each stage, around the redrawn cores' clock load of about 49 fF
-# on each phase. The hvt pfets on that load need 2 to 2.5 p fingers to each n finger for
-# a balanced edge; the pre-driver is tried at 1 to 1 and 1 to 2.
+# (n, p) finger pairs of each stage, around the drawn sizes. The redrawn cores load each
+# phase with about 49 fF, as the first cores did on average, and the hvt pfets need 2 to
+# 2.5 p fingers to each n finger for a balanced edge; the pre-driver is tried at 1 to 1
+# and 1 to 2. A first grid with two and four n fingers on CKP left its fall at ss beyond
+# the window or over 15 % from its rise.
 DEFAULT_GRID = {
-    "ckn": ((2, 6), (4, 8), (4, 10)),
+    "ckn": ((4, 8), (4, 10), (6, 12)),
     "clkb": ((2, 2), (2, 4)),
-    "ckp": ((2, 6), (4, 8), (4, 10)),
+    "ckp": ((6, 12), (6, 14)),
 }
 
 # wiring of the drawn layout (4, 8, 2, 2, 6, 12 fingers) from its Magic extraction,
@@ -365,13 +367,17 @@ def parse_points(text, sizings, vdd, search):
     if missing:
         raise StudyError(f"no result for combination {missing[0]} ({sizings[missing[0]]})"
                          + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    blocks = combination_blocks(text)
     results = {}
     for index, sizing in enumerate(sizings):
         where = f"combination {index} ({sizing})"
         try:
-            figures = bank.figures(bank.parse_results(text, runs=("toggling",), tag=f"{RESULT_TAG}{index}"), vdd)
+            figures = bank.figures(bank.parse_results(blocks[index], runs=("toggling",),
+                                                      tag=f"{RESULT_TAG}{index}"), vdd)
         except StudyError as error:
-            raise StudyError(f"{where}: {error}") from None
+            if "failed measure" not in str(error):
+                raise StudyError(f"{where}: {error}") from None
+            figures = Unmeasured(str(error))
         if search:
             hold = replay(holds[index], vdd, where)
         elif holds[index]:
@@ -380,6 +386,41 @@ def parse_points(text, sizings, vdd, search):
             hold = None
         results[sizing] = (figures, hold)
     return results
+
+
+def check_measured(rows):
+    """A study in which no combination could be measured at both corners has failed."""
+    if all(isinstance(row.tt, Unmeasured) or isinstance(row.ss, Unmeasured) for row in rows):
+        first = rows[0] if rows else None
+        reason = "" if first is None else \
+            f"; {first.sizing}: {(first.tt if isinstance(first.tt, Unmeasured) else first.ss).reason}"
+        raise StudyError("no combination was measured" + reason)
+    return rows
+
+
+def combination_blocks(text):
+    """Each combination's lines, from its sizing line to the next one's.
+
+    ngspice prints a failed measure without a tag, so the block it falls in tells whose
+    measure failed.
+    """
+    blocks = {}
+    index = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("sizing "):
+            match = SIZING_PATTERN.fullmatch(stripped)
+            index = int(match["index"]) if match else None
+        if index is not None:
+            blocks.setdefault(index, []).append(line)
+    return {index: "\n".join(lines) + "\n" for index, lines in blocks.items()}
+
+
+@dataclass(frozen=True)
+class Unmeasured:
+    """A corner at which one of a combination's measures failed, such as an edge that never
+    crossed its level; such a combination fails."""
+    reason: str
 
 
 # ranking
@@ -438,8 +479,13 @@ def merge(tt, ss, width=DRAWN_WRITER_WIDTH):
 def misses(row, limits, corners=("tt", "ss")):
     """The limits that a combination misses, in words; empty when it meets all.
 
-    corners names the corners whose wrong samples count.
+    corners names the corners whose wrong samples count. A combination that was not
+    measured at either corner misses with that alone.
     """
+    for corner in ("tt", "ss"):
+        figures = getattr(row, corner)
+        if isinstance(figures, Unmeasured):
+            return [f"not measured at {corner}: {figures.reason.split(': ', 1)[-1]}"]
     found = []
     for corner in corners:
         wrong = getattr(row, corner).wrong
@@ -582,9 +628,11 @@ HEADER = [
 
 def format_row(row):
     s = row.sizing
-    b = row.balances()
     fingers = (f"{s.ckn_n:2d} {s.ckn_p:2d}  {s.clkb_n:2d} {s.clkb_p:2d}  {s.ckp_n:2d} {s.ckp_p:2d}" if s.ckn_n
                else f"{'fixed netlist':^19}")
+    if isinstance(row.tt, Unmeasured) or isinstance(row.ss, Unmeasured):
+        return f"{row.width:4.2f}  {fingers}  {'not measured':^82}"
+    b = row.balances()
     hold = "-" if row.hold_ps is None else f"{row.hold_ps:.1f}"
     total = "over" if row.sum_ps is None else f"{row.sum_ps:.1f}"
     return (f"{row.width:4.2f}  {fingers}  "
@@ -754,8 +802,8 @@ def main(argv=None):
             cells = {width: study_cells(options.core, options.driver, wiring, width) for width in widths}
             jobs = min(options.jobs, os.cpu_count() or 1)
             outcomes = run_study(sizings, options.out, jobs, kit_models(), cells, options.parts)
-        rows = [row for width in widths
-                for row in merge(outcomes[width]["tt"][0], outcomes[width]["ss"][0], width)]
+        rows = check_measured([row for width in widths
+                               for row in merge(outcomes[width]["tt"][0], outcomes[width]["ss"][0], width)])
     except StudyError as error:
         print(f"ckdrv_sizing: error: {error}", file=sys.stderr)
         return 1

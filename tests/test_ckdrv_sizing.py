@@ -127,10 +127,34 @@ def test_a_garbled_bank_number_is_an_error():
         study.parse_points(text, [FIRST], TT.vdd, search=False)
 
 
-def test_a_failed_measure_is_an_error():
+def test_a_study_with_no_combination_measured_is_an_error():
     text = output([FIRST], TT.vdd, search=False) + "meas tran ckp_high_3 failed!\n"
-    with pytest.raises(study.StudyError, match="failed measure: meas tran ckp_high_3"):
-        study.parse_points(text, [FIRST], TT.vdd, search=False)
+    tt = study.parse_points(text, [FIRST], TT.vdd, search=False)
+    ss = study.parse_points(output([FIRST], SS.vdd, search=True), [FIRST], SS.vdd, search=True)
+    rows = study.merge(tt, ss)
+    with pytest.raises(study.StudyError, match="no combination was measured.*failed measure: meas tran ckp_high_3"):
+        study.check_measured(rows)
+    with pytest.raises(study.StudyError, match="no combination was measured"):
+        study.check_measured([])
+
+
+def test_a_failed_measure_fails_its_own_combination_only():
+    lines = output([FIRST, SECOND], TT.vdd, search=False).splitlines()
+    second = next(index for index, line in enumerate(lines) if line.startswith("sizing 1 "))
+    text = "\n".join(lines[:second] + ["meas tran ckp_fall_edge_6 failed!"] + lines[second:]) + "\n"
+    results = study.parse_points(text, [FIRST, SECOND], TT.vdd, search=False)
+    assert isinstance(results[FIRST][0], study.Unmeasured)
+    assert results[SECOND][0].wrong == 0
+
+
+def test_an_unmeasured_combination_is_never_chosen_and_says_why():
+    unmeasured = study.Row(FIRST, figures(energy=300.0), study.Unmeasured("line 9: failed measure: meas tran x"),
+                           decided(50.0))
+    measured = row(SECOND, tt=figures(energy=520.0))
+    for rows in ([unmeasured, measured], [measured, unmeasured]):
+        assert study.choose(rows, study.Limits()) is measured
+    assert study.misses(unmeasured, study.Limits(), corners=("tt",)) == ["not measured at ss: failed measure: meas tran x"]
+    assert "not measured" in study.format_row(unmeasured)
 
 
 def test_a_missing_combination_is_an_error():

@@ -9,9 +9,9 @@ from swathbank.pcells.mos import MosRow
 # finger counts and finger widths of the three inverters, as in cells/swb_ckdrv_1.spice,
 # each named after the net it drives: CKN and CLKB on CLK, and CKP on CLKB
 CKDRV_1 = {
-    "ckn": {"n": (4, 0.65), "p": (8, 1.00)},
-    "clkb": {"n": (2, 0.65), "p": (2, 1.00)},
-    "ckp": {"n": (6, 0.65), "p": (12, 1.00)},
+    "ckn": {"n": (6, 0.65), "p": (12, 1.00)},
+    "clkb": {"n": (2, 0.65), "p": (4, 1.00)},
+    "ckp": {"n": (6, 0.65), "p": (14, 1.00)},
 }
 
 # the first source/drain column keeps the diffusion 0.145 um inside the cell, as the
