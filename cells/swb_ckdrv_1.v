@@ -19,8 +19,8 @@ module swb_ckdrv_1 (
     assign CKP = CLK;
 
     specify
-        (CLK => CKN) = (0.0486, 0.0376);
-        (CLK => CKP) = (0.0996, 0.1717);
+        (CLK => CKN) = (0.0452, 0.0342);
+        (CLK => CKP) = (0.1067, 0.1270);
     endspecify
 
 endmodule

@@ -22,8 +22,8 @@ module swb_dice_1 (
 
     specify
         (posedge CKP => (Q +: D)) = (0.2836, 0.3188);
-        $setuphold(posedge CKP, posedge D, 0.3415, -0.0913);
-        $setuphold(posedge CKP, negedge D, 0.4031, -0.1906);
+        $setuphold(posedge CKP, posedge D, 0.3475, -0.0913);
+        $setuphold(posedge CKP, negedge D, 0.4269, -0.1906);
     endspecify
 
 endmodule

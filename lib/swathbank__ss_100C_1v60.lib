@@ -70,14 +70,14 @@ library ("swathbank__ss_100C_1v60") {
         index_2("0.01, 0.5, 1.5");
     }
     cell ("swb_ckdrv_1") {
-        area : 32.5312;
-        cell_leakage_power : 0.0935141;
+        area : 42.5408;
+        cell_leakage_power : 0.118208;
         leakage_power () {
-            value : 0.0893115;
+            value : 0.114534;
             when : "CLK";
         }
         leakage_power () {
-            value : 0.0977166;
+            value : 0.121881;
             when : "!CLK";
         }
         pg_pin ("VPWR") {
@@ -90,9 +90,9 @@ library ("swathbank__ss_100C_1v60") {
         }
         pin ("CLK") {
             direction : "input";
-            capacitance : 0.018655;
-            rise_capacitance : 0.0186165;
-            fall_capacitance : 0.0186936;
+            capacitance : 0.0281031;
+            rise_capacitance : 0.0280361;
+            fall_capacitance : 0.0281701;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -100,7 +100,7 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CKN") {
             direction : "output";
             function : "!CLK";
-            max_capacitance : 0.0491;
+            max_capacitance : 0.0545;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -108,91 +108,91 @@ library ("swathbank__ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 cell_rise ("delay_driver") {
                     values( \
-                    "0.0202981, 0.0229078, 0.0273353, 0.0351958, 0.0456333, 0.0585261, 0.0777397, 0.109645", \
-                    "0.0251438, 0.027973, 0.0319464, 0.0400892, 0.0505852, 0.0635649, 0.0828313, 0.114829", \
-                    "0.0349587, 0.037743, 0.0419182, 0.0499833, 0.0605316, 0.0735688, 0.0929187, 0.124968", \
-                    "0.0511121, 0.0552913, 0.0609087, 0.0697469, 0.0802625, 0.0933016, 0.112696, 0.144866", \
-                    "0.0746288, 0.0814549, 0.089929, 0.103733, 0.118272, 0.133187, 0.152587, 0.184712", \
-                    "0.109037, 0.119616, 0.132999, 0.154584, 0.177238, 0.200037, 0.227867, 0.26486", \
-                    "0.131006, 0.144175, 0.161011, 0.187936, 0.216117, 0.244485, 0.278967, 0.324508", \
-                    "0.158106, 0.174636, 0.195665, 0.22954, 0.264977, 0.300614, 0.343764, 0.400581", \
-                    "0.200632, 0.222264, 0.249964, 0.294862, 0.342116, 0.389638, 0.447201, 0.522748", \
-                    "0.249448, 0.276681, 0.311825, 0.369257, 0.430136, 0.491728, 0.566468, 0.664546");
+                    "0.0198888, 0.0216277, 0.0245088, 0.0299304, 0.0369859, 0.0456669, 0.0585022, 0.0798529", \
+                    "0.0246143, 0.0266459, 0.0293178, 0.0348885, 0.0418168, 0.0506113, 0.0635925, 0.0850206", \
+                    "0.0345167, 0.0363423, 0.039121, 0.0446658, 0.0518262, 0.0605584, 0.0735952, 0.0950803", \
+                    "0.050403, 0.0532712, 0.0573479, 0.0641254, 0.0715398, 0.0802875, 0.0933279, 0.114898", \
+                    "0.0734961, 0.0781449, 0.0844384, 0.0949396, 0.106391, 0.118302, 0.133213, 0.154753", \
+                    "0.107163, 0.114544, 0.124385, 0.140905, 0.158852, 0.177282, 0.200073, 0.23064", \
+                    "0.128684, 0.137942, 0.150272, 0.170856, 0.193168, 0.216169, 0.244528, 0.282406", \
+                    "0.155225, 0.166795, 0.182219, 0.208023, 0.236115, 0.26504, 0.300672, 0.348058", \
+                    "0.196839, 0.212003, 0.232177, 0.266297, 0.303637, 0.34222, 0.389734, 0.45296", \
+                    "0.24477, 0.263729, 0.289201, 0.332687, 0.380522, 0.430273, 0.491847, 0.57394");
                 }
                 rise_transition ("delay_driver") {
                     values( \
-                    "0.0152982, 0.0175346, 0.0234743, 0.0337242, 0.047832, 0.0659509, 0.0926758, 0.137436", \
-                    "0.0146816, 0.0184404, 0.0236906, 0.0339142, 0.0482013, 0.0657699, 0.092749, 0.137316", \
-                    "0.0170372, 0.0189637, 0.0238082, 0.0337253, 0.0479218, 0.065926, 0.092712, 0.137424", \
-                    "0.0249056, 0.0268436, 0.0300697, 0.0379495, 0.0497681, 0.0662172, 0.0927475, 0.137317", \
-                    "0.0372996, 0.0412651, 0.0459423, 0.0543149, 0.0627644, 0.0756515, 0.0976731, 0.138431", \
-                    "0.0599844, 0.0651761, 0.0724101, 0.0836075, 0.0959669, 0.10891, 0.125819, 0.157304", \
-                    "0.0758019, 0.0823485, 0.0908314, 0.104885, 0.119526, 0.134919, 0.154423, 0.182457", \
-                    "0.0962647, 0.104969, 0.115868, 0.133047, 0.15104, 0.16946, 0.192577, 0.224481", \
-                    "0.130113, 0.14188, 0.156774, 0.179994, 0.204032, 0.228021, 0.257335, 0.296968", \
-                    "0.170001, 0.185693, 0.205381, 0.236481, 0.268124, 0.299429, 0.337014, 0.38669");
+                    "0.0147811, 0.0165835, 0.020095, 0.0270245, 0.0362844, 0.0481908, 0.0660071, 0.0957434", \
+                    "0.013746, 0.016934, 0.0196283, 0.0268123, 0.0360619, 0.0482229, 0.0657895, 0.0957113", \
+                    "0.0165001, 0.0182301, 0.0209634, 0.0268567, 0.0364942, 0.0479401, 0.0659519, 0.0955956", \
+                    "0.0244439, 0.0258705, 0.0278922, 0.0321813, 0.0395732, 0.0497833, 0.0662345, 0.0957301", \
+                    "0.0369065, 0.0400558, 0.042989, 0.0492335, 0.0556178, 0.0627728, 0.0756703, 0.100102", \
+                    "0.0592035, 0.0628658, 0.06792, 0.0763443, 0.0858293, 0.095986, 0.108928, 0.127743", \
+                    "0.0744917, 0.0793634, 0.0855386, 0.0961355, 0.107417, 0.11954, 0.134934, 0.15643", \
+                    "0.0947442, 0.10084, 0.108857, 0.122087, 0.136398, 0.151059, 0.169484, 0.19486", \
+                    "0.127919, 0.136297, 0.147322, 0.165303, 0.184504, 0.204073, 0.228043, 0.260251", \
+                    "0.167275, 0.178282, 0.192779, 0.216794, 0.242399, 0.268164, 0.299485, 0.34072");
                 }
                 cell_fall ("delay_driver") {
                     values( \
-                    "0.0210948, 0.0239241, 0.0280654, 0.0358026, 0.0458886, 0.0583225, 0.0768007, 0.107456", \
-                    "0.0247791, 0.0275951, 0.0315917, 0.0396098, 0.0498441, 0.062372, 0.0809546, 0.111692", \
-                    "0.0324954, 0.0353645, 0.0394782, 0.0475023, 0.0578691, 0.0705762, 0.0892807, 0.120162", \
-                    "0.0438463, 0.0484587, 0.0540199, 0.0636501, 0.074278, 0.0870384, 0.105865, 0.136897", \
-                    "0.0593409, 0.0658345, 0.0743632, 0.0884506, 0.103782, 0.11965, 0.139565, 0.170631", \
-                    "0.078743, 0.0885163, 0.101127, 0.122102, 0.144767, 0.168259, 0.197424, 0.237011", \
-                    "0.0890867, 0.101063, 0.116542, 0.142186, 0.169828, 0.198275, 0.233659, 0.281583", \
-                    "0.099683, 0.114462, 0.133631, 0.165165, 0.199097, 0.234027, 0.277333, 0.335805", \
-                    "0.111502, 0.130744, 0.155663, 0.196757, 0.24092, 0.28625, 0.342396, 0.417904", \
-                    "0.118107, 0.142425, 0.174011, 0.226109, 0.282116, 0.339682, 0.410848, 0.506442");
+                    "0.020684, 0.0224775, 0.025466, 0.0306489, 0.0375422, 0.0459212, 0.0583558, 0.0788853", \
+                    "0.0242506, 0.026277, 0.0289633, 0.0344582, 0.0413257, 0.0498766, 0.0624057, 0.0830536", \
+                    "0.0320098, 0.0340099, 0.0367781, 0.0422711, 0.0493067, 0.0578997, 0.070609, 0.0913991", \
+                    "0.0431072, 0.046202, 0.0504345, 0.0575988, 0.0656056, 0.0743105, 0.08707, 0.107976", \
+                    "0.0581913, 0.0628364, 0.0688814, 0.0794684, 0.0913555, 0.103819, 0.119686, 0.141683", \
+                    "0.0770195, 0.0837631, 0.0929389, 0.108781, 0.126298, 0.14482, 0.168308, 0.200384", \
+                    "0.0869722, 0.0953117, 0.106552, 0.125814, 0.147263, 0.169892, 0.198332, 0.237267", \
+                    "0.0971074, 0.10742, 0.121348, 0.145039, 0.171467, 0.199173, 0.234093, 0.281769", \
+                    "0.108132, 0.121611, 0.139629, 0.170574, 0.204902, 0.241016, 0.286334, 0.348068", \
+                    "0.113945, 0.130853, 0.153693, 0.192853, 0.236433, 0.282234, 0.339786, 0.418059");
                 }
                 fall_transition ("delay_driver") {
                     values( \
-                    "0.0135769, 0.0158192, 0.0210409, 0.0301752, 0.0432809, 0.0593651, 0.0835864, 0.124227", \
-                    "0.0123174, 0.0164895, 0.0207657, 0.0305364, 0.0431315, 0.0593701, 0.0837226, 0.124279", \
-                    "0.0144501, 0.0176915, 0.0217562, 0.0305161, 0.0432754, 0.0594275, 0.0836985, 0.124212", \
-                    "0.022717, 0.0250257, 0.0280385, 0.0350314, 0.0459443, 0.0602253, 0.0835542, 0.124277", \
-                    "0.033602, 0.0375588, 0.0427477, 0.0513052, 0.0610987, 0.0723414, 0.0913578, 0.126854", \
-                    "0.0527432, 0.0587453, 0.0663292, 0.0786303, 0.0923955, 0.106573, 0.124881, 0.152502", \
-                    "0.0663165, 0.07364, 0.082833, 0.0979611, 0.114009, 0.130952, 0.152157, 0.182048", \
-                    "0.0845462, 0.0935294, 0.104864, 0.123164, 0.1426, 0.162695, 0.188039, 0.223077", \
-                    "0.11534, 0.127113, 0.141877, 0.165491, 0.190426, 0.215994, 0.247783, 0.29124", \
-                    "0.152892, 0.167909, 0.186904, 0.217237, 0.248903, 0.280983, 0.32049, 0.374026");
+                    "0.013087, 0.0148316, 0.0177256, 0.0236315, 0.0325099, 0.0433048, 0.0593885, 0.0863796", \
+                    "0.0120317, 0.0147383, 0.0178895, 0.0242175, 0.0325168, 0.043164, 0.0593995, 0.0863607", \
+                    "0.0140894, 0.0160787, 0.0188474, 0.0244053, 0.0323813, 0.0433046, 0.0594549, 0.0862474", \
+                    "0.0223115, 0.0236408, 0.0262515, 0.0302945, 0.0367884, 0.0459629, 0.0602477, 0.0864269", \
+                    "0.0327448, 0.0356899, 0.0397403, 0.0459156, 0.0533822, 0.0611079, 0.0723565, 0.0934664", \
+                    "0.0515155, 0.0557141, 0.0612339, 0.0706568, 0.0813029, 0.0924151, 0.106591, 0.126727", \
+                    "0.0650523, 0.0703014, 0.0768765, 0.0884133, 0.100711, 0.114032, 0.130974, 0.15443", \
+                    "0.0830279, 0.0894089, 0.0976605, 0.111437, 0.126757, 0.142628, 0.16272, 0.190639", \
+                    "0.113255, 0.121468, 0.13239, 0.150513, 0.170186, 0.190467, 0.216028, 0.251034", \
+                    "0.15024, 0.160843, 0.174756, 0.198017, 0.223101, 0.248955, 0.281025, 0.324494");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_driver") {
                     values( \
-                    "0.039749, 0.0400423, 0.0404432, 0.0409662, 0.0414146, 0.0418786, 0.0423712, 0.043008", \
-                    "0.0394328, 0.0396597, 0.0400539, 0.0406734, 0.0411714, 0.0416732, 0.0422317, 0.0428707", \
-                    "0.0389893, 0.0391878, 0.0395173, 0.0401, 0.0406633, 0.0412296, 0.0418564, 0.0425444", \
-                    "0.0388942, 0.0390177, 0.0391916, 0.0396272, 0.0401833, 0.0407224, 0.0413701, 0.0421317", \
-                    "0.0386943, 0.0388141, 0.0390027, 0.0393292, 0.03972, 0.0402444, 0.0408789, 0.0416325", \
-                    "0.0385916, 0.0386431, 0.0388188, 0.0391221, 0.0394789, 0.0398604, 0.0403045, 0.0409309", \
-                    "0.0387284, 0.0387997, 0.0388727, 0.0390727, 0.0393328, 0.0396343, 0.0400277, 0.0405533", \
-                    "0.0390906, 0.0390691, 0.0390679, 0.0391787, 0.0393718, 0.0395829, 0.0398781, 0.0403198", \
-                    "0.0398577, 0.0397755, 0.0397291, 0.0397132, 0.0397442, 0.0398322, 0.0400045, 0.0403021", \
-                    "0.0412105, 0.0410682, 0.0409103, 0.0407463, 0.0406371, 0.0405942, 0.0405965, 0.0406989");
+                    "0.0529899, 0.0532429, 0.0536356, 0.0545303, 0.0550013, 0.0556456, 0.0564448, 0.0571929", \
+                    "0.0525505, 0.0528236, 0.0531662, 0.0539919, 0.0548016, 0.0554525, 0.0562259, 0.057016", \
+                    "0.0518138, 0.0520365, 0.0523743, 0.0531491, 0.0540191, 0.054742, 0.0555585, 0.0564139", \
+                    "0.051509, 0.0517601, 0.0520652, 0.0525538, 0.0532384, 0.0540132, 0.0548171, 0.055754", \
+                    "0.0512183, 0.0514541, 0.0517682, 0.0522427, 0.0527086, 0.0532169, 0.0539387, 0.0548284", \
+                    "0.0510912, 0.0512017, 0.0513243, 0.0516279, 0.0520572, 0.0524986, 0.0530292, 0.0537084", \
+                    "0.0512944, 0.0513109, 0.0513899, 0.0516008, 0.0519296, 0.0523099, 0.0527549, 0.0533525", \
+                    "0.0517059, 0.0516876, 0.0517017, 0.0518537, 0.0520196, 0.0522661, 0.0526085, 0.0531133", \
+                    "0.0527988, 0.052717, 0.0526742, 0.0526876, 0.0527263, 0.0528261, 0.0529909, 0.0532725", \
+                    "0.0546864, 0.0545778, 0.0544314, 0.054242, 0.0541161, 0.0540444, 0.054022, 0.0540908");
                 }
                 fall_power ("energy_driver") {
                     values( \
-                    "0.018179, 0.0184914, 0.0189586, 0.0195741, 0.0199559, 0.020413, 0.020767, 0.0211356", \
-                    "0.0175648, 0.0178957, 0.0183764, 0.0191507, 0.0196329, 0.0201353, 0.0205561, 0.0209797", \
-                    "0.0170902, 0.0173542, 0.0176943, 0.0183912, 0.0190863, 0.0195762, 0.0201284, 0.0206342", \
-                    "0.0166295, 0.0167523, 0.0171029, 0.0177165, 0.0182667, 0.0188955, 0.0194691, 0.0200877", \
-                    "0.015968, 0.0161508, 0.0163981, 0.0169745, 0.0173792, 0.0179583, 0.0185363, 0.0192309", \
-                    "0.0157839, 0.0159319, 0.0161157, 0.0163227, 0.0166074, 0.0169845, 0.0174981, 0.018119", \
-                    "0.0158519, 0.0159548, 0.0160674, 0.016192, 0.0165216, 0.0167946, 0.017207, 0.0176878", \
-                    "0.0161186, 0.0161543, 0.0162402, 0.0162899, 0.0164911, 0.0166762, 0.0169849, 0.0174158", \
-                    "0.0169274, 0.0168864, 0.0168154, 0.016834, 0.0168385, 0.0169439, 0.0170765, 0.0173478", \
-                    "0.0182546, 0.0181293, 0.0180274, 0.0178524, 0.0177212, 0.0176924, 0.0176866, 0.0177621");
+                    "0.0186636, 0.0190692, 0.019521, 0.0201455, 0.0207807, 0.0212292, 0.0217451, 0.0222051", \
+                    "0.0176567, 0.018047, 0.0186062, 0.0193412, 0.0200909, 0.0206969, 0.0212816, 0.021846", \
+                    "0.0168173, 0.0170561, 0.0174697, 0.0182734, 0.0189775, 0.019741, 0.0204139, 0.0211421", \
+                    "0.0162014, 0.0163517, 0.0165716, 0.0170633, 0.0178421, 0.0184913, 0.0192876, 0.0201269", \
+                    "0.0151268, 0.0154173, 0.0156663, 0.0160332, 0.0166784, 0.0172165, 0.0179273, 0.0187998", \
+                    "0.0148884, 0.0149492, 0.0150992, 0.0153098, 0.0156345, 0.016124, 0.016597, 0.0173165", \
+                    "0.0149989, 0.015043, 0.0151353, 0.0154235, 0.0155937, 0.0159477, 0.0163022, 0.0168397", \
+                    "0.0154508, 0.0154461, 0.0154814, 0.0156337, 0.0157028, 0.015953, 0.0161975, 0.0166405", \
+                    "0.0166518, 0.0166123, 0.0165286, 0.0164903, 0.0164857, 0.0165172, 0.0166174, 0.0168381", \
+                    "0.0186412, 0.0185087, 0.0183719, 0.0181747, 0.0179959, 0.0178682, 0.0177939, 0.0177669");
                 }
             }
         }
         pin ("CKP") {
             direction : "output";
             function : "CLK";
-            max_capacitance : 0.0652;
+            max_capacitance : 0.0547;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -200,84 +200,84 @@ library ("swathbank__ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 cell_rise ("delay_driver") {
                     values( \
-                    "0.103172, 0.106542, 0.111092, 0.119219, 0.128734, 0.13945, 0.154211, 0.177195", \
-                    "0.10746, 0.110841, 0.115456, 0.123572, 0.13307, 0.143786, 0.158554, 0.181502", \
-                    "0.116066, 0.119501, 0.124046, 0.132172, 0.141676, 0.152386, 0.167137, 0.190123", \
-                    "0.133205, 0.136517, 0.141094, 0.149162, 0.158645, 0.16934, 0.184112, 0.207096", \
-                    "0.167285, 0.170669, 0.175164, 0.183226, 0.192671, 0.203338, 0.218061, 0.241072", \
-                    "0.226567, 0.230331, 0.23528, 0.243958, 0.25394, 0.26502, 0.280098, 0.303315", \
-                    "0.263849, 0.267971, 0.273449, 0.282831, 0.293443, 0.305075, 0.320724, 0.344488", \
-                    "0.308317, 0.31305, 0.319162, 0.329549, 0.341114, 0.353524, 0.369934, 0.394433", \
-                    "0.373427, 0.378988, 0.386311, 0.398539, 0.411883, 0.425759, 0.443679, 0.469602", \
-                    "0.439925, 0.446618, 0.455368, 0.469769, 0.485407, 0.501398, 0.521464, 0.549529");
+                    "0.11646, 0.119612, 0.124033, 0.131693, 0.140654, 0.150652, 0.164218, 0.184887", \
+                    "0.120532, 0.123774, 0.128086, 0.13581, 0.144784, 0.154775, 0.168334, 0.189006", \
+                    "0.128805, 0.131972, 0.136309, 0.144011, 0.152986, 0.162977, 0.176533, 0.19721", \
+                    "0.145255, 0.14841, 0.152827, 0.160475, 0.169408, 0.179384, 0.192944, 0.213619", \
+                    "0.179015, 0.182149, 0.186459, 0.194104, 0.203015, 0.212958, 0.226477, 0.247144", \
+                    "0.241263, 0.244689, 0.249437, 0.257537, 0.266856, 0.277078, 0.290864, 0.311726", \
+                    "0.281426, 0.285194, 0.290423, 0.29922, 0.309199, 0.320066, 0.334475, 0.355991", \
+                    "0.329648, 0.334018, 0.339808, 0.349637, 0.360588, 0.372296, 0.38756, 0.409969", \
+                    "0.401342, 0.406472, 0.413417, 0.424992, 0.437665, 0.450976, 0.467849, 0.491946", \
+                    "0.476529, 0.482682, 0.49084, 0.504615, 0.519435, 0.534861, 0.554, 0.580434");
                 }
                 rise_transition ("delay_driver") {
                     values( \
-                    "0.0280259, 0.0298675, 0.0337109, 0.0404708, 0.0488704, 0.0600584, 0.0766002, 0.10461", \
-                    "0.0271676, 0.030422, 0.0332571, 0.0403423, 0.0491787, 0.0601709, 0.0765535, 0.104693", \
-                    "0.0276485, 0.0303385, 0.0335037, 0.0405558, 0.0488433, 0.0602074, 0.0764534, 0.104632", \
-                    "0.027953, 0.0293693, 0.0337324, 0.0402558, 0.0492022, 0.059879, 0.0767142, 0.104703", \
-                    "0.0281603, 0.0303235, 0.0338154, 0.0407752, 0.0489515, 0.0603669, 0.0766546, 0.104674", \
-                    "0.0329215, 0.0348615, 0.0384868, 0.044361, 0.0525502, 0.0633984, 0.0789378, 0.106258", \
-                    "0.0370503, 0.0395148, 0.0426898, 0.0489277, 0.0568738, 0.066911, 0.0824513, 0.109071", \
-                    "0.043239, 0.0454977, 0.048259, 0.0547959, 0.0624589, 0.0724311, 0.0872832, 0.11296", \
-                    "0.053292, 0.055856, 0.0591681, 0.0654438, 0.0730684, 0.0822408, 0.0962256, 0.120542", \
-                    "0.0653241, 0.0683374, 0.0721297, 0.0786529, 0.0865938, 0.0955792, 0.108889, 0.131561");
+                    "0.0290668, 0.0311334, 0.0344279, 0.0401772, 0.0480612, 0.0574338, 0.0715348, 0.0952569", \
+                    "0.0294845, 0.0313805, 0.0344566, 0.0406449, 0.0479301, 0.0575864, 0.0716539, 0.0952069", \
+                    "0.0295708, 0.0309669, 0.0345351, 0.0406054, 0.0478154, 0.0576458, 0.0716845, 0.0951177", \
+                    "0.0289029, 0.0312793, 0.0343758, 0.0400834, 0.0481556, 0.0574294, 0.0715281, 0.0952872", \
+                    "0.0296118, 0.0309792, 0.034616, 0.0407238, 0.0479392, 0.0577966, 0.0718194, 0.0952184", \
+                    "0.0333219, 0.0354599, 0.0377973, 0.0438875, 0.0509352, 0.0602146, 0.0737439, 0.0965499", \
+                    "0.0376127, 0.0403225, 0.0425936, 0.0485459, 0.0555474, 0.0642613, 0.0773568, 0.0997935", \
+                    "0.0440381, 0.0463935, 0.0488943, 0.0546652, 0.061573, 0.0701877, 0.0828477, 0.104452", \
+                    "0.0542994, 0.0564353, 0.0595912, 0.0656033, 0.072269, 0.0806072, 0.0924077, 0.113179", \
+                    "0.0664343, 0.0688289, 0.0726474, 0.079074, 0.0862062, 0.0942443, 0.105806, 0.12511");
                 }
                 cell_fall ("delay_driver") {
                     values( \
-                    "0.192861, 0.197147, 0.203164, 0.213547, 0.225403, 0.238456, 0.255868, 0.281691", \
-                    "0.197751, 0.202208, 0.208054, 0.218432, 0.230361, 0.243442, 0.260853, 0.286643", \
-                    "0.207575, 0.211903, 0.21794, 0.228286, 0.24015, 0.253204, 0.270626, 0.296447", \
-                    "0.226914, 0.231387, 0.237263, 0.24762, 0.259531, 0.272621, 0.290006, 0.315815", \
-                    "0.266366, 0.270741, 0.276672, 0.287035, 0.298932, 0.311936, 0.329319, 0.355086", \
-                    "0.346233, 0.350655, 0.356536, 0.366848, 0.378681, 0.391708, 0.40899, 0.434721", \
-                    "0.411174, 0.415459, 0.421424, 0.431712, 0.443502, 0.45647, 0.473779, 0.499512", \
-                    "0.499965, 0.504696, 0.511044, 0.521908, 0.534182, 0.547496, 0.565046, 0.590992", \
-                    "0.643444, 0.648898, 0.656213, 0.668699, 0.682605, 0.697305, 0.716382, 0.743931", \
-                    "0.810465, 0.816926, 0.825524, 0.839961, 0.855912, 0.872557, 0.893691, 0.923433");
+                    "0.129357, 0.132674, 0.137139, 0.145312, 0.154942, 0.165851, 0.180852, 0.203852", \
+                    "0.13456, 0.137771, 0.142334, 0.150419, 0.160062, 0.171006, 0.185985, 0.208989", \
+                    "0.144537, 0.147861, 0.15232, 0.160483, 0.170147, 0.181059, 0.196034, 0.219038", \
+                    "0.164381, 0.167603, 0.172202, 0.180274, 0.189891, 0.200812, 0.215773, 0.238773", \
+                    "0.204125, 0.207428, 0.211888, 0.219989, 0.229577, 0.240407, 0.255309, 0.278272", \
+                    "0.283014, 0.28618, 0.29073, 0.298753, 0.308315, 0.31914, 0.334051, 0.357022", \
+                    "0.340508, 0.343895, 0.348736, 0.357212, 0.367184, 0.378361, 0.393525, 0.416699", \
+                    "0.413325, 0.417126, 0.422488, 0.431709, 0.442282, 0.453996, 0.46982, 0.493722", \
+                    "0.529343, 0.533907, 0.540061, 0.550673, 0.562632, 0.575466, 0.592466, 0.617531", \
+                    "0.66259, 0.667954, 0.675257, 0.687586, 0.701356, 0.715966, 0.734645, 0.761405");
                 }
                 fall_transition ("delay_driver") {
                     values( \
-                    "0.037889, 0.0409541, 0.0446251, 0.0519964, 0.060428, 0.0708168, 0.0861477, 0.11102", \
-                    "0.0383095, 0.0405307, 0.0447482, 0.0516696, 0.0606595, 0.0711343, 0.0861082, 0.110788", \
-                    "0.0379512, 0.040919, 0.0445822, 0.0519877, 0.0603412, 0.0709263, 0.0862037, 0.110981", \
-                    "0.0382891, 0.0406808, 0.0447689, 0.0515978, 0.0607207, 0.071149, 0.0860365, 0.110854", \
-                    "0.0381589, 0.0406828, 0.0446244, 0.0518991, 0.0604544, 0.0710775, 0.0862522, 0.110961", \
-                    "0.0382527, 0.0408529, 0.0448298, 0.0517764, 0.0608945, 0.0713099, 0.0862618, 0.111133", \
-                    "0.0382629, 0.0416254, 0.0454027, 0.0525395, 0.0611672, 0.0714088, 0.0866874, 0.111486", \
-                    "0.0436058, 0.046481, 0.0497229, 0.0564043, 0.0650713, 0.0749627, 0.0892245, 0.11322", \
-                    "0.0538154, 0.0568669, 0.0605832, 0.0674358, 0.0757278, 0.085305, 0.0990837, 0.122097", \
-                    "0.0663057, 0.0696987, 0.0739627, 0.081252, 0.0896744, 0.0993118, 0.112669, 0.134654");
+                    "0.0273885, 0.0303883, 0.0332023, 0.0399016, 0.0478632, 0.058245, 0.0731013, 0.0984739", \
+                    "0.0278615, 0.0296338, 0.0335855, 0.0397609, 0.0481314, 0.0579743, 0.073071, 0.0983195", \
+                    "0.0273741, 0.030406, 0.0331683, 0.039779, 0.0481862, 0.0581285, 0.0732095, 0.0983791", \
+                    "0.0279063, 0.0295694, 0.0335952, 0.0397958, 0.0481329, 0.0580063, 0.0730878, 0.0983588", \
+                    "0.0274308, 0.0303931, 0.0332873, 0.0397396, 0.0483181, 0.0581574, 0.0732936, 0.0984149", \
+                    "0.0288627, 0.030662, 0.03443, 0.0408213, 0.0486794, 0.058936, 0.0736687, 0.0989063", \
+                    "0.0325903, 0.0343616, 0.0378795, 0.0436345, 0.0516606, 0.0614702, 0.0758901, 0.10038", \
+                    "0.037045, 0.0398467, 0.0425848, 0.0490546, 0.0565683, 0.0662049, 0.0803236, 0.104186", \
+                    "0.0459322, 0.0488121, 0.0518718, 0.0583193, 0.0656197, 0.0747174, 0.0882994, 0.111046", \
+                    "0.0570164, 0.0594719, 0.0635747, 0.0703179, 0.0778075, 0.0865679, 0.0995731, 0.121175");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_driver") {
                     values( \
-                    "0.018179, 0.0184914, 0.0189586, 0.0195741, 0.0199559, 0.020413, 0.020767, 0.0211356", \
-                    "0.0175648, 0.0178957, 0.0183764, 0.0191507, 0.0196329, 0.0201353, 0.0205561, 0.0209797", \
-                    "0.0170902, 0.0173542, 0.0176943, 0.0183912, 0.0190863, 0.0195762, 0.0201284, 0.0206342", \
-                    "0.0166295, 0.0167523, 0.0171029, 0.0177165, 0.0182667, 0.0188955, 0.0194691, 0.0200877", \
-                    "0.015968, 0.0161508, 0.0163981, 0.0169745, 0.0173792, 0.0179583, 0.0185363, 0.0192309", \
-                    "0.0157839, 0.0159319, 0.0161157, 0.0163227, 0.0166074, 0.0169845, 0.0174981, 0.018119", \
-                    "0.0158519, 0.0159548, 0.0160674, 0.016192, 0.0165216, 0.0167946, 0.017207, 0.0176878", \
-                    "0.0161186, 0.0161543, 0.0162402, 0.0162899, 0.0164911, 0.0166762, 0.0169849, 0.0174158", \
-                    "0.0169274, 0.0168864, 0.0168154, 0.016834, 0.0168385, 0.0169439, 0.0170765, 0.0173478", \
-                    "0.0182546, 0.0181293, 0.0180274, 0.0178524, 0.0177212, 0.0176924, 0.0176866, 0.0177621");
+                    "0.0186636, 0.0190692, 0.019521, 0.0201455, 0.0207807, 0.0212292, 0.0217451, 0.0222051", \
+                    "0.0176567, 0.018047, 0.0186062, 0.0193412, 0.0200909, 0.0206969, 0.0212816, 0.021846", \
+                    "0.0168173, 0.0170561, 0.0174697, 0.0182734, 0.0189775, 0.019741, 0.0204139, 0.0211421", \
+                    "0.0162014, 0.0163517, 0.0165716, 0.0170633, 0.0178421, 0.0184913, 0.0192876, 0.0201269", \
+                    "0.0151268, 0.0154173, 0.0156663, 0.0160332, 0.0166784, 0.0172165, 0.0179273, 0.0187998", \
+                    "0.0148884, 0.0149492, 0.0150992, 0.0153098, 0.0156345, 0.016124, 0.016597, 0.0173165", \
+                    "0.0149989, 0.015043, 0.0151353, 0.0154235, 0.0155937, 0.0159477, 0.0163022, 0.0168397", \
+                    "0.0154508, 0.0154461, 0.0154814, 0.0156337, 0.0157028, 0.015953, 0.0161975, 0.0166405", \
+                    "0.0166518, 0.0166123, 0.0165286, 0.0164903, 0.0164857, 0.0165172, 0.0166174, 0.0168381", \
+                    "0.0186412, 0.0185087, 0.0183719, 0.0181747, 0.0179959, 0.0178682, 0.0177939, 0.0177669");
                 }
                 fall_power ("energy_driver") {
                     values( \
-                    "0.039749, 0.0400423, 0.0404432, 0.0409662, 0.0414146, 0.0418786, 0.0423712, 0.043008", \
-                    "0.0394328, 0.0396597, 0.0400539, 0.0406734, 0.0411714, 0.0416732, 0.0422317, 0.0428707", \
-                    "0.0389893, 0.0391878, 0.0395173, 0.0401, 0.0406633, 0.0412296, 0.0418564, 0.0425444", \
-                    "0.0388942, 0.0390177, 0.0391916, 0.0396272, 0.0401833, 0.0407224, 0.0413701, 0.0421317", \
-                    "0.0386943, 0.0388141, 0.0390027, 0.0393292, 0.03972, 0.0402444, 0.0408789, 0.0416325", \
-                    "0.0385916, 0.0386431, 0.0388188, 0.0391221, 0.0394789, 0.0398604, 0.0403045, 0.0409309", \
-                    "0.0387284, 0.0387997, 0.0388727, 0.0390727, 0.0393328, 0.0396343, 0.0400277, 0.0405533", \
-                    "0.0390906, 0.0390691, 0.0390679, 0.0391787, 0.0393718, 0.0395829, 0.0398781, 0.0403198", \
-                    "0.0398577, 0.0397755, 0.0397291, 0.0397132, 0.0397442, 0.0398322, 0.0400045, 0.0403021", \
-                    "0.0412105, 0.0410682, 0.0409103, 0.0407463, 0.0406371, 0.0405942, 0.0405965, 0.0406989");
+                    "0.0529899, 0.0532429, 0.0536356, 0.0545303, 0.0550013, 0.0556456, 0.0564448, 0.0571929", \
+                    "0.0525505, 0.0528236, 0.0531662, 0.0539919, 0.0548016, 0.0554525, 0.0562259, 0.057016", \
+                    "0.0518138, 0.0520365, 0.0523743, 0.0531491, 0.0540191, 0.054742, 0.0555585, 0.0564139", \
+                    "0.051509, 0.0517601, 0.0520652, 0.0525538, 0.0532384, 0.0540132, 0.0548171, 0.055754", \
+                    "0.0512183, 0.0514541, 0.0517682, 0.0522427, 0.0527086, 0.0532169, 0.0539387, 0.0548284", \
+                    "0.0510912, 0.0512017, 0.0513243, 0.0516279, 0.0520572, 0.0524986, 0.0530292, 0.0537084", \
+                    "0.0512944, 0.0513109, 0.0513899, 0.0516008, 0.0519296, 0.0523099, 0.0527549, 0.0533525", \
+                    "0.0517059, 0.0516876, 0.0517017, 0.0518537, 0.0520196, 0.0522661, 0.0526085, 0.0531133", \
+                    "0.0527988, 0.052717, 0.0526742, 0.0526876, 0.0527263, 0.0528261, 0.0529909, 0.0532725", \
+                    "0.0546864, 0.0545778, 0.0544314, 0.054242, 0.0541161, 0.0540444, 0.054022, 0.0540908");
                 }
             }
         }
@@ -393,15 +393,15 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.593719, 0.770947, 1.00566", \
-                    "0.531592, 0.701822, 0.921876", \
-                    "0.767479, 0.927084, 1.12793");
+                    "0.601662, 0.776514, 1.01007", \
+                    "0.556641, 0.730467, 0.947918", \
+                    "0.793944, 0.958335, 1.15527");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.700946, 0.943506, 1.40705", \
-                    "0.734766, 0.977537, 1.44271", \
-                    "1.15122, 1.39584, 1.83887");
+                    "0.730732, 0.974121, 1.43792", \
+                    "0.743115, 0.984699, 1.44792", \
+                    "1.15563, 1.40104, 1.83887");
                 }
             }
             timing () {

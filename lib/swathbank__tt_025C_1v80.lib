@@ -70,14 +70,14 @@ library ("swathbank__tt_025C_1v80") {
         index_2("0.01, 0.5, 1.5");
     }
     cell ("swb_ckdrv_1") {
-        area : 32.5312;
-        cell_leakage_power : 0.0860816;
+        area : 42.5408;
+        cell_leakage_power : 0.113317;
         leakage_power () {
-            value : 0.0801338;
+            value : 0.115818;
             when : "CLK";
         }
         leakage_power () {
-            value : 0.0920293;
+            value : 0.110816;
             when : "!CLK";
         }
         pg_pin ("VPWR") {
@@ -90,9 +90,9 @@ library ("swathbank__tt_025C_1v80") {
         }
         pin ("CLK") {
             direction : "input";
-            capacitance : 0.0190517;
-            rise_capacitance : 0.0191412;
-            fall_capacitance : 0.0189622;
+            capacitance : 0.0286806;
+            rise_capacitance : 0.0287947;
+            fall_capacitance : 0.0285665;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -100,7 +100,7 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CKN") {
             direction : "output";
             function : "!CLK";
-            max_capacitance : 0.0491;
+            max_capacitance : 0.0545;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -108,91 +108,91 @@ library ("swathbank__tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 cell_rise ("delay_driver") {
                     values( \
-                    "0.0146689, 0.0170812, 0.0200385, 0.0259367, 0.0334194, 0.0427979, 0.0567386, 0.0798113", \
-                    "0.0194889, 0.0215557, 0.0245762, 0.0303737, 0.038106, 0.0475034, 0.0614032, 0.084625", \
-                    "0.0278011, 0.030475, 0.0339354, 0.0396444, 0.0472671, 0.0567124, 0.0707576, 0.0939902", \
-                    "0.039605, 0.0433916, 0.0486272, 0.0568365, 0.0658079, 0.0752627, 0.0892475, 0.112445", \
-                    "0.0566418, 0.0627128, 0.0702863, 0.0826772, 0.095778, 0.109307, 0.126122, 0.149753", \
-                    "0.0820978, 0.0909496, 0.102295, 0.12087, 0.140623, 0.160781, 0.185612, 0.219033", \
-                    "0.0991575, 0.109753, 0.123386, 0.145892, 0.170033, 0.194598, 0.2249, 0.265482", \
-                    "0.121243, 0.13383, 0.150281, 0.177513, 0.206908, 0.23711, 0.274356, 0.324172", \
-                    "0.158289, 0.173895, 0.194357, 0.228631, 0.266024, 0.304816, 0.352978, 0.417605", \
-                    "0.204572, 0.223283, 0.247995, 0.289717, 0.335677, 0.383797, 0.444104, 0.52565");
+                    "0.0143616, 0.0158393, 0.0181468, 0.0220867, 0.0271287, 0.0335054, 0.0431285, 0.0586713", \
+                    "0.0191897, 0.0205772, 0.0225308, 0.0266506, 0.0316031, 0.0381243, 0.0475223, 0.0630037", \
+                    "0.0273894, 0.0291463, 0.0318286, 0.035857, 0.040961, 0.0472848, 0.0567304, 0.0723454", \
+                    "0.0389216, 0.0415905, 0.0451992, 0.0515597, 0.0585558, 0.0658275, 0.0752813, 0.0907837", \
+                    "0.0556201, 0.0598269, 0.0653548, 0.0747514, 0.085049, 0.0958032, 0.109329, 0.127833", \
+                    "0.0805931, 0.0867688, 0.0949882, 0.109091, 0.124498, 0.140658, 0.160811, 0.188158", \
+                    "0.0972851, 0.104648, 0.114562, 0.131565, 0.150389, 0.170075, 0.194634, 0.227969", \
+                    "0.119023, 0.127794, 0.139672, 0.160117, 0.182946, 0.206959, 0.237153, 0.278103", \
+                    "0.155605, 0.166431, 0.181171, 0.206669, 0.23547, 0.266086, 0.304869, 0.357826", \
+                    "0.201332, 0.214337, 0.232015, 0.262956, 0.298081, 0.335776, 0.3839, 0.45021");
                 }
                 rise_transition ("delay_driver") {
                     values( \
-                    "0.0107624, 0.0128664, 0.0173225, 0.0247795, 0.034862, 0.0477406, 0.0675914, 0.100217", \
-                    "0.0116677, 0.0134201, 0.0171888, 0.0248128, 0.0351219, 0.0480054, 0.0674926, 0.100114", \
-                    "0.0151924, 0.0163927, 0.0199119, 0.0264787, 0.0349772, 0.048085, 0.0674014, 0.100212", \
-                    "0.0226045, 0.0254465, 0.0286547, 0.0328647, 0.0407588, 0.0510345, 0.0686378, 0.100229", \
-                    "0.0333633, 0.0369924, 0.0417202, 0.049309, 0.0572488, 0.0659137, 0.0798808, 0.106332", \
-                    "0.0513656, 0.0564872, 0.0633843, 0.0743601, 0.0858923, 0.0981338, 0.113627, 0.135659", \
-                    "0.063249, 0.0696888, 0.0780356, 0.0917941, 0.105906, 0.120457, 0.138681, 0.164026", \
-                    "0.0787899, 0.0867647, 0.0972, 0.114017, 0.131693, 0.149501, 0.171515, 0.201392", \
-                    "0.104614, 0.114771, 0.128, 0.150051, 0.173363, 0.19695, 0.22562, 0.263739", \
-                    "0.137074, 0.149272, 0.165402, 0.192744, 0.222381, 0.25268, 0.28968, 0.33832");
+                    "0.0104914, 0.0114589, 0.0148215, 0.0198577, 0.0265128, 0.0351654, 0.0477139, 0.0697165", \
+                    "0.011168, 0.0127872, 0.0140396, 0.0198531, 0.0266457, 0.0351372, 0.0480246, 0.0696051", \
+                    "0.0151273, 0.0154157, 0.0171449, 0.0216869, 0.0276751, 0.0349882, 0.0481021, 0.0697731", \
+                    "0.0219563, 0.0244552, 0.0260799, 0.0299497, 0.0341929, 0.0407701, 0.0510531, 0.0705849", \
+                    "0.0329137, 0.0357218, 0.0387178, 0.0443282, 0.05073, 0.0572667, 0.0659222, 0.0813729", \
+                    "0.0505639, 0.0541538, 0.0592319, 0.0672753, 0.0763022, 0.0859138, 0.0981454, 0.115279", \
+                    "0.0621664, 0.0667667, 0.0728655, 0.0831303, 0.0943671, 0.105926, 0.120472, 0.140387", \
+                    "0.0773755, 0.0828633, 0.090442, 0.103272, 0.117347, 0.13172, 0.149525, 0.173721", \
+                    "0.102849, 0.109975, 0.119515, 0.135991, 0.154352, 0.1734, 0.196978, 0.228532", \
+                    "0.134981, 0.143323, 0.154917, 0.175193, 0.198148, 0.22244, 0.252734, 0.293319");
                 }
                 cell_fall ("delay_driver") {
                     values( \
-                    "0.0142434, 0.0163462, 0.0190358, 0.0241725, 0.0308805, 0.0391196, 0.0512931, 0.0714866", \
-                    "0.017641, 0.0194828, 0.0222263, 0.0275694, 0.0343693, 0.0426176, 0.054915, 0.075173", \
-                    "0.023061, 0.0254584, 0.0287085, 0.0346981, 0.0415187, 0.0498801, 0.0622431, 0.0825917", \
-                    "0.0288138, 0.0324233, 0.0375825, 0.0458633, 0.0549956, 0.0645946, 0.0771145, 0.0975205", \
-                    "0.0345857, 0.0402226, 0.0474369, 0.0596406, 0.0728927, 0.0866154, 0.103954, 0.127614", \
-                    "0.0379256, 0.045989, 0.0566312, 0.07427, 0.093513, 0.113539, 0.13868, 0.172858", \
-                    "0.0368956, 0.0466307, 0.0594202, 0.0806392, 0.103724, 0.127824, 0.157989, 0.199114", \
-                    "0.0327413, 0.0443801, 0.0596672, 0.0852007, 0.113143, 0.142271, 0.178736, 0.228466", \
-                    "0.0199332, 0.0344944, 0.0536284, 0.0857081, 0.120964, 0.157814, 0.204173, 0.267443", \
-                    "-0.00319011, 0.0145168, 0.0377794, 0.0770131, 0.120239, 0.165705, 0.223037, 0.301584");
+                    "0.0139518, 0.0151898, 0.0173609, 0.0207382, 0.0253763, 0.0309011, 0.0391412, 0.0526485", \
+                    "0.0173517, 0.0185921, 0.0204481, 0.0240443, 0.0287161, 0.0343899, 0.0426395, 0.0562973", \
+                    "0.0225619, 0.0243922, 0.0265282, 0.0309757, 0.0358552, 0.0415393, 0.0499016, 0.0636291", \
+                    "0.0281343, 0.0306933, 0.0341835, 0.0405478, 0.0476374, 0.0550205, 0.0646157, 0.0784983", \
+                    "0.0336701, 0.0374743, 0.0428481, 0.0519566, 0.0621338, 0.0729229, 0.0866437, 0.105704", \
+                    "0.0364681, 0.0420926, 0.0498019, 0.062964, 0.0778737, 0.0935558, 0.113578, 0.141202", \
+                    "0.0352127, 0.0420239, 0.0512048, 0.0670142, 0.0848238, 0.103774, 0.127869, 0.161081", \
+                    "0.0307415, 0.0388144, 0.0498214, 0.0688536, 0.0903403, 0.113201, 0.142323, 0.182482", \
+                    "0.0174137, 0.027537, 0.04132, 0.0651513, 0.0921818, 0.121039, 0.15788, 0.208905", \
+                    "-0.00620845, 0.00606993, 0.0227542, 0.0518572, 0.0849226, 0.120329, 0.165784, 0.228895");
                 }
                 fall_transition ("delay_driver") {
                     values( \
-                    "0.0090233, 0.0104466, 0.014016, 0.0197746, 0.0281411, 0.038529, 0.0541692, 0.0803718", \
-                    "0.00926202, 0.0111322, 0.0137164, 0.0200219, 0.0280568, 0.0384101, 0.0541675, 0.0804629", \
-                    "0.0142714, 0.0149023, 0.0163581, 0.0217916, 0.0291175, 0.0386012, 0.0542186, 0.0804423", \
-                    "0.0187397, 0.0224039, 0.0248642, 0.0301965, 0.0359033, 0.0440737, 0.0570504, 0.0810056", \
-                    "0.0293305, 0.0328015, 0.0375459, 0.0448968, 0.0533314, 0.0620194, 0.0730736, 0.0923787", \
-                    "0.0447434, 0.0498836, 0.0571336, 0.0681558, 0.0798597, 0.0925008, 0.10798, 0.129697", \
-                    "0.0559179, 0.0623099, 0.0704062, 0.084052, 0.0984157, 0.113272, 0.131834, 0.157229", \
-                    "0.0704142, 0.0781776, 0.088242, 0.104652, 0.122144, 0.140056, 0.162434, 0.192817", \
-                    "0.0953954, 0.10516, 0.117829, 0.138639, 0.160953, 0.183961, 0.212465, 0.251028", \
-                    "0.126833, 0.138668, 0.154131, 0.179708, 0.20755, 0.23629, 0.271961, 0.320112");
+                    "0.00867025, 0.0098566, 0.0109886, 0.0161445, 0.0214086, 0.0281604, 0.0385445, 0.0557642", \
+                    "0.00901767, 0.00981209, 0.0123277, 0.0153553, 0.0211179, 0.0280701, 0.0384392, 0.0560168", \
+                    "0.0141669, 0.0145299, 0.0153608, 0.0176749, 0.0227988, 0.0291273, 0.0386205, 0.0560165", \
+                    "0.0184664, 0.0207454, 0.0233754, 0.0272963, 0.0314815, 0.0359096, 0.0440856, 0.0585881", \
+                    "0.0288968, 0.0305235, 0.034405, 0.0399386, 0.0464139, 0.053346, 0.0620373, 0.0742915", \
+                    "0.0438467, 0.0477298, 0.0526676, 0.0609402, 0.0700956, 0.079886, 0.0925171, 0.109569", \
+                    "0.0546674, 0.0591018, 0.0652441, 0.0754491, 0.0867667, 0.0984373, 0.113291, 0.133658", \
+                    "0.0689163, 0.0745425, 0.0818333, 0.0942228, 0.107872, 0.122174, 0.140082, 0.16469", \
+                    "0.0936965, 0.100396, 0.109635, 0.125319, 0.142662, 0.160989, 0.183992, 0.215348", \
+                    "0.124801, 0.133067, 0.144184, 0.16338, 0.184871, 0.207594, 0.236327, 0.27556");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_driver") {
                     values( \
-                    "0.0497641, 0.0499669, 0.0503784, 0.0512284, 0.051861, 0.0524466, 0.0532211, 0.054007", \
-                    "0.0495363, 0.049621, 0.0499108, 0.0507147, 0.0514974, 0.0520632, 0.0528742, 0.0537753", \
-                    "0.0489903, 0.0490129, 0.049194, 0.0498644, 0.0506155, 0.0513079, 0.052113, 0.0530447", \
-                    "0.0487893, 0.0491114, 0.049299, 0.0494712, 0.0499956, 0.0506708, 0.0514494, 0.0524354", \
-                    "0.0487738, 0.0489366, 0.0491149, 0.0493698, 0.0498361, 0.0502183, 0.0508438, 0.0517128", \
-                    "0.0494105, 0.0495354, 0.0495623, 0.0495493, 0.049783, 0.0500345, 0.0504289, 0.0509936", \
-                    "0.0504036, 0.0503124, 0.0501555, 0.0500441, 0.0500513, 0.0501987, 0.0505177, 0.0509783", \
-                    "0.0516631, 0.0515226, 0.0513241, 0.0510323, 0.0509928, 0.0509641, 0.0510631, 0.0512971", \
-                    "0.0547004, 0.0543737, 0.053998, 0.0534343, 0.0530687, 0.0527785, 0.0525922, 0.0525004", \
-                    "0.0594279, 0.058837, 0.0581464, 0.0572735, 0.0565155, 0.0559347, 0.0553713, 0.0548889");
+                    "0.0654806, 0.0660709, 0.0667409, 0.0675319, 0.0688175, 0.0696104, 0.0707383, 0.0718493", \
+                    "0.0649718, 0.0653837, 0.0660331, 0.0669875, 0.0680118, 0.0691612, 0.0701467, 0.0713587", \
+                    "0.0644348, 0.0647973, 0.0653024, 0.0659752, 0.0667274, 0.0678985, 0.0690053, 0.0702599", \
+                    "0.0649382, 0.0651166, 0.0652506, 0.0656926, 0.0663774, 0.06703, 0.0680677, 0.0692447", \
+                    "0.0648101, 0.064729, 0.0647988, 0.0652546, 0.0659752, 0.066434, 0.066974, 0.0679016", \
+                    "0.0653007, 0.0654643, 0.0655823, 0.0656257, 0.0657843, 0.0660397, 0.0665504, 0.0672646", \
+                    "0.0665747, 0.0665564, 0.0664349, 0.0662585, 0.0664207, 0.066562, 0.0668374, 0.0673486", \
+                    "0.0685785, 0.0683258, 0.0680168, 0.0678423, 0.0677454, 0.0676608, 0.0677715, 0.0679938", \
+                    "0.0727394, 0.072335, 0.0718934, 0.0714516, 0.0709782, 0.0706254, 0.0703518, 0.0701421", \
+                    "0.0790802, 0.0785924, 0.0780018, 0.0770199, 0.0761982, 0.0754818, 0.0747852, 0.0740832");
                 }
                 fall_power ("energy_driver") {
                     values( \
-                    "0.021832, 0.0221265, 0.0225238, 0.023311, 0.024184, 0.0247331, 0.0252357, 0.0258103", \
-                    "0.0211383, 0.0215634, 0.021983, 0.0226431, 0.0235137, 0.0243109, 0.0248557, 0.0255333", \
-                    "0.0208198, 0.0209404, 0.0214121, 0.0221789, 0.022764, 0.0235381, 0.0243068, 0.025059", \
-                    "0.0193662, 0.0199206, 0.0204659, 0.0208836, 0.0217524, 0.0225589, 0.0233062, 0.0242386", \
-                    "0.0194626, 0.019483, 0.0195879, 0.0199108, 0.0203153, 0.0210471, 0.0216556, 0.0225394", \
-                    "0.0198433, 0.0197796, 0.0198196, 0.0201405, 0.020286, 0.0205074, 0.0210553, 0.0216556", \
-                    "0.0204992, 0.0205074, 0.020499, 0.0203544, 0.0204266, 0.0207127, 0.0208906, 0.0214036", \
-                    "0.0217882, 0.0216547, 0.0214744, 0.0211711, 0.0211872, 0.0211946, 0.0212479, 0.0215143", \
-                    "0.0245765, 0.0242885, 0.0239031, 0.0233615, 0.0230944, 0.0227473, 0.0226069, 0.0225052", \
-                    "0.0289751, 0.0284495, 0.0278852, 0.0270131, 0.0263031, 0.0257162, 0.0251773, 0.0246742");
+                    "0.0217655, 0.022025, 0.0224899, 0.0236322, 0.0247006, 0.0252489, 0.0260286, 0.026746", \
+                    "0.0207082, 0.0210452, 0.0218166, 0.0222378, 0.0235679, 0.0243983, 0.0251852, 0.0261129", \
+                    "0.0203211, 0.0204594, 0.0207254, 0.0212121, 0.0219596, 0.0230929, 0.0239605, 0.0250279", \
+                    "0.017813, 0.0181572, 0.0188938, 0.01982, 0.0207046, 0.0213568, 0.0223737, 0.0236012", \
+                    "0.018032, 0.0180581, 0.0180188, 0.0183092, 0.0189745, 0.0196659, 0.0202785, 0.0213324", \
+                    "0.0186933, 0.0187937, 0.0187985, 0.018786, 0.0188938, 0.0193687, 0.0197016, 0.0203874", \
+                    "0.0196793, 0.0196014, 0.0194535, 0.0195238, 0.0196173, 0.0195537, 0.0198807, 0.0202632", \
+                    "0.0215676, 0.0213406, 0.0211908, 0.0210235, 0.0206825, 0.0206388, 0.0206799, 0.0208203", \
+                    "0.0257636, 0.02541, 0.0250451, 0.0243568, 0.0238476, 0.0234879, 0.0230379, 0.0227706", \
+                    "0.0322627, 0.0317075, 0.0310705, 0.0300001, 0.0290895, 0.0282479, 0.0274271, 0.0265631");
                 }
             }
         }
         pin ("CKP") {
             direction : "output";
             function : "CLK";
-            max_capacitance : 0.0652;
+            max_capacitance : 0.0547;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -200,84 +200,84 @@ library ("swathbank__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 cell_rise ("delay_driver") {
                     values( \
-                    "0.0675799, 0.0697773, 0.0729377, 0.0784918, 0.0850323, 0.0924002, 0.102726, 0.119024", \
-                    "0.0712864, 0.0736991, 0.0767123, 0.0822516, 0.0887438, 0.096197, 0.106524, 0.122739", \
-                    "0.0789971, 0.0812872, 0.0842882, 0.08988, 0.0963242, 0.103767, 0.114088, 0.130323", \
-                    "0.094393, 0.0965532, 0.0995939, 0.105175, 0.111585, 0.118982, 0.129283, 0.145546", \
-                    "0.121787, 0.124231, 0.127426, 0.133216, 0.139809, 0.147293, 0.15768, 0.174005", \
-                    "0.157555, 0.160561, 0.164455, 0.171244, 0.17881, 0.186973, 0.197987, 0.214796", \
-                    "0.177068, 0.180569, 0.184934, 0.192476, 0.20076, 0.209536, 0.221092, 0.238333", \
-                    "0.197584, 0.201546, 0.206525, 0.215035, 0.224307, 0.234005, 0.24641, 0.264441", \
-                    "0.221513, 0.225959, 0.232022, 0.242051, 0.252924, 0.264184, 0.278291, 0.297965", \
-                    "0.236646, 0.241811, 0.248738, 0.260414, 0.273174, 0.28634, 0.302631, 0.324816");
+                    "0.0759385, 0.0780075, 0.0809099, 0.0862209, 0.0922579, 0.0991356, 0.108534, 0.122962", \
+                    "0.0793029, 0.0815723, 0.0845504, 0.0896896, 0.0958482, 0.102689, 0.112052, 0.126566", \
+                    "0.0865915, 0.088894, 0.0918194, 0.0969683, 0.103104, 0.109949, 0.119308, 0.133803", \
+                    "0.10164, 0.103862, 0.106708, 0.111935, 0.117975, 0.124829, 0.134183, 0.148633", \
+                    "0.130191, 0.13255, 0.135562, 0.140864, 0.147002, 0.153913, 0.163349, 0.177812", \
+                    "0.169587, 0.172297, 0.176021, 0.182378, 0.189534, 0.197159, 0.207298, 0.222465", \
+                    "0.191643, 0.194718, 0.198976, 0.205999, 0.21385, 0.222181, 0.232942, 0.248675", \
+                    "0.215518, 0.219096, 0.223879, 0.231961, 0.240733, 0.249925, 0.261673, 0.278302", \
+                    "0.245622, 0.249809, 0.255365, 0.264822, 0.275174, 0.285936, 0.299418, 0.317949", \
+                    "0.269596, 0.274412, 0.280771, 0.291717, 0.303787, 0.316299, 0.331836, 0.352943");
                 }
                 rise_transition ("delay_driver") {
                     values( \
-                    "0.0201386, 0.0214086, 0.0231671, 0.0275386, 0.0338969, 0.0416066, 0.0537765, 0.0743972", \
-                    "0.0186722, 0.0211127, 0.0236542, 0.0283173, 0.0341828, 0.0420209, 0.0538323, 0.074365", \
-                    "0.0184934, 0.0214074, 0.0235195, 0.0281862, 0.0342246, 0.0419459, 0.0538868, 0.0743944", \
-                    "0.0196075, 0.0215862, 0.0229855, 0.0277124, 0.0341661, 0.0416657, 0.053924, 0.0744181", \
-                    "0.0208815, 0.0223451, 0.0248671, 0.0294453, 0.0351829, 0.0431147, 0.0544877, 0.0748841", \
-                    "0.0280102, 0.0296682, 0.0310295, 0.0354584, 0.0407049, 0.0482932, 0.058655, 0.0779685", \
-                    "0.0315988, 0.0337317, 0.0359433, 0.039935, 0.0455833, 0.052306, 0.0623621, 0.0805978", \
-                    "0.0371819, 0.0386018, 0.0417017, 0.0461306, 0.0515931, 0.0576195, 0.0675257, 0.0850416", \
-                    "0.0448523, 0.0472764, 0.0505686, 0.0555725, 0.0613113, 0.0681838, 0.0774737, 0.0933563", \
-                    "0.0542861, 0.0571765, 0.0605259, 0.0667014, 0.0732857, 0.0804811, 0.0898828, 0.105134");
+                    "0.0206609, 0.0223755, 0.0236261, 0.0278438, 0.0334117, 0.039985, 0.0497953, 0.0671224", \
+                    "0.0204894, 0.0210696, 0.0241807, 0.0280985, 0.0330286, 0.0397503, 0.0499798, 0.0670525", \
+                    "0.0201973, 0.0212735, 0.0241949, 0.0282237, 0.0330971, 0.0398749, 0.0499278, 0.0671157", \
+                    "0.0193497, 0.0219594, 0.0241157, 0.0283174, 0.0332149, 0.0400777, 0.0496901, 0.0672193", \
+                    "0.0213093, 0.0232294, 0.0247726, 0.029528, 0.0344701, 0.0406891, 0.050445, 0.0676291", \
+                    "0.0288307, 0.0295948, 0.0318342, 0.0354036, 0.0398416, 0.0462876, 0.0554093, 0.0711574", \
+                    "0.0326069, 0.0336824, 0.0361274, 0.0403903, 0.0448238, 0.0507534, 0.0593539, 0.0746451", \
+                    "0.0375533, 0.039597, 0.0414656, 0.0459805, 0.0509217, 0.0566992, 0.064921, 0.0795689", \
+                    "0.0455632, 0.0474456, 0.0506569, 0.0553674, 0.0606848, 0.0669819, 0.0751725, 0.0885501", \
+                    "0.0546311, 0.0572178, 0.0606602, 0.0660998, 0.0722989, 0.0790506, 0.0877094, 0.101126");
                 }
                 cell_fall ("delay_driver") {
                     values( \
-                    "0.132491, 0.135633, 0.139826, 0.147146, 0.155477, 0.16449, 0.176404, 0.193931", \
-                    "0.136991, 0.140175, 0.14443, 0.151802, 0.160031, 0.169039, 0.180984, 0.19848", \
-                    "0.146022, 0.149269, 0.153401, 0.160762, 0.169091, 0.178111, 0.189993, 0.207502", \
-                    "0.164186, 0.167279, 0.171683, 0.178869, 0.187155, 0.196174, 0.208054, 0.225571", \
-                    "0.201222, 0.204335, 0.208694, 0.215904, 0.224153, 0.233156, 0.245021, 0.262493", \
-                    "0.275456, 0.278674, 0.282936, 0.290251, 0.298503, 0.307491, 0.319372, 0.336835", \
-                    "0.329338, 0.332855, 0.337523, 0.345465, 0.354342, 0.363812, 0.376162, 0.393937", \
-                    "0.397422, 0.401453, 0.406572, 0.415475, 0.4253, 0.435638, 0.448862, 0.46767", \
-                    "0.506245, 0.510841, 0.516836, 0.527166, 0.538566, 0.550509, 0.565441, 0.586166", \
-                    "0.632863, 0.637986, 0.644956, 0.656744, 0.669824, 0.68357, 0.700677, 0.724088");
+                    "0.0890437, 0.0913863, 0.0946655, 0.100251, 0.106797, 0.114221, 0.124649, 0.140156", \
+                    "0.0939297, 0.0961138, 0.0992666, 0.104949, 0.111594, 0.118949, 0.129063, 0.144515", \
+                    "0.103116, 0.105403, 0.108739, 0.114208, 0.120848, 0.128265, 0.138362, 0.153788", \
+                    "0.12181, 0.123997, 0.127037, 0.132731, 0.139268, 0.146648, 0.156751, 0.172161", \
+                    "0.159005, 0.161158, 0.164193, 0.169835, 0.176316, 0.183663, 0.193727, 0.209113", \
+                    "0.224532, 0.22728, 0.230703, 0.236784, 0.243758, 0.251529, 0.261965, 0.27768", \
+                    "0.268115, 0.27107, 0.274824, 0.281612, 0.289182, 0.297331, 0.308221, 0.32443", \
+                    "0.322681, 0.325818, 0.330256, 0.337696, 0.346089, 0.355059, 0.366678, 0.383635", \
+                    "0.40849, 0.412391, 0.417435, 0.426254, 0.436051, 0.446378, 0.45953, 0.47798", \
+                    "0.507211, 0.511571, 0.517525, 0.527735, 0.539084, 0.551026, 0.566117, 0.586813");
                 }
                 fall_transition ("delay_driver") {
                     values( \
-                    "0.0277958, 0.0297289, 0.031946, 0.0369347, 0.0426115, 0.0492634, 0.0590532, 0.0747154", \
-                    "0.0271434, 0.0296625, 0.03218, 0.0367181, 0.0425604, 0.049017, 0.0588612, 0.0747781", \
-                    "0.027246, 0.0298815, 0.031801, 0.0366331, 0.0423353, 0.0493662, 0.0586627, 0.0747646", \
-                    "0.0277589, 0.0289199, 0.0323901, 0.0370886, 0.0427191, 0.0491895, 0.059077, 0.0746756", \
-                    "0.0276612, 0.0289241, 0.0323934, 0.0370738, 0.0427471, 0.0491881, 0.0591309, 0.0747695", \
-                    "0.0286735, 0.0305925, 0.0332906, 0.037812, 0.043434, 0.049792, 0.0597432, 0.0753579", \
-                    "0.033078, 0.0347947, 0.0378417, 0.0423319, 0.0471597, 0.0536572, 0.0628742, 0.0777557", \
-                    "0.0385891, 0.0404391, 0.0434888, 0.0484976, 0.0539128, 0.0599076, 0.0687051, 0.0833877", \
-                    "0.0470528, 0.0496889, 0.0530015, 0.0586688, 0.0647047, 0.0710569, 0.0798247, 0.0938197", \
-                    "0.0574867, 0.060047, 0.0640775, 0.070544, 0.0773485, 0.0846462, 0.0939466, 0.10758");
+                    "0.0205203, 0.0213571, 0.0235423, 0.0280128, 0.0329327, 0.0395438, 0.0487402, 0.0650531", \
+                    "0.0198059, 0.0219333, 0.0234736, 0.027683, 0.0331001, 0.0394415, 0.0489041, 0.0650366", \
+                    "0.0205599, 0.0216308, 0.0234558, 0.0273477, 0.032916, 0.0390179, 0.0490836, 0.0649763", \
+                    "0.0190536, 0.0214951, 0.0238287, 0.0280486, 0.0329832, 0.0395926, 0.0486922, 0.0651102", \
+                    "0.0191289, 0.0218024, 0.0239101, 0.0282036, 0.0331939, 0.0397687, 0.0488211, 0.0652288", \
+                    "0.0243717, 0.0256498, 0.0283302, 0.0320083, 0.0369292, 0.0424691, 0.0521263, 0.0673133", \
+                    "0.0276669, 0.0299824, 0.0315386, 0.0357223, 0.0406857, 0.0464332, 0.0553593, 0.0702585", \
+                    "0.0327435, 0.0342335, 0.0370392, 0.0413725, 0.0461074, 0.0519453, 0.0603568, 0.0746551", \
+                    "0.0403146, 0.0421428, 0.0451193, 0.050095, 0.0553585, 0.0612356, 0.0693189, 0.0830431", \
+                    "0.0489406, 0.0511715, 0.0546314, 0.0600946, 0.0665268, 0.0729017, 0.0814367, 0.0943804");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_driver") {
                     values( \
-                    "0.021832, 0.0221265, 0.0225238, 0.023311, 0.024184, 0.0247331, 0.0252357, 0.0258103", \
-                    "0.0211383, 0.0215634, 0.021983, 0.0226431, 0.0235137, 0.0243109, 0.0248557, 0.0255333", \
-                    "0.0208198, 0.0209404, 0.0214121, 0.0221789, 0.022764, 0.0235381, 0.0243068, 0.025059", \
-                    "0.0193662, 0.0199206, 0.0204659, 0.0208836, 0.0217524, 0.0225589, 0.0233062, 0.0242386", \
-                    "0.0194626, 0.019483, 0.0195879, 0.0199108, 0.0203153, 0.0210471, 0.0216556, 0.0225394", \
-                    "0.0198433, 0.0197796, 0.0198196, 0.0201405, 0.020286, 0.0205074, 0.0210553, 0.0216556", \
-                    "0.0204992, 0.0205074, 0.020499, 0.0203544, 0.0204266, 0.0207127, 0.0208906, 0.0214036", \
-                    "0.0217882, 0.0216547, 0.0214744, 0.0211711, 0.0211872, 0.0211946, 0.0212479, 0.0215143", \
-                    "0.0245765, 0.0242885, 0.0239031, 0.0233615, 0.0230944, 0.0227473, 0.0226069, 0.0225052", \
-                    "0.0289751, 0.0284495, 0.0278852, 0.0270131, 0.0263031, 0.0257162, 0.0251773, 0.0246742");
+                    "0.0217655, 0.022025, 0.0224899, 0.0236322, 0.0247006, 0.0252489, 0.0260286, 0.026746", \
+                    "0.0207082, 0.0210452, 0.0218166, 0.0222378, 0.0235679, 0.0243983, 0.0251852, 0.0261129", \
+                    "0.0203211, 0.0204594, 0.0207254, 0.0212121, 0.0219596, 0.0230929, 0.0239605, 0.0250279", \
+                    "0.017813, 0.0181572, 0.0188938, 0.01982, 0.0207046, 0.0213568, 0.0223737, 0.0236012", \
+                    "0.018032, 0.0180581, 0.0180188, 0.0183092, 0.0189745, 0.0196659, 0.0202785, 0.0213324", \
+                    "0.0186933, 0.0187937, 0.0187985, 0.018786, 0.0188938, 0.0193687, 0.0197016, 0.0203874", \
+                    "0.0196793, 0.0196014, 0.0194535, 0.0195238, 0.0196173, 0.0195537, 0.0198807, 0.0202632", \
+                    "0.0215676, 0.0213406, 0.0211908, 0.0210235, 0.0206825, 0.0206388, 0.0206799, 0.0208203", \
+                    "0.0257636, 0.02541, 0.0250451, 0.0243568, 0.0238476, 0.0234879, 0.0230379, 0.0227706", \
+                    "0.0322627, 0.0317075, 0.0310705, 0.0300001, 0.0290895, 0.0282479, 0.0274271, 0.0265631");
                 }
                 fall_power ("energy_driver") {
                     values( \
-                    "0.0497641, 0.0499669, 0.0503784, 0.0512284, 0.051861, 0.0524466, 0.0532211, 0.054007", \
-                    "0.0495363, 0.049621, 0.0499108, 0.0507147, 0.0514974, 0.0520632, 0.0528742, 0.0537753", \
-                    "0.0489903, 0.0490129, 0.049194, 0.0498644, 0.0506155, 0.0513079, 0.052113, 0.0530447", \
-                    "0.0487893, 0.0491114, 0.049299, 0.0494712, 0.0499956, 0.0506708, 0.0514494, 0.0524354", \
-                    "0.0487738, 0.0489366, 0.0491149, 0.0493698, 0.0498361, 0.0502183, 0.0508438, 0.0517128", \
-                    "0.0494105, 0.0495354, 0.0495623, 0.0495493, 0.049783, 0.0500345, 0.0504289, 0.0509936", \
-                    "0.0504036, 0.0503124, 0.0501555, 0.0500441, 0.0500513, 0.0501987, 0.0505177, 0.0509783", \
-                    "0.0516631, 0.0515226, 0.0513241, 0.0510323, 0.0509928, 0.0509641, 0.0510631, 0.0512971", \
-                    "0.0547004, 0.0543737, 0.053998, 0.0534343, 0.0530687, 0.0527785, 0.0525922, 0.0525004", \
-                    "0.0594279, 0.058837, 0.0581464, 0.0572735, 0.0565155, 0.0559347, 0.0553713, 0.0548889");
+                    "0.0654806, 0.0660709, 0.0667409, 0.0675319, 0.0688175, 0.0696104, 0.0707383, 0.0718493", \
+                    "0.0649718, 0.0653837, 0.0660331, 0.0669875, 0.0680118, 0.0691612, 0.0701467, 0.0713587", \
+                    "0.0644348, 0.0647973, 0.0653024, 0.0659752, 0.0667274, 0.0678985, 0.0690053, 0.0702599", \
+                    "0.0649382, 0.0651166, 0.0652506, 0.0656926, 0.0663774, 0.06703, 0.0680677, 0.0692447", \
+                    "0.0648101, 0.064729, 0.0647988, 0.0652546, 0.0659752, 0.066434, 0.066974, 0.0679016", \
+                    "0.0653007, 0.0654643, 0.0655823, 0.0656257, 0.0657843, 0.0660397, 0.0665504, 0.0672646", \
+                    "0.0665747, 0.0665564, 0.0664349, 0.0662585, 0.0664207, 0.066562, 0.0668374, 0.0673486", \
+                    "0.0685785, 0.0683258, 0.0680168, 0.0678423, 0.0677454, 0.0676608, 0.0677715, 0.0679938", \
+                    "0.0727394, 0.072335, 0.0718934, 0.0714516, 0.0709782, 0.0706254, 0.0703518, 0.0701421", \
+                    "0.0790802, 0.0785924, 0.0780018, 0.0770199, 0.0761982, 0.0754818, 0.0747852, 0.0740832");
                 }
             }
         }
@@ -393,14 +393,14 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.341538, 0.459229, 0.55135", \
-                    "0.342334, 0.44759, 0.520834", \
-                    "0.49401, 0.593751, 0.663086");
+                    "0.347495, 0.464795, 0.555761", \
+                    "0.361816, 0.465494, 0.536459", \
+                    "0.507242, 0.604167, 0.676758");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.403094, 0.626221, 0.970376", \
-                    "0.49541, 0.712564, 1.05208", \
+                    "0.426922, 0.648486, 0.99243", \
+                    "0.498193, 0.716145, 1.05729", \
                     "0.793944, 1.01042, 1.33984");
                 }
             }

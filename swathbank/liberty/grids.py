@@ -7,8 +7,8 @@ SLEW_HIGH = 80
 # input transitions, ns
 SLEWS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.45, 0.64, 1.0, 1.5)
 
-# output loads, pF; the driver's reach past its largest allowed loads (49.1 fF on CKN,
-# 65.2 fF on CKP, doc/results.rst)
+# output loads, pF; the driver's reach past its largest allowed loads (54.5 fF on CKN,
+# 54.7 fF on CKP, doc/results.rst)
 DRIVER_LOADS = (0.001, 0.003, 0.006, 0.012, 0.02, 0.03, 0.045, 0.07)
 CORE_LOADS = (0.0005, 0.001, 0.002, 0.003, 0.005, 0.008, 0.012, 0.02)
 
@@ -28,10 +28,11 @@ SEARCH_MARGIN_NS = 1.0
 SEARCH_STEPS = 10
 
 # CKP after CKN at 50 % on CLK's rising and falling edge, ps, from `make lag-range` at
-# commit ea963a8: none (CKN the exact complement), the smallest and the largest load
+# commit 2d761c1: none (CKN the exact complement), the smallest and the largest of the
+# two loads on each edge
 LAGS_PS = {
-    "tt": {"none": (0.0, 0.0), "smallest": (65.8, 133.7), "largest": (76.9, 137.3)},
-    "ss": {"none": (0.0, 0.0), "smallest": (99.6, 199.4), "largest": (113.5, 204.0)},
+    "tt": {"none": (0.0, 0.0), "smallest": (88.3, 94.1), "largest": (100.0, 95.3)},
+    "ss": {"none": (0.0, 0.0), "smallest": (130.7, 140.1), "largest": (147.5, 144.5)},
 }
 
 # where each Verilog specify value is read: transition index and load index

@@ -6,8 +6,8 @@ from pathlib import Path
 from swathbank.liberty import decks, grids
 from swathbank.spice import StudyError
 
-# largest loads the driver serves, pF, from `make lag-range` at commit ea963a8
-DRIVER_MAX_CAPACITANCE = {"CKN": 0.0491, "CKP": 0.0652}
+# largest loads the driver serves, pF, from `make lag-range` at commit 2d761c1
+DRIVER_MAX_CAPACITANCE = {"CKN": 0.0545, "CKP": 0.0547}
 
 # where single-valued figures are read: the slew index, and the first load
 REFERENCE_SLEW = 3
