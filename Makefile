@@ -83,7 +83,7 @@ dice-bench-extracted: extract
 	$(PYTHON) benches/dice_bank.py --extracted --out build/dice_bank_extracted
 
 # driver sizes on six extracted cores, with the cores' writers and transmission gates as
-# drawn and one and two width steps wider; about 30 minutes on seven cores
+# drawn and one and two width steps wider; about 16 minutes on seven cores
 SIZING_JOBS ?= 7
 ckdrv-sizing: extract
 	$(PYTHON) benches/ckdrv_sizing.py --writer-width 0.42 --writer-width 0.55 --writer-width 0.65 \

@@ -233,9 +233,12 @@ finding waits for the reference bench in step 5.
        ``dice_wiring_writers``, ``dice_wiring_ckn`` and ``dice_wiring_ckp``
        (exists). The redrawn core (exists) meets the writers' row and misses
        the other three with 4.09 fF on mc and 5.1 fF on each clock pin, and
-       those rows are on ``signoff/pending`` with their figures. The driver's
-       rows ``ckdrv_wrong`` and ``ckdrv_energy`` on the resized driver come
-       with the driver's resize.
+       those rows are on ``signoff/pending`` with their figures. The driver
+       is resized on six extracted redrawn cores (``make ckdrv-sizing`` at
+       commit ``2d761c1``), and the rows ``ckdrv_wrong`` (23 of 36 wrong at
+       ss) and ``ckdrv_energy`` (1038.6 fJ) on it are on ``signoff/pending``.
+       The study keeps every sample at ss only with the cores' writers and
+       transmission gates 0.65 um wide, at 1093.1 fJ.
    * - R19
      - With six-pitch strips and master d right after master b, the writers,
        b and d, and the keeper stacks of one latch come within 1.5 to 2.5 um
@@ -268,8 +271,10 @@ finding waits for the reference bench in step 5.
        both phases is about 306 ps before hold.
      - low
      - The R16 terms are measured again on the resized driver.
-     - ``ckdrv_sum`` at ss on six extracted cores (exists), run again on the
-       resized driver.
+     - ``ckdrv_sum`` at ss on six extracted cores (exists). On the redrawn
+       cores and the resized driver at commit ``0d82a62`` the tree inverter
+       takes 155.2 ps at ss, since the larger driver loads CLK more, and the
+       sum is 103.1 ps against 300 ps.
    * - R22
      - Step 2 characterised a core and then redrew it in the same step.
      - low

@@ -9,7 +9,8 @@ small pre-driver on CLK that makes CLKB, and the third makes CKP from CLKB. CKN
 therefore carries only the cores, and CLK sees the inputs of the first two. The
 first inverter's poly bar runs on under the li1 between the rows to the gates of
 the pre-driver, so CLK needs one contact. Every finger is L = 0.15 um, 0.65 um
-wide in the nfets and 1.0 um wide in the hvt pfets.
+wide in the nfets and 1.0 um wide in the hvt pfets. The fingers below are those
+of the resize on the redrawn core (commit ``2d761c1``).
 
 .. list-table::
    :header-rows: 1
@@ -20,24 +21,25 @@ wide in the nfets and 1.0 um wide in the hvt pfets.
      - pfet fingers
      - pfet W (um)
    * - CLK to CKN
-     - 4
-     - 2.6
-     - 8
-     - 8.0
-   * - CLK to CLKB
-     - 2
-     - 1.3
-     - 2
-     - 2.0
-   * - CLKB to CKP
      - 6
      - 3.9
      - 12
      - 12.0
+   * - CLK to CLKB
+     - 2
+     - 1.3
+     - 4
+     - 4.0
+   * - CLKB to CKP
+     - 6
+     - 3.9
+     - 14
+     - 14.0
 
-The cell is 11.96 um wide on the ``unithd`` site (26 sites), 32.53 um2 in all.
-At commit ``ea963a8``, ``signoff run signoff/swathbank.toml`` passes drc,
-abutment, lvs, pex, lef, original, logic, rebuilt and lock for it.
+The cell is 15.64 um wide on the ``unithd`` site (34 sites), 42.54 um2 in all.
+At commit ``0d82a62``, ``signoff run signoff/swathbank.toml`` passes drc,
+abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, routed and
+lock.
 
 The sizes come from the sizing study below, which loads the driver with six
 extracted cores. Every figure in this section is taken on those netlists, as
@@ -46,6 +48,152 @@ inverter (W_N = 1 um, hvt W_P = 2 um) at 1 GHz and changes the data 0.3 ns
 after each source edge that makes CLK rise. Delays are 50 % to 50 % and edges
 10 % to 90 %. The driver and the tree inverter have supplies of their own, so
 the driver's energy is the clock energy of the six cores together with its own.
+
+Resize on the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ckdrv-sizing`` at commit ``2d761c1`` runs the sizing study (described
+below) on six extracted redrawn cores. Their clock pins carry about 49 fF on
+each phase with the gates, as the first cores did on average, so the grid stays
+around the drawn sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - (n, p) fingers
+   * - CLK to CKN
+     - (4, 8), (4, 10), (6, 12)
+   * - CLK to CLKB
+     - (2, 2), (2, 4)
+   * - CLKB to CKP
+     - (6, 12), (6, 14)
+
+Every size is also run with the cores' writers and transmission gates one and
+two width steps wider, 0.55 um and 0.65 um, which the study does by widening
+those 16 devices of the extracted core with their junctions and keeping its
+wiring. The 36 combinations a corner ran as six parts on seven processes in
+16 minutes. The pick at each width, with the limits of the study (every
+sample right, both phases within 15 % at both corners, an R16 sum of at most
+300 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Writers and transmission gates (um)
+     - Fingers (n, p) of CKN, CLKB, CKP
+     - Wrong at ss
+     - Bank energy at tt (fJ)
+     - Cost of the step (fJ)
+   * - 0.42, as drawn
+     - 6, 12 / 2, 4 / 6, 14
+     - 23 of 36
+     - 1024.9
+     -
+   * - 0.55
+     - 6, 12 / 2, 2 / 6, 12
+     - 13 of 36
+     - 1059.7
+     - 34.7
+   * - 0.65
+     - 6, 12 / 2, 4 / 6, 14
+     - 0 of 36
+     - 1093.1
+     - 33.5
+
+Only one combination passes every limit: 6, 12 / 2, 4 / 6, 14 with the writers
+and transmission gates 0.65 um wide. It is also the pick at the drawn width,
+where every size reads 23 of 36 samples wrong at ss, so it is the size drawn at
+commit ``2d761c1``. Without the balance limit the study would take
+4, 8 / 2, 4 / 6, 12 at 0.65 um for 1045.0 fJ, 48.2 fJ less. The drawn first
+driver, 4, 8 / 2, 2 / 6, 12, misses the balance at ss with CKN 16.1 % apart. No
+size comes under the specification's 560 fJ, nor under 980 fJ at the drawn
+width, and the cores' writers stay at 0.42 um, since the strips do not hold
+wider devices yet.
+
+The first and the resized driver side by side, with the signoff bench
+``benches/ckdrv.sp`` on six extracted cores. The first column is the first core
+and driver at commit ``ea963a8``, the second the redrawn core on the first
+driver at ``5f02203`` and the third the redrawn core on the resized driver at
+``0d82a62``, each from ``signoff run signoff/swathbank.toml`` (the second
+column's energies and balances from ``make dice-bench-extracted`` at the same
+commit, whose bank energy agrees with the bench's to 0.1 fJ). Setup and hold
+are the published Liberty figures at ss at the first constraint entry, from
+the Liberty of the same commits (the first core's from ``71ed4cc``), beside
+the kit's ``dfxtp_1`` from ``make compare``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - first core, first driver
+     - redrawn core, first driver
+     - redrawn core, resized driver
+     - kit ``dfxtp_1``
+   * - driver area (um2)
+     - 32.53
+     - 32.53
+     - 42.54
+     -
+   * - core area (um2)
+     - 48.80
+     - 42.54
+     - 42.54
+     - 20.02
+   * - driver energy per cycle at tt (fJ)
+     - 495.1
+     - 499.6
+     - 525.2
+     -
+   * - bank energy per cycle at tt, with the tree inverter (fJ)
+     - 1048.1
+     - 989.6
+     - 1038.6
+     -
+   * - tree inverter energy at tt (fJ)
+     - 68.6
+     - 68.5
+     - 99.8
+     -
+   * - balance of CKN, CKP at tt (%)
+     - 3.0, 7.1
+     - 2.7, 9.8
+     - 2.0, 11.9
+     -
+   * - balance of CKN, CKP at ss (%)
+     - 3.1, 6.6
+     - 16.6, 7.5
+     - 7.3, 4.1
+     -
+   * - R16 sum at ss (ps)
+     - 46.9
+     - 60.9
+     - 103.1
+     -
+   * - wrong samples at tt, ss
+     - 0, 24 of 36
+     - 0, 23 of 36
+     - 0, 23 of 36
+     -
+   * - setup at ss, D rising, D falling (ps)
+     - 637.4, 792.3
+     - 593.7, 700.9
+     - 601.7, 730.7
+     - 122.8, 260.2
+   * - hold at ss, D rising, D falling (ps)
+     - -170.8, -430.9
+     - -158.9, -345.5
+     - -158.9, -345.5
+     - -67.6, -96.9
+
+The resized driver brings CKN back within 15 % at ss and keeps the R16 sum at a
+third of its budget, at 49 fJ more per bank cycle, 31 fJ of it in the tree
+inverter, whose load is the larger CLK pin. The core's published setup at ss
+stays near twice a clock phase, and its row ``dice_setup_ss`` (at most 400 ps,
+from the figure that ``benches/setup_at_lag.py`` reads from the published
+Liberty) is on ``signoff/pending`` with ``ckdrv_wrong`` and ``ckdrv_energy``.
+
+The first driver's figures below were taken on the first core.
 
 Old and new driver
 ~~~~~~~~~~~~~~~~~~
@@ -101,7 +249,8 @@ the energy is the cores' own wiring, which no driver size changes (below).
 Sizing study
 ~~~~~~~~~~~~
 
-``make ckdrv-sizing`` at commit ``ea963a8`` runs ``benches/ckdrv_sizing.py``. It
+``make ckdrv-sizing`` at commit ``ea963a8`` ran ``benches/ckdrv_sizing.py`` on the
+first core, before the study took parts and writer widths. It
 loads the driver's schematic with six extracted cores, gives every finger its
 drain and source junctions and every driver net the wiring of the drawn layout,
 and runs one ngspice process per corner. For each size it reads six cycles of
@@ -340,6 +489,37 @@ its extracted wiring, 4.20 fF on CKN and 6.91 fF on CKP:
 
 The Liberty work gives these as ``max_capacitance`` on CKN and CKP.
 
+On the redrawn core with the resized driver, ``make lag-range`` at commit
+``2d761c1`` gives
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - CLK rising, tt (ps)
+     - CLK rising, ss (ps)
+     - CLK falling, tt (ps)
+     - CLK falling, ss (ps)
+   * - one core
+     - 100.0
+     - 147.5
+     - 95.3
+     - 144.5
+   * - six cores and 6 fF of spine
+     - 88.3
+     - 130.7
+     - 94.1
+     - 140.1
+
+The pre-driver's four pfet fingers raise CLKB faster, so the two edges' lags
+are now alike, 88 to 148 ps. The heavier load gives the smaller lag on the
+rising edge, since the larger CKP stage now drives it. The characteriser's
+lags (``swathbank/liberty/grids.py``) are the smallest and largest of each
+column. A core's clock pin is its gates, 2.99 fF, and 5.10 fF of wiring on CKN
+or 5.13 fF on CKP, so six cores and the spine give 54.5 fF on CKN and 54.7 fF
+on CKP as ``max_capacitance``. The spine estimate above is kept; the bank's two
+lines will be 0.46 um apart, a little more than it assumed.
+
 Checks of the bench and the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -392,13 +572,10 @@ will cross the core.
 
 At commit ``5f02203``, ``make all`` and ``signoff run signoff/swathbank.toml``
 pass drc, abutment, lvs, pex, lef, original, rebuilt, liberty, arcs, logic and
-routed, with ``swb_dice_1.area_um2`` = 42.541. The routed block still feeds its
-rails from the ring around the core area, which the redrawn core no longer needs.
-
-The driver sections above, the comparison with the kit's flip-flop and the lag
-study below were measured on the first core, and they name their commits. The
-driver is resized on the redrawn core next, and those figures are measured again
-with it.
+routed, with ``swb_dice_1.area_um2`` = 42.541. The driver's resize on the
+redrawn core, its lag range and the comparison with the kit's flip-flop are in
+the driver section above and the Liberty section below; the other driver
+subsections were measured on the first core, and name their commits.
 
 Node separation
 ~~~~~~~~~~~~~~~
@@ -668,7 +845,8 @@ Both libraries' first table entry is a 10 ps input transition and a 0.5 fF
 load, and their constraint tables start at 10 ps on both pins, so the figures
 below are read there without interpolation. The core's clock is CKP. The kit's
 ``sky130_fd_sc_hd__dfxtp_1`` comes from its own ``tt_025C_1v80`` and
-``ss_100C_1v60`` libraries.
+``ss_100C_1v60`` libraries. The figures are from ``make compare`` at commit
+``0d82a62``, on the redrawn core and the resized driver.
 
 .. list-table::
    :header-rows: 1
@@ -679,68 +857,72 @@ below are read there without interpolation. The core's clock is CKP. The kit's
      - ``swb_dice_1`` ss
      - ``dfxtp_1`` ss
    * - clock to Q, Q rising (ps)
-     - 229.4
+     - 194.2
      - 269.2
-     - 416.2
+     - 352.2
      - 565.7
    * - clock to Q, Q falling (ps)
-     - 307.9
+     - 246.8
      - 265.2
-     - 600.3
+     - 474.2
      - 523.4
    * - setup, D rising (ps)
-     - 369.3
+     - 347.5
      - 50.8
-     - 637.4
+     - 601.7
      - 122.8
    * - setup, D falling (ps)
-     - 458.7
+     - 426.9
      - 103.3
-     - 792.3
+     - 730.7
      - 260.2
    * - hold, D rising (ps)
-     - -95.3
+     - -91.3
      - -28.5
-     - -170.8
+     - -158.9
      - -67.6
    * - hold, D falling (ps)
-     - -236.3
+     - -190.6
      - -46.8
-     - -430.9
+     - -345.5
      - -96.9
    * - D capacitance (fF)
-     - 4.4
+     - 5.3
      - 1.7
-     - 4.2
+     - 5.2
      - 1.6
    * - clock pins of one flip-flop (fF)
-     - 18.4
+     - 19.2
      - 1.8
-     - 18.3
+     - 19.1
      - 1.7
    * - CLK of six bits (fF)
-     - 19.1
+     - 28.7
      - 10.8
-     - 18.7
+     - 28.1
      - 9.9
    * - Q max_capacitance (fF)
      - 20.0
      - 162.1
-     - 16.5
+     - 16.9
      - 102.5
 
 For the clock pins, the core's row is CKN plus CKP, and the kit's is CLK. For
 six bits, ours is the CLK pin of ``swb_ckdrv_1`` and the kit's is six CLK pins.
+On the first core at commit ``71ed4cc`` the core's clock to Q was 229.4 and
+307.9 ps at tt, its setup at ss 637.4 and 792.3 ps, and the slice's CLK pin
+19.1 fF at tt.
 
-The core's clock to Q is close to the kit flop's. Its setup is four to seven
-times longer, because the master's write drivers and transmission gates are
-minimum devices that drive wired storage nodes. At ss the setup of 637 to
-792 ps is longer than the 500 ps clock phase at 1 GHz, which is the same
-weakness as the failed writes at ss above (``plan:goal:swb_dice_1_write_at_ss``).
-The hold times are negative, and most so for a falling D. Q is the output of
-a C-element with two stacked minimum pfets, so it reaches only 16.5 fF at ss
-against the kit's 102.5 fF. The slice's CLK pin loads the tree with 19.1 fF,
-about 1.8 times six kit flops, since it drives the whole driver.
+The redrawn core's clock to Q is shorter than the kit flop's. Its setup is
+still five to seven times longer, because the master's write drivers and
+transmission gates are minimum devices that drive wired storage nodes. At ss
+the setup of 602 to 731 ps is longer than the 500 ps clock phase at 1 GHz,
+which is the same weakness as the failed writes at ss above, and the row
+``dice_setup_ss`` (at most 400 ps) is on ``signoff/pending``. The hold times
+are negative, and most so for a falling D. Q is the output of a C-element with
+two stacked minimum pfets, so it reaches only 16.9 fF at ss against the kit's
+102.5 fF. The slice's CLK pin loads the tree with 28.1 to 28.7 fF, about 2.7
+times six kit flops, since it drives the whole resized driver.
 
 The leakage figures are not compared with the kit's. Ours are about 100 pW in
 every state at both corners, and about half of that is ngspice's default gmin
@@ -804,23 +986,27 @@ clock tree synthesis, so they reach the cores from the driver alone. The kit's
    * - Figure
      - Value
    * - die area (um2)
-     - 2202.4
+     - 1647.1
    * - core area (um2)
-     - 963.4
+     - 1350.0
    * - cells
-     - 1 driver, 6 cores, 13 taps, 6 output buffers
+     - 1 driver, 6 cores, 15 taps, 6 output buffers
    * - utilisation of the core area
-     - 40.1 %
+     - 26.8 %
    * - clock period in the constraints (ns)
      - 1.5
    * - worst setup and hold slack at tt (ns)
-     - 0.156 and 0.145
+     - 0.27 and 0.10
    * - ORFS wall time with two threads (s)
-     - 270
+     - 137
 
-These figures come from ``make routed`` at commit ``b68d286``. At that commit
-``signoff run signoff/swathbank.toml --only routed`` passes. It finds both cells
-as now drawn, Magic and KLayout DRC clean, and 330 devices matching in LVS.
+These figures come from ``make routed`` at commit ``0d82a62``, with the redrawn
+core, the resized driver and the platform's own power grid. At that commit
+``signoff run signoff/swathbank.toml`` passes routed, which finds both cells as
+now drawn, Magic and KLayout DRC clean and LVS matching. At commit ``b68d286``,
+with the first core and a supply ring around the core area, the die was
+2202.4 um2 at 40.1 % utilisation, with 0.156 ns of setup slack and 0.145 ns of
+hold slack.
 
 Two changes to the core were needed before the router could finish. OpenROAD's
 detailed router found no access point on CKP, whose met2 next to its met1 pad
@@ -831,12 +1017,13 @@ only, and CKP on its met1 pad and its met2.
 The first core also routed met2 over its rails. The platform's power grid drops
 via stacks from the met1 rails to met4 straps and does not look at a cell's
 obstructions, so straps over the cores shorted storage nodes to the supplies,
-which LVS showed. ``flow/routed/pdn.tcl`` therefore ties the rails to a met4 and
-met5 ring outside the core area and draws no straps over the rows. The redrawn
-core keeps all metal but its rails off the rails, and the block moves to the
-platform's own grid with the driver's resize. At commit ``5f02203``, with the
-redrawn core and the ring, ``make routed`` and ``signoff run
-signoff/swathbank.toml --only routed`` pass.
+which LVS showed. A ``flow/routed/pdn.tcl`` of our own therefore tied the rails to
+a met4 and met5 ring outside the core area. The redrawn core keeps all metal but
+its rails off the rails, so since commit ``5950e75`` the block takes the
+platform's own grid, met4 and met5 straps over the rows with via stacks down to
+the rails. Its met5 straps are 27.2 um apart, and the core area at 30 %
+utilisation, under 30 um on a side, could not hold them, so the block is now
+placed at 20 %.
 
 The block is timed at 1.5 ns, not at the bank's 1 GHz. While the flow was
 brought up, a run at 1 ns with a development copy of the core's abstract missed

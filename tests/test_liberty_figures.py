@@ -58,10 +58,10 @@ def wiring_ff(path, nets):
 
 
 def test_the_clock_input_is_its_gate_area_times_cox():
-    """CLK drives 13.9 um of 0.15 um gates, 17.4 fF; a factor of 2 either way fails."""
+    """CLK drives 21.2 um of 0.15 um gates, 26.5 fF; a factor of 2 either way fails."""
     hand_ff = gate_area(DRIVER_SCHEMATIC, "CLK") * COX_FF_PER_UM2
     liberty_ff = float(driver().one("pin", "CLK").value("capacitance")) * 1e3
-    assert hand_ff == pytest.approx(17.36, abs=0.05)
+    assert hand_ff == pytest.approx(26.47, abs=0.05)
     assert 0.8 < liberty_ff / hand_ff < 1.4
 
 

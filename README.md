@@ -59,7 +59,8 @@ Studies that are not part of sign-off run with `make compare` (the core beside
 the kit's `dfxtp_1`, from the Liberty), `make dice-bench` (six cores on
 the driver at tt and ss), `make dice-bench-extracted` (the same with the
 extracted cores and driver), `make dice-clock-load` (the core's clock pin load),
-`make ckdrv-sizing` (the driver's sizes on six extracted cores, about an hour)
+`make ckdrv-sizing` (the driver's sizes on six extracted cores, with the cores'
+writers as drawn and two width steps wider, about 16 minutes on seven cores)
 and `make lag-range` (CKP after CKN at the driver's smallest and largest load).
 Those on extracted netlists first run `signoff extract`, which writes the
 netlists with parasitics to `build/extracted/`. `make picture` draws the core's
