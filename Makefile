@@ -105,6 +105,12 @@ compare: venv
 midpoints: extract venv
 	$(PYTHON) -m swathbank.liberty.midpoints
 
+# critical charges of the kit's dfxtp_1 and of the core's master writer pair at tt, about
+# three minutes
+.PHONY: seu-study
+seu-study: extract
+	$(PYTHON) benches/seu_study.py
+
 # one core's gate load on CKN and CKP at tt, beside a hand estimate
 dice-clock-load: venv
 	$(PYTHON) benches/dice_clock_load.py

@@ -96,25 +96,25 @@ def strike_source(name, source, sink, amplitude):
             f"{{t_strike}} {FALL_PS:g}p)")
 
 
-def strike_netlist(text):
-    """The extracted core with two strike sources on each struck node, at zero until the
+def strike_netlist(text, cell="swb_dice_1", nodes=STORAGE + WRITERS):
+    """The netlist with two strike sources on each struck node of `cell`, at zero until the
     deck sets one of them."""
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)
-                  if re.match(r"\s*\.subckt\s+swb_dice_1\b", line, re.I)), None)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line + " ", re.I)), None)
     if start is None:
-        raise StudyError("the netlist has no subcircuit swb_dice_1")
+        raise StudyError(f"the netlist has no subcircuit {cell}")
     end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
     if end is None:
-        raise StudyError("subcircuit swb_dice_1 has no .ends")
+        raise StudyError(f"subcircuit {cell} has no .ends")
     body = lines[start:end]
     nets = {field for line in body[1:] if line.strip() and not line.lstrip().startswith("*")
             for field in line.split()[1:]}
-    for node in STORAGE + WRITERS:
+    for node in nodes:
         if node not in nets:
-            raise StudyError(f"swb_dice_1 has no net {node}; the layout must label every storage node and writer")
+            raise StudyError(f"{cell} has no net {node}; the layout must label every storage node and writer")
     sources = []
-    for node in STORAGE + WRITERS:
+    for node in nodes:
         sources.append(strike_source(f"istrike_{node}_down", node, "VGND", f"down_{node}"))
         sources.append(strike_source(f"istrike_{node}_up", "VPWR", node, f"up_{node}"))
     return "\n".join(lines[:end] + ["* strike sources", *sources] + lines[end:]) + "\n"
