@@ -32,8 +32,10 @@ finding waits for the reference bench in step 5.
      - Every written node has its own write driver and its own transmission
        gate. The master's b and d are driven by two inverters on D, and the
        slave's b and d by an inverter on master c and one on master a.
-     - ``seu`` strikes on the eight write-driver outputs just before the latch
-       closes, judged by ``dice_seu_upsets`` (step 3, not built yet).
+     - ``benches/seu.py`` strikes each of the four write-driver outputs just
+       before its latch closes, at 100 fC and 1 pC with either bit, judged by
+       ``dice_seu_upsets`` (exists; no upset at tt or ss at commit
+       ``5010038``).
    * - R2
      - ``swb_bank6_tmr`` hangs eighteen cores on a driver sized for six. At ss
        CKP swings only 0.2 to 0.4 V, no slave opens and every TMR bit is
@@ -67,10 +69,11 @@ finding waits for the reference bench in step 5.
      - Q comes from a C-element on the written slave nodes b and d, which hold
        the same value. The state is judged at the first read at least 1 ns
        after the strike, and the Q glitch is a figure of its own.
-     - ``seu`` strikes on the eight storage nodes, judged by
-       ``dice_seu_upsets`` and ``dice_seu_glitch``, and signoff's fault entry
-       for the cut-coupling patch under ``tests/faults/`` (step 3, not built
-       yet).
+     - ``benches/seu.py`` strikes the eight storage nodes, judged by
+       ``dice_seu_upsets`` and ``dice_seu_glitch``, with Q read 1.5 ns after
+       each strike (exists; no upset and no glitch at tt or ss at commit
+       ``5010038``). The two cut-coupling patches under ``tests/faults/`` are
+       caught by ``dice_seu_upsets`` (exists).
    * - R5
      - Each ngspice process spends 6 to 8 s loading the models. With one
        process per bisection step the setup and hold searches alone take
@@ -183,10 +186,13 @@ finding waits for the reference bench in step 5.
      - After each strike the clock is held with the struck latch opaque until
        the read, and the cut-coupling fault is planted once in the master ring
        and once in the slave ring.
-     - ``seu`` and the two cut-coupling faults (step 3, not built yet). The
-       layout labels all eight storage nodes and the four write-driver
-       outputs in its top cell, so a faulted copy can be struck by name
-       (exists).
+     - ``benches/seu.py`` holds CKP high after a master strike and low after
+       a slave strike until the read, and stops with an error where the
+       clock moved (exists). The two cut-coupling faults are caught: the
+       master cut at ss with 10 upsets, the slave cut at tt and ss with 12
+       (exists). The layout labels all eight storage nodes and the four
+       write-driver outputs in its top cell, so a faulted copy can be struck
+       by name (exists).
    * - R15
      - Without drain and source areas the energy study reads about 60 fJ low
        and hides wrong samples at ss.
@@ -217,8 +223,11 @@ finding waits for the reference bench in step 5.
      - The report also measures the writer pairs and the keeper stack pairs,
        and each latch's b half and d half are drawn as strips of their own.
      - ``swathbank/separation.py`` on the drawn core, with its results in
-       ``doc/results.rst`` (exists). The two-node strike on the writer pair
-       comes with the SEU bench (step 3, not built yet).
+       ``doc/results.rst`` (exists). Single strikes on each writer are in
+       ``benches/seu.py`` (exists). ``make seu-study`` strikes wmb and wmd
+       together just before the master closes, and 21.0 fC flips the core
+       with a stored 0, against 6.6 fC for the kit's ``dfxtp_1`` at its
+       weakest node (exists).
    * - R18
      - The 1.0 fF budget on CKN and CKP cannot be met. Each phase has eight
        gates spread over four strips, and the kit's ``dfxtp_1`` already

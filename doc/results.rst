@@ -697,6 +697,112 @@ Of the redrawn bank's 989.6 fJ the driver spends 499.6 fJ, sized as it is for
 the first core's clock load. The driver is resized on the redrawn core next, and
 these figures are not judged here.
 
+Single-event strikes
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/seu.py`` is the ``seu`` bench that signoff runs on its extracted
+``swb_dice_1`` at tt and ss. It copies the netlist with two current sources on
+each of the eight storage nodes and the four write-driver outputs, one from the
+node to VGND and one from VPWR into it, and runs every case in one ngspice
+process. A case writes the bit with ordinary clock edges, then strikes one node
+away from the value it holds with a double-exponential current (5 ps rise,
+50 ps fall) and reads Q 1.5 ns later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Values
+   * - struck node
+     - ma, mb, mc, md, sa, sb, sc, sd, wmb, wmd, wsb, wsd
+   * - stored bit
+     - 0 and 1
+   * - time of the strike
+     - 30 ps before the struck latch closes, or 0.55 ns after it closed
+   * - charge
+     - 100 fC and 1 pC
+   * - clock after the strike
+     - CKP held high for a master node, held low for a slave node
+
+That makes 96 cases at each corner. The bench stops with an error where CKP
+moves before the read, where a strike leaves its node short of VDD/2 (a
+current that does not reach its node), or where Q is within 10 % of VDD/2 at
+the read. It prints ``upsets``, ``cases`` and ``q_glitch_ps``, the longest time
+Q spends past VDD/2 on the wrong side after a storage-node strike.
+``tests/test_seu_bench.py`` integrates the pulse into an ammeter at the
+bench's time step, 100 fC within 1 %, and strikes ma holding 1 on the extracted
+core to see it pulled below VDD/2 with CKP held.
+
+``signoff run signoff/swathbank.toml`` at commit ``5010038`` gives
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+   * - ``dice_seu_upsets``
+     - 0 cases
+     - 0
+     - 0
+   * - ``dice_seu_cases``
+     - at least 64
+     - 96
+     - 96
+   * - ``dice_seu_glitch``
+     - 0 ps
+     - 0
+     - 0
+
+Two deliberate test bugs under ``tests/faults/`` each tie one ring device's
+gate to VGND in a copy of the schematic and of the layout generator, so that the
+copy still passes LVS, and signoff's faults check rebuilds the core's layout and
+runs the row ``dice_seu_upsets`` on it. Cutting XSCN, which pulls slave c down,
+gives 12 upsets at tt and at ss, on strikes of sa, sd and wsd with a stored 0.
+Cutting XMAN, which pulls master a down, gives none at tt and 10 at ss, on
+strikes of sb, sc, sd, wsb and wsd with a stored 0 just before the slave closes.
+At tt the struck ma stays high with no device to pull it back, but only the
+slave writer on ma sees it, and the C-element holds Q.
+
+``make seu-study`` runs ``benches/seu_study.py`` at tt. It takes ``dfxtp_1``
+from the kit's netlist into its run folder, strikes each of its four latch
+nodes away from the value it holds with the clock held as above, and halves the
+charge twelve times below 1 pC to find the least that flips Q. The same search
+strikes both master writer outputs of the extracted core, wmb and wmd, with
+equal charges 30 ps before the master closes (review R17). At commit
+``071a188`` it gives
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Bit 0 (fC)
+     - Bit 1 (fC)
+   * - ``dfxtp_1`` master, a_466_413#
+     - 6.6
+     - 11.7
+   * - ``dfxtp_1`` master, a_634_159#
+     - 29.8
+     - 18.8
+   * - ``dfxtp_1`` slave, a_891_413#
+     - 12.2
+     - 6.6
+   * - ``dfxtp_1`` slave, a_1059_315#
+     - 21.2
+     - 29.3
+   * - ``swb_dice_1``, wmb and wmd together
+     - 21.0
+     - 37.1
+
+The kit's flop flips at 6.6 fC at its weakest nodes, where the DICE core keeps
+its bit under 1 pC on any one node. A charge collected on both master writers
+just before the master closes writes b and d wrong together, and 21 fC does so.
+That is why the writers count as a pair in the separation report and stand
+2.94 um apart in the redrawn core. ``tests/test_seu_study.py`` checks the
+bisection at one point with a second simulation: one strike 15 % above
+dfxtp_1's 6.6 fC flips it, and one 15 % below does not.
+
 Six schematic cores on the driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -54,6 +54,10 @@ and Verilog over the committed ones.
 `make wiring` prints the wiring capacitance of every net of the extracted core
 beside the limits of review R18, and `make separation` the distance between the
 drains of its same-valued pairs. signoff judges both through its own benches.
+Its `seu` bench, `benches/seu.py`, strikes each storage node and write-driver
+output of the extracted core with the clock held, and its faults check plants
+the two cut-ring patches of `tests/faults/` and expects that bench to count
+upsets.
 
 Studies that are not part of sign-off run with `make compare` (the core beside
 the kit's `dfxtp_1`, from the Liberty), `make dice-bench` (six cores on
@@ -61,7 +65,9 @@ the driver at tt and ss), `make dice-bench-extracted` (the same with the
 extracted cores and driver), `make dice-clock-load` (the core's clock pin load),
 `make ckdrv-sizing` (the driver's sizes on six extracted cores, with the cores'
 writers as drawn and two width steps wider, about 16 minutes on seven cores)
-and `make lag-range` (CKP after CKN at the driver's smallest and largest load).
+`make lag-range` (CKP after CKN at the driver's smallest and largest load) and
+`make seu-study` (critical charges of the kit's `dfxtp_1` and of the core's
+master writer pair).
 Those on extracted netlists first run `signoff extract`, which writes the
 netlists with parasitics to `build/extracted/`. `make picture` draws the core's
 layout into `doc/swb_dice_1.png`.
