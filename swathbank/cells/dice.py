@@ -241,7 +241,7 @@ def cell_width(placement):
     return row_width(right)
 
 
-# Every strip and its output stage, as the tests and the benches name them
+# the four half-latches, as the tests name them
 STRIPS = (MASTER_B, MASTER_D, SLAVE_D, SLAVE_B)
 
 
@@ -476,10 +476,12 @@ def draw_output(canvas, output):
 
 # routing
 
-# Where nets change layer in the spacers: mc comes up from the li1 track of the master's
-# spacer to the bottom met2 track, and in the slave's spacer it moves to the lower track
-# while sa moves from the lower track to the upper one.
-MC_RISE = 0.87
+# Where nets change layer in the spacers, from the last column before each spacer: mc
+# comes up from the li1 track of the master's spacer to the bottom met2 track, and in the
+# slave's spacer it moves to the lower track while sa moves from the lower track to the
+# upper one. D's pin lies on its track in the master's spacer.
+MC_RISE = 0.34
+D_PIN = 1.32
 SA_JOG = 0.21
 MC_JOG = 0.71
 
@@ -547,7 +549,7 @@ def route(canvas, placement):
     for strip in (master_b, master_d):
         drop(canvas, strip.gate(1), LOWER, LOW, flat=True)
         drop(canvas, strip.gate(4), LOWER, HIGH, flat=True)
-    x = r.snap(master_b.column(5) + MC_RISE + 0.45)
+    x = r.snap(master_b.column(5) + D_PIN)
     canvas.pin("met2", "D", x - 0.2, LOWER - HALF_M2, x + 0.2, LOWER + HALF_M2)
 
     # ma on the upper met2 track, from master b's a link to master d's c link and slave d
@@ -565,7 +567,7 @@ def route(canvas, placement):
     mcon(canvas, x, RING_HIGH)
 
     # mc from the master's spacer on the bottom met2 track, then on the lower one
-    x = r.snap(master_b.column(5) + MC_RISE - 0.53)
+    x = r.snap(master_b.column(5) + MC_RISE)
     mcon(canvas, x, C_LINK)
     met1(canvas, (x, C_LINK), (x, BOTTOM))
     via(canvas, x, BOTTOM, upright=False)
