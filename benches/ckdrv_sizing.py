@@ -6,7 +6,6 @@ import os
 import re
 import shlex
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import dice_bank as bank  # noqa: E402
 from benches.spice import (  # noqa: E402
-    CORNERS, StudyError, check_errors, junctions, kit_models, number, run_ngspice,
+    CORNERS, StudyError, check_errors, junctions, kit_models, number, run_ngspice, run_pool,
 )
 from swathbank import rules  # noqa: E402
 from swathbank.cells.ckdrv import CKDRV_1  # noqa: E402
@@ -573,29 +572,21 @@ def run_study(sizings, out, jobs, models, cells, parts=1):
     cells maps each writer width to its netlists. Returns {width: {corner: (results, seconds)}},
     seconds being the longest part.
     """
-    if not Path(models).is_file():
-        raise StudyError(f"model library {models} not found, check PDK_ROOT")
     chunks = parts_of(sizings, parts)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for width, netlists in cells.items():
-            for name, corner in CORNERS.items():
-                for part, chunk in enumerate(chunks):
-                    folder = part_folder(out, width, name, part)
-                    futures[(width, name, part)] = pool.submit(
-                        run_corner, corner, chunk, folder, models, netlists, name == "ss")
-        outcomes = {}
-        errors = []
-        for (width, name, part), future in futures.items():
-            try:
-                results, seconds = future.result()
-            except StudyError as error:
-                errors.append(f"writers at {width:g} um, part {part}: {error}")
-                continue
-            merged, longest = outcomes.setdefault(width, {}).get(name, ({}, 0.0))
-            outcomes[width][name] = ({**merged, **results}, max(longest, seconds))
-    if errors:
-        raise StudyError("\n".join(errors))
+
+    def task(width, name, part):
+        try:
+            return run_corner(CORNERS[name], chunks[part], part_folder(out, width, name, part), models,
+                              cells[width], name == "ss")
+        except StudyError as error:
+            raise StudyError(f"writers at {width:g} um, part {part}: {error}") from None
+
+    tasks = {(width, name, part): (lambda key=(width, name, part): task(*key))
+             for width in cells for name in CORNERS for part in range(len(chunks))}
+    outcomes = {}
+    for (width, name, _), (results, seconds) in run_pool(tasks, jobs, models).items():
+        merged, longest = outcomes.setdefault(width, {}).get(name, ({}, 0.0))
+        outcomes[width][name] = ({**merged, **results}, max(longest, seconds))
     return outcomes
 
 

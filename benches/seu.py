@@ -10,10 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice  # noqa: E402
+from swathbank.wiring import STORAGE, WRITERS  # noqa: E402
 
-# struck nodes, as labelled in the core's top cell
-STORAGE = ("ma", "mb", "mc", "md", "sa", "sb", "sc", "sd")
-WRITERS = ("wmb", "wmd", "wsb", "wsd")
+# struck nodes are the storage nodes and writers that the core labels in its top cell
 MASTER = {"ma", "mb", "mc", "md", "wmb", "wmd"}
 
 # Nodes a and c of both latches hold the written bit, and b, d and the writers its
@@ -41,6 +40,19 @@ TAG = "@"
 TRAN_STEP_PS = 5.0
 
 
+def strike_time_ns(latch, timing):
+    """Just before the latch closes, or after it closed and while it is opaque."""
+    close = SECOND_RISE_NS if latch == "master" else SLAVE_CLOSE_NS
+    if timing == "closing":
+        return close - BEFORE_CLOSE_NS
+    return close + EDGE_NS + OPAQUE_DELAY_NS
+
+
+def peak_a(charge_fc):
+    """Peak of i0 (exp(-t/fall) - exp(-t/rise)), whose integral is i0 (fall - rise)."""
+    return charge_fc * 1e-15 / ((FALL_PS - RISE_PS) * 1e-12)
+
+
 @dataclass(frozen=True)
 class Case:
     node: str
@@ -64,10 +76,7 @@ class Case:
 
     @property
     def strike_ns(self):
-        close = SECOND_RISE_NS if self.latch == "master" else SLAVE_CLOSE_NS
-        if self.timing == "closing":
-            return close - BEFORE_CLOSE_NS
-        return close + EDGE_NS + OPAQUE_DELAY_NS
+        return strike_time_ns(self.latch, self.timing)
 
     @property
     def read_ns(self):
@@ -75,8 +84,7 @@ class Case:
 
     @property
     def peak_a(self):
-        """Peak of i0 (exp(-t/fall) - exp(-t/rise)), whose integral is i0 (fall - rise)."""
-        return self.charge_fc * 1e-15 / ((FALL_PS - RISE_PS) * 1e-12)
+        return peak_a(self.charge_fc)
 
     def __str__(self):
         return f"{self.node} bit {self.bit} {self.timing} {self.charge_fc:g} fC"

@@ -60,11 +60,6 @@ def targets():
     return kit + [Target("swb_dice_1 wmb and wmd", ("wmb", "wmd"), "master", "closing")]
 
 
-def case_for(target, bit):
-    """The clock schedule of seu.Case, for the target's latch and timing."""
-    return seu.Case("wmb" if target.latch == "master" else "wsb", bit, target.timing, TOP_FC)
-
-
 def deck(header, kit, core, runs, top=TOP_FC, steps=STEPS):
     """One process; each run probes the held values and then bisects the charge."""
     kit_nodes = [plain(node) for node in KIT_NODES]
@@ -92,22 +87,23 @@ def deck(header, kit, core, runs, top=TOP_FC, steps=STEPS):
         "let amp = 0",
     ]
     for index, (target, bit) in enumerate(runs):
-        case = case_for(target, bit)
+        strike_ns = seu.strike_time_ns(target.latch, target.timing)
+        read_ns = strike_ns + seu.READ_AFTER_NS
         instance = "xkit" if target.label.startswith("dfxtp_1") else "xdut"
         output = "qkit" if instance == "xkit" else "q"
-        amplitude = seu.Case(target.nodes[0], bit, target.timing, 1.0).peak_a / 1.0  # per fC
+        amplitude = seu.peak_a(1.0)
         lines += [
             f"* run {index}: {target.label}, bit {bit}",
             *(f"alterparam {side}_{node}=0" for node in kit_nodes + list(seu.STORAGE + seu.WRITERS)
               for side in ("down", "up")),
             f"alterparam bit={bit}",
-            f"alterparam third={1 if case.latch == 'master' else 0}",
-            f"alterparam t_strike={case.strike_ns:g}n",
+            f"alterparam third={1 if target.latch == 'master' else 0}",
+            f"alterparam t_strike={strike_ns:g}n",
             "reset",
-            f"tran {seu.TRAN_STEP_PS:g}p {case.read_ns + 0.02:g}n",
-            *(f"meas tran held{n} find v({instance}.{node}) at={case.strike_ns - 0.001:g}n"
+            f"tran {seu.TRAN_STEP_PS:g}p {read_ns + 0.02:g}n",
+            *(f"meas tran held{n} find v({instance}.{node}) at={strike_ns - 0.001:g}n"
               for n, node in enumerate(target.nodes)),
-            f"meas tran q_kept find v({output}) at={case.read_ns:g}n",
+            f"meas tran q_kept find v({output}) at={read_ns:g}n",
             *(f"let held{n}k = held{n}" for n in range(len(target.nodes))),
             "let keptk = q_kept",
             "destroy all",
@@ -124,8 +120,8 @@ def deck(header, kit, core, runs, top=TOP_FC, steps=STEPS):
                 f"    alterparam up_{node}=$&amp",
                 "  end")),
             "  reset",
-            f"  tran {seu.TRAN_STEP_PS:g}p {case.read_ns + 0.02:g}n",
-            f"  meas tran q_read find v({output}) at={case.read_ns:g}n",
+            f"  tran {seu.TRAN_STEP_PS:g}p {read_ns + 0.02:g}n",
+            f"  meas tran q_read find v({output}) at={read_ns:g}n",
             f"  echo @ step {index} $&step $&try $&keptk $&q_read",
             "  if abs(q_read - keptk) > vmid",
             "    let high = try",

@@ -3,7 +3,7 @@
 from swathbank import rules
 from swathbank.spice import (  # noqa: F401
     CORNERS, NUMBER, Corner, StudyError, check_errors, environment, kit_models, number,
-    run_corners, run_ngspice,
+    run_corners, run_ngspice, run_pool,
 )
 from swathbank.wiring import net_sums, read_cell
 

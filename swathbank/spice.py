@@ -84,19 +84,26 @@ def run_ngspice(deck, folder, where, files=None):
     return seconds
 
 
-def run_corners(run_one, jobs, models, corners=CORNERS):
-    """run_one(name, corner) for every corner in a pool; all failures are raised together."""
+def run_pool(tasks, jobs, models):
+    """Each of tasks, {key: function of no arguments}, in a pool of jobs threads; returns
+    {key: result}, and all failures are raised together."""
     if not Path(models).is_file():
         raise StudyError(f"model library {models} not found, check PDK_ROOT")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_one, name, corner) for name, corner in corners.items()}
+        futures = {key: pool.submit(task) for key, task in tasks.items()}
         outcomes = {}
         errors = []
-        for name, future in futures.items():
+        for key, future in futures.items():
             try:
-                outcomes[name] = future.result()
+                outcomes[key] = future.result()
             except StudyError as error:
                 errors.append(str(error))
     if errors:
         raise StudyError("\n".join(errors))
     return outcomes
+
+
+def run_corners(run_one, jobs, models, corners=CORNERS):
+    """run_one(name, corner) for every corner in a pool; all failures are raised together."""
+    return run_pool({name: (lambda name=name, corner=corner: run_one(name, corner))
+                     for name, corner in corners.items()}, jobs, models)

@@ -66,7 +66,6 @@ def test_the_pulse_delivers_the_requested_charge(tmp_path):
 
 def test_a_one_to_zero_strike_pulls_its_node_down_with_the_clock_held(tmp_path):
     assert NETLIST.is_file(), "run `make extract` first"
-    (tmp_path / "struck.spice").write_text(seu.strike_netlist(NETLIST.read_text()))
     run_ngspice(seu.deck(header(tmp_path), "struck.spice", [MASTER_ONE]), tmp_path / "run", "test: ",
                 {"struck.spice": seu.strike_netlist(NETLIST.read_text())})
     text = (tmp_path / "run" / "run.log").read_text()

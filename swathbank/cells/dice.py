@@ -298,25 +298,23 @@ def vline(canvas, layer, x, y1, y2, half):
     canvas.box(layer, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
 
-def li1(canvas, *points):
-    """li1 along a path of horizontal and vertical steps."""
+def path(canvas, layer, half, *points):
+    """A wire of half-width `half` along a path of horizontal and vertical steps."""
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
         if y1 == y2:
-            hline(canvas, "li1", x1, x2, y1, HALF_LI)
+            hline(canvas, layer, x1, x2, y1, half)
         elif x1 == x2:
-            vline(canvas, "li1", x1, y1, y2, HALF_LI)
+            vline(canvas, layer, x1, y1, y2, half)
         else:
-            raise ValueError(f"li1 step ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+            raise ValueError(f"{layer} step ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+
+
+def li1(canvas, *points):
+    path(canvas, "li1", HALF_LI, *points)
 
 
 def met1(canvas, *points):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if y1 == y2:
-            hline(canvas, "met1", x1, x2, y1, HALF_M1)
-        elif x1 == x2:
-            vline(canvas, "met1", x1, y1, y2, HALF_M1)
-        else:
-            raise ValueError(f"met1 step ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+    path(canvas, "met1", HALF_M1, *points)
 
 
 def met2(canvas, x1, x2, y):
