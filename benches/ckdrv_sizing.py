@@ -18,6 +18,7 @@ from benches.spice import (  # noqa: E402
 )
 from swathbank import rules  # noqa: E402
 from swathbank.cells.ckdrv import CKDRV_1  # noqa: E402
+from swathbank.cells.dice import WIDE  # noqa: E402
 
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "swb_dice_1.spice"
 
@@ -101,7 +102,7 @@ def driver_subcircuit(wiring):
 # writer or a transmission gate, two of each on each output.
 WRITE_NETS = ("wmb", "wmd", "wsb", "wsd")
 WRITE_DEVICES = 16
-DRAWN_WRITER_WIDTH = 0.42
+DRAWN_WRITER_WIDTH = WIDE
 
 
 def widen_writers(text, width):

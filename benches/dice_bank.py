@@ -183,6 +183,7 @@ def core_netlist(path=CORE, table=None):
     """swb_dice_1 with the drain and source junctions of the layout generator."""
     core = read_subcircuit(path)
     table = junction_table() if table is None else table
+    widths = dice.device_widths()
     where = str(path)
     lines = []
     for device in core.devices:
@@ -193,8 +194,9 @@ def core_netlist(path=CORE, table=None):
             raise StudyError(f"{where}: {device.name} joins {device.drain} and {device.source}, "
                              f"but its junction entry has {', '.join(sorted(entry))}")
         width = number(device.parameter("w", where), "w", f"{where} {device.name}")
-        if width != dice.WIDTH:
-            raise StudyError(f"{where}: {device.name} has w={width:g}, the layout draws {dice.WIDTH:g}")
+        drawn = widths.get(device.name)
+        if drawn is None or abs(width - drawn) > 1e-9:
+            raise StudyError(f"{where}: {device.name} has w={width:g}, the layout draws {drawn}")
         lines.append(device_line(device, entry[device.drain], entry[device.source], where))
     unused = sorted(set(table) - {device.name for device in core.devices})
     if unused:

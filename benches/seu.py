@@ -19,6 +19,15 @@ MASTER = {"ma", "mb", "mc", "md", "wmb", "wmd"}
 # complement (doc/dice.rst).
 FOLLOWERS = {"ma", "mc", "sa", "sc"}
 
+# The struck latch must also hold its state on all four nodes, not only at Q. A ring
+# with one coupling cut leaves its struck node wrong while the other three still hold
+# Q, so each node must lie past VDD/2 on its own side by a tenth of VDD. The nodes are
+# read later than Q, since a 1 pC strike on ma just before the master closes takes
+# 2.0 ns at ss to bring ma back to 90 % of VDD.
+RING = ("a", "b", "c", "d")
+HELD_MARGIN = 0.1
+RING_READ_AFTER_NS = 4.0
+
 # double-exponential current pulse, and the charges struck
 RISE_PS = 5.0
 FALL_PS = 50.0
@@ -83,8 +92,21 @@ class Case:
         return self.strike_ns + READ_AFTER_NS
 
     @property
+    def ring_read_ns(self):
+        return self.strike_ns + RING_READ_AFTER_NS
+
+    @property
     def peak_a(self):
         return peak_a(self.charge_fc)
+
+    @property
+    def ring(self):
+        """The struck latch's storage nodes, a to d."""
+        return tuple(self.latch[0] + name for name in RING)
+
+    def holds(self, node):
+        """The value that a storage node of the struck latch holds, 1 or 0."""
+        return self.bit if node in FOLLOWERS else 1 - self.bit
 
     def __str__(self):
         return f"{self.node} bit {self.bit} {self.timing} {self.charge_fc:g} fC"
@@ -168,14 +190,17 @@ def deck(header, netlist, cases):
             f"alterparam third={1 if case.latch == 'master' else 0}",
             f"alterparam t_strike={case.strike_ns:g}n",
             "reset",
-            f"tran {TRAN_STEP_PS:g}p {case.read_ns + 0.02:g}n",
+            f"tran {TRAN_STEP_PS:g}p {max(case.read_ns, case.ring_read_ns) + 0.02:g}n",
             f"meas tran q_read find v(q) at={case.read_ns:g}n",
             f"meas tran glitch integ v(wrong) from={case.strike_ns:g}n to={case.read_ns:g}n",
-            f"meas tran clock_low min v(ckp) from={case.strike_ns + 0.1:g}n to={case.read_ns:g}n",
-            f"meas tran clock_high max v(ckp) from={case.strike_ns + 0.1:g}n to={case.read_ns:g}n",
+            f"meas tran clock_low min v(ckp) from={case.strike_ns + 0.1:g}n to={case.ring_read_ns:g}n",
+            f"meas tran clock_high max v(ckp) from={case.strike_ns + 0.1:g}n to={case.ring_read_ns:g}n",
             f"meas tran node_low min v(xdut.{case.node}) from={case.strike_ns:g}n to={case.strike_ns + 0.3:g}n",
             f"meas tran node_high max v(xdut.{case.node}) from={case.strike_ns:g}n to={case.strike_ns + 0.3:g}n",
-            f"echo {TAG} case {index} $&q_read $&glitch $&clock_low $&clock_high $&node_low $&node_high",
+            *(f"meas tran {name}_read find v(xdut.{node}) at={case.ring_read_ns:g}n"
+              for name, node in zip(RING, case.ring)),
+            f"echo {TAG} case {index} $&q_read $&glitch $&clock_low $&clock_high $&node_low $&node_high "
+            + " ".join(f"$&{name}_read" for name in RING),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -184,7 +209,8 @@ def deck(header, netlist, cases):
 
 # results
 
-FIELDS = ("q_read", "glitch", "clock_low", "clock_high", "node_low", "node_high")
+FIELDS = ("q_read", "glitch", "clock_low", "clock_high", "node_low", "node_high") + tuple(
+    f"{name}_read" for name in RING)
 
 
 @dataclass(frozen=True)
@@ -192,12 +218,14 @@ class Outcome:
     case: Case
     upset: bool
     glitch_ps: float
+    wrong_nodes: tuple = ()
 
 
 def judge(case, values, vdd, where):
-    """Whether Q is wrong at the read, after checking that the strike moved its node past
-    VDD/2 and that the clock stayed held with the struck latch opaque."""
-    q, glitch, clock_low, clock_high, node_low, node_high = (values[name] for name in FIELDS)
+    """Whether Q or a storage node of the struck latch is wrong at the read, after checking
+    that the strike moved its node past VDD/2 and that the clock stayed held with the
+    struck latch opaque."""
+    q, glitch, clock_low, clock_high, node_low, node_high = (values[name] for name in FIELDS[:6])
     if case.latch == "master" and clock_low < 0.9 * vdd:
         raise StudyError(f"{where}: CKP fell to {clock_low:g} V before the read; the master was not held opaque")
     if case.latch == "slave" and clock_high > 0.1 * vdd:
@@ -208,8 +236,14 @@ def judge(case, values, vdd, where):
         raise StudyError(f"{where}: the strike kept {case.node} at {node_high:g} V or less, below VDD/2")
     if abs(q - vdd / 2) < 0.1 * vdd:
         raise StudyError(f"{where}: Q is {q:g} V at the read, too near VDD/2 to tell")
-    upset = (q < vdd / 2) if case.bit else (q > vdd / 2)
-    return Outcome(case, upset, glitch * 1e12)
+    wrong_q = (q < vdd / 2) if case.bit else (q > vdd / 2)
+    wrong_nodes = []
+    for name, node in zip(RING, case.ring):
+        value = values[f"{name}_read"]
+        held = value > (0.5 + HELD_MARGIN) * vdd if case.holds(node) else value < (0.5 - HELD_MARGIN) * vdd
+        if not held:
+            wrong_nodes.append(node)
+    return Outcome(case, wrong_q or bool(wrong_nodes), glitch * 1e12, tuple(wrong_nodes))
 
 
 def read_outcomes(text, cases, vdd):
@@ -273,7 +307,8 @@ def main():
         return 1
     for outcome in outcomes:
         if outcome.upset:
-            print(f"upset: {outcome.case}")
+            nodes = f", {' '.join(outcome.wrong_nodes)} not held" if outcome.wrong_nodes else ""
+            print(f"upset: {outcome.case}{nodes}")
     for name, value in figures(outcomes).items():
         print(f"{name} = {value:.1f}" if name == "q_glitch_ps" else f"{name} = {value}")
     return 0

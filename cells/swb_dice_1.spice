@@ -3,16 +3,16 @@
 .subckt swb_dice_1 D CKN CKP Q VPWR VGND
 
 * master write drivers, one inverter on D for each written node
-XWMBN wmb D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XWMBP wmb D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XWMDN wmd D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XWMDP wmd D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XWMBN wmb D VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XWMBP wmb D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XWMDN wmd D VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XWMDP wmd D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 
 * master transmission gates, open while CKN is high
-XTMBN mb CKN wmb VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTMBP mb CKP wmb VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XTMDN md CKN wmd VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTMDP md CKP wmd VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XTMBN mb CKN wmb VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XTMBP mb CKP wmb VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XTMDN md CKN wmd VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XTMDP md CKP wmd VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 
 * master ring, plain nodes a and c
 XMAP ma md VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -31,16 +31,16 @@ XMDN2 md CKP mdn VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMDN1 mdn ma VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * slave write drivers, one inverter on master c and one on master a
-XWSBN wsb mc VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XWSBP wsb mc VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XWSDN wsd ma VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XWSDP wsd ma VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XWSBN wsb mc VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XWSBP wsb mc VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XWSDN wsd ma VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XWSDP wsd ma VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 
 * slave transmission gates, open while CKP is high
-XTSBN sb CKP wsb VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTSBP sb CKN wsb VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XTSDN sd CKP wsd VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTSDP sd CKN wsd VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XTSBN sb CKP wsb VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XTSBP sb CKN wsb VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XTSDN sd CKP wsd VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XTSDP sd CKN wsd VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 
 * slave ring, plain nodes a and c
 XSAP sa sd VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

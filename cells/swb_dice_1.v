@@ -21,9 +21,9 @@ module swb_dice_1 (
         Q <= D;
 
     specify
-        (posedge CKP => (Q +: D)) = (0.2836, 0.3188);
-        $setuphold(posedge CKP, posedge D, 0.3475, -0.0913);
-        $setuphold(posedge CKP, negedge D, 0.4269, -0.1906);
+        (posedge CKP => (Q +: D)) = (0.2484, 0.2448);
+        $setuphold(posedge CKP, posedge D, 0.3376, -0.0695);
+        $setuphold(posedge CKP, negedge D, 0.3932, -0.1529);
     endspecify
 
 endmodule

@@ -283,38 +283,38 @@ library ("swathbank__ss_100C_1v60") {
         }
     }
     cell ("swb_dice_1") {
-        area : 42.5408;
-        cell_leakage_power : 0.0960103;
+        area : 45.0432;
+        cell_leakage_power : 0.111902;
         leakage_power () {
-            value : 0.0949653;
+            value : 0.116455;
             when : "!CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.093155;
+            value : 0.123165;
             when : "!CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.0993874;
+            value : 0.11094;
             when : "!CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.0965333;
+            value : 0.0970491;
             when : "!CKP&D&Q";
         }
         leakage_power () {
-            value : 0.0949654;
+            value : 0.116455;
             when : "CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0937426;
+            value : 0.114084;
             when : "CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.0988002;
+            value : 0.120019;
             when : "CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.0965333;
+            value : 0.0970491;
             when : "CKP&D&Q";
         }
         ff ("IQ", "IQN") {
@@ -331,9 +331,9 @@ library ("swathbank__ss_100C_1v60") {
         }
         pin ("CKN") {
             direction : "input";
-            capacitance : 0.00949322;
-            rise_capacitance : 0.00943925;
-            fall_capacitance : 0.00954719;
+            capacitance : 0.0102929;
+            rise_capacitance : 0.0102379;
+            fall_capacitance : 0.0103479;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -341,28 +341,28 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CKP") {
             direction : "input";
             clock : "true";
-            capacitance : 0.00956847;
-            rise_capacitance : 0.00956362;
-            fall_capacitance : 0.00957331;
+            capacitance : 0.010407;
+            rise_capacitance : 0.0104017;
+            fall_capacitance : 0.0104123;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_input") {
                     values( \
-                    "0.000240828, 0.000234155, 0.000232757, 0.00022501, 0.000224224, 0.000221753, 0.000219595, 0.000216701, 0.000210248, 0.0002019");
+                    "0.000272815, 0.000262442, 0.000261864, 0.000247834, 0.000248237, 0.000245976, 0.000244145, 0.000241113, 0.000234279, 0.000226175");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.00143942, 0.00145039, 0.00143268, 0.00143427, 0.00143429, 0.00142855, 0.00142373, 0.00141718, 0.00140386, 0.00140084");
+                    "0.00144865, 0.00144249, 0.00143836, 0.00143367, 0.00143176, 0.00143219, 0.00142425, 0.00141529, 0.00142617, 0.00144046");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00515219;
-            rise_capacitance : 0.00514832;
-            fall_capacitance : 0.00515605;
+            capacitance : 0.00628237;
+            rise_capacitance : 0.00627244;
+            fall_capacitance : 0.00629231;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -370,22 +370,22 @@ library ("swathbank__ss_100C_1v60") {
                 when : "CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "-0.00101616, -0.00108614, -0.00117542, -0.00129395, -0.00147487, -0.00157627, -0.00160623, -0.00159845, -0.00153721, -0.00139954");
+                    "-0.000958701, -0.0010503, -0.00115803, -0.00134229, -0.00163556, -0.00173181, -0.00169902, -0.00158414, -0.00128355, -0.000767892");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.010702, 0.0105635, 0.0103775, 0.0102361, 0.0101415, 0.0100988, 0.010095, 0.010109, 0.010168, 0.0102812");
+                    "0.0137962, 0.0135734, 0.0133003, 0.0131264, 0.0130316, 0.0130547, 0.0131148, 0.0132379, 0.01353, 0.0140008");
                 }
             }
             internal_power () {
                 when : "!CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "0.0382624, 0.0382414, 0.0382032, 0.038059, 0.0377851, 0.0372387, 0.0369557, 0.036681, 0.0363755, 0.036186");
+                    "0.0425367, 0.042507, 0.0424224, 0.0421772, 0.0416749, 0.0410762, 0.0408038, 0.0405843, 0.0404334, 0.0405216");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.048211, 0.04813, 0.0479796, 0.0477919, 0.0475622, 0.0473054, 0.0471537, 0.0469746, 0.0467436, 0.0465807");
+                    "0.0566698, 0.056544, 0.0563165, 0.0560696, 0.0558163, 0.0555639, 0.0554399, 0.0553274, 0.0552875, 0.0554251");
                 }
             }
             timing () {
@@ -393,15 +393,15 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.601662, 0.776514, 1.01007", \
-                    "0.556641, 0.730467, 0.947918", \
-                    "0.793944, 0.958335, 1.15527");
+                    "0.542092, 0.695801, 0.860106", \
+                    "0.484277, 0.630207, 0.786459", \
+                    "0.652799, 0.791668, 0.936523");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.730732, 0.974121, 1.43792", \
-                    "0.743115, 0.984699, 1.44792", \
-                    "1.15563, 1.40104, 1.83887");
+                    "0.627476, 0.862793, 1.25267", \
+                    "0.587256, 0.819985, 1.20833", \
+                    "0.913036, 1.14063, 1.51758");
                 }
             }
             timing () {
@@ -409,22 +409,22 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "-0.158855, -0.328418, -0.538118", \
-                    "-0.317285, -0.479817, -0.656251", \
-                    "-0.520474, -0.677084, -0.847656");
+                    "-0.113184, -0.261621, -0.410204", \
+                    "-0.242139, -0.379557, -0.500001", \
+                    "-0.361686, -0.494792, -0.608398");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "-0.345509, -0.587256, -1.02331", \
-                    "-0.56499, -0.805663, -1.24479", \
-                    "-0.957144, -1.20313, -1.62695");
+                    "-0.256153, -0.487061, -0.842463", \
+                    "-0.448096, -0.676757, -1.03125", \
+                    "-0.741015, -0.968751, -1.32617");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.016893;
+            max_capacitance : 0.0169114;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -432,84 +432,84 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_core") {
                     values( \
-                    "0.352212, 0.39015, 0.462144, 0.530977, 0.662708, 0.852704, 1.10208, 1.5977", \
-                    "0.356244, 0.394197, 0.466237, 0.535095, 0.666857, 0.856859, 1.10622, 1.60181", \
-                    "0.364019, 0.402028, 0.474102, 0.542999, 0.674802, 0.864829, 1.11419, 1.60975", \
-                    "0.379526, 0.417446, 0.489484, 0.558393, 0.690257, 0.880386, 1.12985, 1.62548", \
-                    "0.411448, 0.449095, 0.520769, 0.589491, 0.721316, 0.911651, 1.1614, 1.65743", \
-                    "0.474314, 0.511551, 0.582714, 0.651182, 0.782936, 0.973584, 1.22388, 1.72076", \
-                    "0.522439, 0.559558, 0.630538, 0.698891, 0.830566, 1.02128, 1.27179, 1.76909", \
-                    "0.584678, 0.621835, 0.692701, 0.760927, 0.892467, 1.08315, 1.33377, 1.83144", \
-                    "0.681883, 0.719441, 0.790762, 0.859284, 0.990886, 1.18144, 1.43206, 1.93001", \
-                    "0.790006, 0.828228, 0.900215, 0.968958, 1.10097, 1.29202, 1.54267, 2.04068");
+                    "0.285789, 0.322173, 0.391511, 0.458187, 0.587046, 0.775304, 1.02376, 1.51852", \
+                    "0.28978, 0.326203, 0.395574, 0.462263, 0.591137, 0.779381, 1.02781, 1.52254", \
+                    "0.29743, 0.333852, 0.403257, 0.469986, 0.598913, 0.78719, 1.03564, 1.53037", \
+                    "0.3124, 0.348648, 0.41794, 0.484695, 0.61379, 0.802288, 1.05092, 1.54581", \
+                    "0.341705, 0.37754, 0.446511, 0.513291, 0.642721, 0.831783, 1.08097, 1.57647", \
+                    "0.395148, 0.430699, 0.499393, 0.56612, 0.695788, 0.885417, 1.13529, 1.63172", \
+                    "0.430965, 0.466471, 0.535009, 0.601638, 0.731286, 0.921053, 1.17119, 1.66808", \
+                    "0.473999, 0.509633, 0.578505, 0.645126, 0.774692, 0.964496, 1.21482, 1.71212", \
+                    "0.53803, 0.573773, 0.642588, 0.709395, 0.839405, 1.02942, 1.27983, 1.77751", \
+                    "0.604017, 0.640114, 0.70922, 0.776102, 0.90607, 1.09627, 1.34726, 1.84512");
                 }
                 rise_transition ("delay_core") {
                     values( \
-                    "0.164211, 0.205997, 0.2889, 0.37012, 0.530891, 0.772954, 1.09809, 1.75397", \
-                    "0.164241, 0.206052, 0.288857, 0.370126, 0.530867, 0.772966, 1.09808, 1.75391", \
-                    "0.16427, 0.206064, 0.288893, 0.370133, 0.530867, 0.772948, 1.09809, 1.75398", \
-                    "0.164298, 0.2061, 0.288963, 0.370166, 0.530882, 0.772925, 1.09807, 1.75395", \
-                    "0.16438, 0.206236, 0.289038, 0.370264, 0.530937, 0.772969, 1.09808, 1.75398", \
-                    "0.16463, 0.206485, 0.289311, 0.370481, 0.531122, 0.773033, 1.09808, 1.75399", \
-                    "0.164996, 0.206753, 0.289493, 0.370622, 0.53121, 0.773063, 1.09807, 1.75395", \
-                    "0.166649, 0.208073, 0.290169, 0.371058, 0.531371, 0.773152, 1.0981, 1.75392", \
-                    "0.170019, 0.21112, 0.293067, 0.373411, 0.532862, 0.773862, 1.09824, 1.75391", \
-                    "0.175604, 0.216127, 0.296957, 0.376723, 0.535615, 0.775827, 1.09957, 1.75427");
+                    "0.155168, 0.19686, 0.279731, 0.361537, 0.524027, 0.768305, 1.09529, 1.75255", \
+                    "0.155227, 0.19688, 0.27974, 0.361524, 0.524105, 0.768475, 1.09553, 1.7527", \
+                    "0.15522, 0.19689, 0.279723, 0.361505, 0.524085, 0.7684, 1.09541, 1.75257", \
+                    "0.155198, 0.196899, 0.279709, 0.361516, 0.524093, 0.768442, 1.09553, 1.75269", \
+                    "0.155126, 0.196901, 0.279793, 0.361598, 0.524097, 0.768458, 1.09552, 1.75274", \
+                    "0.155325, 0.19703, 0.279835, 0.36162, 0.524087, 0.768403, 1.09544, 1.75264", \
+                    "0.156383, 0.197799, 0.280138, 0.361738, 0.524153, 0.768382, 1.09541, 1.75259", \
+                    "0.157686, 0.199067, 0.281385, 0.362757, 0.524657, 0.76847, 1.09541, 1.75254", \
+                    "0.159746, 0.200808, 0.283005, 0.364549, 0.526236, 0.769669, 1.09598, 1.75253", \
+                    "0.163451, 0.204027, 0.285391, 0.366229, 0.527589, 0.771064, 1.09714, 1.75334");
                 }
                 cell_fall ("delay_core") {
                     values( \
-                    "0.474244, 0.505386, 0.557624, 0.599317, 0.664661, 0.74222, 0.829163, 0.979433", \
-                    "0.478913, 0.510076, 0.562339, 0.603997, 0.669297, 0.746839, 0.833792, 0.984067", \
-                    "0.48743, 0.518606, 0.570835, 0.612477, 0.677767, 0.755274, 0.842211, 0.992513", \
-                    "0.503384, 0.534552, 0.58677, 0.628399, 0.693649, 0.771167, 0.85809, 1.00843", \
-                    "0.536525, 0.567657, 0.619866, 0.661505, 0.726799, 0.804348, 0.89132, 1.04173", \
-                    "0.613232, 0.644216, 0.696405, 0.738201, 0.803738, 0.881514, 0.968618, 1.11924", \
-                    "0.681347, 0.712252, 0.76444, 0.806331, 0.872046, 0.94999, 1.03722, 1.18798", \
-                    "0.781958, 0.812814, 0.865002, 0.906961, 0.972774, 1.05087, 1.13825, 1.28917", \
-                    "0.965053, 0.99592, 1.04807, 1.08992, 1.15573, 1.2339, 1.32141, 1.4725", \
-                    "1.2005, 1.23332, 1.28697, 1.32913, 1.39515, 1.47349, 1.56117, 1.71249");
+                    "0.318324, 0.340436, 0.378286, 0.410061, 0.462468, 0.527377, 0.602956, 0.739361", \
+                    "0.322918, 0.345023, 0.382906, 0.414663, 0.467038, 0.531966, 0.607525, 0.743942", \
+                    "0.331297, 0.353421, 0.391311, 0.423073, 0.475444, 0.540349, 0.615909, 0.752338", \
+                    "0.347469, 0.369619, 0.407524, 0.439312, 0.491701, 0.556585, 0.632159, 0.768629", \
+                    "0.382497, 0.404639, 0.442632, 0.47449, 0.52698, 0.591961, 0.66759, 0.804154", \
+                    "0.462092, 0.484217, 0.522393, 0.554441, 0.607192, 0.672418, 0.748191, 0.884962", \
+                    "0.52689, 0.549042, 0.587265, 0.619439, 0.672303, 0.737633, 0.813508, 0.9504", \
+                    "0.617024, 0.639202, 0.677517, 0.709702, 0.762625, 0.828058, 0.90401, 1.04102", \
+                    "0.770316, 0.794051, 0.834203, 0.867116, 0.920579, 0.986363, 1.06259, 1.19985", \
+                    "0.947398, 0.974432, 1.01896, 1.05459, 1.11107, 1.17935, 1.25746, 1.39624");
                 }
                 fall_transition ("delay_core") {
                     values( \
-                    "0.1461, 0.165954, 0.195238, 0.217986, 0.256213, 0.308304, 0.378952, 0.525077", \
-                    "0.14622, 0.166073, 0.195339, 0.218084, 0.256141, 0.308341, 0.378904, 0.525072", \
-                    "0.146376, 0.166172, 0.19538, 0.218052, 0.256116, 0.308259, 0.3789, 0.525056", \
-                    "0.146557, 0.1663, 0.19547, 0.218085, 0.25617, 0.3082, 0.378882, 0.525038", \
-                    "0.146712, 0.166541, 0.195742, 0.218392, 0.256292, 0.308378, 0.37893, 0.525014", \
-                    "0.147015, 0.16698, 0.196392, 0.219034, 0.256993, 0.308699, 0.379142, 0.525075", \
-                    "0.14734, 0.167412, 0.196931, 0.219575, 0.257442, 0.308964, 0.379262, 0.525091", \
-                    "0.148024, 0.168151, 0.197681, 0.220287, 0.257866, 0.309258, 0.379281, 0.525098", \
-                    "0.149595, 0.169565, 0.198731, 0.221119, 0.258228, 0.309401, 0.379367, 0.525043", \
-                    "0.164462, 0.182091, 0.207494, 0.227319, 0.261484, 0.310922, 0.380358, 0.525594");
+                    "0.100337, 0.116565, 0.143446, 0.166044, 0.205407, 0.259753, 0.332162, 0.482619", \
+                    "0.100278, 0.116561, 0.143551, 0.166024, 0.205332, 0.259769, 0.332085, 0.48258", \
+                    "0.100428, 0.11668, 0.143573, 0.166059, 0.205383, 0.259736, 0.332065, 0.482568", \
+                    "0.100828, 0.117034, 0.143799, 0.166267, 0.205447, 0.25965, 0.33209, 0.482572", \
+                    "0.101125, 0.117379, 0.144109, 0.166533, 0.205626, 0.259754, 0.332084, 0.482543", \
+                    "0.101752, 0.118016, 0.144859, 0.167056, 0.205888, 0.259907, 0.332048, 0.482464", \
+                    "0.102319, 0.118634, 0.145293, 0.16746, 0.206101, 0.259835, 0.332036, 0.482398", \
+                    "0.103374, 0.119549, 0.145969, 0.167898, 0.206271, 0.25987, 0.331897, 0.482316", \
+                    "0.114331, 0.129535, 0.153794, 0.173979, 0.210003, 0.2617, 0.333015, 0.482849", \
+                    "0.133537, 0.148726, 0.171635, 0.190171, 0.223465, 0.272231, 0.341096, 0.487951");
                 }
             }
             internal_power () {
                 related_pin : "CKP";
                 rise_power ("energy_core") {
                     values( \
-                    "0.0310793, 0.0311445, 0.0312433, 0.031314, 0.0313985, 0.0311403, 0.027336, -0.0024875", \
-                    "0.031113, 0.0311786, 0.0312787, 0.03135, 0.0314352, 0.0311802, 0.0273927, -0.00244064", \
-                    "0.0311, 0.0311669, 0.0312672, 0.0313396, 0.031426, 0.0311772, 0.0274235, -0.00242357", \
-                    "0.0310916, 0.0311564, 0.0312562, 0.0313284, 0.0314171, 0.0311836, 0.027506, -0.00235073", \
-                    "0.0309883, 0.0310477, 0.0311393, 0.0312073, 0.0312954, 0.0310888, 0.0275619, -0.00228337", \
-                    "0.0307213, 0.0307726, 0.0308535, 0.030916, 0.0310036, 0.0308461, 0.0276225, -0.00202562", \
-                    "0.030565, 0.0306135, 0.0306901, 0.03075, 0.0308365, 0.0307132, 0.0277464, -0.00150869", \
-                    "0.0304192, 0.0304646, 0.0305369, 0.0305938, 0.0306779, 0.0305995, 0.0280327, -0.000189949", \
-                    "0.030297, 0.0303387, 0.0304048, 0.0304571, 0.0305373, 0.0305248, 0.0286938, 0.00351107", \
-                    "0.0302468, 0.0302841, 0.0303443, 0.0303923, 0.030468, 0.0305083, 0.0294732, 0.00958353");
+                    "0.031786, 0.031854, 0.0319478, 0.032009, 0.0320753, 0.0318719, 0.0286675, 0.00104866", \
+                    "0.0318259, 0.0318951, 0.0319905, 0.0320517, 0.0321186, 0.0319176, 0.0287255, 0.00109998", \
+                    "0.0317867, 0.031856, 0.0319525, 0.0320144, 0.032083, 0.0318881, 0.0287285, 0.00111113", \
+                    "0.0317565, 0.0318226, 0.0319167, 0.0319796, 0.0320523, 0.0318711, 0.0287797, 0.00118473", \
+                    "0.0314979, 0.0315575, 0.0316468, 0.0317111, 0.0317925, 0.031643, 0.028696, 0.00119811", \
+                    "0.0311758, 0.0312307, 0.0313149, 0.0313783, 0.0314663, 0.0313676, 0.0287334, 0.00174604", \
+                    "0.0310138, 0.0310661, 0.031147, 0.0312086, 0.0312971, 0.0312321, 0.0288788, 0.00267875", \
+                    "0.0308748, 0.030924, 0.0310008, 0.03106, 0.0311468, 0.0311227, 0.0291786, 0.00455414", \
+                    "0.030773, 0.0308187, 0.0308898, 0.0309449, 0.031029, 0.031057, 0.0297861, 0.00890858", \
+                    "0.030794, 0.0308358, 0.0309014, 0.0309526, 0.0310317, 0.031095, 0.0304641, 0.0151019");
                 }
                 fall_power ("energy_core") {
                     values( \
-                    "0.0327404, 0.0328025, 0.032893, 0.032957, 0.0330359, 0.0330981, 0.0331402, 0.0331731", \
-                    "0.0327556, 0.0328169, 0.0329089, 0.0329721, 0.0330503, 0.0331126, 0.0331544, 0.0331876", \
-                    "0.0326965, 0.032756, 0.0328476, 0.0329098, 0.0329875, 0.0330489, 0.0330902, 0.0331237", \
-                    "0.0326399, 0.0327001, 0.0327909, 0.0328539, 0.0329324, 0.0329946, 0.0330371, 0.0330722", \
-                    "0.0325294, 0.0325872, 0.032675, 0.0327362, 0.0328152, 0.0328795, 0.0329241, 0.0329643", \
-                    "0.0323778, 0.0324283, 0.0325094, 0.0325695, 0.0326501, 0.0327199, 0.0327714, 0.0328201", \
-                    "0.0323029, 0.0323488, 0.0324232, 0.0324807, 0.0325621, 0.0326364, 0.0326929, 0.0327484", \
-                    "0.0322569, 0.0322973, 0.0323654, 0.0324206, 0.0325018, 0.03258, 0.0326425, 0.0327064", \
-                    "0.0323166, 0.0323507, 0.0324104, 0.0324604, 0.0325384, 0.0326189, 0.0326877, 0.0327629", \
-                    "0.0325855, 0.0326131, 0.0326627, 0.0327067, 0.0327782, 0.0328565, 0.0329277, 0.0330112");
+                    "0.0340401, 0.0341025, 0.0341848, 0.0342383, 0.0342987, 0.0343426, 0.0343703, 0.0343976", \
+                    "0.0340623, 0.034125, 0.034209, 0.034261, 0.0343204, 0.0343646, 0.0343934, 0.0344203", \
+                    "0.0339996, 0.0340606, 0.034145, 0.0341959, 0.0342554, 0.0343001, 0.0343287, 0.0343575", \
+                    "0.0339464, 0.034008, 0.0340925, 0.0341446, 0.0342061, 0.0342525, 0.0342831, 0.0343131", \
+                    "0.0338115, 0.033869, 0.0339518, 0.0340056, 0.0340713, 0.0341232, 0.0341585, 0.0341943", \
+                    "0.0335914, 0.0336441, 0.0337243, 0.0337814, 0.033856, 0.0339195, 0.0339655, 0.0340131", \
+                    "0.0335262, 0.0335748, 0.0336521, 0.0337095, 0.0337883, 0.0338579, 0.0339103, 0.0339656", \
+                    "0.0335424, 0.0335868, 0.0336595, 0.0337157, 0.033796, 0.0338709, 0.0339297, 0.0339927", \
+                    "0.0338025, 0.0338412, 0.0339062, 0.0339586, 0.0340374, 0.034116, 0.0341811, 0.0342534", \
+                    "0.0343126, 0.0343456, 0.0344033, 0.0344508, 0.0345254, 0.0346034, 0.0346718, 0.0347507");
                 }
             }
         }

@@ -283,38 +283,38 @@ library ("swathbank__tt_025C_1v80") {
         }
     }
     cell ("swb_dice_1") {
-        area : 42.5408;
-        cell_leakage_power : 0.108485;
+        area : 45.0432;
+        cell_leakage_power : 0.103059;
         leakage_power () {
-            value : 0.0985446;
+            value : 0.0991442;
             when : "!CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0943133;
+            value : 0.0922752;
             when : "!CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.122775;
+            value : 0.114271;
             when : "!CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.118309;
+            value : 0.106545;
             when : "!CKP&D&Q";
         }
         leakage_power () {
-            value : 0.098545;
+            value : 0.0991442;
             when : "CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.102338;
+            value : 0.0970663;
             when : "CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.11475;
+            value : 0.109481;
             when : "CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.118309;
+            value : 0.106545;
             when : "CKP&D&Q";
         }
         ff ("IQ", "IQN") {
@@ -331,9 +331,9 @@ library ("swathbank__tt_025C_1v80") {
         }
         pin ("CKN") {
             direction : "input";
-            capacitance : 0.00956278;
-            rise_capacitance : 0.00950433;
-            fall_capacitance : 0.00962122;
+            capacitance : 0.0103797;
+            rise_capacitance : 0.0103198;
+            fall_capacitance : 0.0104397;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -341,28 +341,28 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CKP") {
             direction : "input";
             clock : "true";
-            capacitance : 0.00964258;
-            rise_capacitance : 0.00963817;
-            fall_capacitance : 0.009647;
+            capacitance : 0.0104987;
+            rise_capacitance : 0.0104931;
+            fall_capacitance : 0.0105043;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_input") {
                     values( \
-                    "0.000306866, 0.000307446, 0.000303369, 0.000278298, 0.000277607, 0.000276007, 0.000274237, 0.000271338, 0.000265337, 0.000258175");
+                    "0.000334472, 0.000337704, 0.000337046, 0.000310702, 0.000307878, 0.000306406, 0.000305064, 0.000302071, 0.000295912, 0.000288664");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.00174057, 0.00171238, 0.0017284, 0.00170494, 0.00171108, 0.00169863, 0.0016973, 0.00169684, 0.00173605, 0.00175538");
+                    "0.00171183, 0.00172558, 0.0017203, 0.00170148, 0.00169524, 0.00168669, 0.00169871, 0.00172909, 0.0017609, 0.00174063");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00526733;
-            rise_capacitance : 0.00528442;
-            fall_capacitance : 0.00525024;
+            capacitance : 0.00642444;
+            rise_capacitance : 0.00644906;
+            fall_capacitance : 0.00639983;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -370,22 +370,22 @@ library ("swathbank__tt_025C_1v80") {
                 when : "CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "-0.00163919, -0.00169574, -0.00183358, -0.00215671, -0.002195, -0.00214272, -0.0020042, -0.00175237, -0.00116214, -0.000231413");
+                    "-0.0015759, -0.00172815, -0.00190671, -0.0025313, -0.00241529, -0.00228102, -0.00202396, -0.00152147, -0.000413344, 0.0013026");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0130831, 0.0128782, 0.0126731, 0.0125725, 0.0125782, 0.0126957, 0.0128343, 0.0130725, 0.0135885, 0.0143893");
+                    "0.0167107, 0.0164178, 0.0161457, 0.0160484, 0.0161257, 0.0163753, 0.0166649, 0.0171455, 0.0181657, 0.0197306");
                 }
             }
             internal_power () {
                 when : "!CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "0.047925, 0.0478107, 0.0476275, 0.0473387, 0.0466774, 0.0460276, 0.0457384, 0.0455715, 0.0455905, 0.0460067");
+                    "0.0531526, 0.0530889, 0.052767, 0.0522474, 0.0514855, 0.0508834, 0.050687, 0.0507014, 0.0510953, 0.052059");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0604757, 0.0603165, 0.0600209, 0.0597052, 0.0594032, 0.0590743, 0.0589369, 0.0588796, 0.0590095, 0.0594591");
+                    "0.0705339, 0.0703193, 0.0699661, 0.0695885, 0.0693147, 0.0691041, 0.0691, 0.0692473, 0.069803, 0.0708681");
                 }
             }
             timing () {
@@ -393,15 +393,15 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.347495, 0.464795, 0.555761", \
-                    "0.361816, 0.465494, 0.536459", \
-                    "0.507242, 0.604167, 0.676758");
+                    "0.337566, 0.431396, 0.49401", \
+                    "0.325635, 0.418945, 0.468751", \
+                    "0.467545, 0.552084, 0.608398");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.426922, 0.648486, 0.99243", \
-                    "0.498193, 0.716145, 1.05729", \
-                    "0.793944, 1.01042, 1.33984");
+                    "0.393165, 0.606738, 0.908625", \
+                    "0.420264, 0.637369, 0.937501", \
+                    "0.666031, 0.875001, 1.16895");
                 }
             }
             timing () {
@@ -409,15 +409,15 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "-0.0913414, -0.200391, -0.269059", \
-                    "-0.200391, -0.2972, -0.34375", \
-                    "-0.269059, -0.359375, -0.410156");
+                    "-0.0694989, -0.166992, -0.207308", \
+                    "-0.155859, -0.236328, -0.265625", \
+                    "-0.180843, -0.265625, -0.293945");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "-0.190626, -0.406348, -0.705728", \
-                    "-0.400781, -0.619465, -0.932293", \
-                    "-0.688085, -0.906251, -1.2168");
+                    "-0.152898, -0.359033, -0.621923", \
+                    "-0.339551, -0.547851, -0.822918", \
+                    "-0.573404, -0.781251, -1.05957");
                 }
             }
         }
@@ -432,84 +432,84 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_core") {
                     values( \
-                    "0.194156, 0.216549, 0.259259, 0.300232, 0.378939, 0.492497, 0.641264, 0.936519", \
-                    "0.197636, 0.220041, 0.262761, 0.303766, 0.38248, 0.496066, 0.644836, 0.940086", \
-                    "0.204565, 0.22694, 0.269625, 0.310634, 0.38937, 0.502998, 0.651804, 0.947085", \
-                    "0.218876, 0.241107, 0.283594, 0.32447, 0.403159, 0.516878, 0.665842, 0.96133", \
-                    "0.246495, 0.268451, 0.310549, 0.351209, 0.429787, 0.543658, 0.69295, 0.988953", \
-                    "0.291335, 0.313249, 0.355111, 0.395572, 0.473959, 0.587844, 0.737329, 1.03384", \
-                    "0.318517, 0.340499, 0.382475, 0.423028, 0.501325, 0.615114, 0.764605, 1.06128", \
-                    "0.349681, 0.371821, 0.413897, 0.454417, 0.532839, 0.646718, 0.796161, 1.09291", \
-                    "0.391786, 0.414446, 0.456963, 0.497623, 0.576064, 0.689848, 0.839469, 1.13633", \
-                    "0.428953, 0.452627, 0.49615, 0.537228, 0.615935, 0.729638, 0.87897, 1.17595");
+                    "0.161775, 0.183508, 0.225183, 0.26524, 0.34259, 0.455263, 0.603476, 0.898265", \
+                    "0.165202, 0.186944, 0.228547, 0.268614, 0.346006, 0.458684, 0.606965, 0.901747", \
+                    "0.171998, 0.193656, 0.235198, 0.275267, 0.352714, 0.465486, 0.613853, 0.90871", \
+                    "0.185669, 0.2071, 0.248384, 0.288391, 0.365944, 0.478968, 0.627597, 0.922772", \
+                    "0.209805, 0.230973, 0.27197, 0.311874, 0.389508, 0.502885, 0.651957, 0.947722", \
+                    "0.243816, 0.264899, 0.305866, 0.345581, 0.423071, 0.536531, 0.685892, 0.982226", \
+                    "0.263206, 0.284266, 0.325059, 0.364834, 0.442446, 0.555851, 0.705258, 1.0018", \
+                    "0.284018, 0.305147, 0.345901, 0.385586, 0.463091, 0.576734, 0.726154, 1.02283", \
+                    "0.308779, 0.330198, 0.371138, 0.410844, 0.488255, 0.601624, 0.751184, 1.04818", \
+                    "0.324736, 0.346923, 0.388484, 0.428358, 0.505786, 0.61897, 0.768272, 1.06526");
                 }
                 rise_transition ("delay_core") {
                     values( \
-                    "0.0965202, 0.121761, 0.172333, 0.222105, 0.320845, 0.469167, 0.668058, 1.06867", \
-                    "0.096342, 0.121864, 0.172369, 0.222188, 0.320825, 0.469199, 0.668081, 1.06867", \
-                    "0.096384, 0.121881, 0.172388, 0.222207, 0.320832, 0.469202, 0.668077, 1.06861", \
-                    "0.0964942, 0.121905, 0.172426, 0.222261, 0.32087, 0.469225, 0.668093, 1.06869", \
-                    "0.09667, 0.122007, 0.172539, 0.22238, 0.320968, 0.469278, 0.668108, 1.06869", \
-                    "0.0978494, 0.122826, 0.173034, 0.222684, 0.321081, 0.469318, 0.668094, 1.06864", \
-                    "0.0988273, 0.124035, 0.174042, 0.223504, 0.321619, 0.469483, 0.668128, 1.06862", \
-                    "0.100904, 0.125559, 0.17521, 0.224584, 0.322537, 0.470166, 0.66851, 1.06862", \
-                    "0.105187, 0.129349, 0.178088, 0.226638, 0.323874, 0.471248, 0.66934, 1.0692", \
-                    "0.112297, 0.13565, 0.182958, 0.230535, 0.326187, 0.472352, 0.669798, 1.06972");
+                    "0.0920231, 0.117439, 0.168021, 0.218081, 0.31757, 0.466964, 0.666771, 1.06803", \
+                    "0.0921479, 0.117415, 0.167981, 0.218033, 0.317541, 0.466966, 0.666782, 1.06797", \
+                    "0.0921491, 0.117425, 0.167993, 0.218048, 0.317554, 0.466974, 0.666794, 1.06803", \
+                    "0.0921457, 0.117442, 0.168009, 0.218086, 0.317586, 0.467002, 0.666812, 1.0681", \
+                    "0.0922616, 0.11743, 0.168031, 0.218133, 0.31758, 0.466968, 0.666756, 1.06802", \
+                    "0.0935269, 0.118462, 0.168743, 0.218642, 0.317735, 0.466961, 0.666708, 1.06795", \
+                    "0.0941226, 0.119013, 0.169361, 0.219242, 0.318289, 0.467333, 0.666741, 1.06792", \
+                    "0.0955384, 0.120132, 0.17002, 0.219777, 0.318971, 0.467878, 0.667247, 1.06798", \
+                    "0.0988423, 0.123072, 0.172106, 0.221221, 0.319729, 0.468549, 0.667848, 1.06859", \
+                    "0.104888, 0.128004, 0.175641, 0.223906, 0.321188, 0.469142, 0.66801, 1.06894");
                 }
                 cell_fall ("delay_core") {
                     values( \
-                    "0.246821, 0.264906, 0.295371, 0.320048, 0.358646, 0.404129, 0.454679, 0.541256", \
-                    "0.250243, 0.268303, 0.298773, 0.323463, 0.362074, 0.407489, 0.458047, 0.544626", \
-                    "0.256767, 0.27482, 0.305278, 0.329962, 0.368562, 0.413969, 0.464526, 0.551104", \
-                    "0.270373, 0.288389, 0.318833, 0.343523, 0.382145, 0.427578, 0.478151, 0.564743", \
-                    "0.303422, 0.321373, 0.351784, 0.376565, 0.4153, 0.460892, 0.511536, 0.598196", \
-                    "0.383924, 0.401767, 0.432176, 0.457031, 0.496056, 0.541911, 0.592705, 0.679503", \
-                    "0.449833, 0.46761, 0.498025, 0.522916, 0.561962, 0.60784, 0.658721, 0.745602", \
-                    "0.538921, 0.557148, 0.587923, 0.612813, 0.651833, 0.697774, 0.74871, 0.835675", \
-                    "0.681492, 0.702694, 0.737323, 0.764236, 0.805033, 0.852199, 0.903917, 0.991581", \
-                    "0.844571, 0.869487, 0.909612, 0.939836, 0.984583, 1.03501, 1.08932, 1.17981");
+                    "0.182312, 0.19595, 0.219201, 0.238724, 0.270692, 0.309663, 0.354278, 0.433227", \
+                    "0.185959, 0.199634, 0.222915, 0.242459, 0.274379, 0.313359, 0.357956, 0.436909", \
+                    "0.192918, 0.206601, 0.22988, 0.249429, 0.281357, 0.32034, 0.364942, 0.443898", \
+                    "0.20783, 0.221524, 0.244794, 0.264366, 0.296357, 0.335377, 0.380015, 0.458985", \
+                    "0.244177, 0.257843, 0.281179, 0.300866, 0.333025, 0.372173, 0.416894, 0.495935", \
+                    "0.323307, 0.336883, 0.360352, 0.38015, 0.412492, 0.451781, 0.496589, 0.575757", \
+                    "0.381781, 0.395617, 0.4194, 0.439315, 0.471697, 0.511061, 0.555946, 0.635193", \
+                    "0.455488, 0.470829, 0.496378, 0.517268, 0.550551, 0.590425, 0.635641, 0.715163", \
+                    "0.570914, 0.588853, 0.618369, 0.641764, 0.67761, 0.719708, 0.766625, 0.847939", \
+                    "0.702338, 0.723532, 0.757971, 0.784629, 0.824458, 0.869708, 0.919038, 1.00276");
                 }
                 fall_transition ("delay_core") {
                     values( \
-                    "0.0824276, 0.094525, 0.112545, 0.126402, 0.14907, 0.179271, 0.219057, 0.300371", \
-                    "0.0825155, 0.0945371, 0.112621, 0.126394, 0.149231, 0.179289, 0.218917, 0.300295", \
-                    "0.0825669, 0.0945852, 0.112667, 0.126428, 0.149251, 0.179298, 0.218919, 0.300291", \
-                    "0.0826063, 0.0946711, 0.112758, 0.126526, 0.149338, 0.179348, 0.218946, 0.300312", \
-                    "0.0826589, 0.0948154, 0.113033, 0.126907, 0.14956, 0.17958, 0.219178, 0.300387", \
-                    "0.0827786, 0.0951816, 0.11352, 0.127361, 0.149977, 0.179777, 0.21932, 0.300436", \
-                    "0.0835291, 0.0959358, 0.114118, 0.127841, 0.150358, 0.179832, 0.219251, 0.300401", \
-                    "0.0886402, 0.100073, 0.116728, 0.129601, 0.151235, 0.180165, 0.219512, 0.300522", \
-                    "0.105876, 0.117315, 0.132209, 0.143063, 0.161079, 0.186744, 0.223802, 0.303057", \
-                    "0.127265, 0.139466, 0.154051, 0.16364, 0.178822, 0.201272, 0.235997, 0.312542");
+                    "0.0606944, 0.0706507, 0.0868625, 0.100199, 0.123257, 0.154147, 0.194473, 0.277002", \
+                    "0.0608843, 0.0705162, 0.0868958, 0.100378, 0.123232, 0.154154, 0.194425, 0.277016", \
+                    "0.0609893, 0.070653, 0.0870024, 0.100423, 0.123242, 0.154163, 0.194429, 0.277002", \
+                    "0.0611396, 0.0709264, 0.0872108, 0.100456, 0.123294, 0.154237, 0.19446, 0.27699", \
+                    "0.0612767, 0.0711027, 0.0874583, 0.100694, 0.123473, 0.154325, 0.194483, 0.276975", \
+                    "0.061565, 0.0716182, 0.0878456, 0.101274, 0.123822, 0.154308, 0.194371, 0.276933", \
+                    "0.0650247, 0.0742788, 0.0895747, 0.102511, 0.124492, 0.154612, 0.194501, 0.27697", \
+                    "0.0732524, 0.0826456, 0.0968136, 0.108732, 0.128804, 0.157388, 0.196176, 0.277862", \
+                    "0.0879508, 0.0979976, 0.112195, 0.122644, 0.140848, 0.16683, 0.203961, 0.283451", \
+                    "0.105848, 0.116908, 0.13133, 0.141288, 0.157298, 0.180355, 0.214946, 0.29176");
                 }
             }
             internal_power () {
                 related_pin : "CKP";
                 rise_power ("energy_core") {
                     values( \
-                    "0.03883, 0.038915, 0.0390514, 0.0391522, 0.0392885, 0.039402, 0.0393122, 0.0333748", \
-                    "0.0388311, 0.0389166, 0.039053, 0.0391548, 0.039292, 0.0394064, 0.039319, 0.0334136", \
-                    "0.0387673, 0.0388528, 0.0389887, 0.0390914, 0.0392304, 0.0393467, 0.0392653, 0.0334275", \
-                    "0.0387145, 0.0387934, 0.0389192, 0.0390153, 0.0391516, 0.0392728, 0.039206, 0.0335053", \
-                    "0.03842, 0.0384882, 0.0385978, 0.038685, 0.0388161, 0.0389447, 0.0389085, 0.0334962", \
-                    "0.0381075, 0.0381662, 0.0382623, 0.0383401, 0.0384623, 0.0385926, 0.038597, 0.0338348", \
-                    "0.038023, 0.0380763, 0.0381648, 0.0382377, 0.0383533, 0.0384798, 0.0385086, 0.0343138", \
-                    "0.0380172, 0.0380659, 0.0381467, 0.0382137, 0.0383212, 0.0384421, 0.0384973, 0.0350983", \
-                    "0.0382297, 0.0382731, 0.0383455, 0.0384052, 0.0385022, 0.0386159, 0.0387002, 0.0365495", \
-                    "0.0387311, 0.0387679, 0.0388308, 0.038884, 0.0389714, 0.0390731, 0.0391691, 0.0381457");
+                    "0.0394145, 0.0395096, 0.0396501, 0.0397439, 0.0398584, 0.0399462, 0.0398538, 0.034372", \
+                    "0.0395121, 0.0396081, 0.0397472, 0.0398407, 0.0399565, 0.0400453, 0.0399571, 0.0345062", \
+                    "0.0393312, 0.0394234, 0.0395597, 0.0396554, 0.0397763, 0.0398721, 0.0397918, 0.0344054", \
+                    "0.0391577, 0.0392419, 0.0393699, 0.0394642, 0.0395906, 0.0396975, 0.0396361, 0.034384", \
+                    "0.0388096, 0.0388802, 0.038995, 0.0390852, 0.0392176, 0.0393426, 0.0393179, 0.0343692", \
+                    "0.0384331, 0.0384952, 0.0385974, 0.0386791, 0.0388059, 0.0389369, 0.0389578, 0.0347098", \
+                    "0.0383543, 0.0384109, 0.0385054, 0.0385822, 0.0387033, 0.0388327, 0.0388777, 0.0352068", \
+                    "0.0383824, 0.0384347, 0.0385218, 0.0385926, 0.0387058, 0.0388331, 0.0389028, 0.0360065", \
+                    "0.0387146, 0.0387609, 0.0388382, 0.0389018, 0.0390047, 0.0391218, 0.0392177, 0.0374737", \
+                    "0.0393595, 0.0394003, 0.0394684, 0.0395251, 0.0396183, 0.0397262, 0.0398274, 0.0390603");
                 }
                 fall_power ("energy_core") {
                     values( \
-                    "0.0417918, 0.0418664, 0.0419804, 0.0420587, 0.0421532, 0.0422292, 0.0422813, 0.0423286", \
-                    "0.0417431, 0.0418197, 0.041933, 0.0420112, 0.0421056, 0.0421823, 0.0422337, 0.0422808", \
-                    "0.0416358, 0.0417084, 0.0418179, 0.0418933, 0.0419876, 0.0420624, 0.0421138, 0.0421616", \
-                    "0.0415453, 0.0416151, 0.0417233, 0.041798, 0.0418941, 0.0419709, 0.0420249, 0.0420753", \
-                    "0.0414741, 0.041539, 0.0416406, 0.0417155, 0.0418139, 0.0418992, 0.0419611, 0.042021", \
-                    "0.0415683, 0.0416185, 0.041706, 0.0417781, 0.0418834, 0.0419828, 0.0420602, 0.0421416", \
-                    "0.041914, 0.0419574, 0.0420366, 0.0421026, 0.0422045, 0.042308, 0.0423934, 0.0424859", \
-                    "0.0426232, 0.0426552, 0.0427193, 0.0427767, 0.0428725, 0.0429746, 0.0430643, 0.0431663", \
-                    "0.0442177, 0.0442402, 0.0442882, 0.0443346, 0.0444177, 0.0445136, 0.0446039, 0.0447139", \
-                    "0.0465667, 0.04658, 0.0466132, 0.0466505, 0.0467195, 0.0468045, 0.046891, 0.0470026");
+                    "0.0431252, 0.0432031, 0.0433127, 0.0433805, 0.0434582, 0.0435171, 0.0435557, 0.0435898", \
+                    "0.0431158, 0.0431919, 0.0432981, 0.0433661, 0.0434438, 0.043502, 0.0435402, 0.0435742", \
+                    "0.0429742, 0.0430505, 0.0431537, 0.0432212, 0.0432985, 0.0433573, 0.0433967, 0.0434317", \
+                    "0.0428806, 0.0429569, 0.043062, 0.0431294, 0.0432132, 0.043279, 0.0433232, 0.0433638", \
+                    "0.0427591, 0.0428261, 0.0429301, 0.0430054, 0.0430988, 0.0431778, 0.0432342, 0.0432882", \
+                    "0.0429767, 0.0430312, 0.0431259, 0.0432003, 0.0433051, 0.0434023, 0.0434767, 0.043553", \
+                    "0.0434611, 0.0435088, 0.0435915, 0.0436593, 0.0437624, 0.0438624, 0.0439438, 0.0440301", \
+                    "0.0443878, 0.0444275, 0.0444955, 0.04456, 0.0446589, 0.0447613, 0.044848, 0.0449445", \
+                    "0.046316, 0.046346, 0.0464044, 0.0464578, 0.0465466, 0.0466448, 0.0467338, 0.0468396", \
+                    "0.0491637, 0.0491863, 0.0492329, 0.049277, 0.049354, 0.0494448, 0.0495316, 0.0496402");
                 }
             }
         }

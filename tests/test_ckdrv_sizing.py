@@ -432,29 +432,29 @@ def test_each_width_step_reports_its_pick_and_cost():
 # netlists and grid
 
 def test_the_writers_and_transmission_gates_are_widened_with_their_junctions():
-    text = study.widen_writers(case("sizing_core.spice"), 0.55)
+    text = study.widen_writers(case("sizing_core.spice"), 0.75)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
     writer = dict(field.split("=") for field in lines["X3"].split()[6:])
-    assert float(writer["w"]) == pytest.approx(0.55)
-    assert float(writer["ad"]) == pytest.approx(0.0735 * 0.55 / 0.42)
-    assert float(writer["pd"]) == pytest.approx(0.77 + 0.26)
+    assert float(writer["w"]) == pytest.approx(0.75)
+    assert float(writer["ad"]) == pytest.approx(0.11375 * 0.75 / 0.65)
+    assert float(writer["pd"]) == pytest.approx(1.0 + 0.2)
     assert "w=0.42" in lines[RING_DEVICE]
-    assert sum("w=0.55" in line for line in lines.values()) == 16
+    assert sum("w=0.75" in line for line in lines.values()) == 16
 
 
 def test_a_core_with_a_writer_missing_is_an_error():
     text = "\n".join(line for line in case("sizing_core.spice").splitlines() if not line.startswith("X37 "))
     with pytest.raises(study.StudyError, match="found 15 writers and transmission gates"):
-        study.widen_writers(text, 0.55)
+        study.widen_writers(text, 0.75)
 
 
 def test_a_writer_of_another_width_or_without_junctions_is_an_error():
-    with pytest.raises(study.StudyError, match="has w=0.5, not the drawn 0.42"):
-        study.widen_writers(case("sizing_core.spice").replace("X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.42",
-                                                              "X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.5"), 0.55)
+    with pytest.raises(study.StudyError, match="has w=0.5, not the drawn 0.65"):
+        study.widen_writers(case("sizing_core.spice").replace("X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.11375 pd=1 as=0.11375 ps=1 w=0.65",
+                                                              "X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.11375 pd=1 as=0.11375 ps=1 w=0.5"), 0.75)
     with pytest.raises(study.StudyError, match="X3 has no readable w, ad, as, pd and ps"):
-        study.widen_writers(case("sizing_core.spice").replace("X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0735 ",
-                                                              "X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 "), 0.55)
+        study.widen_writers(case("sizing_core.spice").replace("X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 ad=0.11375 ",
+                                                              "X3 wmb D VGND VGND sky130_fd_pr__nfet_01v8 "), 0.75)
 
 
 def test_the_drawn_width_leaves_the_core_as_extracted(tmp_path):
@@ -531,7 +531,7 @@ def test_the_command_fails_with_a_message(tmp_path, monkeypatch, capsys, fake_ng
     assert study.main(["--core", str(core), "--grid", "ckn=4:6", "--grid", "clkb=2:2", "--grid", "ckp=4:8",
                        "--out", str(tmp_path / "out")]) == 1
     error = capsys.readouterr().err
-    assert "ckdrv_sizing: error: writers at 0.42 um, part 0: tt: line 1: garbled result line 'sizing 0 ckn_n=2'" in error
+    assert "ckdrv_sizing: error: writers at 0.65 um, part 0: tt: line 1: garbled result line 'sizing 0 ckn_n=2'" in error
     assert not (tmp_path / "out" / "report.txt").exists()
 
 

@@ -77,8 +77,8 @@ def test_clock_pins_sit_at_their_fixed_x(layout):
 
 
 def test_clock_x_is_the_same_in_every_build():
-    assert dice.clock_x("CKN") == pytest.approx(14.35)
-    assert dice.clock_x("CKP") == pytest.approx(14.81)
+    assert dice.clock_x("CKN") == pytest.approx(15.01)
+    assert dice.clock_x("CKP") == pytest.approx(15.47)
 
 
 def test_bank_clock_lines_cross_no_other_met2(layout):
@@ -153,7 +153,7 @@ def test_shared_piece_is_split_between_its_devices():
     writer = table["XWMBN"]["wmb"]
     gate = table["XTMBN"]["wmb"]
     assert writer == gate
-    width = dice.WIDTH
+    width = dice.WIDE
     length = 2 * dice.HALF_PITCH - r.GATE_LENGTH
     assert writer[0] == pytest.approx(length * width / 2)
     assert writer[1] == pytest.approx(length + width)

@@ -175,11 +175,13 @@ def test_the_hand_estimate_counts_eight_gates_a_phase():
     for pin in load.PINS:
         estimate = estimates[pin]
         assert estimate.gates == {"nfet": 4, "hvt pfet": 4}
-        # fF/um and um
+        # fF/um and um; each phase has two wide transmission-gate devices and two keepers
+        # of each kind
         epsilon_ox = 3.9 * 8.8541878e-3
-        nfet = 4 * 0.42 * 0.15 * epsilon_ox / 4.148e-3
-        pfet = 4 * 0.42 * 0.15 * epsilon_ox / 4.23e-3
-        overlap = 4 * 0.42 * (0.4898136 + 0.1186404)
+        width = 2 * 0.65 + 2 * 0.42
+        nfet = width * 0.15 * epsilon_ox / 4.148e-3
+        pfet = width * 0.15 * epsilon_ox / 4.23e-3
+        overlap = width * (0.4898136 + 0.1186404)
         assert estimate.held("1") == pytest.approx(overlap + nfet)
         assert estimate.held("0") == pytest.approx(overlap + pfet)
         assert estimate.every_channel == pytest.approx(overlap + nfet + pfet)

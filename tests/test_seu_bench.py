@@ -22,8 +22,9 @@ def header(tmp_path):
     return path
 
 
-def values(**changes):
+def values(case=MASTER_ONE, **changes):
     found = {"q_read": VDD, "glitch": 0.0, "clock_low": VDD, "clock_high": VDD, "node_low": 0.1, "node_high": VDD}
+    found.update({f"{name}_read": VDD * case.holds(node) for name, node in zip(seu.RING, case.ring)})
     found.update(changes)
     return found
 
@@ -40,6 +41,7 @@ def test_strikes_fall_before_the_close_or_in_the_opaque_phase_and_are_read_later
     assert MASTER_ONE.strike_ns > seu.SECOND_RISE_NS + seu.EDGE_NS
     assert SLAVE_ZERO.strike_ns < seu.SLAVE_CLOSE_NS
     assert all(case.read_ns - case.strike_ns >= 1.0 for case in seu.all_cases())
+    assert all(case.ring_read_ns >= case.read_ns for case in seu.all_cases())
 
 
 def test_every_node_bit_timing_and_charge_is_run_once():
@@ -90,8 +92,8 @@ def test_a_master_strike_needs_the_clock_held_high(clock_low, fails):
 
 def test_a_slave_strike_needs_the_clock_held_low():
     with pytest.raises(StudyError, match="slave was not held opaque"):
-        seu.judge(SLAVE_ZERO, values(q_read=0.0, clock_high=0.1 * VDD + 0.01), VDD, "case")
-    assert not seu.judge(SLAVE_ZERO, values(q_read=0.0, clock_high=0.1 * VDD - 0.01), VDD, "case").upset
+        seu.judge(SLAVE_ZERO, values(SLAVE_ZERO, q_read=0.0, clock_high=0.1 * VDD + 0.01), VDD, "case")
+    assert not seu.judge(SLAVE_ZERO, values(SLAVE_ZERO, q_read=0.0, clock_high=0.1 * VDD - 0.01), VDD, "case").upset
 
 
 @pytest.mark.parametrize("node_low, fails", [(VDD / 2 + 0.01, True), (VDD / 2 - 0.01, False)])
@@ -111,8 +113,24 @@ def test_an_upward_strike_must_lift_its_node():
 @pytest.mark.parametrize("bit, q, upset", [(1, 0.2, True), (1, 1.6, False), (0, 1.6, True), (0, 0.2, False)])
 def test_q_on_the_wrong_side_is_an_upset(bit, q, upset):
     case = seu.Case("ma", bit, "opaque", 100.0)
-    found = values(node_low=0.1, node_high=VDD) if case.direction == "down" else values(node_low=0.0, node_high=1.7)
+    found = values(case, node_low=0.1, node_high=VDD) if case.direction == "down" else values(case, node_low=0.0, node_high=1.7)
     assert seu.judge(case, {**found, "q_read": q}, VDD, "case").upset is upset
+
+
+@pytest.mark.parametrize("bit, value, upset", [(1, 0.6 * VDD + 0.01, False), (1, 0.6 * VDD - 0.01, True),
+                                               (0, 0.4 * VDD - 0.01, False), (0, 0.4 * VDD + 0.01, True)])
+def test_a_storage_node_not_clearly_held_is_an_upset_with_q_right(bit, value, upset):
+    case = seu.Case("mb", bit, "opaque", 100.0)
+    found = values(case, q_read=VDD * bit, node_low=0.0, node_high=VDD, c_read=value)
+    outcome = seu.judge(case, found, VDD, "case")
+    assert outcome.upset is upset
+    assert outcome.wrong_nodes == (("mc",) if upset else ())
+
+
+def test_the_struck_latchs_own_nodes_are_judged():
+    assert MASTER_ONE.ring == ("ma", "mb", "mc", "md")
+    assert SLAVE_ZERO.ring == ("sa", "sb", "sc", "sd")
+    assert [SLAVE_ZERO.holds(node) for node in SLAVE_ZERO.ring] == [0, 1, 0, 1]
 
 
 def test_q_near_half_the_supply_is_undecided():
@@ -127,17 +145,17 @@ def case_line(index, found):
 
 
 def test_a_log_gives_each_case_in_order():
-    text = "\n".join([case_line(1, values(q_read=0.0, clock_high=0.0)), case_line(0, values())])
+    text = "\n".join([case_line(1, values(SLAVE_ZERO, q_read=0.0, clock_high=0.0)), case_line(0, values())])
     outcomes = seu.read_outcomes(text, [MASTER_ONE, SLAVE_ZERO], VDD)
     assert [outcome.case for outcome in outcomes] == [MASTER_ONE, SLAVE_ZERO]
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "no result for case 0"),
-    ("@ case 0 1.8 0 1.8 1.8 0.1", "has 5 values, not 6"),
-    ("@ case 0 1.8 0 1.8x 1.8 0.1 1.8", "clock_low is '1.8x', not a number"),
-    ("@ case 7 1.8 0 1.8 1.8 0.1 1.8", "'7' is not a case that was run"),
-    ("@ case 0 1.8 0 1.8 1.8 0.1 1.8\n@ case 0 1.8 0 1.8 1.8 0.1 1.8", "case 0 reported twice"),
+    ("@ case 0 1.8 0 1.8 1.8 0.1 1.8 1.8 0 1.8", "has 9 values, not 10"),
+    ("@ case 0 1.8 0 1.8x 1.8 0.1 1.8 1.8 0 1.8 0", "clock_low is '1.8x', not a number"),
+    ("@ case 7 1.8 0 1.8 1.8 0.1 1.8 1.8 0 1.8 0", "'7' is not a case that was run"),
+    ("@ case 0 1.8 0 1.8 1.8 0.1 1.8 1.8 0 1.8 0\n@ case 0 1.8 0 1.8 1.8 0.1 1.8 1.8 0 1.8 0", "case 0 reported twice"),
     ("meas tran q_read find v(q) at=5n failed!", "failed measure"),
     ("Error: unknown subckt: swb_dice_1", "ngspice reported"),
 ])

@@ -8,6 +8,11 @@ from swathbank.pcells.mos import MosRow
 
 RAILS = ("VGND", "VPWR")
 WIDTH = 0.42
+
+# The writers and transmission gates are wider than the rest, so that the cores keep
+# every sample at ss on the shared driver (doc/results.rst). Their diffusion grows
+# toward the middle of the cell under those gates only.
+WIDE = 0.65
 HALF_LI = r.LI_WIDTH / 2
 HALF_M1 = r.M1_WIDTH / 2
 HALF_M2 = r.M2_WIDTH / 2
@@ -18,6 +23,11 @@ HALF_M2 = r.M2_WIDTH / 2
 HALF_PITCH = 0.25
 STRAP_PITCH = 0.34
 
+# The n writer's gate sits 0.35 um from its rail column, so that the wide diffusion
+# reaches 0.25 um past it (poly.7) and still keeps 0.19 um from the a-ring gate's
+# n contact (licon.14).
+WRITER_STEP = 0.35
+
 # The first column keeps the diffusion 0.135 um inside the cell, half of difftap.3.
 FIRST_COLUMN = 0.28
 EDGE_MARGIN = 0.135
@@ -27,6 +37,10 @@ EDGE_MARGIN = 0.135
 # of the nets that change layer between the halves.
 MASTER_SPACER = 1.43
 SLAVE_SPACER = 1.36
+
+# Master d and slave d share a rail column, whose step to slave d's writer gate is
+# longer than a half pitch, so that the c link from master d jogs up between the two.
+SHARED_STEP = 0.51
 
 # Between the last half-latch and the output stage the diffusions are broken at the
 # least spacing (difftap.3).
@@ -45,7 +59,22 @@ LOW = 0.93
 HIGH = 1.745
 RING_HIGH = 1.47
 A_LINK = 1.90
-C_LINK = 1.30
+
+# Over a wide device a gate contact keeps 0.19 um from n diffusion (licon.14) and
+# 0.235 um from p diffusion (licon.9 with psdm.5a), so the n writer's gate is contacted
+# at WIDE_LOW and the p writer's at WIDE_HIGH. The c links run under the p writers'
+# contacts at the least li1 spacing.
+WIDE_LOW = 1.16
+WIDE_HIGH = 1.515
+C_LINK = 1.095
+C_JOG = 1.27
+C_JOG_STEP = 0.34
+
+# Where the wide diffusion starts after the a-ring gate, which keeps it 0.19 um from
+# that gate's n contact (licon.14), and where it changes width at the b column
+WIDE_START = 0.275
+N_WIDE_END = 0.085
+P_WIDE_START = 0.085
 
 # Clock gates are shared and contacted on their own met2 track, CKP on the lower and CKN
 # on the upper. The write net passes under clock A's contact and over clock B's, which
@@ -176,10 +205,23 @@ class Strip:
     def strap(self):
         return self.column(3)
 
+    @property
+    def n_wide(self):
+        """x range of the wide n diffusion, from after the a-ring gate to the b column."""
+        ends = (self.gate(0) + self.inward * WIDE_START, self.column(3) + self.inward * N_WIDE_END)
+        return tuple(sorted(r.snap(x) for x in ends))
 
-def half_gaps(mirrored):
-    gaps = [(HALF_PITCH, HALF_PITCH), (HALF_PITCH, HALF_PITCH), (HALF_PITCH, STRAP_PITCH),
-            (STRAP_PITCH, HALF_PITCH), (HALF_PITCH, HALF_PITCH)]
+    @property
+    def p_wide(self):
+        """x range of the wide p diffusion, from the b column to the strip's end."""
+        end = r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END
+        ends = (self.column(3) - self.inward * P_WIDE_START, self.column(5) + self.inward * end)
+        return tuple(sorted(r.snap(x) for x in ends))
+
+
+def half_gaps(mirrored, shared_step=HALF_PITCH):
+    gaps = [(HALF_PITCH, HALF_PITCH), (WRITER_STEP, HALF_PITCH), (HALF_PITCH, STRAP_PITCH),
+            (STRAP_PITCH, HALF_PITCH), (HALF_PITCH, shared_step)]
     if mirrored:
         gaps = [(out, into) for into, out in reversed(gaps)]
     return [step for pair in gaps for step in pair]
@@ -194,7 +236,7 @@ def place_half(half, x, mirrored):
     n_nodes, p_nodes = half.n_nodes, half.p_nodes
     if mirrored:
         n_nodes, p_nodes = n_nodes[::-1], p_nodes[::-1]
-    gaps = half_gaps(mirrored)
+    gaps = half_gaps(mirrored, SHARED_STEP if half is SLAVE_D else HALF_PITCH)
     rows = []
     for kind, nodes, y in (("n", n_nodes, r.NDIFF_BOTTOM), ("p", p_nodes, r.PDIFF_TOP - WIDTH)):
         rows.append(MosRow(kind, WIDTH, 5, x, y, contacts=[not is_stack(net) for net in nodes],
@@ -250,29 +292,46 @@ def junction_table(placement=None):
 
     A diffusion piece between two gates is shared half and half by their devices, and
     an end piece belongs to its one device. The perimeter is the piece's whole outline,
-    the edges under the gates included, as the kit's extracted netlists give it.
-    Returns {instance: {net: (area, perimeter)}} for the two source/drain nets of
-    each device.
+    the edges under the gates and the steps of a wide diffusion included, as the kit's
+    extracted netlists give it. Returns {instance: {net: (area, perimeter)}} for the two
+    source/drain nets of each device.
     """
     placement = place() if placement is None else placement
     table = {}
     rows = []
     for strip in placement.strips:
         gates = strip.half.gates[::-1] if strip.mirrored else strip.half.gates
-        rows.append((strip.nmos, strip.n_nodes, [gate.n_device for gate in gates]))
-        rows.append((strip.pmos, strip.p_nodes, [gate.p_device for gate in gates]))
+        rows.append((strip.nmos, strip.n_nodes, [gate.n_device for gate in gates], strip.n_wide))
+        rows.append((strip.pmos, strip.p_nodes, [gate.p_device for gate in gates], strip.p_wide))
     output = placement.output
-    rows.append((output.nmos, OUTPUT_N, [gate.n_device for gate in OUTPUT_GATES]))
-    rows.append((output.pmos, OUTPUT_P, [gate.p_device for gate in OUTPUT_GATES]))
-    for row, nodes, names in rows:
-        pieces = _pieces(row)
+    rows.append((output.nmos, OUTPUT_N, [gate.n_device for gate in OUTPUT_GATES], None))
+    rows.append((output.pmos, OUTPUT_P, [gate.p_device for gate in OUTPUT_GATES], None))
+    for row, nodes, names, wide in rows:
+        pieces = _pieces(row, wide)
         for index, device in enumerate(names):
             table[device] = {nodes[index]: pieces[index], nodes[index + 1]: pieces[index + 1]}
     return table
 
 
-def _pieces(row):
-    """(area, perimeter) of each source/drain piece of a row, split among its gates."""
+def device_widths(placement=None):
+    """Drawn width (um) of every device: WIDE where its gate crosses a wide diffusion."""
+    placement = place() if placement is None else placement
+    widths = {}
+    for strip in placement.strips:
+        gates = strip.half.gates[::-1] if strip.mirrored else strip.half.gates
+        for x, gate in zip(strip.nmos.gate_x, gates):
+            for device, (left, right) in ((gate.n_device, strip.n_wide), (gate.p_device, strip.p_wide)):
+                widths[device] = WIDE if left < x < right else WIDTH
+    for gate in OUTPUT_GATES:
+        widths[gate.n_device] = widths[gate.p_device] = WIDTH
+    return widths
+
+
+def _pieces(row, wide=None):
+    """(area, perimeter) of each source/drain piece of a row, split among its gates.
+
+    Inside the x range `wide` the diffusion is WIDE instead of the row's width.
+    """
     half_gate = row.length / 2
     end = r.LICON_SIZE / 2 + r.DIFF_ENCLOSE_LICON_END
     pieces = []
@@ -281,10 +340,18 @@ def _pieces(row):
         left = x - end if index == 0 else row.gate_x[index - 1] + half_gate
         right = x + end if index == count - 1 else row.gate_x[index] - half_gate
         length = right - left
+        area = length * row.width
+        edges = [row.width, row.width]
+        if wide is not None:
+            inside = min(right, wide[1]) - max(left, wide[0])
+            if inside > 0:
+                step = WIDE - row.width
+                area += inside * step
+                edges = [WIDE if wide[0] <= left else row.width, WIDE if wide[1] >= right else row.width]
+                edges += [step] * ((wide[0] > left) + (wide[1] < right))
         shared = 1 if index in (0, count - 1) else 2
-        area = length * row.width / shared
-        perimeter = 2 * (length + row.width) / shared
-        pieces.append((round(area, 6), round(perimeter, 6)))
+        perimeter = 2 * length + sum(edges)
+        pieces.append((round(area / shared, 6), round(perimeter / shared, 6)))
     return pieces
 
 
@@ -392,8 +459,13 @@ def gate_poly(canvas, x, n_y=None, p_y=None):
     canvas.box("poly", x - half, p_y - pad, x + half, p_bottom)
 
 
-# split gates whose pad reaches the c link's li1 track: (half, gate, "n" or "p")
-C_LINK_TAPS = {("master b", 4, "n"), ("master d", 4, "n"), ("slave d", 4, "p"), ("slave b", 4, "n")}
+# Contact heights of the split gates, n and p, by gate index. The a ring's p contact is
+# lower, under the a link, and the writers' contacts clear their wide diffusion.
+SPLIT_CONTACTS = {0: (LOW, RING_HIGH), 1: (WIDE_LOW, HIGH), 4: (LOW, WIDE_HIGH)}
+
+# split gates whose pad reaches a c link's li1 track: (half, gate, "n" or "p") to its y
+C_LINK_TAPS = {("master b", 4, "n"): C_LINK, ("master d", 4, "n"): C_LINK,
+               ("slave d", 4, "p"): C_JOG, ("slave b", 4, "n"): C_LINK}
 
 # Slave d's n writer gate is contacted through a flat pad, 0.17 um tall, so that the c
 # link above it clears it (li.3) on its way to the p pad.
@@ -414,14 +486,19 @@ def draw_strip(canvas, strip):
     align[len(align) - 2 if strip.mirrored else 1] = "high"
     draw_rows(canvas, ((strip.nmos, strip.n_nodes, 0.0, ["center"] * 6),
                        (strip.pmos, strip.p_nodes, r.ROW_HEIGHT, align)))
+
+    # wide diffusion of the writers and transmission gates
+    left, right = strip.n_wide
+    canvas.box("diff", left, strip.nmos.top, right, r.NDIFF_BOTTOM + WIDE)
+    left, right = strip.p_wide
+    canvas.box("diff", left, r.PDIFF_TOP - WIDE, right, strip.pmos.y)
     half = strip.half
-    for index in (0, 1, 4):
+    for index, (low, high) in SPLIT_CONTACTS.items():
         x = strip.gate(index)
-        high = RING_HIGH if index == 0 else HIGH
-        gate_poly(canvas, x, LOW, high)
-        for y, side in ((LOW, "n"), (high, "p")):
+        gate_poly(canvas, x, low, high)
+        for y, side in ((low, "n"), (high, "p")):
             key = (half.name, index, side)
-            gate_contact(canvas, x, y, C_LINK if key in C_LINK_TAPS else None, key in FLAT_PADS)
+            gate_contact(canvas, x, y, C_LINK_TAPS.get(key), key in FLAT_PADS)
     for index, net in ((2, half.clock_a), (3, half.clock_b)):
         x = strip.gate(index)
         gate_poly(canvas, x)
@@ -505,11 +582,20 @@ def clock_x(name):
 
 
 def drop(canvas, x, track, contact, flat=False):
-    """A via from a met2 track down to a gate contact at the same x."""
+    """A via from a met2 track down to a gate contact at the same x.
+
+    Where the via's pad and the mcon's pad come closer than m1.2 without touching, they
+    are joined at the mcon pad's width, which leaves no notch between them.
+    """
     via(canvas, x, track, upright=not flat)
-    if abs(track - contact) > 0.2:
-        met1(canvas, (x, track), (x, contact))
     mcon(canvas, x, contact)
+    via_half = r.VIA_SIZE / 2 + (r.M1_ENCLOSE_VIA if flat else r.M1_ENCLOSE_VIA_END)
+    mcon_half = r.MCON_SIZE / 2 + r.M1_ENCLOSE_MCON_END
+    gap = abs(track - contact) - via_half - mcon_half
+    if gap >= r.M1_SPACE:
+        met1(canvas, (x, track), (x, contact))
+    elif gap > 0:
+        path(canvas, "met1", r.MCON_SIZE / 2 + r.M1_ENCLOSE_MCON, (x, track), (x, contact))
 
 
 def route(canvas, placement):
@@ -537,24 +623,26 @@ def route(canvas, placement):
         canvas.box("li1", strip.a_strap, A_LINK - HALF_LI, column + strip.inward * HALF_LI, 2.44)
 
     # c links on li1 between the rows of contacts: mc to master b, ma between master d and
-    # slave d, sc to slave b
+    # slave d, sc to slave b. The ma link climbs past the shared rail column, between
+    # master d's p writer contact and slave d's flat n contact, to slave d's p writer.
     li1(canvas, (master_b.gate(4), C_LINK), (master_d.a_strap, C_LINK))
-    li1(canvas, (master_d.gate(4), C_LINK), (slave_d.gate(4), C_LINK))
+    jog = r.snap(master_d.gate(4) + C_JOG_STEP)
+    li1(canvas, (master_d.gate(4), C_LINK), (jog, C_LINK), (jog, C_JOG), (slave_d.gate(4), C_JOG))
     li1(canvas, (slave_d.a_strap, C_LINK), (slave_b.gate(4), C_LINK))
 
     # D on the lower met2 track to the master's writers
     met2(canvas, master_b.gate(1), master_d.gate(4), LOWER)
     for strip in (master_b, master_d):
-        drop(canvas, strip.gate(1), LOWER, LOW, flat=True)
-        drop(canvas, strip.gate(4), LOWER, HIGH, flat=True)
+        drop(canvas, strip.gate(1), LOWER, WIDE_LOW, flat=True)
+        drop(canvas, strip.gate(4), LOWER, WIDE_HIGH, flat=True)
     x = r.snap(master_b.column(5) + D_PIN)
     canvas.pin("met2", "D", x - 0.2, LOWER - HALF_M2, x + 0.2, LOWER + HALF_M2)
 
     # ma on the upper met2 track, from master b's a link to master d's c link and slave d
     met2(canvas, master_b.gate(1), slave_d.gate(1), UPPER)
     drop(canvas, master_b.gate(1), UPPER, HIGH)
-    drop(canvas, slave_d.gate(4), UPPER, HIGH)
-    drop(canvas, slave_d.gate(1), UPPER, LOW)
+    drop(canvas, slave_d.gate(4), UPPER, WIDE_HIGH)
+    drop(canvas, slave_d.gate(1), UPPER, WIDE_LOW)
 
     # md from its strap over master b on the top met2 track; mb on the top met1 track
     met2(canvas, master_b.gate(0), master_d.strap, TOP)
@@ -574,9 +662,9 @@ def route(canvas, placement):
     via(canvas, jog, BOTTOM, upright=False)
     x = slave_b.gate(4)
     met1(canvas, (jog, BOTTOM), (jog, LOWER), (x, LOWER))
-    drop(canvas, x, LOWER, HIGH, flat=True)
+    drop(canvas, x, LOWER, WIDE_HIGH, flat=True)
     met2(canvas, x, slave_b.gate(1), LOWER)
-    drop(canvas, slave_b.gate(1), LOWER, LOW, flat=True)
+    drop(canvas, slave_b.gate(1), LOWER, WIDE_LOW, flat=True)
 
     # sa from slave b's a link on the upper met2 track, then on the lower one to slave d
     jog = r.snap(slave_d.column(0) + SA_JOG)
