@@ -100,7 +100,7 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CKN") {
             direction : "output";
             function : "!CLK";
-            max_capacitance : 0.0545;
+            max_capacitance : 0.0595;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -192,7 +192,7 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CKP") {
             direction : "output";
             function : "CLK";
-            max_capacitance : 0.0547;
+            max_capacitance : 0.0599;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -393,13 +393,13 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("constraint") {
                     values( \
-                    "0.542092, 0.695801, 0.860106", \
+                    "0.542092, 0.693018, 0.860106", \
                     "0.484277, 0.630207, 0.786459", \
-                    "0.652799, 0.791668, 0.936523");
+                    "0.648388, 0.786459, 0.936523");
                 }
                 fall_constraint ("constraint") {
                     values( \
-                    "0.627476, 0.862793, 1.25267", \
+                    "0.62549, 0.857227, 1.24826", \
                     "0.587256, 0.819985, 1.20833", \
                     "0.913036, 1.14063, 1.51758");
                 }

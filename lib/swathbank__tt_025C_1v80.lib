@@ -100,7 +100,7 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CKN") {
             direction : "output";
             function : "!CLK";
-            max_capacitance : 0.0545;
+            max_capacitance : 0.0595;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -192,7 +192,7 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CKP") {
             direction : "output";
             function : "CLK";
-            max_capacitance : 0.0547;
+            max_capacitance : 0.0599;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -394,7 +394,7 @@ library ("swathbank__tt_025C_1v80") {
                 rise_constraint ("constraint") {
                     values( \
                     "0.337566, 0.431396, 0.49401", \
-                    "0.325635, 0.418945, 0.468751", \
+                    "0.325635, 0.415364, 0.468751", \
                     "0.467545, 0.552084, 0.608398");
                 }
                 fall_constraint ("constraint") {

@@ -28,11 +28,11 @@ SEARCH_MARGIN_NS = 1.0
 SEARCH_STEPS = 10
 
 # CKP after CKN at 50 % on CLK's rising and falling edge, ps, from `make lag-range` at
-# commit 2d761c1: none (CKN the exact complement), the smallest and the largest of the
+# commit b233dd3: none (CKN the exact complement), the smallest and the largest of the
 # two loads on each edge
 LAGS_PS = {
-    "tt": {"none": (0.0, 0.0), "smallest": (88.3, 94.1), "largest": (100.0, 95.3)},
-    "ss": {"none": (0.0, 0.0), "smallest": (130.7, 140.1), "largest": (147.5, 144.5)},
+    "tt": {"none": (0.0, 0.0), "smallest": (87.7, 94.9), "largest": (99.2, 95.4)},
+    "ss": {"none": (0.0, 0.0), "smallest": (129.9, 141.9), "largest": (145.1, 145.4)},
 }
 
 # where each Verilog specify value is read: transition index and load index

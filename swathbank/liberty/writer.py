@@ -6,8 +6,9 @@ from pathlib import Path
 from swathbank.liberty import decks, grids
 from swathbank.spice import StudyError
 
-# largest loads the driver serves, pF, from `make lag-range` at commit 2d761c1
-DRIVER_MAX_CAPACITANCE = {"CKN": 0.0545, "CKP": 0.0547}
+# largest loads the driver serves, pF: six cores' clock pins (`make dice-clock-load` and
+# `make wiring` at commit b233dd3) and 6 fF of spine on each phase
+DRIVER_MAX_CAPACITANCE = {"CKN": 0.0595, "CKP": 0.0599}
 
 # where single-valued figures are read: the slew index, and the first load
 REFERENCE_SLEW = 3
