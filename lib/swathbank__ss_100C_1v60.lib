@@ -283,14 +283,14 @@ library ("swathbank__ss_100C_1v60") {
         }
     }
     cell ("swb_dice_1") {
-        area : 45.0432;
-        cell_leakage_power : 0.111902;
+        area : 46.2944;
+        cell_leakage_power : 0.111903;
         leakage_power () {
-            value : 0.116455;
+            value : 0.116456;
             when : "!CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.123165;
+            value : 0.123166;
             when : "!CKP&!D&Q";
         }
         leakage_power () {
@@ -298,23 +298,23 @@ library ("swathbank__ss_100C_1v60") {
             when : "!CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.0970491;
+            value : 0.0970498;
             when : "!CKP&D&Q";
         }
         leakage_power () {
-            value : 0.116455;
+            value : 0.116456;
             when : "CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.114084;
+            value : 0.114085;
             when : "CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.120019;
+            value : 0.12002;
             when : "CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.0970491;
+            value : 0.0970499;
             when : "CKP&D&Q";
         }
         ff ("IQ", "IQN") {
@@ -331,9 +331,9 @@ library ("swathbank__ss_100C_1v60") {
         }
         pin ("CKN") {
             direction : "input";
-            capacitance : 0.0102929;
-            rise_capacitance : 0.0102379;
-            fall_capacitance : 0.0103479;
+            capacitance : 0.0102931;
+            rise_capacitance : 0.0102381;
+            fall_capacitance : 0.0103481;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -343,26 +343,26 @@ library ("swathbank__ss_100C_1v60") {
             clock : "true";
             capacitance : 0.010407;
             rise_capacitance : 0.0104017;
-            fall_capacitance : 0.0104123;
+            fall_capacitance : 0.0104124;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_input") {
                     values( \
-                    "0.000272815, 0.000262442, 0.000261864, 0.000247834, 0.000248237, 0.000245976, 0.000244145, 0.000241113, 0.000234279, 0.000226175");
+                    "0.000274591, 0.000264155, 0.00026353, 0.000249488, 0.000249888, 0.000247622, 0.000245789, 0.000242758, 0.000235922, 0.000227804");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.00144865, 0.00144249, 0.00143836, 0.00143367, 0.00143176, 0.00143219, 0.00142425, 0.00141529, 0.00142617, 0.00144046");
+                    "0.0014471, 0.00144089, 0.00143678, 0.00143205, 0.00143013, 0.00143056, 0.00142261, 0.00141365, 0.00142452, 0.00143882");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00628237;
-            rise_capacitance : 0.00627244;
-            fall_capacitance : 0.00629231;
+            capacitance : 0.00628231;
+            rise_capacitance : 0.00627237;
+            fall_capacitance : 0.00629225;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -370,22 +370,22 @@ library ("swathbank__ss_100C_1v60") {
                 when : "CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "-0.000958701, -0.0010503, -0.00115803, -0.00134229, -0.00163556, -0.00173181, -0.00169902, -0.00158414, -0.00128355, -0.000767892");
+                    "-0.00095896, -0.00105054, -0.00115822, -0.00134245, -0.00163576, -0.00173202, -0.00169922, -0.00158434, -0.00128376, -0.000768098");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0137962, 0.0135734, 0.0133003, 0.0131264, 0.0130316, 0.0130547, 0.0131148, 0.0132379, 0.01353, 0.0140008");
+                    "0.0137964, 0.0135737, 0.0133005, 0.0131266, 0.0130318, 0.0130549, 0.013115, 0.0132381, 0.0135302, 0.014001");
                 }
             }
             internal_power () {
                 when : "!CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "0.0425367, 0.042507, 0.0424224, 0.0421772, 0.0416749, 0.0410762, 0.0408038, 0.0405843, 0.0404334, 0.0405216");
+                    "0.0425477, 0.0425181, 0.0424331, 0.0421879, 0.0416856, 0.0410871, 0.0408145, 0.0405952, 0.0404441, 0.0405323");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0566698, 0.056544, 0.0563165, 0.0560696, 0.0558163, 0.0555639, 0.0554399, 0.0553274, 0.0552875, 0.0554251");
+                    "0.0566612, 0.0565356, 0.056308, 0.0560611, 0.0558078, 0.0555553, 0.0554315, 0.0553187, 0.0552788, 0.0554164");
                 }
             }
             timing () {
@@ -395,7 +395,7 @@ library ("swathbank__ss_100C_1v60") {
                     values( \
                     "0.542092, 0.693018, 0.860106", \
                     "0.484277, 0.630207, 0.786459", \
-                    "0.648388, 0.786459, 0.936523");
+                    "0.648388, 0.786459, 0.929688");
                 }
                 fall_constraint ("constraint") {
                     values( \
@@ -432,84 +432,84 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_core") {
                     values( \
-                    "0.285789, 0.322173, 0.391511, 0.458187, 0.587046, 0.775304, 1.02376, 1.51852", \
-                    "0.28978, 0.326203, 0.395574, 0.462263, 0.591137, 0.779381, 1.02781, 1.52254", \
-                    "0.29743, 0.333852, 0.403257, 0.469986, 0.598913, 0.78719, 1.03564, 1.53037", \
-                    "0.3124, 0.348648, 0.41794, 0.484695, 0.61379, 0.802288, 1.05092, 1.54581", \
-                    "0.341705, 0.37754, 0.446511, 0.513291, 0.642721, 0.831783, 1.08097, 1.57647", \
-                    "0.395148, 0.430699, 0.499393, 0.56612, 0.695788, 0.885417, 1.13529, 1.63172", \
-                    "0.430965, 0.466471, 0.535009, 0.601638, 0.731286, 0.921053, 1.17119, 1.66808", \
-                    "0.473999, 0.509633, 0.578505, 0.645126, 0.774692, 0.964496, 1.21482, 1.71212", \
-                    "0.53803, 0.573773, 0.642588, 0.709395, 0.839405, 1.02942, 1.27983, 1.77751", \
-                    "0.604017, 0.640114, 0.70922, 0.776102, 0.90607, 1.09627, 1.34726, 1.84512");
+                    "0.285792, 0.322175, 0.391513, 0.45819, 0.587049, 0.775307, 1.02376, 1.51852", \
+                    "0.289783, 0.326206, 0.395577, 0.462266, 0.59114, 0.779384, 1.02782, 1.52255", \
+                    "0.297433, 0.333855, 0.40326, 0.469989, 0.598916, 0.787193, 1.03565, 1.53037", \
+                    "0.312402, 0.348651, 0.417943, 0.484698, 0.613793, 0.802291, 1.05092, 1.54581", \
+                    "0.341707, 0.377543, 0.446514, 0.513293, 0.642724, 0.831785, 1.08097, 1.57648", \
+                    "0.395151, 0.430702, 0.499396, 0.566123, 0.695791, 0.885421, 1.13529, 1.63172", \
+                    "0.430969, 0.466475, 0.535013, 0.601642, 0.73129, 0.921057, 1.1712, 1.66809", \
+                    "0.474004, 0.509638, 0.57851, 0.64513, 0.774697, 0.964501, 1.21482, 1.71213", \
+                    "0.538036, 0.573779, 0.642594, 0.709401, 0.839411, 1.02942, 1.27983, 1.77751", \
+                    "0.604024, 0.640122, 0.709228, 0.77611, 0.906078, 1.09627, 1.34726, 1.84513");
                 }
                 rise_transition ("delay_core") {
                     values( \
-                    "0.155168, 0.19686, 0.279731, 0.361537, 0.524027, 0.768305, 1.09529, 1.75255", \
-                    "0.155227, 0.19688, 0.27974, 0.361524, 0.524105, 0.768475, 1.09553, 1.7527", \
-                    "0.15522, 0.19689, 0.279723, 0.361505, 0.524085, 0.7684, 1.09541, 1.75257", \
-                    "0.155198, 0.196899, 0.279709, 0.361516, 0.524093, 0.768442, 1.09553, 1.75269", \
-                    "0.155126, 0.196901, 0.279793, 0.361598, 0.524097, 0.768458, 1.09552, 1.75274", \
-                    "0.155325, 0.19703, 0.279835, 0.36162, 0.524087, 0.768403, 1.09544, 1.75264", \
-                    "0.156383, 0.197799, 0.280138, 0.361738, 0.524153, 0.768382, 1.09541, 1.75259", \
-                    "0.157686, 0.199067, 0.281385, 0.362757, 0.524657, 0.76847, 1.09541, 1.75254", \
-                    "0.159746, 0.200808, 0.283005, 0.364549, 0.526236, 0.769669, 1.09598, 1.75253", \
-                    "0.163451, 0.204027, 0.285391, 0.366229, 0.527589, 0.771064, 1.09714, 1.75334");
+                    "0.155167, 0.196859, 0.27973, 0.361536, 0.524026, 0.768304, 1.09529, 1.75255", \
+                    "0.155227, 0.196879, 0.279739, 0.361523, 0.524104, 0.768474, 1.09553, 1.7527", \
+                    "0.155219, 0.196889, 0.279722, 0.361504, 0.524084, 0.7684, 1.09541, 1.75257", \
+                    "0.155197, 0.196898, 0.279708, 0.361515, 0.524092, 0.768441, 1.09553, 1.75269", \
+                    "0.155125, 0.196901, 0.279793, 0.361597, 0.524096, 0.768458, 1.09552, 1.75274", \
+                    "0.155324, 0.197029, 0.279835, 0.361619, 0.524086, 0.768402, 1.09544, 1.75264", \
+                    "0.156382, 0.197798, 0.280137, 0.361737, 0.524153, 0.768381, 1.09541, 1.75259", \
+                    "0.157685, 0.199067, 0.281384, 0.362756, 0.524657, 0.768469, 1.09541, 1.75254", \
+                    "0.159746, 0.200808, 0.283004, 0.364548, 0.526235, 0.769668, 1.09598, 1.75253", \
+                    "0.16345, 0.204026, 0.28539, 0.366228, 0.527588, 0.771063, 1.09714, 1.75334");
                 }
                 cell_fall ("delay_core") {
                     values( \
-                    "0.318324, 0.340436, 0.378286, 0.410061, 0.462468, 0.527377, 0.602956, 0.739361", \
-                    "0.322918, 0.345023, 0.382906, 0.414663, 0.467038, 0.531966, 0.607525, 0.743942", \
-                    "0.331297, 0.353421, 0.391311, 0.423073, 0.475444, 0.540349, 0.615909, 0.752338", \
-                    "0.347469, 0.369619, 0.407524, 0.439312, 0.491701, 0.556585, 0.632159, 0.768629", \
-                    "0.382497, 0.404639, 0.442632, 0.47449, 0.52698, 0.591961, 0.66759, 0.804154", \
-                    "0.462092, 0.484217, 0.522393, 0.554441, 0.607192, 0.672418, 0.748191, 0.884962", \
-                    "0.52689, 0.549042, 0.587265, 0.619439, 0.672303, 0.737633, 0.813508, 0.9504", \
-                    "0.617024, 0.639202, 0.677517, 0.709702, 0.762625, 0.828058, 0.90401, 1.04102", \
-                    "0.770316, 0.794051, 0.834203, 0.867116, 0.920579, 0.986363, 1.06259, 1.19985", \
-                    "0.947398, 0.974432, 1.01896, 1.05459, 1.11107, 1.17935, 1.25746, 1.39624");
+                    "0.318331, 0.340443, 0.378293, 0.410069, 0.462476, 0.527385, 0.602964, 0.73937", \
+                    "0.322924, 0.34503, 0.382913, 0.41467, 0.467046, 0.531975, 0.607534, 0.743952", \
+                    "0.331304, 0.353428, 0.391318, 0.423081, 0.475452, 0.540357, 0.615918, 0.752347", \
+                    "0.347475, 0.369626, 0.407531, 0.43932, 0.491708, 0.556593, 0.632168, 0.768638", \
+                    "0.382503, 0.404646, 0.442639, 0.474497, 0.526988, 0.591969, 0.667598, 0.804163", \
+                    "0.462097, 0.484223, 0.5224, 0.554449, 0.607199, 0.672426, 0.748199, 0.884971", \
+                    "0.526896, 0.549049, 0.587273, 0.619447, 0.672311, 0.737641, 0.813517, 0.95041", \
+                    "0.617031, 0.63921, 0.677525, 0.70971, 0.762633, 0.828068, 0.904019, 1.04103", \
+                    "0.770325, 0.79406, 0.834213, 0.867126, 0.920589, 0.986373, 1.0626, 1.19986", \
+                    "0.94741, 0.974444, 1.01897, 1.0546, 1.11108, 1.17936, 1.25747, 1.39626");
                 }
                 fall_transition ("delay_core") {
                     values( \
-                    "0.100337, 0.116565, 0.143446, 0.166044, 0.205407, 0.259753, 0.332162, 0.482619", \
-                    "0.100278, 0.116561, 0.143551, 0.166024, 0.205332, 0.259769, 0.332085, 0.48258", \
-                    "0.100428, 0.11668, 0.143573, 0.166059, 0.205383, 0.259736, 0.332065, 0.482568", \
-                    "0.100828, 0.117034, 0.143799, 0.166267, 0.205447, 0.25965, 0.33209, 0.482572", \
-                    "0.101125, 0.117379, 0.144109, 0.166533, 0.205626, 0.259754, 0.332084, 0.482543", \
-                    "0.101752, 0.118016, 0.144859, 0.167056, 0.205888, 0.259907, 0.332048, 0.482464", \
-                    "0.102319, 0.118634, 0.145293, 0.16746, 0.206101, 0.259835, 0.332036, 0.482398", \
-                    "0.103374, 0.119549, 0.145969, 0.167898, 0.206271, 0.25987, 0.331897, 0.482316", \
-                    "0.114331, 0.129535, 0.153794, 0.173979, 0.210003, 0.2617, 0.333015, 0.482849", \
-                    "0.133537, 0.148726, 0.171635, 0.190171, 0.223465, 0.272231, 0.341096, 0.487951");
+                    "0.100339, 0.116567, 0.143448, 0.166045, 0.205408, 0.259754, 0.332164, 0.48262", \
+                    "0.100279, 0.116562, 0.143552, 0.166025, 0.205333, 0.25977, 0.332086, 0.482582", \
+                    "0.10043, 0.116682, 0.143574, 0.166061, 0.205384, 0.259737, 0.332067, 0.482569", \
+                    "0.10083, 0.117036, 0.1438, 0.166269, 0.205448, 0.25965, 0.332091, 0.482573", \
+                    "0.101127, 0.117381, 0.14411, 0.166535, 0.205627, 0.259755, 0.332085, 0.482544", \
+                    "0.101753, 0.118017, 0.14486, 0.167058, 0.205889, 0.259908, 0.332049, 0.482465", \
+                    "0.10232, 0.118636, 0.145295, 0.167461, 0.206102, 0.259836, 0.332038, 0.482399", \
+                    "0.103375, 0.11955, 0.14597, 0.167899, 0.206272, 0.259871, 0.331898, 0.482317", \
+                    "0.114333, 0.129536, 0.153795, 0.17398, 0.210003, 0.261701, 0.333016, 0.48285", \
+                    "0.133539, 0.148727, 0.171636, 0.190173, 0.223465, 0.272232, 0.341097, 0.487952");
                 }
             }
             internal_power () {
                 related_pin : "CKP";
                 rise_power ("energy_core") {
                     values( \
-                    "0.031786, 0.031854, 0.0319478, 0.032009, 0.0320753, 0.0318719, 0.0286675, 0.00104866", \
-                    "0.0318259, 0.0318951, 0.0319905, 0.0320517, 0.0321186, 0.0319176, 0.0287255, 0.00109998", \
-                    "0.0317867, 0.031856, 0.0319525, 0.0320144, 0.032083, 0.0318881, 0.0287285, 0.00111113", \
-                    "0.0317565, 0.0318226, 0.0319167, 0.0319796, 0.0320523, 0.0318711, 0.0287797, 0.00118473", \
-                    "0.0314979, 0.0315575, 0.0316468, 0.0317111, 0.0317925, 0.031643, 0.028696, 0.00119811", \
-                    "0.0311758, 0.0312307, 0.0313149, 0.0313783, 0.0314663, 0.0313676, 0.0287334, 0.00174604", \
-                    "0.0310138, 0.0310661, 0.031147, 0.0312086, 0.0312971, 0.0312321, 0.0288788, 0.00267875", \
-                    "0.0308748, 0.030924, 0.0310008, 0.03106, 0.0311468, 0.0311227, 0.0291786, 0.00455414", \
-                    "0.030773, 0.0308187, 0.0308898, 0.0309449, 0.031029, 0.031057, 0.0297861, 0.00890858", \
-                    "0.030794, 0.0308358, 0.0309014, 0.0309526, 0.0310317, 0.031095, 0.0304641, 0.0151019");
+                    "0.0317859, 0.031854, 0.0319478, 0.0320088, 0.0320753, 0.0318718, 0.0286677, 0.00104989", \
+                    "0.031826, 0.031895, 0.0319905, 0.0320516, 0.0321187, 0.0319177, 0.0287258, 0.00110143", \
+                    "0.0317866, 0.0318559, 0.0319526, 0.0320145, 0.0320831, 0.0318882, 0.0287288, 0.00111259", \
+                    "0.0317566, 0.0318227, 0.0319168, 0.0319797, 0.0320524, 0.0318712, 0.0287801, 0.00118628", \
+                    "0.031498, 0.0315576, 0.0316469, 0.0317112, 0.0317924, 0.0316432, 0.0286963, 0.0011996", \
+                    "0.0311761, 0.0312308, 0.031315, 0.0313784, 0.0314664, 0.0313677, 0.0287337, 0.0017475", \
+                    "0.0310141, 0.0310663, 0.0311473, 0.0312087, 0.0312973, 0.0312323, 0.028879, 0.00268017", \
+                    "0.0308751, 0.0309241, 0.031001, 0.0310601, 0.0311469, 0.0311229, 0.0291788, 0.00455551", \
+                    "0.0307731, 0.0308188, 0.0308899, 0.030945, 0.0310291, 0.0310571, 0.0297863, 0.00890955", \
+                    "0.0307941, 0.0308359, 0.0309015, 0.0309527, 0.0310317, 0.0310951, 0.0304642, 0.0151029");
                 }
                 fall_power ("energy_core") {
                     values( \
-                    "0.0340401, 0.0341025, 0.0341848, 0.0342383, 0.0342987, 0.0343426, 0.0343703, 0.0343976", \
-                    "0.0340623, 0.034125, 0.034209, 0.034261, 0.0343204, 0.0343646, 0.0343934, 0.0344203", \
-                    "0.0339996, 0.0340606, 0.034145, 0.0341959, 0.0342554, 0.0343001, 0.0343287, 0.0343575", \
-                    "0.0339464, 0.034008, 0.0340925, 0.0341446, 0.0342061, 0.0342525, 0.0342831, 0.0343131", \
-                    "0.0338115, 0.033869, 0.0339518, 0.0340056, 0.0340713, 0.0341232, 0.0341585, 0.0341943", \
-                    "0.0335914, 0.0336441, 0.0337243, 0.0337814, 0.033856, 0.0339195, 0.0339655, 0.0340131", \
-                    "0.0335262, 0.0335748, 0.0336521, 0.0337095, 0.0337883, 0.0338579, 0.0339103, 0.0339656", \
-                    "0.0335424, 0.0335868, 0.0336595, 0.0337157, 0.033796, 0.0338709, 0.0339297, 0.0339927", \
-                    "0.0338025, 0.0338412, 0.0339062, 0.0339586, 0.0340374, 0.034116, 0.0341811, 0.0342534", \
-                    "0.0343126, 0.0343456, 0.0344033, 0.0344508, 0.0345254, 0.0346034, 0.0346718, 0.0347507");
+                    "0.0340406, 0.034103, 0.0341853, 0.034239, 0.0342991, 0.0343431, 0.034371, 0.0343981", \
+                    "0.0340628, 0.0341255, 0.0342096, 0.0342616, 0.034321, 0.0343651, 0.0343939, 0.0344209", \
+                    "0.0340002, 0.0340612, 0.0341456, 0.0341965, 0.034256, 0.0343007, 0.0343292, 0.0343581", \
+                    "0.033947, 0.0340086, 0.0340931, 0.0341452, 0.0342067, 0.0342531, 0.0342837, 0.0343136", \
+                    "0.0338121, 0.0338695, 0.0339524, 0.0340062, 0.0340719, 0.0341238, 0.034159, 0.0341949", \
+                    "0.033592, 0.0336447, 0.0337249, 0.033782, 0.0338566, 0.0339199, 0.0339661, 0.0340137", \
+                    "0.0335266, 0.0335752, 0.0336527, 0.0337101, 0.0337887, 0.0338583, 0.0339109, 0.0339663", \
+                    "0.033543, 0.0335874, 0.0336601, 0.0337162, 0.0337966, 0.0338715, 0.0339303, 0.0339933", \
+                    "0.0338031, 0.0338417, 0.0339068, 0.0339592, 0.034038, 0.0341166, 0.0341817, 0.0342538", \
+                    "0.034313, 0.0343462, 0.0344039, 0.0344514, 0.0345259, 0.034604, 0.0346724, 0.0347513");
                 }
             }
         }

@@ -283,30 +283,30 @@ library ("swathbank__tt_025C_1v80") {
         }
     }
     cell ("swb_dice_1") {
-        area : 45.0432;
-        cell_leakage_power : 0.103059;
+        area : 46.2944;
+        cell_leakage_power : 0.103061;
         leakage_power () {
-            value : 0.0991442;
+            value : 0.0991449;
             when : "!CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0922752;
+            value : 0.0922763;
             when : "!CKP&!D&Q";
         }
         leakage_power () {
-            value : 0.114271;
+            value : 0.114274;
             when : "!CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.106545;
+            value : 0.106548;
             when : "!CKP&D&Q";
         }
         leakage_power () {
-            value : 0.0991442;
+            value : 0.0991451;
             when : "CKP&!D&!Q";
         }
         leakage_power () {
-            value : 0.0970663;
+            value : 0.0970686;
             when : "CKP&!D&Q";
         }
         leakage_power () {
@@ -314,7 +314,7 @@ library ("swathbank__tt_025C_1v80") {
             when : "CKP&D&!Q";
         }
         leakage_power () {
-            value : 0.106545;
+            value : 0.106547;
             when : "CKP&D&Q";
         }
         ff ("IQ", "IQN") {
@@ -331,9 +331,9 @@ library ("swathbank__tt_025C_1v80") {
         }
         pin ("CKN") {
             direction : "input";
-            capacitance : 0.0103797;
-            rise_capacitance : 0.0103198;
-            fall_capacitance : 0.0104397;
+            capacitance : 0.0103799;
+            rise_capacitance : 0.0103199;
+            fall_capacitance : 0.0104398;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -341,8 +341,8 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CKP") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0104987;
-            rise_capacitance : 0.0104931;
+            capacitance : 0.0104988;
+            rise_capacitance : 0.0104932;
             fall_capacitance : 0.0105043;
             max_transition : 1.5;
             related_power_pin : "VPWR";
@@ -350,19 +350,19 @@ library ("swathbank__tt_025C_1v80") {
             internal_power () {
                 rise_power ("energy_input") {
                     values( \
-                    "0.000334472, 0.000337704, 0.000337046, 0.000310702, 0.000307878, 0.000306406, 0.000305064, 0.000302071, 0.000295912, 0.000288664");
+                    "0.00033675, 0.000339897, 0.000339207, 0.000312799, 0.000309969, 0.000308488, 0.000307144, 0.000304149, 0.00029799, 0.000290863");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.00171183, 0.00172558, 0.0017203, 0.00170148, 0.00169524, 0.00168669, 0.00169871, 0.00172909, 0.0017609, 0.00174063");
+                    "0.00170989, 0.00172358, 0.00171837, 0.00169944, 0.00169318, 0.00168463, 0.00169663, 0.00172702, 0.00175883, 0.00173856");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00642444;
-            rise_capacitance : 0.00644906;
-            fall_capacitance : 0.00639983;
+            capacitance : 0.00642436;
+            rise_capacitance : 0.00644894;
+            fall_capacitance : 0.00639978;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -370,22 +370,22 @@ library ("swathbank__tt_025C_1v80") {
                 when : "CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "-0.0015759, -0.00172815, -0.00190671, -0.0025313, -0.00241529, -0.00228102, -0.00202396, -0.00152147, -0.000413344, 0.0013026");
+                    "-0.00157616, -0.0017284, -0.00190686, -0.00253168, -0.00241552, -0.00228127, -0.00202421, -0.00152174, -0.000413601, 0.00130234");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0167107, 0.0164178, 0.0161457, 0.0160484, 0.0161257, 0.0163753, 0.0166649, 0.0171455, 0.0181657, 0.0197306");
+                    "0.016711, 0.0164181, 0.016146, 0.0160486, 0.0161259, 0.0163756, 0.0166652, 0.0171457, 0.0181659, 0.0197308");
                 }
             }
             internal_power () {
                 when : "!CKP";
                 rise_power ("energy_input") {
                     values( \
-                    "0.0531526, 0.0530889, 0.052767, 0.0522474, 0.0514855, 0.0508834, 0.050687, 0.0507014, 0.0510953, 0.052059");
+                    "0.0531659, 0.0531024, 0.0527807, 0.0522606, 0.051499, 0.050897, 0.0507007, 0.0507151, 0.0511089, 0.0520725");
                 }
                 fall_power ("energy_input") {
                     values( \
-                    "0.0705339, 0.0703193, 0.0699661, 0.0695885, 0.0693147, 0.0691041, 0.0691, 0.0692473, 0.069803, 0.0708681");
+                    "0.0705229, 0.0703083, 0.0699553, 0.0695778, 0.0693039, 0.0690933, 0.0690892, 0.0692365, 0.0697922, 0.0708573");
                 }
             }
             timing () {
@@ -432,84 +432,84 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_core") {
                     values( \
-                    "0.161775, 0.183508, 0.225183, 0.26524, 0.34259, 0.455263, 0.603476, 0.898265", \
-                    "0.165202, 0.186944, 0.228547, 0.268614, 0.346006, 0.458684, 0.606965, 0.901747", \
-                    "0.171998, 0.193656, 0.235198, 0.275267, 0.352714, 0.465486, 0.613853, 0.90871", \
-                    "0.185669, 0.2071, 0.248384, 0.288391, 0.365944, 0.478968, 0.627597, 0.922772", \
-                    "0.209805, 0.230973, 0.27197, 0.311874, 0.389508, 0.502885, 0.651957, 0.947722", \
-                    "0.243816, 0.264899, 0.305866, 0.345581, 0.423071, 0.536531, 0.685892, 0.982226", \
-                    "0.263206, 0.284266, 0.325059, 0.364834, 0.442446, 0.555851, 0.705258, 1.0018", \
-                    "0.284018, 0.305147, 0.345901, 0.385586, 0.463091, 0.576734, 0.726154, 1.02283", \
-                    "0.308779, 0.330198, 0.371138, 0.410844, 0.488255, 0.601624, 0.751184, 1.04818", \
-                    "0.324736, 0.346923, 0.388484, 0.428358, 0.505786, 0.61897, 0.768272, 1.06526");
+                    "0.161777, 0.18351, 0.225186, 0.265242, 0.342592, 0.455265, 0.603478, 0.898267", \
+                    "0.165204, 0.186946, 0.228549, 0.268616, 0.346008, 0.458686, 0.606967, 0.901749", \
+                    "0.172, 0.193658, 0.2352, 0.275269, 0.352716, 0.465488, 0.613855, 0.908712", \
+                    "0.185671, 0.207102, 0.248386, 0.288393, 0.365946, 0.47897, 0.627599, 0.922774", \
+                    "0.209807, 0.230975, 0.271973, 0.311877, 0.38951, 0.502888, 0.65196, 0.947724", \
+                    "0.243819, 0.264902, 0.305869, 0.345584, 0.423074, 0.536534, 0.685895, 0.982229", \
+                    "0.26321, 0.28427, 0.325062, 0.364838, 0.44245, 0.555855, 0.705262, 1.0018", \
+                    "0.284023, 0.305151, 0.345905, 0.38559, 0.463095, 0.576739, 0.726159, 1.02283", \
+                    "0.308784, 0.330203, 0.371143, 0.410849, 0.488261, 0.601629, 0.75119, 1.04819", \
+                    "0.324743, 0.34693, 0.388491, 0.428365, 0.505793, 0.618977, 0.768278, 1.06527");
                 }
                 rise_transition ("delay_core") {
                     values( \
-                    "0.0920231, 0.117439, 0.168021, 0.218081, 0.31757, 0.466964, 0.666771, 1.06803", \
-                    "0.0921479, 0.117415, 0.167981, 0.218033, 0.317541, 0.466966, 0.666782, 1.06797", \
-                    "0.0921491, 0.117425, 0.167993, 0.218048, 0.317554, 0.466974, 0.666794, 1.06803", \
-                    "0.0921457, 0.117442, 0.168009, 0.218086, 0.317586, 0.467002, 0.666812, 1.0681", \
-                    "0.0922616, 0.11743, 0.168031, 0.218133, 0.31758, 0.466968, 0.666756, 1.06802", \
-                    "0.0935269, 0.118462, 0.168743, 0.218642, 0.317735, 0.466961, 0.666708, 1.06795", \
-                    "0.0941226, 0.119013, 0.169361, 0.219242, 0.318289, 0.467333, 0.666741, 1.06792", \
-                    "0.0955384, 0.120132, 0.17002, 0.219777, 0.318971, 0.467878, 0.667247, 1.06798", \
-                    "0.0988423, 0.123072, 0.172106, 0.221221, 0.319729, 0.468549, 0.667848, 1.06859", \
-                    "0.104888, 0.128004, 0.175641, 0.223906, 0.321188, 0.469142, 0.66801, 1.06894");
+                    "0.0920227, 0.117439, 0.168021, 0.218081, 0.317569, 0.466964, 0.66677, 1.06803", \
+                    "0.0921474, 0.117415, 0.16798, 0.218033, 0.31754, 0.466966, 0.666782, 1.06797", \
+                    "0.0921486, 0.117425, 0.167992, 0.218048, 0.317554, 0.466974, 0.666793, 1.06803", \
+                    "0.0921452, 0.117442, 0.168009, 0.218085, 0.317585, 0.467001, 0.666812, 1.0681", \
+                    "0.0922612, 0.11743, 0.16803, 0.218133, 0.317579, 0.466968, 0.666756, 1.06802", \
+                    "0.0935264, 0.118461, 0.168743, 0.218641, 0.317735, 0.46696, 0.666708, 1.06795", \
+                    "0.0941221, 0.119013, 0.169361, 0.219241, 0.318289, 0.467333, 0.666741, 1.06792", \
+                    "0.0955379, 0.120131, 0.170019, 0.219776, 0.318971, 0.467877, 0.667246, 1.06798", \
+                    "0.0988423, 0.123072, 0.172105, 0.22122, 0.319728, 0.468549, 0.667847, 1.06859", \
+                    "0.104888, 0.128004, 0.17564, 0.223906, 0.321188, 0.469141, 0.668009, 1.06894");
                 }
                 cell_fall ("delay_core") {
                     values( \
-                    "0.182312, 0.19595, 0.219201, 0.238724, 0.270692, 0.309663, 0.354278, 0.433227", \
-                    "0.185959, 0.199634, 0.222915, 0.242459, 0.274379, 0.313359, 0.357956, 0.436909", \
-                    "0.192918, 0.206601, 0.22988, 0.249429, 0.281357, 0.32034, 0.364942, 0.443898", \
-                    "0.20783, 0.221524, 0.244794, 0.264366, 0.296357, 0.335377, 0.380015, 0.458985", \
-                    "0.244177, 0.257843, 0.281179, 0.300866, 0.333025, 0.372173, 0.416894, 0.495935", \
-                    "0.323307, 0.336883, 0.360352, 0.38015, 0.412492, 0.451781, 0.496589, 0.575757", \
-                    "0.381781, 0.395617, 0.4194, 0.439315, 0.471697, 0.511061, 0.555946, 0.635193", \
-                    "0.455488, 0.470829, 0.496378, 0.517268, 0.550551, 0.590425, 0.635641, 0.715163", \
-                    "0.570914, 0.588853, 0.618369, 0.641764, 0.67761, 0.719708, 0.766625, 0.847939", \
-                    "0.702338, 0.723532, 0.757971, 0.784629, 0.824458, 0.869708, 0.919038, 1.00276");
+                    "0.182315, 0.195954, 0.219205, 0.238728, 0.270697, 0.309667, 0.354284, 0.433233", \
+                    "0.185962, 0.199638, 0.222919, 0.242463, 0.274384, 0.313364, 0.357961, 0.436915", \
+                    "0.192922, 0.206604, 0.229884, 0.249433, 0.281361, 0.320345, 0.364948, 0.443903", \
+                    "0.207834, 0.221528, 0.244798, 0.26437, 0.296362, 0.335382, 0.38002, 0.45899", \
+                    "0.24418, 0.257846, 0.281183, 0.30087, 0.333029, 0.372177, 0.416899, 0.49594", \
+                    "0.32331, 0.336886, 0.360356, 0.380154, 0.412497, 0.451785, 0.496594, 0.575763", \
+                    "0.381785, 0.395622, 0.419405, 0.43932, 0.471702, 0.511066, 0.555952, 0.635199", \
+                    "0.455493, 0.470834, 0.496384, 0.517274, 0.550557, 0.590431, 0.635648, 0.71517", \
+                    "0.570921, 0.58886, 0.618377, 0.641771, 0.677618, 0.719716, 0.766633, 0.847947", \
+                    "0.702347, 0.723542, 0.75798, 0.784639, 0.824468, 0.869718, 0.919048, 1.00277");
                 }
                 fall_transition ("delay_core") {
                     values( \
-                    "0.0606944, 0.0706507, 0.0868625, 0.100199, 0.123257, 0.154147, 0.194473, 0.277002", \
-                    "0.0608843, 0.0705162, 0.0868958, 0.100378, 0.123232, 0.154154, 0.194425, 0.277016", \
-                    "0.0609893, 0.070653, 0.0870024, 0.100423, 0.123242, 0.154163, 0.194429, 0.277002", \
-                    "0.0611396, 0.0709264, 0.0872108, 0.100456, 0.123294, 0.154237, 0.19446, 0.27699", \
-                    "0.0612767, 0.0711027, 0.0874583, 0.100694, 0.123473, 0.154325, 0.194483, 0.276975", \
-                    "0.061565, 0.0716182, 0.0878456, 0.101274, 0.123822, 0.154308, 0.194371, 0.276933", \
-                    "0.0650247, 0.0742788, 0.0895747, 0.102511, 0.124492, 0.154612, 0.194501, 0.27697", \
-                    "0.0732524, 0.0826456, 0.0968136, 0.108732, 0.128804, 0.157388, 0.196176, 0.277862", \
-                    "0.0879508, 0.0979976, 0.112195, 0.122644, 0.140848, 0.16683, 0.203961, 0.283451", \
-                    "0.105848, 0.116908, 0.13133, 0.141288, 0.157298, 0.180355, 0.214946, 0.29176");
+                    "0.0606952, 0.0706517, 0.0868634, 0.100201, 0.123258, 0.154147, 0.194474, 0.277004", \
+                    "0.0608857, 0.070518, 0.0868973, 0.100378, 0.123232, 0.154155, 0.194426, 0.277017", \
+                    "0.0609906, 0.0706547, 0.0870039, 0.100424, 0.123242, 0.154164, 0.194431, 0.277003", \
+                    "0.0611406, 0.0709278, 0.0872119, 0.100456, 0.123295, 0.154238, 0.194461, 0.276991", \
+                    "0.0612777, 0.0711041, 0.0874595, 0.100695, 0.123475, 0.154325, 0.194484, 0.276976", \
+                    "0.0615666, 0.071619, 0.0878465, 0.101276, 0.123822, 0.154309, 0.194372, 0.276934", \
+                    "0.0650261, 0.0742795, 0.0895754, 0.102512, 0.124493, 0.154613, 0.194503, 0.276971", \
+                    "0.0732534, 0.0826466, 0.0968146, 0.108733, 0.128804, 0.157389, 0.196177, 0.277863", \
+                    "0.0879524, 0.0979997, 0.112196, 0.122645, 0.140848, 0.166831, 0.203961, 0.283452", \
+                    "0.105849, 0.11691, 0.131331, 0.141288, 0.157298, 0.180356, 0.214947, 0.291761");
                 }
             }
             internal_power () {
                 related_pin : "CKP";
                 rise_power ("energy_core") {
                     values( \
-                    "0.0394145, 0.0395096, 0.0396501, 0.0397439, 0.0398584, 0.0399462, 0.0398538, 0.034372", \
-                    "0.0395121, 0.0396081, 0.0397472, 0.0398407, 0.0399565, 0.0400453, 0.0399571, 0.0345062", \
-                    "0.0393312, 0.0394234, 0.0395597, 0.0396554, 0.0397763, 0.0398721, 0.0397918, 0.0344054", \
-                    "0.0391577, 0.0392419, 0.0393699, 0.0394642, 0.0395906, 0.0396975, 0.0396361, 0.034384", \
-                    "0.0388096, 0.0388802, 0.038995, 0.0390852, 0.0392176, 0.0393426, 0.0393179, 0.0343692", \
-                    "0.0384331, 0.0384952, 0.0385974, 0.0386791, 0.0388059, 0.0389369, 0.0389578, 0.0347098", \
-                    "0.0383543, 0.0384109, 0.0385054, 0.0385822, 0.0387033, 0.0388327, 0.0388777, 0.0352068", \
-                    "0.0383824, 0.0384347, 0.0385218, 0.0385926, 0.0387058, 0.0388331, 0.0389028, 0.0360065", \
-                    "0.0387146, 0.0387609, 0.0388382, 0.0389018, 0.0390047, 0.0391218, 0.0392177, 0.0374737", \
-                    "0.0393595, 0.0394003, 0.0394684, 0.0395251, 0.0396183, 0.0397262, 0.0398274, 0.0390603");
+                    "0.0394142, 0.0395093, 0.03965, 0.0397437, 0.0398581, 0.0399459, 0.0398537, 0.0343721", \
+                    "0.0395121, 0.0396078, 0.039747, 0.0398406, 0.0399565, 0.0400453, 0.0399571, 0.0345064", \
+                    "0.0393312, 0.0394234, 0.0395597, 0.0396554, 0.0397763, 0.0398721, 0.0397918, 0.0344057", \
+                    "0.0391579, 0.039242, 0.0393702, 0.0394642, 0.0395908, 0.0396975, 0.0396362, 0.0343843", \
+                    "0.0388096, 0.0388803, 0.0389953, 0.0390854, 0.0392178, 0.0393426, 0.0393181, 0.0343695", \
+                    "0.0384334, 0.0384954, 0.0385976, 0.0386792, 0.0388059, 0.0389372, 0.0389579, 0.0347102", \
+                    "0.0383546, 0.0384111, 0.0385056, 0.0385824, 0.0387034, 0.038833, 0.0388777, 0.0352072", \
+                    "0.0383826, 0.038435, 0.0385221, 0.0385929, 0.0387061, 0.0388332, 0.0389031, 0.0360067", \
+                    "0.0387148, 0.038761, 0.0388383, 0.038902, 0.0390048, 0.0391219, 0.0392179, 0.037474", \
+                    "0.0393594, 0.0394006, 0.0394687, 0.0395254, 0.0396185, 0.0397264, 0.0398277, 0.0390606");
                 }
                 fall_power ("energy_core") {
                     values( \
-                    "0.0431252, 0.0432031, 0.0433127, 0.0433805, 0.0434582, 0.0435171, 0.0435557, 0.0435898", \
-                    "0.0431158, 0.0431919, 0.0432981, 0.0433661, 0.0434438, 0.043502, 0.0435402, 0.0435742", \
-                    "0.0429742, 0.0430505, 0.0431537, 0.0432212, 0.0432985, 0.0433573, 0.0433967, 0.0434317", \
-                    "0.0428806, 0.0429569, 0.043062, 0.0431294, 0.0432132, 0.043279, 0.0433232, 0.0433638", \
-                    "0.0427591, 0.0428261, 0.0429301, 0.0430054, 0.0430988, 0.0431778, 0.0432342, 0.0432882", \
-                    "0.0429767, 0.0430312, 0.0431259, 0.0432003, 0.0433051, 0.0434023, 0.0434767, 0.043553", \
-                    "0.0434611, 0.0435088, 0.0435915, 0.0436593, 0.0437624, 0.0438624, 0.0439438, 0.0440301", \
-                    "0.0443878, 0.0444275, 0.0444955, 0.04456, 0.0446589, 0.0447613, 0.044848, 0.0449445", \
-                    "0.046316, 0.046346, 0.0464044, 0.0464578, 0.0465466, 0.0466448, 0.0467338, 0.0468396", \
-                    "0.0491637, 0.0491863, 0.0492329, 0.049277, 0.049354, 0.0494448, 0.0495316, 0.0496402");
+                    "0.0431258, 0.0432039, 0.0433133, 0.0433813, 0.0434588, 0.0435178, 0.0435563, 0.0435906", \
+                    "0.0431165, 0.0431926, 0.0432988, 0.0433668, 0.0434445, 0.0435027, 0.0435409, 0.0435749", \
+                    "0.0429751, 0.0430514, 0.0431544, 0.0432219, 0.0432994, 0.0433582, 0.0433976, 0.0434324", \
+                    "0.0428814, 0.0429577, 0.0430628, 0.0431302, 0.043214, 0.0432798, 0.043324, 0.0433646", \
+                    "0.0427597, 0.0428267, 0.0429307, 0.043006, 0.0430994, 0.0431784, 0.0432348, 0.043289", \
+                    "0.0429775, 0.0430319, 0.0431265, 0.0432011, 0.0433059, 0.0434031, 0.0434773, 0.0435536", \
+                    "0.0434617, 0.0435095, 0.0435921, 0.04366, 0.0437632, 0.0438631, 0.0439444, 0.0440307", \
+                    "0.0443886, 0.0444281, 0.0444961, 0.0445606, 0.0446597, 0.0447619, 0.0448488, 0.0449451", \
+                    "0.0463168, 0.0463466, 0.0464052, 0.0464586, 0.0465472, 0.0466456, 0.0467346, 0.0468403", \
+                    "0.0491644, 0.0491871, 0.0492337, 0.0492778, 0.0493548, 0.0494455, 0.0495324, 0.049641");
                 }
             }
         }

@@ -77,8 +77,14 @@ def test_clock_pins_sit_at_their_fixed_x(layout):
 
 
 def test_clock_x_is_the_same_in_every_build():
-    assert dice.clock_x("CKN") == pytest.approx(15.01)
-    assert dice.clock_x("CKP") == pytest.approx(15.47)
+    assert dice.clock_x("CKN") == pytest.approx(15.41)
+    assert dice.clock_x("CKP") == pytest.approx(15.87)
+
+
+@pytest.mark.parametrize("name", ["CKN", "CKP"])
+def test_clock_pins_lie_on_met2_tracks(name):
+    steps = (dice.clock_x(name) - dice.MET2_TRACK_OFFSET) / r.SITE_WIDTH
+    assert steps == pytest.approx(round(steps), abs=1e-6)
 
 
 def test_bank_clock_lines_cross_no_other_met2(layout):

@@ -28,9 +28,14 @@ STRAP_PITCH = 0.34
 # n contact (licon.14).
 WRITER_STEP = 0.35
 
-# The first column keeps the diffusion 0.135 um inside the cell, half of difftap.3.
-FIRST_COLUMN = 0.28
+# The diffusion keeps at least 0.135 um inside the cell, half of difftap.3. The first
+# column sits 0.4 um further in, which puts the CKN and CKP pins on the platform's met2
+# tracks (0.23 um plus a multiple of the 0.46 um site). With the pins 0.06 um off their
+# tracks the router dropped its via onto the CKP pad on the track and came within
+# 0.14 um of the CKN pin.
+FIRST_COLUMN = 0.68
 EDGE_MARGIN = 0.135
+MET2_TRACK_OFFSET = 0.23
 
 # Column steps between the two halves of each latch. The spacer keeps every same-valued
 # pair of the latch 2.5 um apart drain to drain (review R19), and holds the vias and jogs
