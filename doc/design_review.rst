@@ -202,9 +202,10 @@ finding waits for the reference bench in step 5.
        extracted cores.
      - ``benches/dice_bank.py``, the schematic bench of six cores with the
        layout's junctions, and ``benches/ckdrv_sizing.py``, which sizes the
-       driver on six extracted cores (both exist). On extracted cores no
-       driver size keeps every bit at ss, which is on ``signoff/pending`` as
-       ``plan:goal:swb_dice_1_write_at_ss``.
+       driver on six extracted cores (both exist). On extracted cores with
+       minimum writers no driver size kept every bit at ss, and the study's
+       answer, writers and transmission gates 0.65 um wide, is drawn since
+       commit ``b233dd3``, where the row ``ckdrv_wrong`` passes.
    * - R16
      - The bench moves D 0.3 ns after the clock source's edge, so the tree
        inverter's delay comes out of the hold margin as well as the driver's.
@@ -240,14 +241,16 @@ finding waits for the reference bench in step 5.
      - ``benches/wiring.py`` sums the extracted capacitors of every net of the
        core, judged by the project's rows ``dice_wiring_storage``,
        ``dice_wiring_writers``, ``dice_wiring_ckn`` and ``dice_wiring_ckp``
-       (exists). The redrawn core (exists) meets the writers' row and misses
-       the other three with 4.09 fF on mc and 5.1 fF on each clock pin, and
-       those rows are on ``signoff/pending`` with their figures. The driver
-       is resized on six extracted redrawn cores (``make ckdrv-sizing`` at
-       commit ``2d761c1``), and the rows ``ckdrv_wrong`` (23 of 36 wrong at
-       ss) and ``ckdrv_energy`` (1038.6 fJ) on it are on ``signoff/pending``.
-       The study keeps every sample at ss only with the cores' writers and
-       transmission gates 0.65 um wide, at 1093.1 fJ.
+       (exists). The wide core (exists) meets the writers' row and misses
+       the other three with 4.16 fF on mc and 5.1 to 5.2 fF on each clock
+       pin, and those rows are on ``signoff/pending`` with their figures. The
+       driver is resized on six extracted redrawn cores (``make ckdrv-sizing``
+       at commit ``2d761c1``), whose only passing size needs the cores'
+       writers and transmission gates 0.65 um wide. The wide core draws them
+       so (commit ``b233dd3``), the sizing study on it picks the drawn driver
+       again, and at commit ``5ece9bf`` the row ``ckdrv_wrong`` passes with
+       no wrong sample at tt or ss, while ``ckdrv_energy`` (1107.7 fJ) stays
+       on ``signoff/pending`` (``doc/results.rst``).
    * - R19
      - With six-pitch strips and master d right after master b, the writers,
        b and d, and the keeper stacks of one latch come within 1.5 to 2.5 um
@@ -260,7 +263,7 @@ finding waits for the reference bench in step 5.
        (exists). signoff cannot run that bench, so the row is on
        ``signoff/pending`` with a ``tool:`` reason, and
        ``tests/test_separation_bench.py`` judges the built core against 2.5 um
-       in its place. The redrawn core (exists) keeps 2.879 um between its
+       in its place. The wide core (exists) keeps 2.778 um between its
        closest pair, the slave writers, with spacers of 1.43 um and 1.36 um
        between the halves (``doc/dice.rst``, "Layout").
    * - R20
@@ -283,11 +286,15 @@ finding waits for the reference bench in step 5.
      - ``ckdrv_sum`` at ss on six extracted cores (exists). On the redrawn
        cores and the resized driver at commit ``0d82a62`` the tree inverter
        takes 155.2 ps at ss, since the larger driver loads CLK more, and the
-       sum is 103.1 ps against 300 ps.
+       sum is 103.1 ps against 300 ps. On the wide cores at commit
+       ``5ece9bf`` the tree inverter takes 155.7 ps at ss and the sum is
+       145.3 ps.
    * - R22
      - Step 2 characterised a core and then redrew it in the same step.
      - low
      - The redraw comes first, then the driver resized on it, then the
        Liberty again and the routed block on the platform's power grid.
-     - The order of the issues. The redrawn core has landed with its Liberty
-       characterised again (exists), and the driver's resize on it is next.
+     - The order of the issues. The redrawn core, the driver resized on it,
+       the wide writers that the resize asked for, the Liberty and Verilog
+       characterised again and the routed block on the platform's power grid
+       have landed (exists).

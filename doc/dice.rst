@@ -6,7 +6,8 @@ flip-flop whose two latches are dual-interlocked storage cells (DICE), so a
 charge collected on any one storage node cannot flip the bit. It captures D when
 CKP rises and CKN falls, and both clock phases come from the shared clock driver
 ``swb_ckdrv_1``. The core has 44 devices, all ``sky130_fd_pr__nfet_01v8`` or
-``sky130_fd_pr__pfet_01v8_hvt`` with W = 0.42 um and L = 0.15 um. The
+``sky130_fd_pr__pfet_01v8_hvt`` with L = 0.15 um. The 16 writers and
+transmission gates are 0.65 um wide and the rest 0.42 um. The
 hand-written schematic ``cells/swb_dice_1.spice`` is the source of truth, and
 this note follows its device names.
 
@@ -385,7 +386,7 @@ Layout
 
 The layout is planned, not searched. ``swathbank/cells/dice.py`` places the
 devices and writes every route as a track and a layer, so the same source always
-gives the same core. It is 34 sites (15.64 um) wide.
+gives the same core. It is 37 sites (17.02 um) wide, 46.29 um2.
 
 Each half-latch is one strip of shared diffusion in the order of an Euler path.
 From the a column, the n row runs a, VGND, W, b, bn, VGND and the p row a, VPWR,
@@ -395,8 +396,19 @@ n transmission gate and the p keeper, and clock B the n keeper and the p
 transmission gate, so both clocks sit on shared poly columns (design review
 R20). A gate is 0.25 um from its columns and 0.34 um from the b column.
 
+The writers and transmission gates are the n devices on either side of W and the
+p devices on either side of it in the other row, so each strip's diffusion is
+0.65 um wide under those four gates and 0.42 um elsewhere. The n diffusion grows
+upward from after the a-ring gate to the b column, and the p diffusion downward
+from the b column to the strip's end. The width changes on the source and drain
+columns. The n writer's gate sits 0.35 um from its rail column instead of 0.25
+um, so that its wide diffusion reaches 0.25 um past the gate (poly.7) and still
+keeps 0.19 um from the a-ring gate's n contact (licon.14).
+
 The strips are placed master b, master d, slave d and slave b, with the slave
 halves mirrored so that master d's last rail column is also slave d's first.
+Slave d's writer gate sits 0.51 um from that shared column, which leaves room
+for the c link from master d to climb between the two writer gates.
 The master's halves are 1.43 um apart and the slave's 1.36 um, which keeps every
 same-valued pair of a latch at least 2.5 um apart (review R19). The C-element
 follows after a diffusion break, with its two gates 0.42 um apart so that one
@@ -418,9 +430,12 @@ with a met1 strap over it. Only met2 crosses a b column. The other links are
    * - a to its own writer-side p gate
      - li1
      - at y = 1.90 um over the a-ring gate, whose p contact sits at 1.47 um
-   * - mc to master b, ma between master d and slave d, sc to slave b
+   * - mc to master b, sc to slave b
      - li1
-     - at y = 1.30 um between the two rows of gate contacts
+     - at y = 1.095 um, under the p writers' contacts
+   * - ma from master d to slave d
+     - li1
+     - at y = 1.095 um to 0.34 um past master d's writer gate, then at 1.27 um
    * - mb to master d, sb to slave d
      - met1
      - along the top track (y = 2.21 um) from the strap
@@ -450,8 +465,11 @@ The nets that cross b columns run on six met2 tracks 0.34 um apart.
 
 A net reaches a gate contact through a via and a short met1 drop at the gate's
 own x. Split gates are contacted at 0.93 um in the n row and 1.745 um in the p
-row, the limits of licon.14 and licon.9. The clocks' contacts sit on or next to
-their tracks. No metal other than the rails lies over the rails, so a kit power
+row, the limits of licon.14 and licon.9 beside 0.42 um diffusion. Over the wide
+diffusion the n writer's gate is contacted at 1.16 um (licon.14) and the p
+writer's at 1.515 um, where Magic's rule on a poly contact's spacing to p
+diffusion (licon.9 with psdm.5a) asks for 0.235 um. The clocks' contacts sit on
+or next to their tracks. No metal other than the rails lies over the rails, so a kit power
 grid can drop via stacks onto them anywhere.
 
 The pins are
@@ -467,16 +485,20 @@ The pins are
      - on its track in the master's gap
    * - CKN
      - met2
-     - end of its track, x = 14.35 um
+     - end of its track, x = 15.41 um
    * - CKP
      - met1
-     - pad at x = 14.81 um, y = 1.355 um
+     - pad at x = 15.87 um, y = 1.355 um
    * - Q
      - met1
      - strap of the output column
 
 The bank's CKN and CKP lines cross the output stage at the pins' x, where no
-other met2 of the core comes within 0.14 um of a 0.14 um line.
+other met2 of the core comes within 0.14 um of a 0.14 um line. Both pins lie on
+the platform's met2 tracks, 0.23 um plus a multiple of the 0.46 um site, which
+is why the devices start 0.4 um further in from the left edge than the
+diffusion spacing asks. A router then drops its via onto the CKP pad at the pad's
+own x, clear of the CKN pin.
 
 .. figure:: swb_dice_1.png
 
@@ -507,4 +529,7 @@ Because the kit sets ``.option scale=1.0u``, these are written as bare um2 and
 um numbers. When a bench strikes a node, it holds the clock with the struck
 latch opaque until the state is read, CKN low for a master strike and CKP low
 for a slave strike. A running clock would rewrite a flipped latch from its input
-before the read and hide the upset (design review R14).
+before the read and hide the upset (design review R14). The state is Q and the
+struck latch's four storage nodes. A DICE latch with one coupling cut keeps Q
+after a strike on one node while that node stays wrong, so reading Q alone
+would miss the lost hardening.

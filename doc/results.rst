@@ -37,9 +37,9 @@ of the resize on the redrawn core (commit ``2d761c1``).
      - 14.0
 
 The cell is 15.64 um wide on the ``unithd`` site (34 sites), 42.54 um2 in all.
-At commit ``0d82a62``, ``signoff run signoff/swathbank.toml`` passes drc,
-abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, routed and
-lock.
+At commit ``5ece9bf``, ``signoff run signoff/swathbank.toml`` passes drc,
+abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, routed, lock
+and faults, and ends SIGNOFF OPEN on the rows of ``signoff/pending``.
 
 The sizes come from the sizing study below, which loads the driver with six
 extracted cores. Every figure in this section is taken on those netlists, as
@@ -108,14 +108,47 @@ commit ``2d761c1``. Without the balance limit the study would take
 4, 8 / 2, 4 / 6, 12 at 0.65 um for 1045.0 fJ, 48.2 fJ less. The drawn first
 driver, 4, 8 / 2, 2 / 6, 12, misses the balance at ss with CKN 16.1 % apart. No
 size comes under the specification's 560 fJ, nor under 980 fJ at the drawn
-width, and the cores' writers stay at 0.42 um, since the strips do not hold
-wider devices yet.
+width.
+
+The cores' writers and transmission gates are therefore drawn 0.65 um wide at
+commit ``b233dd3`` (``doc/dice.rst``). On six extracted cores of that layout,
+``benches/ckdrv_sizing.py --parts 3 --jobs 3 --out build/ckdrv_sizing_wide`` at
+the same commit runs the 12 combinations at the drawn width, with the grid
+above, in 19 minutes on three processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers (n, p) of CKN, CLKB, CKP
+     - Wrong at tt, ss
+     - Balance of CKN, CKP at tt (%)
+     - Balance of CKN, CKP at ss (%)
+     - R16 sum at ss (ps)
+     - Bank energy at tt (fJ)
+   * - 6, 12 / 2, 4 / 6, 14, chosen
+     - 0, 0
+     - 13.3, 10.7
+     - 10.4, 1.2
+     - 150.0
+     - 1093.8
+   * - 4, 8 / 2, 4 / 6, 12, least energy
+     - 0, 0
+     - 20.7, 29.9
+     - 12.5, 18.2
+     - 131.2
+     - 1045.6
+
+Every combination keeps all 36 samples at both corners but one, which reads one
+wrong at ss, and only the drawn driver keeps both phases within 15 % at both
+corners. The drawn layout thus confirms the study's pick on the widened
+netlist to within 0.7 fJ, and the driver stays as drawn.
 
 The first and the resized driver side by side, with the signoff bench
 ``benches/ckdrv.sp`` on six extracted cores. The first column is the first core
 and driver at commit ``ea963a8``, the second the redrawn core on the first
-driver at ``5f02203`` and the third the redrawn core on the resized driver at
-``0d82a62``, each from ``signoff run signoff/swathbank.toml`` (the second
+driver at ``5f02203``, the third the redrawn core on the resized driver at
+``0d82a62`` and the fourth the wide core on the resized driver at ``5ece9bf``,
+each from ``signoff run signoff/swathbank.toml`` (the second
 column's energies and balances from ``make dice-bench-extracted`` at the same
 commit, whose bank energy agrees with the bench's to 0.1 fJ). Setup and hold
 are the published Liberty figures at ss at the first constraint entry, from
@@ -129,69 +162,85 @@ the kit's ``dfxtp_1`` from ``make compare``.
      - first core, first driver
      - redrawn core, first driver
      - redrawn core, resized driver
+     - wide core, resized driver
      - kit ``dfxtp_1``
    * - driver area (um2)
      - 32.53
      - 32.53
+     - 42.54
      - 42.54
      -
    * - core area (um2)
      - 48.80
      - 42.54
      - 42.54
+     - 46.29
      - 20.02
    * - driver energy per cycle at tt (fJ)
      - 495.1
      - 499.6
      - 525.2
+     - 559.3
      -
    * - bank energy per cycle at tt, with the tree inverter (fJ)
      - 1048.1
      - 989.6
      - 1038.6
+     - 1107.7
      -
    * - tree inverter energy at tt (fJ)
      - 68.6
      - 68.5
      - 99.8
+     - 99.9
      -
    * - balance of CKN, CKP at tt (%)
      - 3.0, 7.1
      - 2.7, 9.8
      - 2.0, 11.9
+     - 10.7, 10.2
      -
    * - balance of CKN, CKP at ss (%)
      - 3.1, 6.6
      - 16.6, 7.5
      - 7.3, 4.1
+     - 11.7, 1.4
      -
    * - R16 sum at ss (ps)
      - 46.9
      - 60.9
      - 103.1
+     - 145.3
      -
    * - wrong samples at tt, ss
      - 0, 24 of 36
      - 0, 23 of 36
      - 0, 23 of 36
+     - 0, 0 of 36
      -
    * - setup at ss, D rising, D falling (ps)
      - 637.4, 792.3
      - 593.7, 700.9
      - 601.7, 730.7
+     - 542.1, 625.5
      - 122.8, 260.2
    * - hold at ss, D rising, D falling (ps)
      - -170.8, -430.9
      - -158.9, -345.5
      - -158.9, -345.5
+     - -113.2, -256.2
      - -67.6, -96.9
 
 The resized driver brings CKN back within 15 % at ss and keeps the R16 sum at a
 third of its budget, at 49 fJ more per bank cycle, 31 fJ of it in the tree
-inverter, whose load is the larger CLK pin. The core's published setup at ss
-stays near twice a clock phase, and its row ``dice_setup_ss`` (at most 400 ps,
-from the figure that ``benches/setup_at_lag.py`` reads from the published
-Liberty) is on ``signoff/pending`` with ``ckdrv_wrong`` and ``ckdrv_energy``.
+inverter, whose load is the larger CLK pin. The wide core's writers capture
+every sample at ss, so the row ``ckdrv_wrong`` passes at both corners, for
+69 fJ more per bank cycle than the redrawn core, 34 fJ of it in the driver,
+whose phases now carry the wider transmission gates. Both phases stay within
+15 % and the R16 sum within half its budget. The core's published setup at ss
+is still longer than a clock phase, and its row ``dice_setup_ss`` (at most
+400 ps, from the figure that ``benches/setup_at_lag.py`` reads from the
+published Liberty) is on ``signoff/pending`` with ``ckdrv_energy``.
 
 The first driver's figures below were taken on the first core.
 
@@ -425,9 +474,9 @@ writers, transmission gates and keepers are minimum devices (W = 0.42 um), and
 the extracted wiring puts 3 to 6 fF on each storage node. The same wiring sets
 the energy. On the same driver at tt the schematic bank spends 535.5 fJ per
 cycle with the tree inverter (``make dice-bench``), and the extracted bank
-1048.1 fJ. Both points are on ``signoff/pending``
-(``plan:goal:swb_dice_1_write_at_ss`` and ``ckdrv_energy``), and they belong
-to the core's layout, not to the driver.
+1048.1 fJ. Both points belong to the core's layout, not to the driver. The
+wide core of commit ``b233dd3`` is written at ss (above), while the energy row
+``ckdrv_energy`` stays on ``signoff/pending``.
 
 CKP lag range and the largest load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -520,6 +569,33 @@ or 5.13 fF on CKP, so six cores and the spine give 54.5 fF on CKN and 54.7 fF
 on CKP as ``max_capacitance``. The spine estimate above is kept; the bank's two
 lines will be 0.46 um apart, a little more than it assumed.
 
+With the writers and transmission gates 0.65 um wide, ``make lag-range`` at
+commit ``b233dd3`` gives
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - CLK rising, tt (ps)
+     - CLK rising, ss (ps)
+     - CLK falling, tt (ps)
+     - CLK falling, ss (ps)
+   * - one core
+     - 99.2
+     - 145.1
+     - 95.4
+     - 145.4
+   * - six cores and 6 fF of spine
+     - 87.7
+     - 129.9
+     - 94.9
+     - 141.9
+
+The lags move by less than 3 ps, and the characteriser takes these. The wider
+transmission gates raise a core's gate load to 3.81 fF on each phase
+(``make dice-clock-load`` at ``b233dd3``), with 5.10 fF of wiring on CKN and
+5.17 fF on CKP, so ``max_capacitance`` is 59.5 fF on CKN and 59.9 fF on CKP.
+
 Checks of the bench and the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -537,13 +613,16 @@ above the two give the same 1048.1 fJ.
 DICE flip-flop core ``swb_dice_1``
 ----------------------------------
 
-The core is described in ``doc/dice.rst``. Its 44 devices are all W = 0.42 um
-and L = 0.15 um. The first drawn core put each half-latch in a strip of its own
-and closed the cross-coupling with a negotiated maze router. The redrawn core,
-drawn at commit ``5f02203``, keeps the strips but places them as the plan's
-Euler paths, with the clock gates of each strip on shared poly columns, and
-writes every route as a named track. Below, "first" is the core of commit
-``f89dad6`` and "redrawn" the one of commit ``5f02203``.
+The core is described in ``doc/dice.rst``. Its 44 devices are L = 0.15 um. The
+first drawn core put each half-latch in a strip of its own and closed the
+cross-coupling with a negotiated maze router. The redrawn core, drawn at commit
+``5f02203``, keeps the strips but places them as the plan's Euler paths, with
+the clock gates of each strip on shared poly columns, and writes every route as
+a named track. In both, every device is 0.42 um wide. The core of today widens
+the 16 writers and transmission gates of the redrawn core to 0.65 um (commit
+``b233dd3``) and moves everything 0.4 um to the right, which puts the clock pins
+on the router's met2 tracks (commit ``5ece9bf``). Below, "first" is the core of
+commit ``f89dad6``, "redrawn" the one of commit ``5f02203`` and "wide" today's.
 
 .. list-table::
    :header-rows: 1
@@ -560,15 +639,24 @@ writes every route as a named track. Below, "first" is the core of commit
      - 15.64 (34 sites)
      - 42.54
      - 44
+   * - ``swb_dice_1``, wide
+     - 17.02 (37 sites)
+     - 46.29
+     - 44
    * - kit ``dfxtp_1``
      - 7.36 (16 sites)
      - 20.02
      - 24
 
-The redrawn core is 2.1 times the area of a ``dfxtp_1``. No metal other than the
+The wide core is 2.3 times the area of a ``dfxtp_1``. No metal other than the
 rails lies over its rails. Its CKN pin is the end of its met2 track at x =
-14.35 um and its CKP pin a met1 pad at x = 14.81 um, where the bank's met2 lines
-will cross the core.
+15.41 um and its CKP pin a met1 pad at x = 15.87 um, where the bank's met2 lines
+cross the core. Both lie on the platform's met2 tracks, 0.23 um plus a multiple
+of the 0.46 um site. At ``b233dd3`` they lay 0.06 um off those tracks, and
+``make routed`` still had 19 violations after 15 iterations of the detailed
+router: met2 spacing and shorts between CKN and CKP at five cores, where the
+router's via on a CKP pad came too near the CKN pin, and met1 spacing and shorts
+where it reached a CKP pad past the core's own met1.
 
 At commit ``5f02203``, ``make all`` and ``signoff run signoff/swathbank.toml``
 pass drc, abutment, lvs, pex, lef, original, rebuilt, liberty, arcs, logic and
@@ -583,7 +671,8 @@ Node separation
 ``make separation`` measures the smallest distance between the drain diffusions
 of each same-valued pair. A keeper stack is the uncontacted diffusion between the
 keeper's two series devices. The first core's figures are from commit
-``b6c8d20`` and the redrawn core's from commit ``5f02203``.
+``b6c8d20``, the redrawn core's from commit ``5f02203`` and the wide core's from
+commit ``5ece9bf``.
 
 .. list-table::
    :header-rows: 1
@@ -593,26 +682,36 @@ keeper's two series devices. The first core's figures are from commit
      - First, slave (um)
      - Redrawn, master (um)
      - Redrawn, slave (um)
+     - Wide, master (um)
+     - Wide, slave (um)
    * - storage nodes a and c
      - 6.530
      - 6.530
      - 3.790
      - 3.720
+     - 3.890
+     - 3.820
    * - storage nodes b and d
      - 2.870
      - 2.870
      - 3.580
      - 3.510
+     - 3.680
+     - 3.610
    * - write drivers of b and d
      - 2.870
      - 2.870
      - 2.940
      - 2.879
+     - 2.843
+     - 2.778
    * - keeper stacks of b and d
      - 3.090
      - 3.090
      - 2.940
      - 2.879
+     - 3.028
+     - 2.967
 
 The smallest of these distances is the figure of the project's row
 ``dice_separation`` (at least 2.5 um, review R19), printed by
@@ -620,7 +719,7 @@ The smallest of these distances is the figure of the project's row
 layout and not the netlist that signoff extracts, so the row stays on
 ``signoff/pending`` with a ``tool:`` reason. ``tests/test_separation_bench.py``
 runs the bench on the built core and judges the row in its place. On the
-redrawn core it reads 2.879 um, between the slave's writers.
+wide core it reads 2.778 um, between the slave's writers.
 
 Wiring of the core
 ~~~~~~~~~~~~~~~~~~
@@ -630,7 +729,8 @@ the core, a coupling capacitor counting toward both of its nets. The project's
 rows of review R18 judge the largest storage node, the largest write-driver
 output and each clock pin, through the signoff bench ``benches/wiring.py``. The
 first core's figures are from ``make wiring`` at commit ``d5195a5`` on the layout
-of ``f89dad6``, and the redrawn core's from ``make wiring`` at ``5f02203``.
+of ``f89dad6``, the redrawn core's from ``make wiring`` at ``5f02203`` and the
+wide core's from ``make wiring`` at ``5ece9bf``.
 
 .. list-table::
    :header-rows: 1
@@ -638,22 +738,27 @@ of ``f89dad6``, and the redrawn core's from ``make wiring`` at ``5f02203``.
    * - Nets
      - First (fF)
      - Redrawn (fF)
+     - Wide (fF)
      - Row limit (fF)
    * - master a, b, c, d
      - 5.206, 2.828, 3.545, 3.104
      - 3.799, 2.169, 4.086, 2.783
+     - 3.831, 2.152, 4.155, 2.814
      - 1.2
    * - slave a, b, c, d
      - 3.295, 5.778, 2.886, 4.286
      - 3.057, 2.866, 1.117, 3.530
+     - 3.053, 2.851, 1.123, 3.533
      - 1.2
    * - writers wmb, wmd, wsb, wsd
      - 0.638, 0.619, 0.692, 0.685
      - 0.603, 0.604, 0.625, 0.624
+     - 0.609, 0.609, 0.629, 0.625
      - 0.8
    * - CKN, CKP
      - 4.200, 6.909
      - 5.105, 5.131
+     - 5.101, 5.165
      - 1.4 each
 
 The storage nodes carry 22 % less wiring in all (23.4 fF against 31.0 fF) and
@@ -692,10 +797,16 @@ today's driver.
      - 23 of 36
      - 989.6
      - 68.5
+   * - wide, on the resized driver (commit ``1886386``)
+     - 0 of 36
+     - 0 of 36
+     - 1107.7
+     - 99.9
 
 Of the redrawn bank's 989.6 fJ the driver spends 499.6 fJ, sized as it is for
-the first core's clock load. The driver is resized on the redrawn core next, and
-these figures are not judged here.
+the first core's clock load. The wide core on the resized driver keeps every
+sample at ss, and its driver spends 559.3 fJ of the 1107.7 fJ. These figures
+are not judged here; signoff's ``ckdrv`` bench judges the same circuit.
 
 Single-event strikes
 ~~~~~~~~~~~~~~~~~~~~
@@ -706,7 +817,8 @@ each of the eight storage nodes and the four write-driver outputs, one from the
 node to VGND and one from VPWR into it, and runs every case in one ngspice
 process. A case writes the bit with ordinary clock edges, then strikes one node
 away from the value it holds with a double-exponential current (5 ps rise,
-50 ps fall) and reads Q 1.5 ns later.
+50 ps fall). It reads Q 1.5 ns later and the struck latch's four storage nodes
+4 ns later, and counts an upset where Q or any of those nodes is wrong.
 
 .. list-table::
    :header-rows: 1
@@ -725,15 +837,19 @@ away from the value it holds with a double-exponential current (5 ps rise,
      - CKP held high for a master node, held low for a slave node
 
 That makes 96 cases at each corner. The bench stops with an error where CKP
-moves before the read, where a strike leaves its node short of VDD/2 (a
+moves before the reads, where a strike leaves its node short of VDD/2 (a
 current that does not reach its node), or where Q is within 10 % of VDD/2 at
-the read. It prints ``upsets``, ``cases`` and ``q_glitch_ps``, the longest time
+the read. A storage node counts as held only where it lies past VDD/2 on its
+own side by a tenth of VDD. The nodes are read later than Q because the core
+takes time to recover from the worst strike: with 1 pC on ma holding 1, 30 ps
+before the master closes at ss, ma is still at 0.80 V and md at 0.47 V 1.5 ns
+later, and ma is back at 90 % of VDD after 2.0 ns. Q stays right throughout. It prints ``upsets``, ``cases`` and ``q_glitch_ps``, the longest time
 Q spends past VDD/2 on the wrong side after a storage-node strike.
 ``tests/test_seu_bench.py`` integrates the pulse into an ammeter at the
 bench's time step, 100 fC within 1 %, and strikes ma holding 1 on the extracted
 core to see it pulled below VDD/2 with CKP held.
 
-``signoff run signoff/swathbank.toml`` at commit ``5010038`` gives
+``signoff run signoff/swathbank.toml`` at commit ``5ece9bf`` gives
 
 .. list-table::
    :header-rows: 1
@@ -758,12 +874,19 @@ core to see it pulled below VDD/2 with CKP held.
 Two deliberate test bugs under ``tests/faults/`` each tie one ring device's
 gate to VGND in a copy of the schematic and of the layout generator, so that the
 copy still passes LVS, and signoff's faults check rebuilds the core's layout and
-runs the row ``dice_seu_upsets`` on it. Cutting XSCN, which pulls slave c down,
-gives 12 upsets at tt and at ss, on strikes of sa, sd and wsd with a stored 0.
-Cutting XMAN, which pulls master a down, gives none at tt and 10 at ss, on
-strikes of sb, sc, sd, wsb and wsd with a stored 0 just before the slave closes.
-At tt the struck ma stays high with no device to pull it back, but only the
-slave writer on ma sees it, and the C-element holds Q.
+runs the row ``dice_seu_upsets`` on it. At commit ``5ece9bf`` cutting XMAN, which
+pulls master a down, gives 24 upsets at tt and at ss, every strike on a master
+node or writer with a stored 0, since ma is then held by nothing once it is
+struck or written high. Cutting XSCN, which pulls slave c down, gives 24 upsets
+at both corners as well, every slave strike with a stored 0, which flips the
+whole slave.
+
+The bench read only Q until commit ``b233dd3``. With minimum writers, cutting
+XSCN gave 12 upsets at tt and at ss, and cutting XMAN none at tt and 10 at ss,
+where Q followed the slave's writers (commit ``5010038``). With the writers
+0.65 um wide, cutting XMAN no longer moved Q at either corner: the struck ma
+stays high, but only the slave writer on ma sees it, and the C-element holds Q.
+Reading the struck latch's nodes shows the lost hardening directly.
 
 ``make seu-study`` runs ``benches/seu_study.py`` at tt. It takes ``dfxtp_1``
 from the kit's netlist into its run folder, strikes each of its four latch
@@ -798,8 +921,9 @@ equal charges 30 ps before the master closes (review R17). At commit
 The kit's flop flips at 6.6 fC at its weakest nodes, where the DICE core keeps
 its bit under 1 pC on any one node. A charge collected on both master writers
 just before the master closes writes b and d wrong together, and 21 fC does so.
-That is why the writers count as a pair in the separation report and stand
-2.94 um apart in the redrawn core. ``tests/test_seu_study.py`` checks the
+That is why the writers count as a pair in the separation report. The master's
+writers stand 2.94 um apart in the redrawn core and 2.843 um apart in the wide
+core. ``tests/test_seu_study.py`` checks the
 bisection at one point with a second simulation: one strike 15 % above
 dfxtp_1's 6.6 fC flips it, and one 15 % below does not.
 
@@ -952,7 +1076,7 @@ load, and their constraint tables start at 10 ps on both pins, so the figures
 below are read there without interpolation. The core's clock is CKP. The kit's
 ``sky130_fd_sc_hd__dfxtp_1`` comes from its own ``tt_025C_1v80`` and
 ``ss_100C_1v60`` libraries. The figures are from ``make compare`` at commit
-``0d82a62``, on the redrawn core and the resized driver.
+``5ece9bf``, on the wide core and the resized driver.
 
 .. list-table::
    :header-rows: 1
@@ -963,44 +1087,44 @@ below are read there without interpolation. The core's clock is CKP. The kit's
      - ``swb_dice_1`` ss
      - ``dfxtp_1`` ss
    * - clock to Q, Q rising (ps)
-     - 194.2
+     - 161.8
      - 269.2
-     - 352.2
+     - 285.8
      - 565.7
    * - clock to Q, Q falling (ps)
-     - 246.8
+     - 182.3
      - 265.2
-     - 474.2
+     - 318.3
      - 523.4
    * - setup, D rising (ps)
-     - 347.5
+     - 337.6
      - 50.8
-     - 601.7
+     - 542.1
      - 122.8
    * - setup, D falling (ps)
-     - 426.9
+     - 393.2
      - 103.3
-     - 730.7
+     - 625.5
      - 260.2
    * - hold, D rising (ps)
-     - -91.3
+     - -69.5
      - -28.5
-     - -158.9
+     - -113.2
      - -67.6
    * - hold, D falling (ps)
-     - -190.6
+     - -152.9
      - -46.8
-     - -345.5
+     - -256.2
      - -96.9
    * - D capacitance (fF)
-     - 5.3
+     - 6.4
      - 1.7
-     - 5.2
+     - 6.3
      - 1.6
    * - clock pins of one flip-flop (fF)
-     - 19.2
+     - 20.9
      - 1.8
-     - 19.1
+     - 20.7
      - 1.7
    * - CLK of six bits (fF)
      - 28.7
@@ -1017,18 +1141,23 @@ For the clock pins, the core's row is CKN plus CKP, and the kit's is CLK. For
 six bits, ours is the CLK pin of ``swb_ckdrv_1`` and the kit's is six CLK pins.
 On the first core at commit ``71ed4cc`` the core's clock to Q was 229.4 and
 307.9 ps at tt, its setup at ss 637.4 and 792.3 ps, and the slice's CLK pin
-19.1 fF at tt.
+19.1 fF at tt. The redrawn core with minimum writers at commit ``0d82a62`` had
+194.2 and 246.8 ps clock to Q at tt and a setup at ss of 601.7 and 730.7 ps.
 
-The redrawn core's clock to Q is shorter than the kit flop's. Its setup is
-still five to seven times longer, because the master's write drivers and
-transmission gates are minimum devices that drive wired storage nodes. At ss
-the setup of 602 to 731 ps is longer than the 500 ps clock phase at 1 GHz,
-which is the same weakness as the failed writes at ss above, and the row
-``dice_setup_ss`` (at most 400 ps) is on ``signoff/pending``. The hold times
-are negative, and most so for a falling D. Q is the output of a C-element with
-two stacked minimum pfets, so it reaches only 16.9 fF at ss against the kit's
-102.5 fF. The slice's CLK pin loads the tree with 28.1 to 28.7 fF, about 2.7
-times six kit flops, since it drives the whole resized driver.
+The wide core's clock to Q is shorter than the kit flop's. Its setup is still
+five to seven times longer, since a write must turn all four nodes of the
+master's ring, two of them through the ring itself, and those storage nodes
+carry 2 to 4 fF of wiring. The wider writers took 60 to 105 ps off the setup at
+ss, but at 542 to 626 ps it is still longer than the 500 ps clock phase at
+1 GHz, so the row ``dice_setup_ss`` (at most 400 ps) stays on
+``signoff/pending``. The bank on the driver still captures every sample at ss,
+since its data changes 0.3 ns after the clock edge and so has most of a period
+to settle. The hold times are negative, and most so for a falling D. Q is the
+output of a C-element with two stacked minimum pfets, so it reaches only
+16.9 fF at ss against the kit's 102.5 fF. The slice's CLK pin loads the tree
+with 28.1 to 28.7 fF, about 2.7 times six kit flops, since it drives the whole
+resized driver. The wider transmission gates put 20.9 fF on one flip-flop's
+clock pins, against 19.2 fF before.
 
 The leakage figures are not compared with the kit's. Ours are about 100 pW in
 every state at both corners, and about half of that is ngspice's default gmin
@@ -1092,33 +1221,37 @@ clock tree synthesis, so they reach the cores from the driver alone. The kit's
    * - Figure
      - Value
    * - die area (um2)
-     - 1647.1
+     - 1765.7
    * - core area (um2)
-     - 1350.0
+     - 1506.4
    * - cells
-     - 1 driver, 6 cores, 15 taps, 6 output buffers
+     - 1 driver, 6 cores, 16 taps, 4 output buffers
    * - utilisation of the core area
-     - 26.8 %
+     - 24.6 %
    * - clock period in the constraints (ns)
      - 1.5
    * - worst setup and hold slack at tt (ns)
-     - 0.27 and 0.10
-   * - ORFS wall time with two threads (s)
-     - 137
+     - 0.26 and 0.07
+   * - ORFS wall time with two threads, other runs sharing the machine (s)
+     - 390
 
-These figures come from ``make routed`` at commit ``0d82a62``, with the redrawn
+These figures come from ``make routed`` at commit ``5ece9bf``, with the wide
 core, the resized driver and the platform's own power grid. At that commit
 ``signoff run signoff/swathbank.toml`` passes routed, which finds both cells as
-now drawn, Magic and KLayout DRC clean and LVS matching. At commit ``b68d286``,
-with the first core and a supply ring around the core area, the die was
-2202.4 um2 at 40.1 % utilisation, with 0.156 ns of setup slack and 0.145 ns of
-hold slack.
+now drawn, Magic and KLayout DRC clean and LVS matching. At commit ``0d82a62``,
+on the redrawn core with minimum writers, the die was 1647.1 um2 at 26.8 %
+utilisation with 0.27 ns of setup slack and 0.10 ns of hold slack. At commit
+``b68d286``, with the first core and a supply ring around the core area, the die
+was 2202.4 um2 at 40.1 % utilisation, with 0.156 ns of setup slack and 0.145 ns
+of hold slack.
 
 Two changes to the core were needed before the router could finish. OpenROAD's
 detailed router found no access point on CKP, whose met2 next to its met1 pad
 was written to the LEF as an obstruction, and none on D, whose met1 pad sits
 beside a storage node's pad. Since commit ``e0b14d4`` D is a pin on its met2
-only, and CKP on its met1 pad and its met2.
+only, and CKP on its met1 pad and its met2. A third came with the wide core at
+commit ``5ece9bf``, which puts both clock pins on the platform's met2 tracks
+(the core's section above).
 
 The first core also routed met2 over its rails. The platform's power grid drops
 via stacks from the met1 rails to met4 straps and does not look at a cell's
