@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/swathbank.toml
 
-CELLS := swb_ckdrv_1 swb_dice_1
+CELLS := swb_ckdrv_1 swb_dice_1 swb_endcap_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 PCELLS := swathbank/rules.py $(wildcard swathbank/pcells/*.py) swathbank/cells/row.py
@@ -34,6 +34,10 @@ build/gds/swb_ckdrv_1.gds: swathbank/cells/ckdrv.py $(PCELLS) | venv
 build/gds/swb_dice_1.gds: swathbank/cells/dice.py $(PCELLS) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.cells.dice -o $@
+
+build/gds/swb_endcap_1.gds: swathbank/cells/endcap.py $(PCELLS) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m swathbank.cells.endcap -o $@
 
 # LEF is written to build/lef; `make views` copies it over the committed one
 lef: $(BUILT_LEF)

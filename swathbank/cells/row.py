@@ -9,8 +9,12 @@ def row_width(right_edge):
     return round(math.ceil(right_edge / r.SITE_WIDTH - 1e-6) * r.SITE_WIDTH, 3)
 
 
-def frame(canvas, width):
-    """Outline, rails, wells, implants and threshold adjust of one unithd row cell."""
+def frame(canvas, width, implants=True):
+    """Outline, rails, wells, implants and threshold adjust of one unithd row cell.
+
+    implants=False leaves out the nsdm and psdm of a logic cell, for a tap cell that
+    draws its own bands.
+    """
     height = r.ROW_HEIGHT
     canvas.box("boundary", 0, 0, width, height)
 
@@ -30,8 +34,9 @@ def frame(canvas, width):
     # wells and implants, overhanging to merge with the neighbours
     over = r.NWELL_OVERHANG
     canvas.box("nwell", -over, r.NWELL_BOTTOM, width + over, height + over)
-    canvas.box("nsdm", 0, -r.IMPLANT_OVERHANG, width, r.NSDM_TOP)
-    canvas.box("psdm", 0, r.PSDM_BOTTOM, width, height + r.IMPLANT_OVERHANG)
+    if implants:
+        canvas.box("nsdm", 0, -r.IMPLANT_OVERHANG, width, r.NSDM_TOP)
+        canvas.box("psdm", 0, r.PSDM_BOTTOM, width, height + r.IMPLANT_OVERHANG)
     canvas.box("hvtp", 0, r.HVTP_BOTTOM, width, height)
 
     # the wells carry the rails' names, and the level above joins them
