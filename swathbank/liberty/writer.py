@@ -9,6 +9,9 @@ from swathbank.spice import StudyError
 # largest loads the driver serves, pF, from `make lag-range` at commit 2d761c1
 DRIVER_MAX_CAPACITANCE = {"CKN": 0.0545, "CKP": 0.0547}
 
+# cells with only VPWR and VGND, written with their area and supplies
+POWER_ONLY_CELLS = ("swb_endcap_1",)
+
 # where single-valued figures are read: the slew index, and the first load
 REFERENCE_SLEW = 3
 
@@ -57,7 +60,10 @@ def largest_load(loads, transitions, limit):
 
 
 def lef_area(path):
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read LEF ({error.strerror})") from None
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if not match:
         raise StudyError(f"{path}: no SIZE line")
@@ -316,6 +322,11 @@ def core_cell(corner, area):
     return block('cell ("swb_dice_1")', body, 1)
 
 
+def power_only_cell(name, area):
+    """A cell with no signal pins, such as a tap: its area and supplies."""
+    return block(f'cell ("{name}")', [f"area : {number(area)};", power_pins(2)], 1)
+
+
 def state_when(state):
     return "&".join(name if bit == "1" else f"!{name}" for name, bit in zip(("CKP", "D", "Q"), state))
 
@@ -324,5 +335,7 @@ def write_library(corner, lef_folder):
     lines = header(corner)
     lines += driver_cell(corner, lef_area(Path(lef_folder) / "swb_ckdrv_1.lef"))
     lines += core_cell(corner, lef_area(Path(lef_folder) / "swb_dice_1.lef"))
+    for name in POWER_ONLY_CELLS:
+        lines += power_only_cell(name, lef_area(Path(lef_folder) / f"{name}.lef"))
     lines.append("}")
     return "\n".join(lines) + "\n"
