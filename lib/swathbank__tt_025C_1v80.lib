@@ -514,4 +514,15 @@ library ("swathbank__tt_025C_1v80") {
             }
         }
     }
+    cell ("swb_endcap_1") {
+        area : 2.5024;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+    }
 }
