@@ -12,9 +12,16 @@ export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE = $(SWATHBANK)/flow/routed/constraint.sdc
 
 # our cells
-export ADDITIONAL_LEFS = $(SWATHBANK)/lef/swb_ckdrv_1.lef $(SWATHBANK)/lef/swb_dice_1.lef
+SWATHBANK_CELLS = swb_ckdrv_1 swb_dice_1 swb_endcap_1
+export ADDITIONAL_LEFS = $(SWATHBANK_CELLS:%=$(SWATHBANK)/lef/%.lef)
 export ADDITIONAL_LIBS = $(SWATHBANK)/lib/swathbank__tt_025C_1v80.lib
-export ADDITIONAL_GDS = $(SWATHBANK)/build/gds/swb_ckdrv_1.gds $(SWATHBANK)/build/gds/swb_dice_1.gds
+export ADDITIONAL_GDS = $(SWATHBANK_CELLS:%=$(SWATHBANK)/build/gds/%.gds)
+
+# tap and end cap
+# The platform's config.mk is read after this file and sets TAP_CELL_NAME to the
+# kit's tap, so ours is an override. Our script also places it at the rows' ends.
+override export TAP_CELL_NAME = swb_endcap_1
+export TAPCELL_TCL = $(SWATHBANK)/flow/routed/tapcell.tcl
 
 # floorplan, with the platform's own power grid over the rows; its met5 straps are
 # 27.2 um apart, which a core area under about 30 um on a side cannot hold

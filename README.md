@@ -15,7 +15,7 @@ PCells.
 | `swb_dice_1` | DICE flip-flop core, captures D as CKP rises | drawn, DRC and LVS clean, LEF, Liberty, Verilog |
 | `swb_ckdrv3_1` | three-pair clock driver for the TMR slice | planned |
 | `swb_maj3_1` | majority voter | planned |
-| `swb_endcap_1` | slice end cap with well and substrate taps | planned |
+| `swb_endcap_1` | slice end cap with well and substrate taps, two sites wide | drawn, DRC and LVS clean, LEF, Liberty, Verilog |
 
 `signoff/pending` lists everything that is planned but not built or not met yet,
 with its reason. Design notes and results are under `doc/`, with the core's
@@ -43,8 +43,9 @@ minutes on eight cores.
 `make all` also places and routes a small block, `swb_routed`, with
 OpenROAD-flow-scripts from `$FLOW_HOME`. It runs on a copy of the sky130hd
 platform in `build/flow/` and writes to `build/routed/`. The block is one
-`swb_ckdrv_1` and six `swb_dice_1` with the kit's tap cell, and signoff's
-routed check runs DRC and LVS on it.
+`swb_ckdrv_1` and six `swb_dice_1`, with `swb_endcap_1` at both ends of every row
+and as the row tap in place of the kit's tap cell. signoff's routed check runs DRC
+and LVS on it.
 
 The Liberty files in `lib/` and the Verilog models in `cells/` are committed
 views, and signoff checks that they equal the ones just built. After a change
