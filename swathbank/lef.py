@@ -123,7 +123,9 @@ def _top_cell(layout, gds_path, cell):
 
 
 def _outline(layout, top):
-    shapes = list(_region(layout, top, OUTLINE, merged=False).each())
+    # A block's outline is its own; the placed cells' outlines lie inside it.
+    index = layout.find_layer(*OUTLINE)
+    shapes = [] if index is None else [shape.polygon for shape in top.shapes(index).each()]
     if not shapes:
         raise LefError(f"{top.name}: no prBoundary ({OUTLINE[0]}/{OUTLINE[1]})")
     if len(shapes) > 1 or not shapes[0].is_box():

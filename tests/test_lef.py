@@ -99,6 +99,25 @@ def test_size_is_the_boundary(tmp_path):
     assert "  SITE unithd ;\n" in text
 
 
+def test_block_size_is_its_own_outline(tmp_path):
+    gds = draw(tmp_path / "lef_case.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    row = layout.top_cell()
+    block = layout.create_cell("lef_block")
+    for y in (0, 2 * 2720):
+        block.insert(db.CellInstArray(row.cell_index(), db.Trans(db.Vector(0, y))))
+    block.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 1840, 3 * 2720))
+    block.shapes(layout.layer(*METALS["met1"][1])).insert(db.Box(900, 1000, 1100, 1400))
+    block.shapes(layout.layer(*METALS["met1"][2])).insert(db.Text("Y", 1000, 1200))
+    path = tmp_path / "lef_block.gds"
+    layout.write(str(path))
+
+    macro = read_pins(path, "lef_block")
+    assert (macro.width, macro.height) == (1.84, 8.16)
+    assert set(macro.pins) == {"Y"}
+
+
 def test_cli_output_is_stable(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     draw(tmp_path / "lef_case.gds")
