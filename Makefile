@@ -14,7 +14,13 @@ LIBRARIES := build/lib/swathbank__tt_025C_1v80.lib build/lib/swathbank__ss_100C_
 CHARACTERISER := $(wildcard swathbank/liberty/*.py) swathbank/spice.py
 MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv gds lef lib verilog views bench signoff test clean
+# the bank, tiled from the cells' layouts
+BANK_GDS := build/gds/swb_bank6.gds
+BANK_SCHEMATIC := build/bank/swb_bank6.spice
+BANK_PORTS := build/bank/swb_bank6.v
+BANK_LEF := build/lef/swb_bank6.lef
+
+.PHONY: all venv gds bank lef lib verilog views bench signoff test clean
 
 all: gds lef lib verilog routed
 
@@ -25,7 +31,7 @@ $(VENV)/.ready:
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest
 	touch $@
 
-gds: $(GDS)
+gds: $(GDS) $(BANK_GDS)
 
 build/gds/swb_ckdrv_1.gds: swathbank/cells/ckdrv.py $(PCELLS) | venv
 	@mkdir -p $(@D)
@@ -39,8 +45,21 @@ build/gds/swb_endcap_1.gds: swathbank/cells/endcap.py $(PCELLS) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.cells.endcap -o $@
 
+# The bank's layout comes from the cells' layouts, and its schematic and port list from
+# the same instance list. The port list is all that its LEF needs until its Liberty and
+# Verilog model exist.
+bank: $(BANK_GDS) $(BANK_LEF)
+
+$(BANK_GDS) $(BANK_SCHEMATIC) $(BANK_PORTS) &: swathbank/tiler.py swathbank/lef.py $(GDS) $(CELLS:%=cells/%.spice) | venv
+	$(PYTHON) -m swathbank.tiler --cells build/gds --schematics cells --gds $(BANK_GDS) \
+		--spice $(BANK_SCHEMATIC) --verilog $(BANK_PORTS)
+
 # LEF is written to build/lef; `make views` copies it over the committed one
-lef: $(BUILT_LEF)
+lef: $(BUILT_LEF) $(BANK_LEF)
+
+$(BANK_LEF): $(BANK_GDS) $(BANK_PORTS) swathbank/lef.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m swathbank.lef $< --verilog $(BANK_PORTS) --block -o $@
 
 build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
 	@mkdir -p $(@D)
@@ -49,7 +68,8 @@ build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
 # Liberty at tt and ss from the extracted netlists, about 12 minutes on two cores
 lib: $(LIBRARIES)
 
-$(NETLISTS) &: $(GDS)
+# signoff extracts every cell of the configuration, the bank too, which must exist first
+$(NETLISTS) &: $(GDS) | $(BANK_GDS) $(BANK_SCHEMATIC)
 	signoff extract $(CONFIG) --out build/extract
 
 $(LIBRARIES) &: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) | venv
@@ -63,7 +83,7 @@ $(MODELS) &: lib/swathbank__tt_025C_1v80.lib swathbank/liberty/verilog.py swathb
 	$(PYTHON) -m swathbank.liberty.verilog $< --out build/verilog
 
 views: lef lib
-	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LEF) $(BANK_LEF) lef/
 	mkdir -p lib
 	cp $(LIBRARIES) lib/
 	$(MAKE) verilog
@@ -171,5 +191,5 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extract build/extracted build/liberty build/lib build/verilog \
+	rm -rf build/gds build/bank build/lef build/signoff build/extract build/extracted build/liberty build/lib build/verilog \
 		build/flow build/routed
