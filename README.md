@@ -40,6 +40,13 @@ Run the tests:
 prints the wall time of each stage. The characterisation takes about four
 minutes on eight cores.
 
+`make bank` tiles the bank `swb_bank6` from the cells' layouts: seven rows with
+an end cap at both ends, bits 0 to 2 below the driver's row and bits 3 to 5 above
+it, and two met2 clock lines over the stack at the cores' CKN and CKP pins. It
+writes the layout to `build/gds/`, the schematic and the port list to
+`build/bank/`, and the block LEF to `build/lef/`. The schematic is written from
+the tiler's instance list, never from the layout.
+
 `make all` also places and routes a small block, `swb_routed`, with
 OpenROAD-flow-scripts from `$FLOW_HOME`. It runs on a copy of the sky130hd
 platform in `build/flow/` and writes to `build/routed/`. The block is one
@@ -82,6 +89,7 @@ layout into `doc/swb_dice_1.png`.
 | `swathbank/separation.py` | distance between the drains of the core's same-valued node pairs |
 | `swathbank/wiring.py` | wiring capacitance of every net of an extracted cell |
 | `swathbank/picture.py` | PNG picture of a layout, drawn by KLayout |
+| `swathbank/tiler.py` | bank tiler, the bank's layout, schematic and port list |
 | `swathbank/lef.py` | LEF writer |
 | `swathbank/liberty/` | characteriser, Liberty writer and reader, Verilog writer |
 | `swathbank/spice.py` | corners and the ngspice runner |
