@@ -9,10 +9,10 @@ CELLS := swb_ckdrv_1 swb_dice_1 swb_endcap_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 PCELLS := swathbank/rules.py $(wildcard swathbank/pcells/*.py) swathbank/cells/row.py
-NETLISTS := $(CELLS:%=build/extracted/%.spice)
+NETLISTS := $(CELLS:%=build/extracted/%.spice) build/extracted/swb_bank6.spice
 LIBRARIES := build/lib/swathbank__tt_025C_1v80.lib build/lib/swathbank__ss_100C_1v60.lib
 CHARACTERISER := $(wildcard swathbank/liberty/*.py) swathbank/spice.py
-MODELS := $(CELLS:%=build/verilog/%.v)
+MODELS := $(CELLS:%=build/verilog/%.v) build/verilog/swb_bank6.v
 
 # the bank, tiled from the cells' layouts
 BANK_GDS := build/gds/swb_bank6.gds
@@ -68,11 +68,11 @@ build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
 # Liberty at tt and ss from the extracted netlists, about 12 minutes on two cores
 lib: $(LIBRARIES)
 
-# signoff extracts every cell of the configuration, the bank too, which must exist first
-$(NETLISTS) &: $(GDS) | $(BANK_GDS) $(BANK_SCHEMATIC)
+# signoff extracts every cell of the configuration, the bank too
+$(NETLISTS) &: $(GDS) $(BANK_GDS) $(BANK_SCHEMATIC)
 	signoff extract $(CONFIG) --out build/extract
 
-$(LIBRARIES) &: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) | venv
+$(LIBRARIES) &: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) lef/swb_bank6.lef | venv
 	$(PYTHON) -m swathbank.liberty.characterise --netlists build/extracted --lef lef --out build/lib
 
 # Verilog takes its delays from the committed typical Liberty, so that it does not

@@ -69,6 +69,28 @@ library ("swathbank__ss_100C_1v60") {
         index_1("0.01, 0.5, 1.5");
         index_2("0.01, 0.5, 1.5");
     }
+    lu_table_template ("delay_bank") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.2, 1");
+        index_2("0.0005, 0.004, 0.02");
+    }
+    power_lut_template ("energy_bank") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.2, 1");
+        index_2("0.0005, 0.004, 0.02");
+    }
+    power_lut_template ("energy_bank_input") {
+        variable_1 : "input_transition_time";
+        index_1("0.02, 0.2, 1");
+    }
+    lu_table_template ("constraint_bank") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("0.02, 0.5");
+        index_2("0.02, 0.5");
+    }
     cell ("swb_ckdrv_1") {
         area : 42.5408;
         cell_leakage_power : 0.118208;
@@ -510,6 +532,185 @@ library ("swathbank__ss_100C_1v60") {
                     "0.033543, 0.0335874, 0.0336601, 0.0337162, 0.0337966, 0.0338715, 0.0339303, 0.0339933", \
                     "0.0338031, 0.0338417, 0.0339068, 0.0339592, 0.034038, 0.0341166, 0.0341817, 0.0342538", \
                     "0.034313, 0.0343462, 0.0344039, 0.0344514, 0.0345259, 0.034604, 0.0346724, 0.0347513");
+                }
+            }
+        }
+    }
+    cell ("swb_bank6") {
+        area : 359.094;
+        cell_leakage_power : 0.789595;
+        leakage_power () {
+            value : 0.820541;
+            when : "!CLK&!D0&!D1&!D2&!D3&!D4&!D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.860789;
+            when : "!CLK&!D0&!D1&!D2&!D3&!D4&!D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        leakage_power () {
+            value : 0.787531;
+            when : "!CLK&D0&D1&D2&D3&D4&D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.704176;
+            when : "!CLK&D0&D1&D2&D3&D4&D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        leakage_power () {
+            value : 0.813213;
+            when : "CLK&!D0&!D1&!D2&!D3&!D4&!D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.799027;
+            when : "CLK&!D0&!D1&!D2&!D3&!D4&!D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        leakage_power () {
+            value : 0.834635;
+            when : "CLK&D0&D1&D2&D3&D4&D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.696846;
+            when : "CLK&D0&D1&D2&D3&D4&D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        ff_bank ("IQ", "IQN", 6) {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.028571;
+            rise_capacitance : 0.0285652;
+            fall_capacitance : 0.0285769;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_bank_input") {
+                    values( \
+                    "0.212425, 0.203163, 0.198592");
+                }
+                fall_power ("energy_bank_input") {
+                    values( \
+                    "0.28536, 0.279339, 0.274548");
+                }
+            }
+        }
+        bundle ("D") {
+            members ("D0", "D1", "D2", "D3", "D4", "D5");
+            direction : "input";
+            capacitance : 0.00623587;
+            rise_capacitance : 0.00623519;
+            fall_capacitance : 0.00623655;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                when : "CLK";
+                rise_power ("energy_bank_input") {
+                    values( \
+                    "-0.0023585, -0.00297495, -0.00256217");
+                }
+                fall_power ("energy_bank_input") {
+                    values( \
+                    "0.0148327, 0.0143077, 0.0148171");
+                }
+            }
+            internal_power () {
+                when : "!CLK";
+                rise_power ("energy_bank_input") {
+                    values( \
+                    "0.0428261, 0.0418354, 0.0408833");
+                }
+                fall_power ("energy_bank_input") {
+                    values( \
+                    "0.0548641, 0.0540754, 0.0536383");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("constraint_bank") {
+                    values( \
+                    "0.30677, 0.470311", \
+                    "0.134375, 0.286458");
+                }
+                fall_constraint ("constraint_bank") {
+                    values( \
+                    "0.30677, 0.537499", \
+                    "0.111979, 0.343749");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_bank") {
+                    values( \
+                    "-0.0484373, -0.179166", \
+                    "0.0447916, -0.0859373");
+                }
+                fall_constraint ("constraint_bank") {
+                    values( \
+                    "-0.0968747, -0.313541", \
+                    "0.0671873, -0.171875");
+                }
+            }
+        }
+        bundle ("Q") {
+            members ("Q0", "Q1", "Q2", "Q3", "Q4", "Q5");
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.0168872;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("delay_bank") {
+                    values( \
+                    "0.486858, 0.720081, 1.71794", \
+                    "0.561401, 0.794715, 1.79248", \
+                    "0.793657, 1.02737, 2.02461");
+                }
+                rise_transition ("delay_bank") {
+                    values( \
+                    "0.157978, 0.445146, 1.75464", \
+                    "0.157966, 0.44517, 1.7548", \
+                    "0.157978, 0.445132, 1.7548");
+                }
+                cell_fall ("delay_bank") {
+                    values( \
+                    "0.511777, 0.631741, 0.932512", \
+                    "0.584698, 0.704669, 1.00602", \
+                    "0.814035, 0.934271, 1.23637");
+                }
+                fall_transition ("delay_bank") {
+                    values( \
+                    "0.103378, 0.186455, 0.4836", \
+                    "0.10342, 0.186411, 0.483473", \
+                    "0.103909, 0.186544, 0.483403");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_bank") {
+                    values( \
+                    "0.0341281, 0.0342983, -0.0178637", \
+                    "0.0341938, 0.0343714, -0.0191915", \
+                    "0.0345235, 0.0347229, -0.0143822");
+                }
+                fall_power ("energy_bank") {
+                    values( \
+                    "0.0315187, 0.0317836, 0.031931", \
+                    "0.0313455, 0.0316092, 0.0317626", \
+                    "0.0308642, 0.031126, 0.0312882");
                 }
             }
         }

@@ -69,6 +69,28 @@ library ("swathbank__tt_025C_1v80") {
         index_1("0.01, 0.5, 1.5");
         index_2("0.01, 0.5, 1.5");
     }
+    lu_table_template ("delay_bank") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.2, 1");
+        index_2("0.0005, 0.004, 0.02");
+    }
+    power_lut_template ("energy_bank") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.2, 1");
+        index_2("0.0005, 0.004, 0.02");
+    }
+    power_lut_template ("energy_bank_input") {
+        variable_1 : "input_transition_time";
+        index_1("0.02, 0.2, 1");
+    }
+    lu_table_template ("constraint_bank") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("0.02, 0.5");
+        index_2("0.02, 0.5");
+    }
     cell ("swb_ckdrv_1") {
         area : 42.5408;
         cell_leakage_power : 0.113317;
@@ -510,6 +532,185 @@ library ("swathbank__tt_025C_1v80") {
                     "0.0443886, 0.0444281, 0.0444961, 0.0445606, 0.0446597, 0.0447619, 0.0448488, 0.0449451", \
                     "0.0463168, 0.0463466, 0.0464052, 0.0464586, 0.0465472, 0.0466456, 0.0467346, 0.0468403", \
                     "0.0491644, 0.0491871, 0.0492337, 0.0492778, 0.0493548, 0.0494455, 0.0495324, 0.049641");
+                }
+            }
+        }
+    }
+    cell ("swb_bank6") {
+        area : 359.094;
+        cell_leakage_power : 0.731661;
+        leakage_power () {
+            value : 0.705614;
+            when : "!CLK&!D0&!D1&!D2&!D3&!D4&!D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.664371;
+            when : "!CLK&!D0&!D1&!D2&!D3&!D4&!D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        leakage_power () {
+            value : 0.79648;
+            when : "!CLK&D0&D1&D2&D3&D4&D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.75008;
+            when : "!CLK&D0&D1&D2&D3&D4&D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        leakage_power () {
+            value : 0.710672;
+            when : "CLK&!D0&!D1&!D2&!D3&!D4&!D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.698238;
+            when : "CLK&!D0&!D1&!D2&!D3&!D4&!D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        leakage_power () {
+            value : 0.772708;
+            when : "CLK&D0&D1&D2&D3&D4&D5&!Q0&!Q1&!Q2&!Q3&!Q4&!Q5";
+        }
+        leakage_power () {
+            value : 0.755127;
+            when : "CLK&D0&D1&D2&D3&D4&D5&Q0&Q1&Q2&Q3&Q4&Q5";
+        }
+        ff_bank ("IQ", "IQN", 6) {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0291062;
+            rise_capacitance : 0.0291161;
+            fall_capacitance : 0.0290963;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_bank_input") {
+                    values( \
+                    "0.26563, 0.252055, 0.254749");
+                }
+                fall_power ("energy_bank_input") {
+                    values( \
+                    "0.36004, 0.350477, 0.353873");
+                }
+            }
+        }
+        bundle ("D") {
+            members ("D0", "D1", "D2", "D3", "D4", "D5");
+            direction : "input";
+            capacitance : 0.0063406;
+            rise_capacitance : 0.00633595;
+            fall_capacitance : 0.00634524;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                when : "CLK";
+                rise_power ("energy_bank_input") {
+                    values( \
+                    "-0.0033502, -0.00406666, -0.00202565");
+                }
+                fall_power ("energy_bank_input") {
+                    values( \
+                    "0.0180102, 0.0177953, 0.0197918");
+                }
+            }
+            internal_power () {
+                when : "!CLK";
+                rise_power ("energy_bank_input") {
+                    values( \
+                    "0.0535911, 0.0518909, 0.0518017");
+                }
+                fall_power ("energy_bank_input") {
+                    values( \
+                    "0.0679861, 0.0669677, 0.0675426");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("constraint_bank") {
+                    values( \
+                    "0.177604, 0.268749", \
+                    "0.0447916, 0.143229");
+                }
+                fall_constraint ("constraint_bank") {
+                    values( \
+                    "0.177604, 0.403124", \
+                    "0.0447916, 0.257812");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_bank") {
+                    values( \
+                    "-0.0322916, -0.111979", \
+                    "0.0447916, -0.0572916");
+                }
+                fall_constraint ("constraint_bank") {
+                    values( \
+                    "-0.0645831, -0.268749", \
+                    "0.0447916, -0.143229");
+                }
+            }
+        }
+        bundle ("Q") {
+            members ("Q0", "Q1", "Q2", "Q3", "Q4", "Q5");
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("delay_bank") {
+                    values( \
+                    "0.298822, 0.437965, 1.03295", \
+                    "0.362804, 0.502084, 1.09696", \
+                    "0.494988, 0.63457, 1.2293");
+                }
+                rise_transition ("delay_bank") {
+                    values( \
+                    "0.0935845, 0.269123, 1.06933", \
+                    "0.0937275, 0.269069, 1.0693", \
+                    "0.0937713, 0.269114, 1.06932");
+                }
+                cell_fall ("delay_bank") {
+                    values( \
+                    "0.307171, 0.381086, 0.55871", \
+                    "0.3692, 0.443107, 0.620824", \
+                    "0.502744, 0.576808, 0.754887");
+                }
+                fall_transition ("delay_bank") {
+                    values( \
+                    "0.0624614, 0.112299, 0.277634", \
+                    "0.0623889, 0.112428, 0.27764", \
+                    "0.0627454, 0.112807, 0.277693");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_bank") {
+                    values( \
+                    "0.042938, 0.0432103, 0.0250555", \
+                    "0.0430795, 0.0433598, 0.026656", \
+                    "0.0434949, 0.0437872, 0.0364229");
+                }
+                fall_power ("energy_bank") {
+                    values( \
+                    "0.0393603, 0.0396989, 0.0398936", \
+                    "0.0390082, 0.0393365, 0.0395344", \
+                    "0.0383228, 0.0386487, 0.0388864");
                 }
             }
         }

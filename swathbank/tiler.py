@@ -40,6 +40,9 @@ CLOCKS = ("CKN", "CKP")
 HALF_M2 = r.M2_WIDTH / 2
 HALF_VIA = r.VIA_SIZE / 2
 
+# rounding allowance when a pad's edges are compared in um, a tenth of the database unit
+TOLERANCE = 0.0001
+
 # The spine's vias on the cores' CKP pads and the driver's CKP strap have met2 pads that
 # run along the line (m2.4, m2.5).
 SPINE_PAD = (HALF_VIA + r.M2_ENCLOSE_VIA, HALF_VIA + r.M2_ENCLOSE_VIA_END)
@@ -156,7 +159,9 @@ def pin_shapes(layout, cell):
 
 def encloses(box, x, y, size, side, end):
     """Whether box holds a square cut of `size` at (x, y) with `side` all round and `end`
-    on both sides in x or in y."""
+    on both sides in x or in y. A pad drawn to the exact enclosure holds the cut, however
+    its edges round in um."""
+    box = box.enlarged(TOLERANCE, TOLERANCE)
     half = size / 2
     around = db.DBox(x - half - side, y - half - side, x + half + side, y + half + side)
     along_x = db.DBox(x - half - end, y - half - side, x + half + end, y + half + side)
@@ -280,7 +285,7 @@ def tile(folder):
 
     # driver outputs to the lines, CLK pad
     (driver_instance,) = [instance for instance in placed if instance.cell == DRIVER]
-    route_driver(Placed(canvas, driver_instance.trans), driver,
+    route_driver(Placed(canvas, driver_instance.trans), driver, views[ENDCAP],
                  {name: x - offset for name, x in spine.items()}, clk[0])
 
     # bit pins on the cores' own pins
@@ -306,16 +311,34 @@ def tile(folder):
     return Bank(canvas, width, height, spine)
 
 
-def route_driver(here, driver, spine, clk):
-    """Straps on the driver's CKN and CKP bands, joined to the lines, in the driver's um."""
+def route_driver(here, driver, endcap, spine, clk):
+    """Straps on the driver's CKN and CKP bands, joined to the lines, in the driver's um.
+
+    CKP's line may lie past the driver's right edge, over the end cap that closes its
+    row. The strap then runs on over the end cap, whose met1 must keep m1.2 from it.
+    """
     ckn, ckp = band(driver, "CKN"), band(driver, "CKP")
     for name, box in (("CKN", ckn), ("CKP", ckp)):
         if box.left + r.MCON_SIZE >= spine[name]:
             raise TilerError(f"{driver.path}: the {name} output starts at x = {box.left:.3f} um, "
                              f"not left of its line at x = {spine[name]:.3f} um in the driver")
-    if spine["CKP"] + HALF_VIA + r.M1_ENCLOSE_VIA > driver.width:
-        raise TilerError(f"{driver.path}: the CKP line at x = {spine['CKP']:.3f} um leaves no room "
-                         f"for its via inside the {driver.width:.3f} um driver")
+    if spine["CKN"] + HALF_VIA + r.M2_ENCLOSE_VIA_END > driver.width:
+        raise TilerError(f"{driver.path}: the CKN line at x = {spine['CKN']:.3f} um lies past the "
+                         f"{driver.width:.3f} um driver")
+    reach = spine["CKP"] + HALF_VIA + r.M1_ENCLOSE_VIA_END
+    if reach > driver.width + endcap.width:
+        raise TilerError(f"{driver.path}: the CKP line at x = {spine['CKP']:.3f} um lies past the end cap "
+                         f"beside the {driver.width:.3f} um driver")
+    if reach > driver.width:
+        y = ckp.center().y
+        strap = db.DBox(driver.width, y - STRAP_HALF, reach, y + STRAP_HALF).moved(db.DVector(-driver.width, 0))
+        near = strap.enlarged(r.M1_SPACE - TOLERANCE, r.M1_SPACE - TOLERANCE)
+        index = endcap.layout.find_layer(*r.LAYERS["met1"])
+        shapes = [] if index is None else [shape.dbox for shape in endcap.cell.shapes(index).each()]
+        blocked = [box for box in shapes if box.overlaps(near)]
+        if blocked:
+            raise TilerError(f"{endcap.path}: the CKP strap from the driver ends over the end cap at x = "
+                             f"{reach - driver.width:.3f} um, within m1.2 of its met1 {blocked[0]}")
 
     straps = {}
     for name, box in (("CKN", ckn), ("CKP", ckp)):

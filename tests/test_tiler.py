@@ -114,8 +114,10 @@ def shifted(cells, folder, metal, name, step=r.SITE_WIDTH):
 
 # CKP's pad moves less than a site, which would join it to Q's strap
 @pytest.mark.parametrize("metal, name, step, message", [
-    ("met2", "CKN", r.SITE_WIDTH, r"the CKN line at x = 15\.010 um of the core crosses no CKN met2 pin"),
-    ("met1", "CKP", 0.2, r"no CKP met1 pin holds a via at the CKP line's x = 15\.470 um of the core"),
+    ("met2", "CKN", r.SITE_WIDTH,
+     rf"the CKN line at x = {dice.clock_x('CKN'):.3f} um of the core crosses no CKN met2 pin".replace(".", r"\.")),
+    ("met1", "CKP", 0.2,
+     rf"no CKP met1 pin holds a via at the CKP line's x = {dice.clock_x('CKP'):.3f} um of the core".replace(".", r"\.")),
 ])
 def test_a_moved_clock_pin_stops_the_tiler(cells, tmp_path, capsys, metal, name, step, message):
     folder = shifted(cells, tmp_path / "cells", metal, name, step)
@@ -202,3 +204,12 @@ def test_a_missing_cell_schematic_fails(tmp_path):
         shutil.copy(ROOT / "cells" / f"{name}.spice", folder)
     with pytest.raises(tiler.TilerError, match=r"swb_endcap_1\.spice: cannot read the schematic"):
         tiler.netlist(folder, tmp_path)
+
+
+@pytest.mark.parametrize("x", [15.87, 15.47, 14.81])
+def test_a_pad_drawn_to_the_exact_enclosure_holds_the_via(x):
+    half = r.VIA_SIZE / 2 + r.M1_ENCLOSE_VIA_END
+    pad = db.DBox(x - half, 1.225, x + half, 1.485)
+    assert tiler.encloses(pad, x, 1.355, r.VIA_SIZE, r.M1_ENCLOSE_VIA, r.M1_ENCLOSE_VIA_END)
+    short = db.DBox(x - half + 0.005, 1.225, x + half, 1.485)
+    assert not tiler.encloses(short, x, 1.355, r.VIA_SIZE, r.M1_ENCLOSE_VIA, r.M1_ENCLOSE_VIA_END)

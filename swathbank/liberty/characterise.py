@@ -1,4 +1,4 @@
-"""Characterise swb_ckdrv_1 and swb_dice_1 on their extracted netlists and write Liberty."""
+"""Characterise swb_ckdrv_1, swb_dice_1 and swb_bank6 on their extracted netlists and write Liberty."""
 
 import argparse
 import os
@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from swathbank.liberty import decks, grids
+from swathbank.liberty import bank, decks, grids
 from swathbank.liberty.writer import write_library
 from swathbank.spice import NUMBER, StudyError, check_errors, kit_models, run_ngspice
 
@@ -18,7 +18,7 @@ CORNERS = {
     "ss": ("ss", 1.6, 100.0, "ss_100C_1v60"),
 }
 
-CELLS = ("swb_ckdrv_1", "swb_dice_1")
+CELLS = ("swb_ckdrv_1", "swb_dice_1", bank.NAME)
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 
@@ -50,6 +50,9 @@ class Corner:
     pins: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     searches: dict = field(default_factory=dict)
+    bank: dict = field(default_factory=dict)
+    bank_pins: dict = field(default_factory=dict)
+    bank_searches: dict = field(default_factory=dict)
 
 
 # jobs
@@ -82,7 +85,16 @@ def jobs(corner, netlists, models):
                 listed.append(Job(corner, f"{kind}_{edge}_{lag_name}", decks.search_deck(
                     core, kind, edge, lag, grids.CONSTRAINT_SLEWS, grids.CONSTRAINT_SLEWS,
                     grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_STEPS)))
+    listed += [Job(corner, name, text) for name, text in bank.jobs(setting[bank.NAME])]
     return listed
+
+
+# the bank's table and searches are the longest runs, then the core's; short runs go last
+SHORT = ("driver", "pins", "driver_leakage", "core_leakage", "bank_pins", "bank_leakage")
+
+
+def priority(job):
+    return (job.name in SHORT, not job.name.startswith("bank"))
 
 
 def run_jobs(listed, work, workers):
@@ -93,8 +105,7 @@ def run_jobs(listed, work, workers):
         check_errors((folder / "errors.log").read_text(), f"{job.corner} {job.name}")
         return (folder / "run.log").read_text()
 
-    # the core's tables and searches are the long runs, so they start first
-    ordered = sorted(listed, key=lambda job: job.name in ("driver", "pins", "driver_leakage", "core_leakage"))
+    ordered = sorted(listed, key=priority)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {(job.corner, job.name): pool.submit(run, job) for job in ordered}
     outputs, errors = {}, []
@@ -201,6 +212,20 @@ def read_corner(corner, outputs):
                 name = f"{kind}_{edge}_{lag_name}"
                 result.searches[kind, edge, lag_name] = read_searches(
                     outputs[corner, name], shape, grids.SEARCH_STEPS, f"{corner} {name}")
+
+    # bank
+    size = (len(grids.BANK_SLEWS),)
+    result.bank = read_grid(outputs[corner, "bank"], "bank", size + (len(grids.BANK_LOADS),),
+                            bank.BANK_VALUES, f"{corner} bank")
+    result.bank_pins = read_grid(outputs[corner, "bank_pins"], "pins", size, bank.PIN_VALUES, f"{corner} bank_pins")
+    result.leakage["bank"] = read_grid(outputs[corner, "bank_leakage"], "leakage", (), bank.LEAKAGE + bank.HELD,
+                                       f"{corner} bank_leakage")[()]
+    shape = (len(grids.BANK_CONSTRAINT_SLEWS), len(grids.BANK_CONSTRAINT_SLEWS))
+    for kind in bank.KINDS:
+        for edge in bank.EDGES:
+            name = f"bank_{kind}_{edge}"
+            result.bank_searches[kind, edge] = read_searches(
+                outputs[corner, name], shape, grids.BANK_SEARCH_STEPS, f"{corner} {name}")
     return result
 
 

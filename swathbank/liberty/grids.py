@@ -35,6 +35,15 @@ LAGS_PS = {
     "ss": {"none": (0.0, 0.0), "smallest": (129.9, 141.9), "largest": (145.1, 145.4)},
 }
 
+# swb_bank6, whose extracted netlist of 300 devices takes about 15 s a table point and
+# 3.5 s a search trial at tt: CLK transitions, Q loads, the constraint grid and the
+# searches' steps are fewer than the cores'
+BANK_SLEWS = (0.02, 0.2, 1.0)
+BANK_LOADS = (0.0005, 0.004, 0.02)
+BANK_CONSTRAINT_SLEWS = (0.02, 0.5)
+BANK_SEARCH_STEPS = 7
+
 # where each Verilog specify value is read: transition index and load index
 SPECIFY_POINT = (3, 2)
+SPECIFY_BANK_POINT = (1, 1)
 SPECIFY_CONSTRAINT_POINT = (0, 0)

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from swathbank.liberty import decks, grids
+from swathbank.liberty import bank, decks, grids
 from swathbank.spice import StudyError
 
 # largest loads the driver serves, pF: six cores' clock pins (`make dice-clock-load` and
@@ -15,6 +15,7 @@ POWER_ONLY_CELLS = ("swb_endcap_1",)
 
 # where single-valued figures are read: the slew index, and the first load
 REFERENCE_SLEW = 3
+BANK_REFERENCE_SLEW = 1
 
 # D's internal energy while CKP is high is the mean of the two Q states
 DATA_WINDOWS = {
@@ -148,6 +149,19 @@ def header(corner):
     lines += block('lu_table_template ("constraint")', [
         'variable_1 : "related_pin_transition";', 'variable_2 : "constrained_pin_transition";',
         index("index_1", grids.CONSTRAINT_SLEWS), index("index_2", grids.CONSTRAINT_SLEWS)], 1)
+
+    # bank
+    lines += block('lu_table_template ("delay_bank")', [
+        'variable_1 : "input_net_transition";', 'variable_2 : "total_output_net_capacitance";',
+        index("index_1", grids.BANK_SLEWS), index("index_2", grids.BANK_LOADS)], 1)
+    lines += block('power_lut_template ("energy_bank")', [
+        'variable_1 : "input_transition_time";', 'variable_2 : "total_output_net_capacitance";',
+        index("index_1", grids.BANK_SLEWS), index("index_2", grids.BANK_LOADS)], 1)
+    lines += block('power_lut_template ("energy_bank_input")', [
+        'variable_1 : "input_transition_time";', index("index_1", grids.BANK_SLEWS)], 1)
+    lines += block('lu_table_template ("constraint_bank")', [
+        'variable_1 : "related_pin_transition";', 'variable_2 : "constrained_pin_transition";',
+        index("index_1", grids.BANK_CONSTRAINT_SLEWS), index("index_2", grids.BANK_CONSTRAINT_SLEWS)], 1)
     return lines
 
 
@@ -332,10 +346,99 @@ def state_when(state):
     return "&".join(name if bit == "1" else f"!{name}" for name, bit in zip(("CKP", "D", "Q"), state))
 
 
+def bank_when(state):
+    """A bank state, every bit alike, over CLK and the member pins."""
+    clock, data, q = state
+    names = [("CLK", clock)] + [(pin, data) for pin in bank.DATA] + [(pin, q) for pin in bank.OUTPUTS]
+    return "&".join(name if bit == "1" else f"!{name}" for name, bit in names)
+
+
+def bundle(name, members, body, depth):
+    listed = ", ".join(f'"{member}"' for member in members)
+    return block(f'bundle ("{name}")', [f"members ({listed});", *body], depth)
+
+
+def bank_cell(corner, area):
+    grid, pins, vdd = corner.bank, corner.bank_pins, corner.vdd
+    rows, columns = len(grids.BANK_SLEWS), len(grids.BANK_LOADS)
+    loads = grids.BANK_LOADS
+    bits = bank.BITS
+
+    # each Q arc is the slowest of the six bits at each point
+    def slowest(arc, kind):
+        return table(grid, rows, columns,
+                     lambda point: max(point[f"q{bit}_{arc}_{kind}"] for bit in range(bits)) * 1e9)
+
+    # The six Q edges share one window with their clock edge; each bit's energy is the
+    # window's less the clock edge's own and the charged loads', shared evenly.
+    q_rise = [[(energy(grid[i, j], "q_rise", vdd) - energy(grid[i, j], "clock_rise", vdd)
+                - bits * loads[j] * vdd ** 2) / bits for j in range(columns)] for i in range(rows)]
+    q_fall = [[(energy(grid[i, j], "q_fall", vdd) - energy(grid[i, j], "clock_rise", vdd)) / bits
+               for j in range(columns)] for i in range(rows)]
+    clock_rise = [[energy(grid[i, 0], "clock_rise", vdd) for i in range(rows)]]
+    clock_fall = [[energy(grid[i, 0], "clock_fall", vdd) for i in range(rows)]]
+    reference = grid[BANK_REFERENCE_SLEW, 0]
+    clk = input_pin("CLK", capacitance(reference, "clk_rise_pin", vdd),
+                    capacitance(reference, "clk_fall_pin", vdd), ['clock : "true";'])
+    clk.append(power_group(None, "energy_bank_input", clock_rise, clock_fall, 3))
+
+    # the six D pins move together in the pins deck
+    data_reference = pins[BANK_REFERENCE_SLEW,]
+    data = input_pin("D", capacitance(data_reference, "d_rise_high_vd", vdd) / bits,
+                     capacitance(data_reference, "d_fall_high_vd", vdd) / bits)
+    for when, (rising, falling) in (("CLK", DATA_WINDOWS["CKP"]), ("!CLK", DATA_WINDOWS["!CKP"])):
+        def mean(names):
+            return [[sum(energy(pins[i,], f"{name}_vpwr", vdd) for name in names) / len(names) / bits
+                     for i in range(rows)]]
+        data.append(power_group(None, "energy_bank_input", mean(rising), mean(falling), 3, when))
+    size = len(grids.BANK_CONSTRAINT_SLEWS)
+    for kind in bank.KINDS:
+        constraints = []
+        for edge in bank.EDGES:
+            search = corner.bank_searches[kind, edge]
+            constraints.append([[search[i, j].high for j in range(size)] for i in range(size)])
+        data.append(block("timing ()", [
+            'related_pin : "CLK";', f'timing_type : "{kind}_rising";',
+            table_group("rise_constraint", "constraint_bank", constraints[0], 4),
+            table_group("fall_constraint", "constraint_bank", constraints[1], 4),
+        ], 3))
+
+    transitions = [max(grid[rows - 1, j][f"q{bit}_{edge}_slew"] for bit in range(bits) for edge in ("rise", "fall"))
+                   * 1e9 for j in range(columns)]
+    reach = largest_load(loads, transitions, grids.MAX_TRANSITION)
+    q = ['direction : "output";', 'function : "IQ";', f"max_capacitance : {number(reach)};", *RELATED_SUPPLIES]
+    q.append(delay_timing("CLK", None, "rising_edge", "delay_bank",
+                          ((slowest("rise", "delay"), slowest("rise", "slew")),
+                           (slowest("fall", "delay"), slowest("fall", "slew"))), 3))
+    q.append(power_group("CLK", "energy_bank", q_rise, q_fall, 3))
+
+    named = []
+    for state in bank.STATES:
+        clock, value, stored_q = (int(bit) for bit in state[1:])
+        for bit in range(bits):
+            held = corner.leakage["bank"][f"{state}_q{bit}"]
+            if (held > vdd / 2) != bool(stored_q):
+                raise StudyError(f"{corner.name}: Q{bit} is {held:.3g} V at DC in state {bank_when(state[1:])}")
+        levels = {"vpwr": vdd, "vclk": clock * vdd, "vd": value * vdd}
+        named.append((bank_when(state[1:]), leakage(corner.leakage["bank"], state, levels)))
+    named.sort()
+
+    body = [f"area : {number(area)};",
+            f"cell_leakage_power : {number(sum(power for _, power in named) / len(named))};"]
+    body.append(leakage_groups(named, 2))
+    body.append(block(f'ff_bank ("IQ", "IQN", {bits})', ['clocked_on : "CLK";', 'next_state : "D";'], 2))
+    body.append(power_pins(2))
+    body.append(block('pin ("CLK")', clk, 2))
+    body.append(bundle("D", bank.DATA, data, 2))
+    body.append(bundle("Q", bank.OUTPUTS, q, 2))
+    return block(f'cell ("{bank.NAME}")', body, 1)
+
+
 def write_library(corner, lef_folder):
     lines = header(corner)
     lines += driver_cell(corner, lef_area(Path(lef_folder) / "swb_ckdrv_1.lef"))
     lines += core_cell(corner, lef_area(Path(lef_folder) / "swb_dice_1.lef"))
+    lines += bank_cell(corner, lef_area(Path(lef_folder) / f"{bank.NAME}.lef"))
     for name in POWER_ONLY_CELLS:
         lines += power_only_cell(name, lef_area(Path(lef_folder) / f"{name}.lef"))
     lines.append("}")
