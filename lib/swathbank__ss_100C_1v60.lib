@@ -586,20 +586,20 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.028571;
+            capacitance : 0.0285715;
             rise_capacitance : 0.0285652;
-            fall_capacitance : 0.0285769;
+            fall_capacitance : 0.0285778;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_bank_input") {
                     values( \
-                    "0.212425, 0.203163, 0.198592");
+                    "0.212397, 0.203141, 0.198588");
                 }
                 fall_power ("energy_bank_input") {
                     values( \
-                    "0.28536, 0.279339, 0.274548");
+                    "0.285214, 0.279186, 0.274411");
                 }
             }
         }
@@ -675,42 +675,42 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_bank") {
                     values( \
-                    "0.486858, 0.720081, 1.71794", \
-                    "0.561401, 0.794715, 1.79248", \
-                    "0.793657, 1.02737, 2.02461");
+                    "0.487195, 0.720356, 1.7181", \
+                    "0.561729, 0.794986, 1.79264", \
+                    "0.793939, 1.02761, 2.02477");
                 }
                 rise_transition ("delay_bank") {
                     values( \
-                    "0.157978, 0.445146, 1.75464", \
-                    "0.157966, 0.44517, 1.7548", \
-                    "0.157978, 0.445132, 1.7548");
+                    "0.157963, 0.445136, 1.75464", \
+                    "0.157931, 0.445156, 1.7548", \
+                    "0.157965, 0.445123, 1.7548");
                 }
                 cell_fall ("delay_bank") {
                     values( \
-                    "0.511777, 0.631741, 0.932512", \
-                    "0.584698, 0.704669, 1.00602", \
-                    "0.814035, 0.934271, 1.23637");
+                    "0.512131, 0.632003, 0.933571", \
+                    "0.585036, 0.704921, 1.00657", \
+                    "0.814306, 0.934479, 1.23653");
                 }
                 fall_transition ("delay_bank") {
                     values( \
-                    "0.103378, 0.186455, 0.4836", \
-                    "0.10342, 0.186411, 0.483473", \
-                    "0.103909, 0.186544, 0.483403");
+                    "0.103228, 0.186293, 0.483334", \
+                    "0.103297, 0.18626, 0.483348", \
+                    "0.103797, 0.186434, 0.483372");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_bank") {
                     values( \
-                    "0.0341281, 0.0342983, -0.0178637", \
-                    "0.0341938, 0.0343714, -0.0191915", \
-                    "0.0345235, 0.0347229, -0.0143822");
+                    "0.034266, 0.0344489, 0.0346122", \
+                    "0.0343286, 0.0345123, 0.0346777", \
+                    "0.034662, 0.0348539, 0.0350262");
                 }
                 fall_power ("energy_bank") {
                     values( \
-                    "0.0315187, 0.0317836, 0.031931", \
-                    "0.0313455, 0.0316092, 0.0317626", \
-                    "0.0308642, 0.031126, 0.0312882");
+                    "0.0316199, 0.0318865, 0.0320271", \
+                    "0.0314491, 0.0317151, 0.0318568", \
+                    "0.0309646, 0.0312276, 0.0313882");
                 }
             }
         }

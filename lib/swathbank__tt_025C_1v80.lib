@@ -586,20 +586,20 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0291062;
+            capacitance : 0.0291066;
             rise_capacitance : 0.0291161;
-            fall_capacitance : 0.0290963;
+            fall_capacitance : 0.0290971;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_bank_input") {
                     values( \
-                    "0.26563, 0.252055, 0.254749");
+                    "0.2656, 0.252028, 0.254736");
                 }
                 fall_power ("energy_bank_input") {
                     values( \
-                    "0.36004, 0.350477, 0.353873");
+                    "0.35995, 0.350393, 0.353779");
                 }
             }
         }
@@ -675,42 +675,42 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_bank") {
                     values( \
-                    "0.298822, 0.437965, 1.03295", \
-                    "0.362804, 0.502084, 1.09696", \
-                    "0.494988, 0.63457, 1.2293");
+                    "0.298854, 0.438015, 1.03298", \
+                    "0.362835, 0.502134, 1.097", \
+                    "0.495021, 0.634621, 1.22934");
                 }
                 rise_transition ("delay_bank") {
                     values( \
-                    "0.0935845, 0.269123, 1.06933", \
-                    "0.0937275, 0.269069, 1.0693", \
-                    "0.0937713, 0.269114, 1.06932");
+                    "0.0935785, 0.269121, 1.06933", \
+                    "0.0937259, 0.269065, 1.06931", \
+                    "0.093768, 0.269113, 1.06932");
                 }
                 cell_fall ("delay_bank") {
                     values( \
-                    "0.307171, 0.381086, 0.55871", \
-                    "0.3692, 0.443107, 0.620824", \
-                    "0.502744, 0.576808, 0.754887");
+                    "0.307338, 0.381225, 0.55882", \
+                    "0.369358, 0.443234, 0.620926", \
+                    "0.502865, 0.576911, 0.754967");
                 }
                 fall_transition ("delay_bank") {
                     values( \
-                    "0.0624614, 0.112299, 0.277634", \
-                    "0.0623889, 0.112428, 0.27764", \
-                    "0.0627454, 0.112807, 0.277693");
+                    "0.062405, 0.112228, 0.277609", \
+                    "0.0623262, 0.112364, 0.277622", \
+                    "0.062711, 0.112755, 0.277674");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_bank") {
                     values( \
-                    "0.042938, 0.0432103, 0.0250555", \
-                    "0.0430795, 0.0433598, 0.026656", \
-                    "0.0434949, 0.0437872, 0.0364229");
+                    "0.0430688, 0.0433346, 0.0436475", \
+                    "0.0432156, 0.0434857, 0.0437971", \
+                    "0.0436318, 0.0439163, 0.0442201");
                 }
                 fall_power ("energy_bank") {
                     values( \
-                    "0.0393603, 0.0396989, 0.0398936", \
-                    "0.0390082, 0.0393365, 0.0395344", \
-                    "0.0383228, 0.0386487, 0.0388864");
+                    "0.039438, 0.0397802, 0.039975", \
+                    "0.0390889, 0.0394188, 0.0396162", \
+                    "0.0383982, 0.0387268, 0.0389651");
                 }
             }
         }

@@ -163,3 +163,14 @@ def test_a_bank_liberty_without_its_setup_group_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(StudyError, match="0 setup_rising groups"):
         model("swb_bank6", path)
+
+
+@pytest.mark.parametrize("extra, fails", [(1.1e-6, True), (0.9e-6, False)])
+def test_a_q_window_that_ends_before_q_settles_is_an_error(extra, fails):
+    result = corner()
+    result.bank[2, 2]["q_rise_still"] = result.bank[2, 2]["clock_rise_still"] - extra
+    if fails:
+        with pytest.raises(StudyError, match=r"at bank point \(2, 2\) the q_rise window ends with 1.10 uA"):
+            bank_group(result)
+    else:
+        bank_group(result)

@@ -17,7 +17,11 @@ PORTS = ("CLK",) + DATA + OUTPUTS + ("VPWR", "VGND")
 
 # From an input edge's end to the next event. At the largest load and ss, Q crosses
 # 50 % up to 2.0 ns after the middle of a 1 ns CLK edge, so the data waits 3 ns.
+# After a rising CLK edge the table waits longer, since Q's energy window must hold
+# its whole edge: six Q at 20 fF still drew 57 uA at the window's end at ss after
+# 3 ns and 1.4 uA after 6 ns, which the settled-current correction took for leakage.
 SETTLE_NS = 3.0
+Q_SETTLE_NS = 9.0
 
 
 # circuit
@@ -50,10 +54,10 @@ def clock_to_q(clock_slew):
     moves = []
     for index, value in enumerate((1, 0, None)):
         end = clock.toggle(f"up{index}", time, ramp)
-        moves.append(end + SETTLE_NS - 0.3)
+        moves.append(end + Q_SETTLE_NS - 0.3)
         if value is not None:
             data.toggle(f"d{index}", moves[-1], ramp_ns(DATA_SLEW_NS))
-        time = clock.toggle(f"down{index}", end + SETTLE_NS, ramp) + SETTLE_NS
+        time = clock.toggle(f"down{index}", end + Q_SETTLE_NS, ramp) + SETTLE_NS
     end = clock.toggle("up3", time, ramp)
     return (clock, data), moves, end + SETTLE_NS
 

@@ -17,6 +17,10 @@ POWER_ONLY_CELLS = ("swb_endcap_1",)
 REFERENCE_SLEW = 3
 BANK_REFERENCE_SLEW = 1
 
+# The bank draws about 0.15 uA at rest. A Q window may end with 1 uA more than its clock
+# window, about 15 fJ over a 9 ns window against 400 to 900 fJ in it.
+BANK_SETTLED_A = 1e-6
+
 # D's internal energy while CKP is high is the mean of the two Q states
 DATA_WINDOWS = {
     "CKP": (("d_rise_high", "d_rise_high_q"), ("d_fall_high", "d_fall_high_q")),
@@ -368,6 +372,14 @@ def bank_cell(corner, area):
     def slowest(arc, kind):
         return table(grid, rows, columns,
                      lambda point: max(point[f"q{bit}_{arc}_{kind}"] for bit in range(bits)) * 1e9)
+
+    # A Q window must end with Q settled, or its end current would be taken for leakage
+    for (i, j), point in grid.items():
+        for window in ("q_rise", "q_fall"):
+            drawn = abs(point[f"{window}_still"] - point["clock_rise_still"])
+            if drawn > BANK_SETTLED_A:
+                raise StudyError(f"{corner.name}: at bank point ({i}, {j}) the {window} window ends with "
+                                 f"{drawn * 1e6:.2f} uA still flowing, over {BANK_SETTLED_A * 1e6:g} uA")
 
     # The six Q edges share one window with their clock edge; each bit's energy is the
     # window's less the clock edge's own and the charged loads', shared evenly.
