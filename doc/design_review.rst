@@ -7,10 +7,10 @@ gives the severity, the fix the plan now carries and the test or run that covers
 it. Where a locked row of the specification will judge the cover, the row is
 named with it.
 
-We are at step 2 of the plan's order of work, with the driver and the DICE core
-drawn and characterised, so most covers do not exist yet. A cover marked "exists" is in the tree
-today. Every other cover names the step
-of the plan that brings it, and until that step lands the item stays on
+We are at step 4 of the plan's order of work, with the driver, the DICE core,
+the end cap and the bank drawn and characterised, so the bench covers of steps 5
+and 6 do not exist yet. A cover marked "exists" is in the tree today. Every other
+cover names the step of the plan that brings it, and until that step lands the item stays on
 ``signoff/pending`` with a reason. For example, ``benches/ckdrv.sp`` exists and
 gives the extracted driver's edges and delays, while the full check of the same
 finding waits for the reference bench in step 5.
@@ -127,7 +127,9 @@ finding waits for the reference bench in step 5.
        and a six-bit ``ff_bank``, measured on the extracted bank with its own
        driver.
      - Signoff's liberty and arcs checks on the Liberty of ``swb_bank6``
-       (step 4, not built yet).
+       (exists), which ``swathbank/liberty/bank.py`` characterises on the
+       extracted bank with its own driver. Against CLK its published setup at
+       ss is 306.8 ps (``doc/results.rst``, "Bank").
    * - R10
      - Signoff asks for a routed block as soon as the library has a row cell,
        but the first plan built that block only after the end cap. Signoff

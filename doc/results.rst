@@ -1017,6 +1017,165 @@ The hand estimate counts W L Cox only for the four devices whose channel forms
 with D held, and the overlap capacitance of all eight. Six cores therefore load
 each phase with about 18 fF of gate before the spine wiring.
 
+End cap ``swb_endcap_1``
+------------------------
+
+The end cap is a two-site row cell, 0.92 by 2.72 um (2.50 um2), drawn by
+``swathbank/cells/endcap.py``. A substrate tap in the bottom half ties to VGND
+and an N-well tap in the top half to VPWR, each through its licons and li1 to
+its rail. Its implants end in the same bands as a row cell's, so that it abuts
+the cores, the driver and the kit's cells in either flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - x (um)
+     - y (um)
+   * - substrate tap
+     - 0.145 to 0.775
+     - 0.315 to 0.850
+   * - N-well tap
+     - 0.145 to 0.775
+     - 1.520 to 2.405
+   * - nsdm
+     - whole width
+     - -0.19 to 0.19 and 1.395 to 2.53
+   * - psdm
+     - whole width
+     - 0.19 to 0.975 and 2.53 to 2.91
+
+Its schematic has no device, and its Liberty gives only its area and supplies.
+signoff takes it as the tap of the library (``tap`` in ``[library]``), so the
+drawn checks place it between row cells. It closes both ends of every row of the
+bank and is the tap and end cap of the routed block. signoff's ``original``
+check does not compare cells without devices, so it says nothing of the end
+cap. Its taps are drawn from our rules alone and come within 5 nm of the kit's
+``tap_2`` on each edge, since both follow the same implant bands.
+
+Bank ``swb_bank6``
+------------------
+
+``make bank`` runs ``swathbank/tiler.py``, which stacks the bank from the cells'
+layouts in seven rows, bits 0 to 2 at the bottom, the driver's row in the middle
+and bits 3 to 5 above. Alternate rows are flipped in y so that neighbours share
+their rails, and an end cap closes both ends of every row, fourteen in all. The
+driver is two sites narrower than a core, so its row ends 1.38 um short of the
+others.
+
+The CKN and CKP lines are met2 lines 0.14 um wide over the whole stack at the
+cores' pin x, 0.46 um apart. The CKN line runs over each core's CKN pin and the
+CKP line drops a via onto each core's CKP pad. In the driver's row a met1 strap
+over each output's li1 band joins them: CKN's rises to met2 and runs about 10 um
+to its line, and CKP's runs under the CKN line to its own. The CKP line lies
+0.23 um past the driver's right edge, so its strap ends over the end cap there,
+whose metal the tiler checks for spacing. The tiler reads the cores' pins from
+their layout and stops where a line would miss one. The same instance list
+writes the bank's schematic, a netlist of cell instances in
+``build/bank/swb_bank6.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - CLK
+     - met1
+     - pad over the driver's CLK input
+   * - D0 to D5
+     - met2
+     - each core's D pin
+   * - Q0 to Q5
+     - met1
+     - each core's Q strap
+   * - VPWR, VGND
+     - met1
+     - the rails, four pieces each, which the level above joins
+
+At commit ``ed37abe`` the bank is 18.86 by 19.04 um inside its outline:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - ``swb_bank6``, one driver, six cores, fourteen end caps
+     - 18.86
+     - 19.04
+     - 359.1
+   * - six kit ``dfxtp_1``, cells only
+     -
+     -
+     - 120.1
+
+The bank is 3.0 times the kit's six flip-flops, which have no clock driver and
+no taps. Its cells alone are 355.3 um2, 277.8 um2 of it in the cores, and the
+driver's short row leaves 3.8 um2 empty. signoff's area figure for the block,
+375.6 um2, is the bounding box with the N-well overhang and the rails.
+``signoff extract`` puts 192.6 fF of wiring on the whole bank.
+
+The bank is also a library cell with ``row = false`` and its own Liberty at tt
+and ss, characterised on its extracted netlist with its own driver, so that its
+setup and hold carry the real lag of CKP behind CKN (review R9). CLK is the
+clock, and the six bits are an ``ff_bank`` over the bundles D and Q. The
+characteriser drives every D from one source and loads every Q alike, so one
+transient gives all six bits. Each published delay and transition is the
+slowest bit's, and the setup and hold searches pass only when all six bits
+capture. Its grid is smaller than the cells': three CLK transitions (20 ps,
+0.2 ns and 1 ns) by three loads (0.5, 4 and 20 fF), two by two transitions for
+the constraints, and seven halvings. After each rising CLK edge the table waits
+3 ns and 0.3 ns more for each fF of Q's load, 9 ns at 20 fF, so that the energy
+window holds the whole of six Q edges at ss, and the writer stops where a Q
+window ends with more than 1 uA still flowing. At the first entry, from the Liberty of commit ``ed37abe``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - CLK to Q, Q rising, Q falling (ps)
+     - 298.9, 307.3
+     - 487.2, 512.1
+   * - setup, D rising, D falling (ps)
+     - 177.6, 177.6
+     - 306.8, 306.8
+   * - hold, D rising, D falling (ps)
+     - -32.3, -64.6
+     - -48.4, -96.9
+   * - CLK capacitance (fF)
+     - 29.1
+     - 28.6
+   * - D capacitance (fF)
+     - 6.3
+     - 6.2
+   * - Q max_capacitance (fF)
+     - 20.0
+     - 16.9
+   * - CLK energy, rising and falling edge, data held (fJ)
+     - 265.6, 359.9
+     - 212.4, 285.2
+   * - Q energy of one bit, rising and falling, beyond its load (fJ)
+     - 43.1, 39.4
+     - 34.3, 31.6
+
+Against CLK the bank's setup at ss is 306.8 ps, since CKP reaches the cores a
+driver delay after CLK, and it fits in a 500 ps phase where the core's own setup
+against CKP does not. The six bits' Q falls spread over up to 17.3 ps at ss and
+10.1 ps at tt, at the largest load, with bit 2 the slowest, so the published
+table is up to 1.9 % slow for the other bits. The spec row ``bank6_q_skew`` (at
+most 5 ps) will judge that spread when the clock-tree deck is built.
+
+At commit ``ed37abe``, ``signoff run signoff/swathbank.toml`` passes drc,
+abutment, lvs, pex, lef, original, logic, liberty and arcs for
+``swb_endcap_1`` and ``swb_bank6``. ``make views`` at that commit characterised
+the whole library in 5.8 minutes on eight cores and 45 minutes of processor
+time, where the two cells alone took 23 to 27 minutes of processor time at
+commits ``8f875c2`` and ``5ece9bf``.
+
 Liberty views
 -------------
 
@@ -1212,8 +1371,9 @@ Routed block
 CKN and CKP of six ``swb_dice_1``, with OpenROAD-flow-scripts on a copy of the
 sky130hd platform. The netlist is ``flow/routed/swb_routed.v`` and goes in as
 written, without synthesis. CKN and CKP are marked dont_touch and are skipped by
-clock tree synthesis, so they reach the cores from the driver alone. The kit's
-``tapvpwrvgnd_1`` is the tap until our end cap lands.
+clock tree synthesis, so they reach the cores from the driver alone. Our end
+cap ``swb_endcap_1`` is both the tap and the end cap of every row, through
+``flow/routed/tapcell.tcl`` and an override of the platform's tap cell name.
 
 .. list-table::
    :header-rows: 1
@@ -1225,20 +1385,25 @@ clock tree synthesis, so they reach the cores from the driver alone. The kit's
    * - core area (um2)
      - 1506.4
    * - cells
-     - 1 driver, 6 cores, 16 taps, 4 output buffers
+     - 1 driver, 6 cores, 44 end caps, 4 output buffers
    * - utilisation of the core area
-     - 24.6 %
+     - 30.6 %
    * - clock period in the constraints (ns)
      - 1.5
    * - worst setup and hold slack at tt (ns)
-     - 0.26 and 0.07
+     - 0.25 and 0.08
    * - ORFS wall time with two threads, other runs sharing the machine (s)
-     - 390
+     - 183
 
-These figures come from ``make routed`` at commit ``5ece9bf``, with the wide
-core, the resized driver and the platform's own power grid. At that commit
-``signoff run signoff/swathbank.toml`` passes routed, which finds both cells as
-now drawn, Magic and KLayout DRC clean and LVS matching. At commit ``0d82a62``,
+These figures come from ``make routed`` at commit ``0ffc6d2``, with the wide
+core, the resized driver, our end cap and the platform's own power grid. No cell
+layout changed up to commit ``ed37abe``, where ``signoff run
+signoff/swathbank.toml`` passes routed, which finds
+the three row cells as now drawn, Magic and KLayout DRC clean and LVS matching
+with every transistor's body tied through the end caps. At commit ``5ece9bf``,
+with the kit's ``tapvpwrvgnd_1`` as the tap (16 of them), the same die held the
+block at 24.6 % with 0.26 ns of setup slack and 0.07 ns of hold slack. At
+commit ``0d82a62``,
 on the redrawn core with minimum writers, the die was 1647.1 um2 at 26.8 %
 utilisation with 0.27 ns of setup slack and 0.10 ns of hold slack. At commit
 ``b68d286``, with the first core and a supply ring around the core area, the die

@@ -586,20 +586,20 @@ library ("swathbank__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0285715;
+            capacitance : 0.028572;
             rise_capacitance : 0.0285652;
-            fall_capacitance : 0.0285778;
+            fall_capacitance : 0.0285787;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_bank_input") {
                     values( \
-                    "0.212397, 0.203141, 0.198588");
+                    "0.212423, 0.203161, 0.198574");
                 }
                 fall_power ("energy_bank_input") {
                     values( \
-                    "0.285214, 0.279186, 0.274411");
+                    "0.285306, 0.279303, 0.274535");
                 }
             }
         }
@@ -675,42 +675,42 @@ library ("swathbank__ss_100C_1v60") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_bank") {
                     values( \
-                    "0.487195, 0.720356, 1.7181", \
-                    "0.561729, 0.794986, 1.79264", \
-                    "0.793939, 1.02761, 2.02477");
+                    "0.486868, 0.720144, 1.7181", \
+                    "0.561411, 0.794778, 1.79264", \
+                    "0.793669, 1.02742, 2.02477");
                 }
                 rise_transition ("delay_bank") {
                     values( \
-                    "0.157963, 0.445136, 1.75464", \
-                    "0.157931, 0.445156, 1.7548", \
-                    "0.157965, 0.445123, 1.7548");
+                    "0.157978, 0.445143, 1.75464", \
+                    "0.157965, 0.445167, 1.7548", \
+                    "0.157977, 0.44513, 1.7548");
                 }
                 cell_fall ("delay_bank") {
                     values( \
-                    "0.512131, 0.632003, 0.933571", \
-                    "0.585036, 0.704921, 1.00657", \
-                    "0.814306, 0.934479, 1.23653");
+                    "0.511789, 0.631805, 0.933571", \
+                    "0.584709, 0.70473, 1.00657", \
+                    "0.814043, 0.93432, 1.23653");
                 }
                 fall_transition ("delay_bank") {
                     values( \
-                    "0.103228, 0.186293, 0.483334", \
-                    "0.103297, 0.18626, 0.483348", \
-                    "0.103797, 0.186434, 0.483372");
+                    "0.103373, 0.186415, 0.483334", \
+                    "0.103416, 0.186375, 0.483348", \
+                    "0.103906, 0.186519, 0.483372");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_bank") {
                     values( \
-                    "0.034266, 0.0344489, 0.0346122", \
-                    "0.0343286, 0.0345123, 0.0346777", \
-                    "0.034662, 0.0348539, 0.0350262");
+                    "0.0341409, 0.0343637, 0.0346122", \
+                    "0.0342028, 0.0344298, 0.0346777", \
+                    "0.0345334, 0.0347693, 0.0350262");
                 }
                 fall_power ("energy_bank") {
                     values( \
-                    "0.0316199, 0.0318865, 0.0320271", \
-                    "0.0314491, 0.0317151, 0.0318568", \
-                    "0.0309646, 0.0312276, 0.0313882");
+                    "0.0315289, 0.0318218, 0.0320271", \
+                    "0.0313546, 0.0316488, 0.0318568", \
+                    "0.0308735, 0.0311635, 0.0313882");
                 }
             }
         }

@@ -586,20 +586,20 @@ library ("swathbank__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0291066;
+            capacitance : 0.029107;
             rise_capacitance : 0.0291161;
-            fall_capacitance : 0.0290971;
+            fall_capacitance : 0.0290979;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_bank_input") {
                     values( \
-                    "0.2656, 0.252028, 0.254736");
+                    "0.265628, 0.252053, 0.254692");
                 }
                 fall_power ("energy_bank_input") {
                     values( \
-                    "0.35995, 0.350393, 0.353779");
+                    "0.360023, 0.350504, 0.35387");
                 }
             }
         }
@@ -675,42 +675,42 @@ library ("swathbank__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise ("delay_bank") {
                     values( \
-                    "0.298854, 0.438015, 1.03298", \
-                    "0.362835, 0.502134, 1.097", \
-                    "0.495021, 0.634621, 1.22934");
+                    "0.298823, 0.437977, 1.03298", \
+                    "0.362805, 0.502095, 1.097", \
+                    "0.494988, 0.634582, 1.22934");
                 }
                 rise_transition ("delay_bank") {
                     values( \
-                    "0.0935785, 0.269121, 1.06933", \
-                    "0.0937259, 0.269065, 1.06931", \
-                    "0.093768, 0.269113, 1.06932");
+                    "0.0935843, 0.269123, 1.06933", \
+                    "0.0937275, 0.269068, 1.06931", \
+                    "0.0937712, 0.269114, 1.06932");
                 }
                 cell_fall ("delay_bank") {
                     values( \
-                    "0.307338, 0.381225, 0.55882", \
-                    "0.369358, 0.443234, 0.620926", \
-                    "0.502865, 0.576911, 0.754967");
+                    "0.307177, 0.38112, 0.55882", \
+                    "0.369205, 0.443138, 0.620926", \
+                    "0.502748, 0.576832, 0.754967");
                 }
                 fall_transition ("delay_bank") {
                     values( \
-                    "0.062405, 0.112228, 0.277609", \
-                    "0.0623262, 0.112364, 0.277622", \
-                    "0.062711, 0.112755, 0.277674");
+                    "0.0624595, 0.112279, 0.277609", \
+                    "0.0623868, 0.112412, 0.277622", \
+                    "0.0627444, 0.112795, 0.277674");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_bank") {
                     values( \
-                    "0.0430688, 0.0433346, 0.0436475", \
-                    "0.0432156, 0.0434857, 0.0437971", \
-                    "0.0436318, 0.0439163, 0.0442201");
+                    "0.0429359, 0.043248, 0.0436475", \
+                    "0.0430783, 0.0434008, 0.0437971", \
+                    "0.043511, 0.0438298, 0.0442201");
                 }
                 fall_power ("energy_bank") {
                     values( \
-                    "0.039438, 0.0397802, 0.039975", \
-                    "0.0390889, 0.0394188, 0.0396162", \
-                    "0.0383982, 0.0387268, 0.0389651");
+                    "0.0393653, 0.0397286, 0.039975", \
+                    "0.03901, 0.0393669, 0.0396162", \
+                    "0.0383363, 0.0386764, 0.0389651");
                 }
             }
         }

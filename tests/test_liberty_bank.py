@@ -174,3 +174,12 @@ def test_a_q_window_that_ends_before_q_settles_is_an_error(extra, fails):
             bank_group(result)
     else:
         bank_group(result)
+
+
+def test_the_table_waits_longer_after_clk_rises_with_a_heavier_load():
+    light = bank.clock_to_q(0.02, 0.0005)
+    heavy = bank.clock_to_q(0.02, 0.02)
+    assert heavy[2] - light[2] == pytest.approx(3 * bank.Q_SETTLE_NS_PER_PF * (0.02 - 0.0005))
+    clock, _ = heavy[0]
+    ramp = bank.ramp_ns(0.02)
+    assert heavy[1][1] - clock.start("up1") == pytest.approx(ramp + 9.0 - 0.3)

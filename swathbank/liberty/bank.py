@@ -17,11 +17,16 @@ PORTS = ("CLK",) + DATA + OUTPUTS + ("VPWR", "VGND")
 
 # From an input edge's end to the next event. At the largest load and ss, Q crosses
 # 50 % up to 2.0 ns after the middle of a 1 ns CLK edge, so the data waits 3 ns.
-# After a rising CLK edge the table waits longer, since Q's energy window must hold
-# its whole edge: six Q at 20 fF still drew 57 uA at the window's end at ss after
-# 3 ns and 1.4 uA after 6 ns, which the settled-current correction took for leakage.
+# After a rising CLK edge the table waits longer, and the more so the heavier Q's
+# load, since Q's energy window must hold its whole edge: six Q at 20 fF still drew
+# 57 uA at the window's end at ss after 3 ns and 1.4 uA after 6 ns, which the
+# settled-current correction took for leakage. At 20 fF the wait is 9 ns.
 SETTLE_NS = 3.0
-Q_SETTLE_NS = 9.0
+Q_SETTLE_NS_PER_PF = 300.0
+
+
+def q_settle_ns(load_pf):
+    return SETTLE_NS + Q_SETTLE_NS_PER_PF * load_pf
 
 
 # circuit
@@ -45,8 +50,9 @@ BANK_WINDOWS = ("q_rise", "q_fall", "clock_rise", "clock_fall", "clk_rise_pin", 
 BANK_VALUES = arc_names(BANK_ARCS) + window_names(BANK_WINDOWS)
 
 
-def clock_to_q(clock_slew):
+def clock_to_q(clock_slew, load_pf):
     """Every Q rises, falls, and then stays while CLK runs on; D moves while CLK is high."""
+    high = q_settle_ns(load_pf)
     clock = Source("vclk", "clk")
     data = Source("vd", "d")
     ramp = ramp_ns(clock_slew)
@@ -54,25 +60,25 @@ def clock_to_q(clock_slew):
     moves = []
     for index, value in enumerate((1, 0, None)):
         end = clock.toggle(f"up{index}", time, ramp)
-        moves.append(end + Q_SETTLE_NS - 0.3)
+        moves.append(end + high - 0.3)
         if value is not None:
             data.toggle(f"d{index}", moves[-1], ramp_ns(DATA_SLEW_NS))
-        time = clock.toggle(f"down{index}", end + Q_SETTLE_NS, ramp) + SETTLE_NS
+        time = clock.toggle(f"down{index}", end + high, ramp) + SETTLE_NS
     end = clock.toggle("up3", time, ramp)
     return (clock, data), moves, end + SETTLE_NS
 
 
 def table_deck(setting, slews, loads):
     """CLK to every Q and the clock's own energy, one transient a grid point."""
-    sources, _, _ = clock_to_q(slews[0])
+    sources, _, _ = clock_to_q(slews[0], loads[0])
     lines = header(setting, f"{NAME} clock to Q table", parameters(sources, loads[0]), sources)
     lines += instance() + [".control"]
     for i, slew in enumerate(slews):
-        sources, moves, stop = clock_to_q(slew)
-        clock = sources[0]
-        rise, fall, still = (clock.start(f"up{index}") - 0.05 for index in (1, 2, 3))
-        still_down = clock.start("down2") - 0.05
         for j, load in enumerate(loads):
+            sources, moves, stop = clock_to_q(slew, load)
+            clock = sources[0]
+            rise, fall, still = (clock.start(f"up{index}") - 0.05 for index in (1, 2, 3))
+            still_down = clock.start("down2") - 0.05
             lines += alter(parameters(sources, load))
             lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
             for bit in range(BITS):

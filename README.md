@@ -17,6 +17,11 @@ PCells.
 | `swb_maj3_1` | majority voter | planned |
 | `swb_endcap_1` | slice end cap with well and substrate taps, two sites wide | drawn, DRC and LVS clean, LEF, Liberty, Verilog |
 
+The bank `swb_bank6` (CLK, D0 to D5, Q0 to Q5) is a block of the library, one
+driver and six cores with their end caps, tiled from the cells' layouts. It has
+a block LEF, Liberty at tt and ss in which its six bits are an `ff_bank`, and a
+Verilog model. The TMR bank `swb_bank6_tmr` is planned.
+
 `signoff/pending` lists everything that is planned but not built or not met yet,
 with its reason. Design notes and results are under `doc/`, with the core's
 design note in `doc/dice.rst`.
@@ -37,7 +42,7 @@ Run the tests:
     make test
 
 `.ci/run` does both on a fresh machine, after installing what they use, and
-prints the wall time of each stage. The characterisation takes about four
+prints the wall time of each stage. The characterisation takes about six
 minutes on eight cores.
 
 `make bank` tiles the bank `swb_bank6` from the cells' layouts: seven rows with
@@ -45,7 +50,8 @@ an end cap at both ends, bits 0 to 2 below the driver's row and bits 3 to 5 abov
 it, and two met2 clock lines over the stack at the cores' CKN and CKP pins. It
 writes the layout to `build/gds/`, the schematic and the port list to
 `build/bank/`, and the block LEF to `build/lef/`. The schematic is written from
-the tiler's instance list, never from the layout.
+the tiler's instance list, never from the layout. The bank's Liberty comes from
+the same characteriser as the cells', on the bank's extracted netlist.
 
 `make all` also places and routes a small block, `swb_routed`, with
 OpenROAD-flow-scripts from `$FLOW_HOME`. It runs on a copy of the sky130hd
