@@ -1093,7 +1093,7 @@ writes the bank's schematic, a netlist of cell instances in
      - met1
      - the rails, four pieces each, which the level above joins
 
-At commit ``ed37abe`` the bank is 18.86 by 19.04 um inside its outline:
+At commit ``3745a6c`` the bank is 18.86 by 19.04 um inside its outline:
 
 .. list-table::
    :header-rows: 1
@@ -1129,7 +1129,8 @@ capture. Its grid is smaller than the cells': three CLK transitions (20 ps,
 the constraints, and seven halvings. After each rising CLK edge the table waits
 3 ns and 0.3 ns more for each fF of Q's load, 9 ns at 20 fF, so that the energy
 window holds the whole of six Q edges at ss, and the writer stops where a Q
-window ends with more than 1 uA still flowing. At the first entry, from the Liberty of commit ``ed37abe``:
+window ends with more than 1 uA still flowing. At the first entry, from the
+Liberty of commit ``3745a6c``:
 
 .. list-table::
    :header-rows: 1
@@ -1138,8 +1139,8 @@ window ends with more than 1 uA still flowing. At the first entry, from the Libe
      - tt
      - ss
    * - CLK to Q, Q rising, Q falling (ps)
-     - 298.9, 307.3
-     - 487.2, 512.1
+     - 298.8, 307.2
+     - 486.9, 511.8
    * - setup, D rising, D falling (ps)
      - 177.6, 177.6
      - 306.8, 306.8
@@ -1156,11 +1157,11 @@ window ends with more than 1 uA still flowing. At the first entry, from the Libe
      - 20.0
      - 16.9
    * - CLK energy, rising and falling edge, data held (fJ)
-     - 265.6, 359.9
-     - 212.4, 285.2
+     - 265.6, 360.0
+     - 212.4, 285.3
    * - Q energy of one bit, rising and falling, beyond its load (fJ)
-     - 43.1, 39.4
-     - 34.3, 31.6
+     - 42.9, 39.4
+     - 34.1, 31.5
 
 Against CLK the bank's setup at ss is 306.8 ps, since CKP reaches the cores a
 driver delay after CLK, and it fits in a 500 ps phase where the core's own setup
@@ -1169,12 +1170,12 @@ against CKP does not. The six bits' Q falls spread over up to 17.3 ps at ss and
 table is up to 1.9 % slow for the other bits. The spec row ``bank6_q_skew`` (at
 most 5 ps) will judge that spread when the clock-tree deck is built.
 
-At commit ``ed37abe``, ``signoff run signoff/swathbank.toml`` passes drc,
+At commit ``3745a6c``, ``signoff run signoff/swathbank.toml`` passes drc,
 abutment, lvs, pex, lef, original, logic, liberty and arcs for
-``swb_endcap_1`` and ``swb_bank6``. ``make views`` at that commit characterised
-the whole library in 5.8 minutes on eight cores and 45 minutes of processor
-time, where the two cells alone took 23 to 27 minutes of processor time at
-commits ``8f875c2`` and ``5ece9bf``.
+``swb_endcap_1`` and ``swb_bank6``. The bank is the costliest part of the
+library to characterise and to sign off. ``.ci/run`` on two cores spent 1204 s
+on the characterisation alone at commit ``ed37abe``, and the whole CI run of
+commit ``4069075``, before the bank, took 880 s.
 
 Liberty views
 -------------
@@ -1397,7 +1398,7 @@ cap ``swb_endcap_1`` is both the tap and the end cap of every row, through
 
 These figures come from ``make routed`` at commit ``0ffc6d2``, with the wide
 core, the resized driver, our end cap and the platform's own power grid. No cell
-layout changed up to commit ``ed37abe``, where ``signoff run
+layout changed up to commit ``3745a6c``, where ``signoff run
 signoff/swathbank.toml`` passes routed, which finds
 the three row cells as now drawn, Magic and KLayout DRC clean and LVS matching
 with every transistor's body tied through the end caps. At commit ``5ece9bf``,
