@@ -2,10 +2,10 @@
 
 import re
 
-from swathbank.liberty import grids
+from swathbank.liberty import decks, grids
 from swathbank.liberty.decks import (
     CLOCK_SLEW_NS, DATA_SLEW_NS, PIN_EVENTS, PRINT_STEP, PUSHOUT, SEARCH_SETTLE_NS, SEARCH_STEP, TAG, Source,
-    alter, arc_names, bisection, bracket_ns, captured, deck, echo, edge_measures, header, kept, level,
+    alter, arc_names, bisection, bracket_ns, captured, circuit, deck, echo, edge_measures, header, kept, level,
     operating_point, ramp_ns, window_measures, window_names)
 from swathbank.spice import StudyError
 
@@ -39,10 +39,6 @@ def instance(data="d"):
     return lines
 
 
-def parameters(sources, load):
-    return [value for source in sources for value in source.parameters()] + [("load", load * 1e3, "f")]
-
-
 # clock to Q
 
 BANK_ARCS = tuple(f"q{bit}_{edge}" for bit in range(BITS) for edge in ("rise", "fall"))
@@ -71,7 +67,7 @@ def clock_to_q(clock_slew, load_pf):
 def table_deck(setting, slews, loads):
     """CLK to every Q and the clock's own energy, one transient a grid point."""
     sources, _, _ = clock_to_q(slews[0], loads[0])
-    lines = header(setting, f"{NAME} clock to Q table", parameters(sources, loads[0]), sources)
+    lines = header(setting, f"{NAME} clock to Q table", circuit(sources, loads[0]), sources)
     lines += instance() + [".control"]
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
@@ -79,7 +75,7 @@ def table_deck(setting, slews, loads):
             clock = sources[0]
             rise, fall, still = (clock.start(f"up{index}") - 0.05 for index in (1, 2, 3))
             still_down = clock.start("down2") - 0.05
-            lines += alter(parameters(sources, load))
+            lines += alter(circuit(sources, load))
             lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
             for bit in range(BITS):
                 lines += edge_measures(f"q{bit}_rise", "clk", "rise", f"q{bit}", "rise", setting.vdd, rise)
@@ -96,8 +92,7 @@ def table_deck(setting, slews, loads):
 
 # data pins
 
-PIN_WINDOWS = tuple(f"{name}_{source}" for _, name, _ in PIN_EVENTS[1:] for source in ("vpwr", "vd"))
-PIN_VALUES = window_names(PIN_WINDOWS)
+PIN_VALUES = decks.PIN_VALUES
 
 
 def pin_events(data_slew):
@@ -114,19 +109,7 @@ def pin_events(data_slew):
 
 def pins_deck(setting, slews, load):
     """The six D pins' energy in both clock states and their charge, all moving together."""
-    sources, _, _ = pin_events(slews[0])
-    lines = header(setting, f"{NAME} data pins", parameters(sources, load), sources)
-    lines += instance() + [".control"]
-    for i, slew in enumerate(slews):
-        sources, starts, stop = pin_events(slew)
-        lines += alter(parameters(sources, load))
-        lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
-        ends = [start - 0.05 for start in starts[1:]] + [stop]
-        for index, (_, name, _) in enumerate(PIN_EVENTS[1:], 1):
-            for source in ("vpwr", "vd"):
-                lines += window_measures(f"{name}_{source}", source, starts[index] - 0.05, ends[index])
-        lines += [echo("pins", (i,), PIN_VALUES), "destroy all"]
-    return deck(lines)
+    return decks.pins_deck(setting, f"{NAME} data pins", pin_events, instance(), slews, load)
 
 
 # leakage
@@ -245,13 +228,13 @@ def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, step
     """Bisections of setup or hold for one D edge over the constraint grid, every bit at once."""
     bracket = bracket_ns(clock_slews[0], data_slews[0], margin)
     sources, _, _ = search_events(kind, edge, clock_slews[0], data_slews[0], bracket[1], bracket[1])
-    lines = header(setting, f"{NAME} {kind} search, D {edge}", parameters(sources, load), sources)
+    lines = header(setting, f"{NAME} {kind} search, D {edge}", circuit(sources, load), sources)
     lines += instance() + [".control", "let nominal = 0"]
     for i, clock_slew in enumerate(clock_slews):
         for j, data_slew in enumerate(data_slews):
             bracket = bracket_ns(clock_slew, data_slew, margin)
             sources, middle, stop = search_events(kind, edge, clock_slew, data_slew, bracket[1], bracket[1])
-            lines += alter(parameters(sources, load))
+            lines += alter(circuit(sources, load))
             lines.append(f"let middle = {middle * 1e-9:.9g}")
             trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew))
             lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, steps,

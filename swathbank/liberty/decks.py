@@ -288,13 +288,14 @@ def core_pin_events(data_slew):
     return (ckp, ckn, data), starts, time
 
 
-def core_pins(setting, slews, load):
-    """D's energy in both clock states and its charge, and the supply current in each state."""
-    sources, _, _ = core_pin_events(slews[0])
-    lines = header(setting, "swb_dice_1 data pin and leakage", circuit(sources, load), sources)
-    lines += ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1", ".control"]
+def pins_deck(setting, title, events, circuit_lines, slews, load):
+    """D's energy and charge in every window of PIN_EVENTS, one transient an input
+    transition; events(slew) gives the sources, the events' start times and the stop."""
+    sources, _, _ = events(slews[0])
+    lines = header(setting, title, circuit(sources, load), sources)
+    lines += circuit_lines + [".control"]
     for i, slew in enumerate(slews):
-        sources, starts, stop = core_pin_events(slew)
+        sources, starts, stop = events(slew)
         lines += alter(circuit(sources, load))
         lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
         ends = [start - 0.05 for start in starts[1:]] + [stop]
@@ -303,6 +304,12 @@ def core_pins(setting, slews, load):
                 lines += window_measures(f"{name}_{source}", source, starts[index] - 0.05, ends[index])
         lines += [echo("pins", (i,), PIN_VALUES), "destroy all"]
     return deck(lines)
+
+
+def core_pins(setting, slews, load):
+    """D's energy in both clock states and its charge, and the supply current in each state."""
+    return pins_deck(setting, "swb_dice_1 data pin and leakage", core_pin_events,
+                     ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], slews, load)
 
 
 # leakage
