@@ -135,6 +135,12 @@ midpoints: extract venv
 seu-study: extract
 	$(PYTHON) benches/seu_study.py
 
+# the reference document's bench on its three example banks, beside the published
+# figures, about three minutes on one core
+.PHONY: refbench-reference
+refbench-reference: venv
+	$(PYTHON) benches/refbench_reference.py
+
 # one core's gate load on CKN and CKP at tt, beside a hand estimate
 dice-clock-load: venv
 	$(PYTHON) benches/dice_clock_load.py
