@@ -27,6 +27,9 @@ TAG = "refbench_reference"
 # A read is right only within this share of VDD of the expected rail.
 RAIL_BAND = 0.1
 
+PHASES = ("ckn", "ckp")
+SWING_NAMES = tuple(f"{phase}_{end}" for phase in PHASES for end in ("low", "high"))
+
 CORE_PORTS = ("d", "ckn", "ckp", "q", "vdd")
 CORE_DEVICES = 20
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
@@ -140,6 +143,7 @@ class Bank:
     wrong: int
     energy_fj: float
     body: tuple
+    phases: tuple = ("ckn", "ckp")
 
 
 def pair(prefix, output, input_net, n_width, p_width, length):
@@ -164,7 +168,7 @@ def shared_driver(n_width, p_width, length):
 
 
 BANKS = {
-    "private": Bank("private", "six private drivers, as shipped", 0, 224.1, private_drivers()),
+    "private": Bank("private", "six private drivers, as shipped", 0, 224.1, private_drivers(), ("n0", "p0")),
     "shared_long": Bank("shared_long", "one shared driver with L = 0.4 um", 14, 99.6, shared_driver(0.42, 0.64, 0.4)),
     "shared_wide": Bank("shared_wide", "one shared driver four times the cell size", 0, 199.2,
                         shared_driver(1.68, 2.56, 0.15)),
@@ -185,7 +189,8 @@ def read_time(cycle):
     return stimulus.source_edge(edge + 1) - stimulus.READ_AHEAD_NS
 
 
-def write_deck(models, title, cells="cells.spice"):
+def write_deck(models, title, phases=("ckn", "ckp"), cells="cells.spice"):
+    """The bench on bank6 of cells; phases are the bank's CKN and CKP nets, or bit 0's."""
     start, stop = stimulus.energy_window()
     window = f"from={start:g}n to={stop:g}n"
     delay = stimulus.source_edge(0) - stimulus.EDGE_NS / 2
@@ -220,7 +225,7 @@ def write_deck(models, title, cells="cells.spice"):
         "",
         ".control",
         "set num_threads=1",
-        f"save clk {outputs} vpwr#branch vtree#branch",
+        f"save clk {outputs} {' '.join(f'xbank.{net}' for net in phases)} vpwr#branch vtree#branch",
         "run",
     ]
 
@@ -232,6 +237,11 @@ def write_deck(models, title, cells="cells.spice"):
             lines.append(f"meas tran q{bit}_{cycle} find v(q{bit}) {at}")
             lines.append(f"meas tran slope{bit}_{cycle} find dq{bit} {at}")
 
+    # swing of the phases
+    for phase, net in zip(PHASES, phases):
+        lines.append(f"meas tran {phase}_low min v(xbank.{net}) {window}")
+        lines.append(f"meas tran {phase}_high max v(xbank.{net}) {window}")
+
     lines += [
         f"meas tran i_bank avg i(vpwr) {window}",
         f"meas tran i_tree avg i(vtree) {window}",
@@ -240,6 +250,7 @@ def write_deck(models, title, cells="cells.spice"):
         fields = " ".join(f"q{cycle}=$&q{bit}_{cycle}" for cycle in range(1, SAMPLED + 1))
         slopes = " ".join(f"slope{cycle}=$&slope{bit}_{cycle}" for cycle in range(1, SAMPLED + 1))
         lines.append(f'echo "{TAG} reads bit={bit} {fields} {slopes}"')
+    lines.append(f'echo "{TAG} phases ' + " ".join(f"{name}=$&{name}" for name in SWING_NAMES) + '"')
     lines += [
         f'echo "{TAG} energy run=toggling i_bank=$&i_bank i_tree=$&i_tree"',
         "destroy all",
@@ -265,6 +276,7 @@ def write_deck(models, title, cells="cells.spice"):
 class Reads:
     voltages: dict
     slopes: dict
+    swing: dict
     currents: dict
 
 
@@ -272,9 +284,10 @@ RUNS = ("toggling", "held")
 READ_NAMES = [f"q{cycle}" for cycle in range(1, SAMPLED + 1)] + [f"slope{cycle}" for cycle in range(1, SAMPLED + 1)]
 PATTERNS = {
     "reads": re.compile(rf"{TAG} reads bit=(?P<index>\d+) " + stimulus.field_pattern(READ_NAMES)),
+    "phases": re.compile(rf"{TAG} phases(?P<index>) " + stimulus.field_pattern(SWING_NAMES)),
     "energy": re.compile(rf"{TAG} energy run=(?P<index>\w+) " + stimulus.field_pattern(["i_bank", "i_tree"])),
 }
-EXPECTED = {"reads": [str(bit) for bit in range(BITS)], "energy": list(RUNS)}
+EXPECTED = {"reads": [str(bit) for bit in range(BITS)], "phases": [""], "energy": list(RUNS)}
 
 
 def parse_log(text):
@@ -310,6 +323,7 @@ def parse_log(text):
     return Reads(
         voltages={bit: tuple(values[f"q{cycle}"] for cycle in range(1, SAMPLED + 1)) for bit, values in reads.items()},
         slopes={bit: tuple(values[f"slope{cycle}"] for cycle in range(1, SAMPLED + 1)) for bit, values in reads.items()},
+        swing=found["phases"][""],
         currents=found["energy"],
     )
 
@@ -346,6 +360,7 @@ class Figures:
     tree_fj: float
     held_bank_fj: float
     held_tree_fj: float
+    swing: dict
 
     @property
     def energy_fj(self):
@@ -370,6 +385,7 @@ def figures(reads, vdd=CORNER.vdd):
         tree_fj=energies["toggling", "i_tree"],
         held_bank_fj=energies["held", "i_bank"],
         held_tree_fj=energies["held", "i_tree"],
+        swing=reads.swing,
     )
 
 
@@ -390,9 +406,9 @@ def read_text(path, what):
     return path.read_text()
 
 
-def run_deck(name, title, folder, models, cells):
+def run_deck(name, title, folder, models, cells, phases=PHASES):
     """One ngspice run of the bench on the bank6 of cells, in folder; returns its figures."""
-    run_ngspice(write_deck(models, title), folder, f"{name}: ", {"cells.spice": cells})
+    run_ngspice(write_deck(models, title, phases), folder, f"{name}: ", {"cells.spice": cells})
     log = folder / "run.log"
     try:
         result = figures(parse_log(read_text(log, "ngspice output")))
@@ -403,7 +419,8 @@ def run_deck(name, title, folder, models, cells):
 
 
 def run_bank(bank, folder, models, kit_text):
-    return run_deck(bank.name, f"reference bench on bank6, {bank.title}", folder, models, cells_text(bank, kit_text))
+    return run_deck(bank.name, f"reference bench on bank6, {bank.title}", folder, models, cells_text(bank, kit_text),
+                    bank.phases)
 
 
 # report
@@ -433,6 +450,16 @@ def report(outcomes, command, commit):
         lines.append(f"{name:<12}{result.wrong:>7}{bank.wrong:>11}{result.bank_fj:>9.1f}{result.tree_fj:>9.1f}"
                      f"{result.energy_fj:>10.1f}{bank.energy_fj:>11.1f}"
                      f"{difference_pct(result.energy_fj, bank.energy_fj):>8.1f}{result.held_energy_fj:>9.1f}")
+
+    lines += [
+        "",
+        "Lowest and highest voltage of CKN and CKP in the same cycles (bit 0's n0 and p0 with private drivers).",
+        "",
+        f"{'bank':<12}{'CKN low':>9}{'CKN high':>10}{'CKP low':>9}{'CKP high':>10}",
+    ]
+    for name, result in outcomes.items():
+        lines.append(f"{name:<12}" + "".join(f"{result.swing[key]:>{9 if key.endswith('low') else 10}.2f}"
+                                             for key in SWING_NAMES))
     return "\n".join(lines)
 
 
