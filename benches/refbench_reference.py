@@ -308,14 +308,15 @@ def parse_log(text):
         if not match:
             raise StudyError(f"{where}: garbled result line {stripped!r}")
         index = match["index"]
+        line_name = f"{kind} {index}".rstrip()
         if index not in EXPECTED[kind]:
-            raise StudyError(f"{where}: {kind} {index} was not asked for")
+            raise StudyError(f"{where}: {line_name} was not asked for")
         if index in found[kind]:
-            raise StudyError(f"{where}: {kind} {index} reported twice")
+            raise StudyError(f"{where}: {line_name} reported twice")
         found[kind][index] = {name: number(value, name, where)
                               for name, value in match.groupdict().items() if name != "index"}
 
-    missing = [f"{kind} {index}" for kind, indices in EXPECTED.items() for index in indices
+    missing = [f"{kind} {index}".rstrip() for kind, indices in EXPECTED.items() for index in indices
                if index not in found[kind]]
     if missing:
         raise StudyError(f"missing result lines: {', '.join(missing)}")
