@@ -1365,6 +1365,102 @@ compares the driver's internal energy per cycle at the first entry, 143.2 fJ,
 with C V^2 of CLKB and of CKN's and CKP's own junctions and wiring, 110.5 fJ.
 Both bounds break at a factor of 2 either way.
 
+Reference bench as given
+------------------------
+
+The reference document, "A 6-bit register bank burns too much clock energy",
+describes its own bench in "What the Grader Measures" and "Full specification"
+and gives three example banks with the figures that bench measured. ``make
+refbench-reference`` runs that bench as the document gives it on the three
+banks, so that we can see how close our reading of it comes to the published
+figures. No signoff row judges it, and CI does not run it.
+
+``benches/refbench_reference.py`` writes each bank's ``bank6`` from the
+document's Examples. The core ``ffcore`` is the kit's
+``sky130_fd_sc_hd__dfxtp_1`` without its two clock inverters, with the kit's
+internal clock nets renamed CKN and CKP. Its four 0.36 um special nfets are
+simulated as ``sky130_fd_pr__nfet_01v8`` at 0.42 um, as the document says. The
+script writes the core into each run folder and stops unless exactly 20
+devices remain.
+
+CLK comes from one tree inverter (W_N = 1 um, hvt W_P = 2 um, L = 0.15 um)
+driven by an ideal 1 GHz source, with the kit's combined models at tt and the
+document's 27 C (our other tt figures are at 25 C).
+The data words are those of ``benches/dice_bank.py``, each differing from the
+one before in four bits. As in our other benches, the data changes 0.3 ns after
+the source edge that makes CLK rise, and each q is read 20 ps before the next
+such edge (review R16), in six cycles after two settling cycles. The q outputs
+are unloaded, since the document names no load. A read counts as right only if
+q lies within 10 % of VDD of the expected rail and moves slower than 0.18 V/ns,
+the slope that would carry it across that band in one period. The energy is the
+charge drawn from the bank supply and from the tree inverter's supply over five
+cycles, times 1.8 V, divided by five.
+
+The figures below come from ``make refbench-reference`` at commit ``10740a2``,
+which takes about 90 s on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Wrong bits, ours
+     - Wrong bits, published
+     - Energy per cycle, ours (fJ)
+     - Energy per cycle, published (fJ)
+     - Difference (%)
+   * - six private drivers
+     - 0
+     - 0
+     - 229.0
+     - 224.1
+     - +2.2
+   * - one shared driver, L = 0.4 um
+     - 23
+     - 14
+     - 92.6
+     - 99.6
+     - -7.0
+   * - one shared driver, four times the cell size
+     - 0
+     - 0
+     - 204.2
+     - 199.2
+     - +2.5
+
+The two working banks read every bit right, as published, and spend 2.2 % and
+2.5 % more energy. Much of their energy moves with the data. With the data held
+at 101000 the same run gives 139.3 fJ and 114.0 fJ, so about 90 fJ of each
+figure comes from our four bit changes a cycle. The document does not publish
+its data words, and a little less data activity in them would account for the
+5 fJ. We have not measured what the document's ngspice 42 and its pinned models
+would change against our ngspice 45 and the installed kit.
+
+The bank with the long driver transistors fails on our bench too, but with 23
+wrong bits where the document reports 14. Its phases never reach the rails. In
+the same run CKN swings between -0.12 V and 1.31 V and CKP between 1.23 V and
+1.85 V. With CKP never low, the pfet of the master's input gate stays off, and
+its nfet, whose gate reaches only 1.31 V, passes a low but not a high. We read
+this as the reason that a 1 on D is captured and a 0 is not. Every q reads 1
+once it has captured a 1, so each read that expects a 0 is wrong, except bit 3
+in the first sampled cycle, which still holds its initial 0. Our words expect a
+0 in 24 of the 36 reads, which gives 23. The count thus depends on the words
+alone, and the document's 14 would fit words with about 14 zeros in their
+reads, which we cannot check.
+
+Its energy is 7.0 % under the published figure. With the data held it spends
+50.1 fJ, so our data moves 42.5 fJ of it, about 10.6 fJ for each bit change.
+Words with about 0.7 more bit changes a cycle than ours would make up the
+difference. As for the other two banks, this is our reading and not a
+measurement of the document's words.
+
+``tests/test_refbench_reference.py`` reads the committed output of these runs
+in ``tests/cases/`` and checks the read rule just inside and just outside the
+band for both rails and both slopes. It also checks the energy against a hand
+calculation. A copy of the deck with a small stand-in bank and a 100 fF
+capacitor that is charged from the bank supply and emptied to ground once a
+cycle must spend C V^2 = 324.0 fJ more per cycle than without it, within 2 %.
+At commit ``158092f`` it spends 324.2 fJ more.
+
 Routed block
 ------------
 
