@@ -260,6 +260,18 @@ def check_bits(bits):
         raise StudyError(f"the bank has 1 to {BITS} cores, not {bits}")
 
 
+def tree_lines():
+    """The ideal clock source and the reference tree inverter, on the supply vtree; CLK is its output."""
+    delay = source_edge(0) - EDGE_NS / 2
+    return [
+        "* reference tree inverter from an ideal 1 GHz clock; CLK rises on the source's falling edge",
+        f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p "
+        f"{{period/2-{EDGE_NS * 1e3:g}p}} {{period}})",
+        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+    ]
+
+
 def circuit(corner, models, title, cells="cells.spice", bits=BITS, spine_ff=0.0, parameters=(), data=None):
     """Netlist lines up to the analysis: supplies, tree inverter, driver, cores and data.
 
@@ -268,7 +280,6 @@ def circuit(corner, models, title, cells="cells.spice", bits=BITS, spine_ff=0.0,
     check_bits(bits)
     if spine_ff < 0:
         raise StudyError(f"spine capacitance {spine_ff:g} fF is negative")
-    delay = source_edge(0) - EDGE_NS / 2
     spine = []
     if spine_ff:
         spine = ["* spine wiring on each phase",
@@ -290,11 +301,7 @@ def circuit(corner, models, title, cells="cells.spice", bits=BITS, spine_ff=0.0,
         "vdriver vdriver 0 {vdd}",
         "vtree vtree 0 {vdd}",
         "",
-        "* reference tree inverter from an ideal 1 GHz clock; CLK rises on the source's falling edge",
-        f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p "
-        f"{{period/2-{EDGE_NS * 1e3:g}p}} {{period}})",
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        *tree_lines(),
         "",
         "* driver and cores",
         "xdriver clk ckn ckp vdriver 0 swb_ckdrv_1",
