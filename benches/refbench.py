@@ -61,7 +61,7 @@ def circuit(header, netlist):
     ]
 
 
-def control(run="run"):
+def control():
     """Both runs and their waveforms, one file each."""
     toggling = " ".join(WAVES["toggling"])
     held = " ".join(WAVES["held"])
@@ -73,15 +73,15 @@ def control(run="run"):
         "",
         "* data toggling",
         f"save src clk {' '.join(f'q{bit}' for bit in range(BITS))} vbank#branch vtree#branch",
-        run,
+        "run",
         f"wrdata toggling.txt {toggling}",
         "destroy all",
         "",
         "* data held",
         "alterparam toggling=0",
         "reset",
-        "save vbank#branch vtree#branch",
-        run,
+        "save src clk vbank#branch vtree#branch",
+        "run",
         f"wrdata held.txt {held}",
         "destroy all",
         ".endc",
@@ -200,12 +200,10 @@ class Sample:
 
 
 def margin(waves, name, expected, read, vdd):
-    """Seconds from Q's last crossing of VDD/2 toward the expected value to the read.
-
-    The crossing is looked for within the cycle before the read. A Q that lies on the wrong
-    side at the read gives a negative margin, from its first crossing in the period after
-    the read, or minus a whole period if it does not cross by then. A Q that stayed on the
-    expected side all cycle has no crossing and gives None.
+    """Seconds from Q's last crossing of VDD/2 toward the expected value, within the period
+    before the read, to the read. A Q on the wrong side at the read gives a negative margin
+    from its first crossing after the read, or minus a period if it does not cross within
+    one. A Q that stayed on the expected side all period gives None.
     """
     period = PERIOD_NS * 1e-9
     rising = expected == 1
@@ -305,6 +303,10 @@ def run(header, netlist, folder, vdd, where, extra=()):
     """Run the deck in folder and return the samples and the figures."""
     text = Path(netlist).read_text()
     check_ports(text, str(netlist))
+
+    # a waveform left from an earlier run in the folder must not stand in for this one
+    for name in WAVES:
+        (folder / f"{name}.txt").unlink(missing_ok=True)
     run_ngspice(deck(Path(header).resolve(), Path(netlist).resolve(), extra), folder, f"{where}: ")
     check_errors((folder / "errors.log").read_text(), where)
     waves = read_runs(folder)
@@ -312,8 +314,12 @@ def run(header, netlist, folder, vdd, where, extra=()):
 
 
 def report(samples, found):
-    lines = [f"wrong: Q{sample.bit} cycle {sample.cycle} reads {sample.voltage:.3f} V, expected {sample.expected}"
-             for sample in samples if not sample.right]
+    lines = []
+    for sample in samples:
+        if not sample.right:
+            margin = "no crossing" if sample.margin is None else f"margin {sample.margin * 1e12:.1f} ps"
+            lines.append(f"wrong: Q{sample.bit} cycle {sample.cycle} reads {sample.voltage:.3f} V, "
+                         f"expected {sample.expected}, {margin}")
     for name, value in found.items():
         lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.1f}")
     return "\n".join(lines)
