@@ -55,11 +55,13 @@ finding waits for the reference bench in step 5.
      - The plan names it as a known weakness of one shared driver. The TMR
        copies get separate clock pairs, and a hardened clock scheme is a
        study.
-     - ``seu_bank`` on the bank's clock nets, judged by the stretch row
-       ``bank6_clock_strike`` (step 5, not built yet). That row stays on
-       ``signoff/pending`` until a hardened clock scheme is designed and
-       measured. ``seu_tmr``, judged by the binding row ``tmr_clock_strike``
-       (step 6, not built yet).
+     - ``benches/seu_bank.py`` strikes CKN and CKP of the extracted bank with
+       CLK held, judged by the stretch row ``bank6_clock_strike`` (exists; 4
+       upsets in 8 cases at tt and ss at commit ``83d5364``). Every 1 pC strike
+       upsets the bank, while 100 fC moves no clock net to VDD/2 on the resized
+       driver. That row stays on ``signoff/pending`` until a hardened clock
+       scheme is designed and measured. ``seu_tmr``, judged by the binding
+       row ``tmr_clock_strike`` (step 6, not built yet).
    * - R4
      - Q is buffered from one slave node, so a recovered strike on that node
        still holds Q wrong for 300 to 450 ps. A read in that window counts an

@@ -1177,6 +1177,144 @@ library to characterise and to sign off. ``.ci/run`` on two cores spent 1204 s
 on the characterisation alone at commit ``ed37abe``, and the whole CI run of
 commit ``4069075``, before the bank, took 880 s.
 
+Strikes on the clock nets
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/seu_bank.py`` is the ``seu_bank`` bench that signoff runs on its
+extracted ``swb_bank6`` at tt and ss (review R3). It adds four current sources
+inside the bank, one from VPWR into each of CKN and CKP (a 0-to-1 strike) and
+one from each net to VGND (a 1-to-0 strike), with the pulse of the core's SEU
+bench (5 ps rise, 50 ps fall) at 100 fC and 1 pC. CLK comes from the reference
+tree inverter on an ideal source, as in the driver bench. The bank first
+captures 101000 (D0 first) on a rising CLK edge, and 0.3 ns later every D
+moves to the complement of its bit, so that a latch opened by the strike shows
+at Q. CLK then either stays high, which keeps the masters opaque, or falls once
+0.5 ns after the capture and stays low, which keeps the slaves opaque. The
+strike comes 1 ns after the last CLK edge, and every Q is read 1.5 ns after the
+strike with no further edge (review R14). All cases run in one ngspice process.
+
+A strike only makes sense against the level that its net holds, so each phase
+has one case per net and charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - Opaque latches
+     - CKN
+     - CKP
+   * - high
+     - masters
+     - low, struck 0-to-1
+     - high, struck 1-to-0
+   * - low
+     - slaves
+     - high, struck 1-to-0
+     - low, struck 0-to-1
+
+The other eight combinations would drive a net toward the rail it already sits
+at, where an ideal current source only pushes it past the rail. The bench skips
+them and prints each as skipped, so ``cases`` counts the eight that ran.
+``upsets`` counts the cases with at least one wrong bit and ``wrong_bits`` the
+wrong bits over all cases. The bench stops with an error where CLK is not past
+90 % or 10 % of VDD on its held side at the strike and at the read, where Q is
+within 10 % of VDD/2 at the read, or where a strike moves its net less than a
+tenth of VDD from its level, which would mean that it did not land. It does not
+ask the net to cross VDD/2, because no 100 fC strike does.
+
+``signoff sim signoff/swathbank.toml seu_bank --corner tt`` and ``--corner ss``
+at commit ``83d5364`` give the following. The time is how long the struck net
+stayed past VDD/2 on the wrong side, and the peak is its furthest excursion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strike
+     - Peak, tt (V)
+     - Past VDD/2, tt (ps)
+     - Peak, ss (V)
+     - Past VDD/2, ss (ps)
+     - Wrong bits, tt and ss
+   * - CKN 0-to-1, 100 fC, CLK high
+     - 0.30
+     - 0
+     - 0.44
+     - 0
+     - none
+   * - CKN 0-to-1, 1 pC, CLK high
+     - 3.04
+     - 245.6
+     - 2.79
+     - 315.9
+     - Q1, Q3, Q4, Q5
+   * - CKN 1-to-0, 100 fC, CLK low
+     - 1.42
+     - 0
+     - 1.13
+     - 0
+     - none
+   * - CKN 1-to-0, 1 pC, CLK low
+     - -1.31
+     - 241.9
+     - -1.25
+     - 301.4
+     - Q0, Q2
+   * - CKP 0-to-1, 100 fC, CLK low
+     - 0.31
+     - 0
+     - 0.45
+     - 0
+     - none
+   * - CKP 0-to-1, 1 pC, CLK low
+     - 3.01
+     - 245.6
+     - 2.74
+     - 310.8
+     - Q1, Q3, Q4, Q5
+   * - CKP 1-to-0, 100 fC, CLK high
+     - 1.46
+     - 0
+     - 1.17
+     - 0
+     - none
+   * - CKP 1-to-0, 1 pC, CLK high
+     - -1.29
+     - 226.9
+     - -1.24
+     - 281.0
+     - Q0, Q2
+
+That is 4 upsets and 12 wrong bits in 8 cases at each corner, against the
+stretch row ``bank6_clock_strike`` (0 upsets at tt), which stays open.
+``signoff run signoff/swathbank.toml --only spec`` only notes a missed stretch
+row and fails no item under it, so its row in ``signoff/pending`` has the
+project's own key ``stretch:spec:bank6_clock_strike``. The resized driver holds its nets against 100 fC, which
+moves them by at most 0.45 V, so review R3's 230 ps past VDD/2 at 100 fC does
+not occur. Every 1 pC strike upsets the bank, but only in one direction. A
+0-to-1 strike flipped the four bits that held 0 and a 1-to-0 strike the two
+that held 1. The struck net turns on one device of each transmission gate of
+the opaque latches and cuts the keeper half on b and d that opposes that
+device. Take CKN struck 0-to-1 with CLK high. The masters' n-devices open and
+their p-keepers on b and d are cut, so the writers can pull b and d low, which
+stores a 1, while the n-keepers still hold b and d low against a writer that
+drives them high. A 0-to-1 strike can therefore only write 1s, and a 1-to-0
+strike only 0s, into every bit whose D differs from its Q.
+
+The pulse is an ideal current, so nothing stops it driving a net 1.2 V past a
+rail, where on silicon the struck junction would itself conduct. The 1 pC times
+are therefore likely on the long side.
+
+``tests/test_seu_bank.py`` checks the strike against a hand estimate. It cuts
+the driver's CKN stage from the extracted bank, holds CKN at 0 V through 1 GOhm
+and strikes it 0-to-1 with 100 fC while CLK is high. By hand the net carries
+36.9 fF of extracted capacitors and 39.6 fF of gate oxide and overlap on its 48
+gates (the kit's tt values, every gate in strong inversion), so 100 fC lifts it
+by 1.31 V at most. ngspice steps it by 1.62 V, since part of the gate
+capacitance is missing below threshold, and the test takes 1 to 1.5 times the
+hand figure, which fails a charge or a capacitance off by 2. The test also
+reads the committed log of the tt run, ``tests/cases/seu_bank_tt.out``, and gets
+the figures above.
+
 Liberty views
 -------------
 

@@ -236,7 +236,7 @@ def test_a_netlist_without_a_clock_net_fails():
 
 # hand calculation
 
-# gate oxide and overlap capacitance per side of the kit's tt models, F/m2 and F/m
+# oxide thickness (m) and overlap per side (F/m) of the kit's tt models
 EPSILON_OX = 3.9 * 8.854e-12
 GATES = {"nfet": (4.148e-9, 2.449e-10), "pfet": (4.23e-9, 5.932e-11)}
 
