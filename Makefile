@@ -139,6 +139,12 @@ seu-study: extract
 dice-clock-load: venv
 	$(PYTHON) benches/dice_clock_load.py
 
+# CLK edges of the extracted bank on the reference tree inverter at tt and ss, which set
+# the bank's pulse-width grid
+.PHONY: tree-slew
+tree-slew: extract
+	$(PYTHON) benches/tree_slew.py
+
 # picture of the core's layout for doc/dice.rst
 picture: doc/swb_dice_1.png
 
