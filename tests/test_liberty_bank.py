@@ -99,6 +99,8 @@ def corner(slow_bits=None, q_low_in=None):
         for edge in bank.EDGES:
             result.bank_searches[kind, edge] = {(i, j): Search(0.1, 0.12 if edge == "rise" else 0.15, 8)
                                                 for i in range(size) for j in range(size)}
+    result.bank_pulses = {kind: {(i,): Search(0.3, 0.32 if kind == "high" else 0.36, 8)
+                                 for i in range(len(grids.BANK_PULSE_SLEWS))} for kind in decks.PULSE_KINDS}
     return result
 
 
@@ -154,6 +156,16 @@ def test_the_bank_model_reads_its_bundles(tmp_path):
     assert "        Q5 <= D5;" in verilog
     assert "(posedge CLK => (Q0 +: D0)) = (0.3000, 0.3000);" in verilog
     assert "$setuphold(posedge CLK, negedge D3, 0.1500, 0.1500);" in verilog
+    assert "$width(posedge CLK, 0.3200);" in verilog
+    assert "$width(negedge CLK, 0.3600);" in verilog
+
+
+def test_the_bank_clock_carries_its_pulse_widths():
+    clk = bank_group(corner()).one("pin", "CLK")
+    timing = clk.one("timing")
+    assert timing.value("timing_type") == "min_pulse_width"
+    assert table(timing.one("rise_constraint")) == [[0.32] * len(grids.BANK_PULSE_SLEWS)]
+    assert table(timing.one("fall_constraint")) == [[0.36] * len(grids.BANK_PULSE_SLEWS)]
 
 
 def test_a_bank_liberty_without_its_setup_group_fails(tmp_path):

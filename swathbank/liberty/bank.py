@@ -243,6 +243,14 @@ def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, step
     return deck(lines)
 
 
+# minimum pulse widths
+
+def pulse_deck(setting, kind, clock_slews, load, margin, steps):
+    """CLK's high or low pulse width over its transition, every bit at once."""
+    return decks.pulse_deck(setting, f"{NAME} {kind} pulse search", kind, (("vclk", "clk", False),), instance(),
+                            tuple(f"q{bit}" for bit in range(BITS)), clock_slews, load, margin, steps)
+
+
 # jobs and reading
 
 KINDS = ("setup", "hold")
@@ -265,4 +273,7 @@ def jobs(setting):
             listed.append((f"bank_{kind}_{edge}", search_deck(
                 setting, kind, edge, grids.BANK_CONSTRAINT_SLEWS, grids.BANK_CONSTRAINT_SLEWS,
                 grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.BANK_SEARCH_STEPS)))
+    for kind in decks.PULSE_KINDS:
+        listed.append((f"bank_pulse_{kind}", pulse_deck(setting, kind, grids.BANK_PULSE_SLEWS, grids.SEARCH_LOAD,
+                                                        grids.SEARCH_MARGIN_NS, grids.BANK_SEARCH_STEPS)))
     return listed

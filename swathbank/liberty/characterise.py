@@ -50,9 +50,11 @@ class Corner:
     pins: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     searches: dict = field(default_factory=dict)
+    pulses: dict = field(default_factory=dict)
     bank: dict = field(default_factory=dict)
     bank_pins: dict = field(default_factory=dict)
     bank_searches: dict = field(default_factory=dict)
+    bank_pulses: dict = field(default_factory=dict)
 
 
 # jobs
@@ -85,6 +87,9 @@ def jobs(corner, netlists, models):
                 listed.append(Job(corner, f"{kind}_{edge}_{lag_name}", decks.search_deck(
                     core, kind, edge, lag, grids.CONSTRAINT_SLEWS, grids.CONSTRAINT_SLEWS,
                     grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_STEPS)))
+    for kind in decks.PULSE_KINDS:
+        listed.append(Job(corner, f"pulse_{kind}", decks.core_pulse(
+            core, kind, grids.PULSE_SLEWS, grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_STEPS)))
     listed += [Job(corner, name, text) for name, text in bank.jobs(setting[bank.NAME])]
     return listed
 
@@ -141,6 +146,14 @@ def read_numbers(fields, where):
     return values
 
 
+def grid_points(shape):
+    """Every index tuple of a grid of that shape."""
+    points = {()}
+    for size in shape:
+        points = {index + (position,) for index in points for position in range(size)}
+    return points
+
+
 def read_grid(text, name, shape, names, where):
     """Values of a table deck by index tuple; every point once, every value a number."""
     table = {}
@@ -152,10 +165,7 @@ def read_grid(text, name, shape, names, where):
         if index in table:
             raise StudyError(f"{where}: {name} point {index} printed twice")
         table[index] = dict(zip(names, read_numbers(fields[len(shape):], f"{where} {name} {index}")))
-    expected = {()}
-    for size in shape:
-        expected = {index + (position,) for index in expected for position in range(size)}
-    missing = sorted(expected - set(table))
+    missing = sorted(grid_points(shape) - set(table))
     if missing:
         raise StudyError(f"{where}: {name} has no values for {len(missing)} points, first {missing[0]}")
     return table
@@ -185,8 +195,7 @@ def read_searches(text, shape, steps, where):
         if all(passed for *_, passed in done):
             raise StudyError(f"{where}: search {name} passes at every trial; the bracket holds no failure")
         brackets[tuple(int(part) for part in name.split("_"))] = Search(low * 1e9, high * 1e9, len(done))
-    expected = {(i, j) for i in range(shape[0]) for j in range(shape[1])}
-    missing = sorted(expected - set(brackets))
+    missing = sorted(grid_points(shape) - set(brackets))
     if missing:
         raise StudyError(f"{where}: no bracket for {len(missing)} grid points, first {missing[0]}")
     return brackets
@@ -212,6 +221,10 @@ def read_corner(corner, outputs):
                 name = f"{kind}_{edge}_{lag_name}"
                 result.searches[kind, edge, lag_name] = read_searches(
                     outputs[corner, name], shape, grids.SEARCH_STEPS, f"{corner} {name}")
+    for kind in decks.PULSE_KINDS:
+        name = f"pulse_{kind}"
+        result.pulses[kind] = read_searches(outputs[corner, name], (len(grids.PULSE_SLEWS),), grids.SEARCH_STEPS,
+                                            f"{corner} {name}")
 
     # bank
     size = (len(grids.BANK_SLEWS),)
@@ -226,6 +239,10 @@ def read_corner(corner, outputs):
             name = f"bank_{kind}_{edge}"
             result.bank_searches[kind, edge] = read_searches(
                 outputs[corner, name], shape, grids.BANK_SEARCH_STEPS, f"{corner} {name}")
+    for kind in decks.PULSE_KINDS:
+        name = f"bank_pulse_{kind}"
+        result.bank_pulses[kind] = read_searches(outputs[corner, name], (len(grids.BANK_PULSE_SLEWS),),
+                                                 grids.BANK_SEARCH_STEPS, f"{corner} {name}")
     return result
 
 

@@ -496,3 +496,160 @@ def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin,
                                lambda body, trial=trial: body.extend(trial))
             lines.append(f"echo {TAG} nominal {i}_{j} $&nominal")
     return deck(lines)
+
+
+# minimum pulse widths
+
+PULSE_KINDS = ("high", "low")
+
+# where a pulse narrower than its ramp turns, its top is this long, s
+TURN_S = 1e-15
+
+
+def pulse_points(start, width):
+    """PWL points, as (time, share of VDD), of a pulse from low to high and back whose two
+    edges start `width` apart, so that its 50 % crossings are that far apart too. A pulse
+    narrower than its ramp turns back where its edges meet, still centred on 50 %.
+    start and width are deck expressions in s; the ramp is the parameter `ramp`."""
+    meet = f"(ramp+{width})/2"
+    share = f"min(1, {meet}/ramp)"
+    return [
+        (start, "0"),
+        (f"{start}+min(ramp, {meet}-{TURN_S:g})", share),
+        (f"{start}+max({width}, {meet}+{TURN_S:g})", share),
+        (f"{start}+{width}+ramp", "0"),
+    ]
+
+
+def pulse_schedule(kind, ramp, data_ramp, top):
+    """Event times in ns of one pulse trial, for the widest pulse top.
+
+    The high test writes the slave: with the clock low the master takes D, and a high pulse
+    of the trial's width stores it in the slave. The low test writes the master: D moves
+    while the clock is high, and the clock goes low for the trial's width before the
+    capturing rise. Each test writes a 1 and then a 0. A first wide pulse stores the 0
+    that the first write changes. `first` and `second` are where the capturing rises start.
+    """
+    settle = SEARCH_SETTLE_NS
+    times = {"init": 0.1}
+    if kind == "high":
+        times["d_up"] = times["init"] + top + ramp + settle
+        times["first"] = times["d_up"] + data_ramp + settle
+        times["d_down"] = times["first"] + top + ramp + settle
+        times["second"] = times["d_down"] + data_ramp + settle
+        times["stop"] = times["second"] + top + ramp + settle
+    else:
+        times["d_up"] = times["init"] + ramp + settle
+        times["first"] = times["d_up"] + data_ramp + settle + top
+        times["d_down"] = times["first"] + ramp + settle
+        times["second"] = times["d_down"] + data_ramp + settle + top
+        times["stop"] = times["second"] + ramp + settle
+    return times
+
+
+PULSE_TIMES = ("init", "first", "second")
+
+
+def clock_points(kind):
+    """The clock's PWL points over a pulse trial, as (time, share of VDD), from the parameters
+    ramp, top, width and the PULSE_TIMES in s."""
+    if kind == "high":
+        points = [("0", "0")]
+        for start, width in (("init", "top"), ("first", "width"), ("second", "width")):
+            points += pulse_points(start, width)
+        return points
+
+    # a low pulse is a high pulse upside down, anchored at its rising edge
+    points = [("0", "0"), ("init", "0"), ("init+ramp", "1")]
+    for rise in ("first", "second"):
+        points += [(time, f"1-{share}") for time, share in pulse_points(f"{rise}-width", "width")]
+    return points
+
+
+def clock_line(name, node, points, inverted=False):
+    level = "vdd*(1-({share}))" if inverted else "vdd*({share})"
+    values = " ".join(f"{{{time}}} {{{level.format(share=share)}}}" for time, share in points)
+    return f"{name} {node} 0 pwl({values})"
+
+
+def pulse_parameters(kind, clock_slew, top):
+    """The clock's parameters and the data source of a pulse trial, and its event times."""
+    ramp, data_ramp = ramp_ns(clock_slew), ramp_ns(DATA_SLEW_NS)
+    times = pulse_schedule(kind, ramp, data_ramp, top)
+    data = Source("vd", "d")
+    data.toggle("d_up", times["d_up"], data_ramp)
+    data.toggle("d_down", times["d_down"], data_ramp)
+    parameters = [("ramp", ramp, "n"), ("top", top, "n")]
+    parameters += [(name, times[name], "n") for name in PULSE_TIMES]
+    return parameters, data, times
+
+
+def pulse_bracket_ns(clock_slew, margin):
+    """From a pulse of no width, which cannot pass, to one that must."""
+    return 0.0, margin + ramp_ns(clock_slew)
+
+
+def pulse_trial_lines(clock, outputs, vdd, times, ramp):
+    """One trial at the width in `try`. At step 0 the slowest output's delay from the
+    capturing rise is kept as the nominal for each written value. `passed` says whether every
+    output has the new value by the nominal plus the pushout, and keeps it."""
+    middle_level = level(vdd, 50)
+    lines = ["  alterparam width=$&try", "  reset", f"  tran {SEARCH_STEP} {times['stop']:.6g}n",
+             "  if step = 0"]
+    for written, rise, sense in (("one", "first", "rise"), ("zero", "second", "fall")):
+        start = f"{times[rise]:.6g}n"
+        lines.append(f"    let nominal_{written} = 0")
+        for output in outputs:
+            lines += [
+                f"    meas tran {output}_{written}_delay trig v({clock}) val={middle_level} rise=1 td={start} "
+                f"targ v({output}) val={middle_level} {sense}=1 td={start}",
+                f"    if {output}_{written}_delay > nominal_{written}",
+                f"      let nominal_{written} = {output}_{written}_delay",
+                "    end",
+            ]
+    lines.append("  end")
+    checks = (
+        ("one", f"{(times['first'] + ramp / 2) * 1e-9:.9g} + nominal_one * {1 + PUSHOUT:g}", "gt"),
+        ("one_kept", f"{times['second'] * 1e-9:.9g}", "gt"),
+        ("zero", f"{(times['second'] + ramp / 2) * 1e-9:.9g} + nominal_zero * {1 + PUSHOUT:g}", "lt"),
+        ("zero_kept", f"{(times['stop'] - 0.01) * 1e-9:.9g}", "lt"),
+    )
+    lines.append("  let passed = 1")
+    for name, time, side in checks:
+        lines.append(f"  let {name}_at = {time}")
+        for output in outputs:
+            lines += [
+                f"  meas tran {output}_{name} find v({output}) at=$&{name}_at",
+                f"  let passed = passed & ({output}_{name} {side} {middle_level})",
+            ]
+    return lines
+
+
+def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews, load, margin, steps):
+    """Bisections of the high or low pulse width over the clock's transition.
+
+    clocks lists (source, node, inverted) of the clock pins, the first being the one that
+    delays are measured from."""
+    _, top = pulse_bracket_ns(clock_slews[0], margin)
+    parameters, data, _ = pulse_parameters(kind, clock_slews[0], top)
+    points = clock_points(kind)
+    lines = header(setting, title, parameters + data.parameters() + [("load", load * 1e3, "f"),
+                                                                    ("width", top, "n")], [data])
+    lines += [clock_line(name, node, points, inverted) for name, node, inverted in clocks]
+    lines += circuit_lines + [".control", "let nominal_one = 0", "let nominal_zero = 0"]
+    for i, clock_slew in enumerate(clock_slews):
+        low, top = pulse_bracket_ns(clock_slew, margin)
+        parameters, data, times = pulse_parameters(kind, clock_slew, top)
+        lines += alter(parameters + data.parameters())
+        trial = pulse_trial_lines(clocks[0][1], outputs, setting.vdd, times, ramp_ns(clock_slew))
+        lines += bisection(f"{i}", low * 1e-9, top * 1e-9, steps, lambda body, trial=trial: body.extend(trial))
+        lines.append(f"echo {TAG} nominal {i} $&nominal_one $&nominal_zero")
+    return deck(lines)
+
+
+def core_pulse(setting, kind, clock_slews, load, margin, steps):
+    """The core's CKP pulse width, with CKN its exact complement."""
+    clocks = (("vckp", "ckp", False), ("vckn", "ckn", True))
+    return pulse_deck(setting, f"swb_dice_1 {kind} pulse search", kind, clocks,
+                      ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], ("q",), clock_slews, load,
+                      margin, steps)

@@ -43,6 +43,13 @@ BANK_LOADS = (0.0005, 0.004, 0.02)
 BANK_CONSTRAINT_SLEWS = (0.02, 0.5)
 BANK_SEARCH_STEPS = 7
 
+# minimum pulse widths: clock transition, ns. The reference tree inverter's CLK rise on the
+# extracted bank is TREE_SLEW_NS from 20 to 80 % (`make tree-slew`), and the bank's grid
+# reaches it at ss, since a narrow pulse with slow edges needs more width (review R34).
+PULSE_SLEWS = (0.02, 0.2, 0.5)
+BANK_PULSE_SLEWS = (0.02, 0.2)
+TREE_SLEW_NS = {"tt": 0.1513, "ss": 0.1924}
+
 # where each Verilog specify value is read: transition index and load index
 SPECIFY_POINT = (3, 2)
 SPECIFY_BANK_POINT = (1, 1)

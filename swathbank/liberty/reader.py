@@ -128,4 +128,7 @@ def timing(cell, pin, related=None, timing_type=None):
 def table(group):
     """Rows of a table group's values."""
     rows = group.value("values")
-    return [[float(number) for number in row.split(",")] for row in rows]
+    try:
+        return [[float(number) for number in row.split(",")] for row in rows]
+    except ValueError:
+        raise StudyError(f"{group.kind} {' '.join(group.names)}: cannot read the values {rows!r}") from None

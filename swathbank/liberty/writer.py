@@ -153,6 +153,8 @@ def header(corner):
     lines += block('lu_table_template ("constraint")', [
         'variable_1 : "related_pin_transition";', 'variable_2 : "constrained_pin_transition";',
         index("index_1", grids.CONSTRAINT_SLEWS), index("index_2", grids.CONSTRAINT_SLEWS)], 1)
+    lines += block('lu_table_template ("pulse")', [
+        'variable_1 : "related_pin_transition";', index("index_1", grids.PULSE_SLEWS)], 1)
 
     # bank
     lines += block('lu_table_template ("delay_bank")', [
@@ -166,6 +168,8 @@ def header(corner):
     lines += block('lu_table_template ("constraint_bank")', [
         'variable_1 : "related_pin_transition";', 'variable_2 : "constrained_pin_transition";',
         index("index_1", grids.BANK_CONSTRAINT_SLEWS), index("index_2", grids.BANK_CONSTRAINT_SLEWS)], 1)
+    lines += block('lu_table_template ("pulse_bank")', [
+        'variable_1 : "related_pin_transition";', index("index_1", grids.BANK_PULSE_SLEWS)], 1)
     return lines
 
 
@@ -203,6 +207,22 @@ def delay_timing(related, sense, timing_type, template, delays, depth):
              table_group("cell_fall", template, fall_delay, depth + 1),
              table_group("fall_transition", template, fall_slew, depth + 1)]
     return block("timing ()", body, depth)
+
+
+def pulse_timing(clock, template, pulses, size, depth):
+    """The clock's minimum high pulse as its rise constraint and low pulse as its fall
+    constraint, each the passing end of its search."""
+    def row(kind):
+        if set(pulses[kind]) != {(i,) for i in range(size)}:
+            raise StudyError(f"the {kind} pulse searches do not cover the {size} points of {template}")
+        return [[pulses[kind][i,].high for i in range(size)]]
+
+    return block("timing ()", [
+        f'related_pin : "{clock}";', 'timing_type : "min_pulse_width";',
+        f"violation_delay_degrade_pct : {decks.PUSHOUT * 100:g};",
+        table_group("rise_constraint", template, row("high"), depth + 1),
+        table_group("fall_constraint", template, row("low"), depth + 1),
+    ], depth)
 
 
 def power_group(related, template, rise, fall, depth, when=None):
@@ -290,6 +310,7 @@ def core_cell(corner, area):
     ckp = input_pin("CKP", capacitance(reference, "ckp_rise_pin", vdd),
                     capacitance(reference, "ckp_fall_pin", vdd), ['clock : "true";'])
     ckp.append(power_group(None, "energy_input", clock_rise, clock_fall, 3))
+    ckp.append(pulse_timing("CKP", "pulse", corner.pulses, len(grids.PULSE_SLEWS), 3))
     ckn = input_pin("CKN", capacitance(reference, "ckn_rise_pin", vdd),
                     capacitance(reference, "ckn_fall_pin", vdd))
 
@@ -393,6 +414,7 @@ def bank_cell(corner, area):
     clk = input_pin("CLK", capacitance(reference, "clk_rise_pin", vdd),
                     capacitance(reference, "clk_fall_pin", vdd), ['clock : "true";'])
     clk.append(power_group(None, "energy_bank_input", clock_rise, clock_fall, 3))
+    clk.append(pulse_timing("CLK", "pulse_bank", corner.bank_pulses, len(grids.BANK_PULSE_SLEWS), 3))
 
     # the six D pins move together in the pins deck
     data_reference = pins[BANK_REFERENCE_SLEW,]
