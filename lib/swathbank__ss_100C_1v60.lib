@@ -69,6 +69,10 @@ library ("swathbank__ss_100C_1v60") {
         index_1("0.01, 0.5, 1.5");
         index_2("0.01, 0.5, 1.5");
     }
+    lu_table_template ("pulse") {
+        variable_1 : "related_pin_transition";
+        index_1("0.02, 0.2, 0.5");
+    }
     lu_table_template ("delay_bank") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -90,6 +94,10 @@ library ("swathbank__ss_100C_1v60") {
         variable_2 : "constrained_pin_transition";
         index_1("0.02, 0.5");
         index_2("0.02, 0.5");
+    }
+    lu_table_template ("pulse_bank") {
+        variable_1 : "related_pin_transition";
+        index_1("0.02, 0.2");
     }
     cell ("swb_ckdrv_1") {
         area : 42.5408;
@@ -379,6 +387,19 @@ library ("swathbank__ss_100C_1v60") {
                     "0.0014471, 0.00144089, 0.00143678, 0.00143205, 0.00143013, 0.00143056, 0.00142261, 0.00141365, 0.00142452, 0.00143882");
                 }
             }
+            timing () {
+                related_pin : "CKP";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("pulse") {
+                    values( \
+                    "0.311815, 0.468749, 0.775226");
+                }
+                fall_constraint ("pulse") {
+                    values( \
+                    "0.478319, 0.484374, 0.685708");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -600,6 +621,19 @@ library ("swathbank__ss_100C_1v60") {
                 fall_power ("energy_bank_input") {
                     values( \
                     "0.285306, 0.279303, 0.274535");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("pulse_bank") {
+                    values( \
+                    "0.403645, 0.416666");
+                }
+                fall_constraint ("pulse_bank") {
+                    values( \
+                    "0.41979, 0.427082");
                 }
             }
         }

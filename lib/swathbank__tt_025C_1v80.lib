@@ -69,6 +69,10 @@ library ("swathbank__tt_025C_1v80") {
         index_1("0.01, 0.5, 1.5");
         index_2("0.01, 0.5, 1.5");
     }
+    lu_table_template ("pulse") {
+        variable_1 : "related_pin_transition";
+        index_1("0.02, 0.2, 0.5");
+    }
     lu_table_template ("delay_bank") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -90,6 +94,10 @@ library ("swathbank__tt_025C_1v80") {
         variable_2 : "constrained_pin_transition";
         index_1("0.02, 0.5");
         index_2("0.02, 0.5");
+    }
+    lu_table_template ("pulse_bank") {
+        variable_1 : "related_pin_transition";
+        index_1("0.02, 0.2");
     }
     cell ("swb_ckdrv_1") {
         area : 42.5408;
@@ -379,6 +387,19 @@ library ("swathbank__tt_025C_1v80") {
                     "0.00170989, 0.00172358, 0.00171837, 0.00169944, 0.00169318, 0.00168463, 0.00169663, 0.00172702, 0.00175883, 0.00173856");
                 }
             }
+            timing () {
+                related_pin : "CKP";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("pulse") {
+                    values( \
+                    "0.182649, 0.35026, 0.603352");
+                }
+                fall_constraint ("pulse") {
+                    values( \
+                    "0.294661, 0.324218, 0.506672");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -600,6 +621,19 @@ library ("swathbank__tt_025C_1v80") {
                 fall_power ("energy_bank_input") {
                     values( \
                     "0.360023, 0.350504, 0.35387");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("pulse_bank") {
+                    values( \
+                    "0.242187, 0.260416");
+                }
+                fall_constraint ("pulse_bank") {
+                    values( \
+                    "0.258333, 0.291666");
                 }
             }
         }
