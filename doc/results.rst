@@ -1339,6 +1339,116 @@ first entry, with CKN leading CKP by the largest lag, and counts the D edges
 whose Q misses the pass rule above. Both edges pass at both corners. Its test
 moves D 20 ps later at tt and sees the case fail.
 
+Minimum pulse widths
+~~~~~~~~~~~~~~~~~~~~
+
+The core and the bank publish the shortest high and low pulse on their clock
+pin, CKP and CLK, as the kit's flip-flops do on CLK. Each is a
+``min_pulse_width`` timing group on the clock pin, related to the pin itself,
+with the high pulse as its rise constraint and the low pulse as its fall
+constraint. The tables run over the clock's transition and carry
+``violation_delay_degrade_pct : 10``. A width is the time between the pulse's
+50 % crossings.
+
+Each table is one ngspice process with one bisection per clock transition on the
+extracted netlist. The bracket runs from a pulse of no width to one 1 ns longer
+than the clock's ramp, which must pass, and the passing end of the last bracket
+is published. The core takes ten halvings and the bank seven. The high-pulse test
+writes the slave. The clock stays low while the master takes D, then rises, stays
+high for the trial's width and falls. The low-pulse test writes the master. D
+moves while the clock is high, and the clock goes low for the trial's width
+before the capturing rise. Each trial writes a 1 and then a 0, after a wide
+pulse that stores the first 0. It passes when every Q has its new value by its
+clock to Q from the widest pulse plus 10 %, and still holds it when the next
+write starts or the run ends. The core's CKN is CKP's exact complement. The bank
+writes all six bits at once, and its nominal delay is the slowest bit's. A pulse
+narrower than its ramp never reaches the rail. We draw it as a triangle that
+turns where its two edges meet, so that its 50 % crossings stay the width apart.
+
+The bank's grid has to reach the reference tree's CLK edges, since a pulse with
+slow edges needs more width than one with fast edges (review R34).
+``make tree-slew`` at commit ``455ad3e`` drives the extracted bank from the tree
+inverter at 1 GHz, with the source, data and Q loads of ``benches/dice_bank.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK rise, 20 % to 80 % (ps)
+     - CLK fall, 80 % to 20 % (ps)
+     - CLK high at 50 % (ps)
+   * - tt
+     - 151.3
+     - 67.8
+     - 433.4
+   * - ss
+     - 192.4
+     - 100.4
+     - 421.4
+
+The bank's pulse grid is therefore 20 ps and 0.2 ns, and the core's 20 ps,
+0.2 ns and 0.5 ns. The published widths, from
+``python -m swathbank.liberty.characterise --jobs 3`` at commit ``ac2b4b1``
+(committed as ``3ec50ba``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and pulse
+     - Clock transition
+     - tt (ps)
+     - ss (ps)
+   * - ``swb_dice_1`` CKP high
+     - 20 ps, 0.2 ns, 0.5 ns
+     - 182.6, 350.3, 603.4
+     - 311.8, 468.7, 775.2
+   * - ``swb_dice_1`` CKP low
+     - 20 ps, 0.2 ns, 0.5 ns
+     - 294.7, 324.2, 506.7
+     - 478.3, 484.4, 685.7
+   * - ``swb_bank6`` CLK high
+     - 20 ps, 0.2 ns
+     - 242.2, 260.4
+     - 403.6, 416.7
+   * - ``swb_bank6`` CLK low
+     - 20 ps, 0.2 ns
+     - 258.3, 291.7
+     - 419.8, 427.1
+
+The spec row ``bank6_min_high_ss`` runs ``benches/min_pulse.py``, which reads
+the bank's high pulse at the tree's transition from the published table by
+linear interpolation, as static timing does. At ss that is 416.1 ps against the
+300 ps bound, so the row stays on ``signoff/pending``. The tree's 421.4 ps of
+high pulse clears it by only 5 ps. The bench also runs the bank on signoff's
+netlist at the published width of the grid point at or above the tree's
+transition, which must pass, and 30 % short of it, which must fail. Its test
+does the same at tt on ``build/extracted``.
+
+At commit ``3ec50ba``, ``signoff run signoff/swathbank.toml --only
+liberty,arcs`` passes both checks. OpenSTA and Yosys read the new groups without
+a warning. The arcs check simulates each of the eight pulse tables at its first
+entry, a 20 ps edge, and finds the cell working 5 % over the published width and
+disturbed 30 % under it. The bank's CLK high pulse at ss, for example, works at
+423.8 ps and is disturbed at 282.6 ps.
+
+The characterisation of both corners took 3097.8 s of processor time, user and
+system time from ``/usr/bin/time -v``, and 20.3 minutes on three cores. The
+eight pulse searches take 306.5 s of it, 233.9 s in the bank's four and 72.6 s
+in the core's four, from the same decks run again one at a time under
+``/usr/bin/time``.
+
+With a 0.2 ns edge on CKP the core alone needs 468.7 ps of high pulse at ss,
+more than the bank needs with a 0.2 ns edge on CLK. In the bank CKP comes from
+the driver, whose own Liberty gives CKP edges of 72 to 97 ps at ss for CLK
+edges of 0.16 to 0.32 ns into 45 to 70 fF.
+
+``tests/test_liberty_pulse.py`` runs a trial's pass rule on decks whose outputs
+are sources. An output 10 ps inside the 10 % pushout passes and one 10 ps past
+it fails, the nominal is the slowest output in either order, and an output that
+flips back fails. ``tests/test_tree_slew.py`` runs the tree once more into the
+bank's published CLK capacitance at ss as a plain capacitor, and its 203.4 ps
+rise lies within 20 % of the 192.4 ps into the extracted bank.
+
 Between grid points
 ~~~~~~~~~~~~~~~~~~~
 

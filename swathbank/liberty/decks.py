@@ -502,7 +502,7 @@ def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin,
 
 PULSE_KINDS = ("high", "low")
 
-# where a pulse narrower than its ramp turns, its top is this long, s
+# the flat top of a pulse narrower than its ramp, s
 TURN_S = 1e-15
 
 

@@ -79,9 +79,10 @@ the driver at tt and ss), `make dice-bench-extracted` (the same with the
 extracted cores and driver), `make dice-clock-load` (the core's clock pin load),
 `make ckdrv-sizing` (the driver's sizes on six extracted cores, with the cores'
 writers as drawn and two width steps wider, about 16 minutes on seven cores)
-`make lag-range` (CKP after CKN at the driver's smallest and largest load) and
+`make lag-range` (CKP after CKN at the driver's smallest and largest load),
 `make seu-study` (critical charges of the kit's `dfxtp_1` and of the core's
-master writer pair).
+master writer pair) and `make tree-slew` (the reference tree inverter's CLK edges
+on the extracted bank, which set the bank's pulse-width grid).
 Those on extracted netlists first run `signoff extract`, which writes the
 netlists with parasitics to `build/extracted/`. `make picture` draws the core's
 layout into `doc/swb_dice_1.png`.
