@@ -81,7 +81,8 @@ extracted cores and driver), `make dice-clock-load` (the core's clock pin load),
 writers as drawn and two width steps wider, about 16 minutes on seven cores)
 `make lag-range` (CKP after CKN at the driver's smallest and largest load),
 `make seu-study` (critical charges of the kit's `dfxtp_1` and of the core's
-master writer pair) and
+master writer pair), `make tree-slew` (the reference tree inverter's CLK edges
+on the extracted bank, which set the bank's pulse-width grid) and
 `make refbench-reference` (the reference document's bench on its three example
 banks, beside its published figures).
 Those on extracted netlists first run `signoff extract`, which writes the
