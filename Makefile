@@ -135,6 +135,12 @@ midpoints: extract venv
 seu-study: extract
 	$(PYTHON) benches/seu_study.py
 
+# Q skew of the extracted bank as it is and with each core's coupling to CKN and CKP cut
+# back to the lone core's, at tt and ss, about two minutes
+.PHONY: clocktree-causes
+clocktree-causes: extract
+	$(PYTHON) benches/clocktree_causes.py
+
 # one core's gate load on CKN and CKP at tt, beside a hand estimate
 dice-clock-load: venv
 	$(PYTHON) benches/dice_clock_load.py
