@@ -106,9 +106,14 @@ finding waits for the reference bench in step 5.
      - Skew is the spread of CLK-to-Q delay over the six bits for one shared
        transition, in both banks. Balance is read at the driver outputs, and
        in the kit block at the flops' internal clock nets.
-     - ``clocktree``, judged by ``bank6_q_skew`` and ``bank6_balance``, with
-       one skew figure checked against a hand Elmore estimate (step 5, not
-       built yet). The same figures for the kit block come with the
+     - ``benches/clocktree.py``, signoff's ``clocktree`` bench on the
+       extracted bank, judged by ``bank6_q_skew`` and ``bank6_balance``
+       (exists). Its test checks the skew against the Elmore spread of an RC
+       ladder between six extracted cores, and the bank's own met2 lines come
+       to 0.08 ps by hand. At commit ``6a5cc52`` the six bits spread over
+       41.1 ps at ss and 9.3 ps at tt, set by what faces each core's row
+       edges, and CKP is 16.8 % unbalanced at tt, so both rows are on
+       ``signoff/pending``. The same figures for the kit block come with the
        comparison (step 7, not built yet).
    * - R8
      - Yosys merges three equal registers and folds the vote away, so the
@@ -216,7 +221,10 @@ finding waits for the reference bench in step 5.
        hold time, within 300 ps at ss.
      - ``benches/ckdrv.sp`` searches the sum directly on six extracted cores
        and the extracted driver, and the row ``ckdrv_sum`` judges it at ss
-       (exists).
+       (exists). The ``clocktree`` bench runs the same search on the tiled
+       bank with its clock lines (exists, no row). At commit ``6a5cc52`` its
+       tree takes 158.8 ps at ss, CLK to the masters closed 278.7 ps, and the
+       sum is 154.7 ps, against 145.3 ps from the driver bench.
    * - R17
      - The separation report measured only storage-node pairs. The two
        writers of a latch drive b and d with the same value, and so do the

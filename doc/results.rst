@@ -1168,7 +1168,8 @@ driver delay after CLK, and it fits in a 500 ps phase where the core's own setup
 against CKP does not. The six bits' Q falls spread over up to 17.3 ps at ss and
 10.1 ps at tt, at the largest load, with bit 2 the slowest, so the published
 table is up to 1.9 % slow for the other bits. The spec row ``bank6_q_skew`` (at
-most 5 ps) will judge that spread when the clock-tree deck is built.
+most 5 ps) judges the spread with CLK from the reference tree inverter (see
+"Clock tree of the bank" below).
 
 At commit ``3745a6c``, ``signoff run signoff/swathbank.toml`` passes drc,
 abutment, lvs, pex, lef, original, logic, liberty and arcs for
@@ -1176,6 +1177,174 @@ abutment, lvs, pex, lef, original, logic, liberty and arcs for
 library to characterise and to sign off. ``.ci/run`` on two cores spent 1204 s
 on the characterisation alone at commit ``ed37abe``, and the whole CI run of
 commit ``4069075``, before the bank, took 880 s.
+
+Clock tree of the bank
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/clocktree.py`` is signoff's ``clocktree`` bench on the extracted bank.
+CLK comes from the reference tree inverter on an ideal 1 GHz source, as in
+``benches/dice_bank.py``, and each Q carries 2 fF. After two settling cycles
+every D rises together, and two cycles later every D falls together, so that
+all six bits make the same transition at the same edge. We leave a quiet cycle
+between the two because at ss Q is still short of its rail when the next edge
+comes. The skew is the spread, slowest bit less fastest, of CLK to Q at 50 %.
+It is taken once for Q rising and once for Q falling, and ``q_skew_ps`` is the
+worse of the two. The balance is the rise and fall mismatch over their mean of
+the 10 to 90 % edges of CKN and CKP in the same two cycles, and
+``balance_pct`` is the worst phase and cycle. The bench then searches the R16
+sum as ``benches/ckdrv.sp`` does, at a 2 ns period with eight bisection steps
+below 600 ps, so that the two benches' figures can stand side by side.
+
+signoff extracts the bank with capacitors only, so CKN and CKP are one node
+each. The driver's outputs and every core's pins are the same node, and the
+bench reads the balance there once for both. The met2 lines therefore add no
+delay in the netlist, and we estimate theirs by hand from the tiler's geometry.
+A 0.14 um met2 line of 0.125 ohm per square (the kit's Magic extraction rules)
+has 2.43 ohm per 2.72 um row. With 10.4 fF on each core's pin, from the core's
+Liberty, the farthest core on either side of the driver's row trails the
+nearest by 0.08 ps (Elmore). The via onto each core's CKP pad, 4.5 ohm, is the
+same for every core and drops out.
+
+``signoff sim signoff/swathbank.toml clocktree --corner tt`` and
+``--corner ss`` at commit ``6a5cc52`` give
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (1.80 V, 25 C)
+     - ss (1.60 V, 100 C)
+   * - CLK to Q rising, Q0 to Q5 (ps)
+     - 418.1, 418.4, 419.8, 418.6, 418.4, 419.3
+     - 698.3, 699.4, 704.3, 700.0, 699.4, 700.1
+   * - CLK to Q falling, Q0 to Q5 (ps)
+     - 389.9, 390.4, 399.2, 391.0, 390.4, 393.0
+     - 807.8, 805.3, 838.8, 812.4, 805.4, 846.4
+   * - spread, Q rising and Q falling (ps)
+     - 1.7, 9.3
+     - 5.9, 41.1
+   * - Elmore spread of the met2 lines, by hand (ps)
+     - 0.08
+     - 0.08
+   * - CKN rise, fall, 10 to 90 %, slower cycle (ps)
+     - 117.0, 116.4
+     - 164.6, 180.0
+   * - CKP rise, fall, 10 to 90 %, slower cycle (ps)
+     - 95.6, 81.4
+     - 132.5, 123.6
+   * - balance of CKN, CKP, worst cycle (%)
+     - 6.4, 16.8
+     - 9.0, 7.0
+   * - source edge to CLK rising, tree inverter (ps)
+     - 122.8
+     - 158.8
+   * - CLK rising to masters closed, 50 % (ps)
+     - 182.8
+     - 278.7
+   * - hold time after the masters closed (ps)
+     - -188.5
+     - -282.7
+   * - R16 sum (ps)
+     - 117.2
+     - 154.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - ``bank6_q_skew``, tt and ss
+     - 5 ps
+     - 41.1 ps, on ``signoff/pending``
+   * - ``bank6_balance``, tt and ss
+     - 15 %
+     - 16.8 % at tt, 9.0 % at ss, on ``signoff/pending``
+
+The driver bench on six extracted cores without the tiler's lines
+(``signoff sim signoff/swathbank.toml ckdrv``, same commit) gives a tree of
+121.9 ps, 180.1 ps to the masters closed and an R16 sum of 117.2 ps at tt, and
+155.7 ps, 271.5 ps and 145.3 ps at ss. At ss the lines and the tiled
+neighbours thus add 3 ps to the tree, 7 ps to the closing and two search steps
+(9.4 ps) to the sum, which stays at about half its 300 ps budget.
+
+Where the skew comes from
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The lines do not cause the skew, since they are one node in the netlist and
+0.08 ps by hand. Nor does the row flip, since the flipped bits 1 and 4 match
+bits 0 and 3, nor Q's route, since every Q pin is the core's own strap with
+0.42 to 0.44 fF of wiring. What differs from core to core is what lies beyond
+each core's top and bottom edge. Rows meet top to top and bottom to bottom, and
+each core's slave node d (sd) runs along its top edge. Bits 0 and 1 face each
+other there, and so do bits 3 and 4. Bit 2 faces the driver's row, whose CKN
+wiring adds 0.24 fF to its sd beyond the lone core's coupling to CKN, and
+bit 3's master node c gains 0.18 fF to CKN at its bottom edge. Bit 5's top
+edge is the edge of the stack.
+
+``make clocktree-causes`` (``benches/clocktree_causes.py``) runs the bench's
+deck on the extracted bank as it is, then with each core's coupling to CKN and
+CKP scaled back to the lone core's, then also with every capacitor between two
+cores' nets split into one to ground on each side. At commit ``6a5cc52``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK to Q falling, Q0 to Q5 (ps)
+     - as extracted
+     - clock coupling of a lone core
+     - and no coupling between cores
+   * - tt
+     - 389.9, 390.4, 399.2, 391.0, 390.4, 393.0
+     - 386.9, 386.7, 387.9, 387.2, 386.7, 391.1
+     - 393.1, 393.3, 388.5, 393.4, 393.3, 391.7
+   * - ss
+     - 807.8, 805.3, 838.8, 812.4, 805.4, 846.4
+     - 784.6, 776.5, 789.9, 783.6, 776.6, 831.8
+     - 854.1, 858.7, 804.7, 852.8, 858.7, 842.8
+
+With the lone core's clock coupling, bit 2 comes back in line with the others,
+so its lag is the driver row's CKN wiring beside it. Bit 5 stays late, and it
+is the other four bits that move once the coupling between cores goes to
+ground, by 69 to 82 ps at ss against 11 ps for bit 5. In a shared transition a
+neighbour's sd moves the same way and carries part of the node's load, which
+bits 2 and 5 lack. The figures are this large at ss because Q falls about
+0.8 ns after CLK there. Review R28 found that the tree's short CLK pulse at ss
+leaves the slave only partly written when it closes, and we take the rest of
+the fall to be the slave ring regenerating, where a few tenths of a femtofarad
+on sd move Q by tens of picoseconds. The rising Q spreads less, 5.9 ps at ss,
+and we have not looked into why. We expect opposite transitions in neighbouring
+bits to turn the same coupling against the middle bits, so that a real data
+pattern may spread further, but the bench does not run one. No change was made
+to the layout for these figures.
+
+Balance of the phases
+^^^^^^^^^^^^^^^^^^^^^
+
+CKN stays within 10 % at both corners. CKP at tt rises in 95.6 ps in the cycle
+where all six bits are written to 1, against 82.7 ps in the cycle where all
+six are written to 0, while it falls in 81 ps in both. The imbalance of that
+one cycle, 16.8 %, misses the 15 % row, and the other cycle's is 1.6 %. The
+driver bench's data words change four bits at a time in both directions and
+it reads 10.2 % on CKP at tt. We take the slower rise to be the charge that
+the slaves' clocked devices draw from CKP as all six slaves flip the same way,
+and have not separated it further.
+
+Checks of the clock-tree bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``tests/test_clocktree.py`` runs the bench's deck on the ideal cells of the
+driver bench's test. It compares the 10 to 90 % edges with ln 9 RC, the
+balance with the 2 to 1 ratio of the resistors (66.7 %), the closing and CLK to
+Q with ln 2 RC of CKN plus that of CKP, and the R16 sum with the tree delay
+plus ln 2 RC of CKN within one search step. It then builds a ``swb_bank6`` of
+the extracted driver and six extracted cores on an RC ladder of 150 ohm and
+1 fF pieces on both lines, with core 0 nearest the driver and core 5 farthest.
+Their Elmore delays differ by 15 R (C_pin + C), 25.7 ps with the Liberty's
+10.4 fF pin. The bench reads 31.3 ps for Q falling and 29.5 ps for Q rising,
+with every bit's delay growing along the ladder. That is about a fifth over the
+Elmore figure, which we put down to the far cores' slower clock edges, and the
+test accepts 30 % either way.
 
 Liberty views
 -------------
