@@ -1200,9 +1200,9 @@ each. The driver's outputs and every core's pins are the same node, and the
 bench reads the balance there once for both. The met2 lines therefore add no
 delay in the netlist, and we estimate theirs by hand from the tiler's geometry.
 A 0.14 um met2 line of 0.125 ohm per square (the kit's Magic extraction rules)
-has 2.43 ohm per 2.72 um row. With 10.4 fF on each core's pin, from the core's
-Liberty, the farthest core on either side of the driver's row trails the
-nearest by 0.08 ps (Elmore). The via onto each core's CKP pad, 4.5 ohm, is the
+has 2.43 ohm and, over met1, 0.42 fF per 2.72 um row. With 10.4 fF on each
+core's pin, from the core's Liberty, the farthest core on either side of the
+driver's row trails the nearest by 0.08 ps (Elmore). The via onto each core's CKP pad, 4.5 ohm, is the
 same for every core and drops out.
 
 ``signoff sim signoff/swathbank.toml clocktree --corner tt`` and
