@@ -7,13 +7,12 @@ gives the severity, the fix the plan now carries and the test or run that covers
 it. Where a locked row of the specification will judge the cover, the row is
 named with it.
 
-We are at step 4 of the plan's order of work, with the driver, the DICE core,
-the end cap and the bank drawn and characterised, so the bench covers of steps 5
-and 6 do not exist yet. A cover marked "exists" is in the tree today. Every other
-cover names the step of the plan that brings it, and until that step lands the item stays on
-``signoff/pending`` with a reason. For example, ``benches/ckdrv.sp`` exists and
-gives the extracted driver's edges and delays, while the full check of the same
-finding waits for the reference bench in step 5.
+We are in step 5 of the plan's order of work. The driver, the DICE core, the end
+cap and the bank are drawn and characterised, and the bank has its reference,
+clock and clock-strike benches. The core's third drawing and the TMR slice of
+step 6 do not exist yet. A cover marked "exists" is in the tree today. Every
+other cover names the step of the plan that brings it, and until that step
+lands the item stays on ``signoff/pending`` with a reason.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +135,13 @@ finding waits for the reference bench in step 5.
      - Signoff's liberty and arcs checks on the Liberty of ``swb_bank6``
        (exists), which ``swathbank/liberty/bank.py`` characterises on the
        extracted bank with its own driver. Against CLK its published setup at
-       ss is 306.8 ps (``doc/results.rst``, "Bank").
+       ss is 306.8 ps (``doc/results.rst``, "Bank"). Since commit ``3ec50ba``
+       it also publishes minimum pulse widths on CLK, and ``signoff run
+       signoff/swathbank.toml --only liberty,arcs`` at that commit passes 47
+       of 47 liberty items and 213 of 213 arcs. The ``refbench`` bench runs the
+       same extracted bank with its own driver and the tree inverter, and at
+       commit ``ab942f2`` reads no wrong bit at tt and 24 of 36 at ss, every
+       one a late Q and none an early capture.
    * - R10
      - Signoff asks for a routed block as soon as the library has a row cell,
        but the first plan built that block only after the end cap. Signoff
@@ -214,7 +219,13 @@ finding waits for the reference bench in step 5.
        driver on six extracted cores (both exist). On extracted cores with
        minimum writers no driver size kept every bit at ss, and the study's
        answer, writers and transmission gates 0.65 um wide, is drawn since
-       commit ``b233dd3``, where the row ``ckdrv_wrong`` passes.
+       commit ``b233dd3``, where the row ``ckdrv_wrong`` passes. On the tiled
+       bank, whose clock lines add load to each phase, ``refbench`` at commit
+       ``ab942f2`` reads 24 of 36 samples wrong at ss, and ``clocktree`` at
+       commit ``6a5cc52`` gives CKN and CKP within 9.0 % at ss and CKP 16.8 %
+       apart at tt. ``bank6_wrong_bits`` and ``bank6_balance`` stay on
+       ``signoff/pending`` with these figures until the core's third drawing
+       (step 5).
    * - R16
      - The bench moves D 0.3 ns after the clock source's edge, so the tree
        inverter's delay comes out of the hold margin as well as the driver's.
@@ -226,7 +237,10 @@ finding waits for the reference bench in step 5.
        (exists). The ``clocktree`` bench runs the same search on the tiled
        bank with its clock lines (exists, no row). At commit ``6a5cc52`` its
        tree takes 158.8 ps at ss, CLK to the masters closed 278.7 ps, and the
-       sum is 154.7 ps, against 145.3 ps from the driver bench.
+       sum is 154.7 ps, against 145.3 ps from the driver bench. The
+       ``refbench`` bench times the data changes and the reads from the
+       source's edges, so its wrong bits at ss count the tree's delay against
+       the bank (exists; commit ``ab942f2``).
    * - R17
      - The separation report measured only storage-node pairs. The two
        writers of a latch drive b and d with the same value, and so do the
@@ -310,3 +324,43 @@ finding waits for the reference bench in step 5.
        the wide writers that the resize asked for, the Liberty and Verilog
        characterised again and the routed block on the platform's power grid
        have landed (exists).
+   * - R28
+     - At ss the tree inverter's slow rising edge leaves CLK high for about
+       420 ps of the 1 ns period, and the slave, open only while CKP is high,
+       is not fully written before it closes. Neither Liberty published a
+       minimum pulse width, so no timing tool could see it.
+     - high
+     - The Liberty of the core and of the bank carries minimum pulse widths,
+       searched on the extracted netlists, and the project row
+       ``bank6_min_high_ss`` bounds the bank's CLK high pulse at ss to
+       300 ps.
+     - ``min_pulse_width`` groups on CKP of ``swb_dice_1`` and CLK of
+       ``swb_bank6`` at tt and ss since commit ``3ec50ba``, which signoff's
+       arcs check simulates at the first entry and passes (exists).
+       ``bank6_min_high_ss`` (``benches/min_pulse.py``) reads 416.1 ps at ss
+       against 300 ps and is on ``signoff/pending``. The tree's 421.4 ps of
+       high pulse (``make tree-slew`` at commit ``455ad3e``) clears the bank's
+       need by 5 ps. The core's floorplan study reports the pulse for each
+       candidate (step 5, not built yet).
+   * - R33
+     - The 2-core CI tally was already 57.6 minutes, and the next steps add
+       bank transients, pulse-width searches, strikes and a TMR bank.
+     - high
+     - CI is bounded at 60 minutes on the machine that runs it, and every
+       issue reports the 2-core tally and each stage's processor time.
+       Studies that no row judges run under their own make targets.
+     - ``.ci/run`` prints each stage's wall and processor time and the core
+       count (exists). The tallies of each landing are in its closing note.
+   * - R34
+     - A minimum pulse width searched with fast clock edges passes the tree's
+       420 ps pulse at ss, while at the tree's own slow edge the same pulse
+       leaves Q late.
+     - medium
+     - The pulse widths are tables over the clock's transition that reach
+       the tree's transition at ss, and ``bank6_min_high_ss`` is taken at
+       that transition.
+     - The bank's pulse tables run over CLK transitions of 20 ps and 0.2 ns,
+       at or above the tree's 192.4 ps CLK rise at ss from ``make tree-slew``,
+       and ``bank6_min_high_ss`` interpolates the table at 192.4 ps (exists).
+       At ss the bank needs 403.6 ps of high pulse with a 20 ps edge and
+       416.7 ps with a 0.2 ns edge (commit ``3ec50ba``).
