@@ -1178,6 +1178,89 @@ library to characterise and to sign off. ``.ci/run`` on two cores spent 1204 s
 on the characterisation alone at commit ``ed37abe``, and the whole CI run of
 commit ``4069075``, before the bank, took 880 s.
 
+Bank at tt and ss
+~~~~~~~~~~~~~~~~~
+
+The bank's own rows are judged by three benches on the extracted ``swb_bank6``
+with its own driver, each described in the subsections below. The table holds
+their figures. ``refbench`` comes from ``signoff sim signoff/swathbank.toml
+refbench --corner tt`` and ``--corner ss --samples 0`` at commit ``ab942f2``,
+``clocktree`` from ``signoff sim signoff/swathbank.toml clocktree`` at commit
+``6a5cc52``, and the pulse width from ``benches/min_pulse.py`` on the Liberty
+of commit ``3ec50ba``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - tt
+     - ss
+   * - wrong bits of 36
+     - ``bank6_wrong_bits``, 0
+     - 0
+     - 24
+   * - wrong bits over ten mismatch samples
+     - ``bank6_wrong_bits_mismatch``, 0
+     - 0 in every sample
+     -
+   * - least Q margin (ps)
+     - ``bank6_q_margin``, at least 200
+     - 438.9
+     - -116.8
+   * - energy per cycle (fJ)
+     - ``bank6_energy``, at most 560 at tt
+     - 1146.2
+     - 907.7
+   * - clock energy per cycle, data held (fJ)
+     - none
+     - 699.8
+     - 548.0
+   * - Q skew (ps)
+     - ``bank6_q_skew``, at most 5
+     - 9.3
+     - 41.1
+   * - balance of CKN and CKP (%)
+     - ``bank6_balance``, at most 15
+     - 16.8
+     - 9.0
+   * - R16 sum, tree, closing and hold (ps)
+     - none for the bank (``ckdrv_sum`` holds six cores to 300 at ss)
+     - 117.2
+     - 154.7
+   * - published CLK high pulse at the tree's transition (ps)
+     - ``bank6_min_high_ss``, at most 300 at ss
+     - 255.5
+     - 416.1
+
+Only the samples and the mismatch rows pass. At ss every read whose bit
+changes finds Q late, which also sets the negative margin, and the bank needs
+416 ps of CLK high pulse where the tree gives 421 ps. The energy is twice the
+bound at tt, and the clock alone, with every data input held, spends more than
+the bound. These rows stay on ``signoff/pending`` with their figures until the
+core's third drawing (step 5 of the plan).
+
+Reference bench on the bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/refbench.py`` is signoff's ``refbench`` bench. It runs the reference
+stimulus of ``benches/dice_bank.py`` on the extracted ``swb_bank6``, whose
+driver and cores share VPWR, with the tree inverter on a supply of its own.
+The data changes and the reads are timed from the clock source's edges, so the
+tree inverter's delay counts against the bank (review R16). ngspice writes the
+waveforms of the run with toggling data and of the run with held data, and the
+bench reads them in Python.
+
+A read is right when Q lies within 10 % of VDD of its expected rail, so a read
+on a moving Q is wrong even past VDD/2. A sample's margin is the time from Q's
+last crossing of VDD/2 toward its value, within the period before the read, to
+the read. A Q still on the wrong side at the read gives a negative margin from
+its first crossing after the read, or minus one period if it does not cross
+within one. A bit that keeps its value and whose Q stays put has no margin,
+while a held Q that glitches through VDD/2 is counted from its return. The
+energies are those of the bank and tree supplies over the five-cycle window,
+per cycle.
+
 Clock tree of the bank
 ~~~~~~~~~~~~~~~~~~~~~~
 
