@@ -20,7 +20,8 @@ PCells.
 The bank `swb_bank6` (CLK, D0 to D5, Q0 to Q5) is a block of the library, one
 driver and six cores with their end caps, tiled from the cells' layouts. It has
 a block LEF, Liberty at tt and ss in which its six bits are an `ff_bank`, and a
-Verilog model. The TMR bank `swb_bank6_tmr` is planned.
+Verilog model. The Liberty of the core and of the bank publishes minimum pulse
+widths on the clock pin. The TMR bank `swb_bank6_tmr` is planned.
 
 `signoff/pending` lists everything that is planned but not built or not met yet,
 with its reason. Design notes and results are under `doc/`, with the core's
@@ -73,6 +74,15 @@ output of the extracted core with the clock held, and its faults check plants
 the two cut-ring patches of `tests/faults/` and expects that bench to count
 upsets.
 
+signoff runs four benches on the extracted bank.
+
+| Bench | What it measures |
+|---|---|
+| `benches/refbench.py` | the reference bench at 1 GHz from the tree inverter: wrong bits, Q margin, energy and clock energy per cycle |
+| `benches/clocktree.py` | Q skew over the six bits, balance of CKN and CKP, and the review R16 terms |
+| `benches/seu_bank.py` | strikes on CKN and CKP with CLK held, each latch opaque in turn |
+| `benches/min_pulse.py` | the bank's published CLK high pulse at ss at the tree's transition |
+
 Studies that are not part of sign-off run with `make compare` (the core beside
 the kit's `dfxtp_1`, from the Liberty), `make dice-bench` (six cores on
 the driver at tt and ss), `make dice-bench-extracted` (the same with the
@@ -81,7 +91,9 @@ extracted cores and driver), `make dice-clock-load` (the core's clock pin load),
 writers as drawn and two width steps wider, about 16 minutes on seven cores)
 `make lag-range` (CKP after CKN at the driver's smallest and largest load),
 `make seu-study` (critical charges of the kit's `dfxtp_1` and of the core's
-master writer pair), `make tree-slew` (the reference tree inverter's CLK edges
+master writer pair), `make clocktree-causes` (the bank's Q skew with each core's
+coupling to CKN and CKP cut back to a lone core's), `make tree-slew` (the
+reference tree inverter's CLK edges
 on the extracted bank, which set the bank's pulse-width grid) and
 `make refbench-reference` (the reference document's bench on its three example
 banks, beside its published figures).
