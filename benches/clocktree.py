@@ -1,6 +1,5 @@
 """Clock distribution of signoff's extracted swb_bank6: Q skew, phase balance and the R16 terms (review R7, R16)."""
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -12,9 +11,8 @@ sys.path.insert(0, str(ROOT))
 from benches.dice_bank import (  # noqa: E402
     BITS, DATA_DELAY_NS, EDGE_NS, PERIOD_NS, Q_LOAD_FF, SETTLING, balance, source_edge,
 )
-from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH  # noqa: E402
+from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH, published_library, signoff_environment  # noqa: E402
 from swathbank import rules, tiler  # noqa: E402
-from swathbank.liberty import characterise  # noqa: E402
 from swathbank.liberty.reader import parse  # noqa: E402
 from swathbank.spice import NUMBER, StudyError, check_errors, number, run_ngspice  # noqa: E402
 
@@ -399,18 +397,12 @@ def clock_probes(text, cell=tiler.BLOCK):
 
 
 def main():
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist, folder = (Path(os.environ[name]) for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except (KeyError, ValueError) as error:
-        print(f"clocktree: signoff's environment is incomplete: {error}", file=sys.stderr)
+    given = signoff_environment("clocktree")
+    if given is None:
         return 1
+    corner, vdd, header, netlist, folder = given
     try:
-        if corner not in characterise.CORNERS:
-            raise StudyError(f"no Liberty for corner {corner!r}")
-        library = ROOT / "lib" / f"swathbank__{characterise.CORNERS[corner][3]}.lib"
+        library = published_library(corner)
         pins = {phase: pin_capacitance_ff(library, phase.upper()) for phase in PHASES}
         probes = clock_probes(netlist.read_text())
         run = folder / "clocktree"

@@ -1,13 +1,13 @@
 """The bank's published CLK pulse widths at the reference tree's transition, and the bank on
 signoff's extracted netlist at the published high pulse and 30 % short of it (reviews R28, R34)."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.spice import published_library, signoff_environment  # noqa: E402
 from swathbank.liberty import bank, characterise, decks, grids  # noqa: E402
 from swathbank.liberty.midpoints import bracket  # noqa: E402
 from swathbank.liberty.reader import parse, table, timing  # noqa: E402
@@ -86,18 +86,14 @@ def outcome(text, where, count):
 
 
 def main():
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist, folder = (os.environ[name] for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except (KeyError, ValueError) as error:
-        print(f"min_pulse: signoff's environment is incomplete: {error}", file=sys.stderr)
+    given = signoff_environment("min_pulse")
+    if given is None:
         return 1
+    corner, vdd, header, netlist, folder = given
     try:
-        if corner not in characterise.CORNERS or corner not in grids.TREE_SLEW_NS:
-            raise StudyError(f"no Liberty or tree transition for corner {corner!r}")
-        library = ROOT / "lib" / f"swathbank__{characterise.CORNERS[corner][3]}.lib"
+        if corner not in grids.TREE_SLEW_NS:
+            raise StudyError(f"no tree transition for corner {corner!r}")
+        library = published_library(corner)
         tree = grids.TREE_SLEW_NS[corner]
         index, high = pulse_table(library, "rise")
         low_index, low = pulse_table(library, "fall")

@@ -1,7 +1,6 @@
 """The reference bench on signoff's extracted swb_bank6, timed from the clock source (review R16)."""
 
 import bisect
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ from benches.dice_bank import (  # noqa: E402
     BITS, ENERGY_CYCLES, PERIOD_NS, Q_LOAD_FF, READ_AHEAD_NS, data_source, energy_window,
     expected_bit, sampled_edges, source_edge, stop_time, tree_lines,
 )
+from benches.spice import signoff_environment  # noqa: E402
 from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice  # noqa: E402
 
 CELL = "swb_bank6"
@@ -326,14 +326,10 @@ def report(samples, found):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = (Path(os.environ[name]) for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except (KeyError, ValueError) as error:
-        print(f"refbench: signoff's environment is incomplete: {error}", file=sys.stderr)
+    given = signoff_environment("refbench")
+    if given is None:
         return 1
+    corner, vdd, header, netlist, folder = given
     try:
         samples, found = run(header, netlist, folder / "bank", vdd, corner)
     except (StudyError, OSError) as error:

@@ -1,12 +1,12 @@
 """The core's published setup at the driver's largest lag, on signoff's extracted netlist (review R13)."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.spice import published_library, signoff_environment  # noqa: E402
 from swathbank.liberty import characterise, decks, grids  # noqa: E402
 from swathbank.liberty.reader import parse, table, timing  # noqa: E402
 from swathbank.spice import StudyError, check_errors, run_ngspice  # noqa: E402
@@ -64,18 +64,12 @@ def outcome(text, where):
 
 
 def main():
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist, folder = (os.environ[name] for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except (KeyError, ValueError) as error:
-        print(f"setup_at_lag: signoff's environment is incomplete: {error}", file=sys.stderr)
+    given = signoff_environment("setup_at_lag")
+    if given is None:
         return 1
+    corner, vdd, header, netlist, folder = given
     try:
-        if corner not in characterise.CORNERS:
-            raise StudyError(f"no Liberty for corner {corner!r}")
-        library = ROOT / "lib" / f"swathbank__{characterise.CORNERS[corner][3]}.lib"
+        library = published_library(corner)
         lag = grids.LAGS_PS[corner]["largest"]
         wrong = 0
         # a case is wrong unless Q holds the new value by its nominal delay plus the pushout

@@ -1,6 +1,5 @@
 """Single-node strikes on signoff's extracted swb_dice_1 with the clock held (review R4, R14)."""
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -9,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.spice import signoff_environment  # noqa: E402
 from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice  # noqa: E402
 from swathbank.wiring import STORAGE, WRITERS  # noqa: E402
 
@@ -287,14 +287,10 @@ def figures(outcomes):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = (Path(os.environ[name]) for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except (KeyError, ValueError) as error:
-        print(f"seu: signoff's environment is incomplete: {error}", file=sys.stderr)
+    given = signoff_environment("seu")
+    if given is None:
         return 1
+    corner, vdd, header, netlist, folder = given
     try:
         cases = all_cases()
         struck = strike_netlist(netlist.read_text())

@@ -1,6 +1,5 @@
 """Strikes on the shared clock nets of signoff's extracted swb_bank6 with the clock held (review R3, R14)."""
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -13,7 +12,7 @@ from benches.dice_bank import (  # noqa: E402
     BITS, DATA_DELAY_NS, EDGE_NS, HELD, PERIOD_NS, Q_LOAD_FF, source_edge,
 )
 from benches.seu import CHARGES_FC, FALL_PS, RISE_PS, TRAN_STEP_PS, peak_a, strike_netlist  # noqa: E402
-from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH  # noqa: E402
+from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH, signoff_environment  # noqa: E402
 from swathbank import rules  # noqa: E402
 from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice  # noqa: E402
 
@@ -266,14 +265,10 @@ def case_line(outcome):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = (Path(os.environ[name]) for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except (KeyError, ValueError) as error:
-        print(f"seu_bank: signoff's environment is incomplete: {error}", file=sys.stderr)
+    given = signoff_environment("seu_bank")
+    if given is None:
         return 1
+    corner, vdd, header, netlist, folder = given
     try:
         cases, skipped = split_cases(all_cases())
         struck = strike_netlist(netlist.read_text(), CELL, CLOCK_NETS)

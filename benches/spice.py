@@ -1,5 +1,10 @@
 """Reference tree, junctions and wiring readers of the benches and studies."""
 
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
 from swathbank import rules
 from swathbank.spice import (  # noqa: F401
     CORNERS, NUMBER, Corner, StudyError, check_errors, environment, kit_models, number,
@@ -26,3 +31,33 @@ def wiring_ff(text, subcircuit, net):
     if net not in cell.ports:
         raise StudyError(f"{subcircuit} has no port {net}")
     return net_sums(cell)[net]
+
+
+# signoff's command benches
+
+class SignoffRun(NamedTuple):
+    corner: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def signoff_environment(bench):
+    """The corner, supply and files that signoff gives a command bench, or None with the
+    reason printed where any is missing."""
+    try:
+        return SignoffRun(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                          *(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")))
+    except (KeyError, ValueError) as error:
+        print(f"{bench}: signoff's environment is incomplete: {error}", file=sys.stderr)
+        return None
+
+
+def published_library(corner):
+    """The committed Liberty of a corner of the specification."""
+    from swathbank.liberty import characterise
+
+    if corner not in characterise.CORNERS:
+        raise StudyError(f"no Liberty for corner {corner!r}")
+    return Path(__file__).resolve().parents[1] / "lib" / f"swathbank__{characterise.CORNERS[corner][3]}.lib"
