@@ -246,8 +246,10 @@ def judge(case, values, vdd, where):
     return Outcome(case, wrong_q or bool(wrong_nodes), glitch * 1e12, tuple(wrong_nodes))
 
 
-def read_outcomes(text, cases, vdd):
-    check_errors(text, "seu")
+def read_case_lines(text, cases, vdd, fields, judge_case, bench):
+    """Each case's outcome from its tagged line of ngspice's output, judged by
+    judge_case(case, values, vdd, where); every case once, every value a number."""
+    check_errors(text, bench)
     found = {}
     for line_number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -258,24 +260,28 @@ def read_outcomes(text, cases, vdd):
         if words[0] != TAG or len(words) < 2 or words[1] != "case":
             continue
         where = f"line {line_number}"
-        if len(words) != 3 + len(FIELDS):
-            raise StudyError(f"{where}: case line has {len(words) - 3} values, not {len(FIELDS)}")
+        if len(words) != 3 + len(fields):
+            raise StudyError(f"{where}: case line has {len(words) - 3} values, not {len(fields)}")
         if not re.fullmatch(r"\d+", words[2]) or int(words[2]) >= len(cases):
             raise StudyError(f"{where}: {words[2]!r} is not a case that was run")
         index = int(words[2])
         if index in found:
             raise StudyError(f"{where}: case {index} reported twice")
         values = {}
-        for name, text_value in zip(FIELDS, words[3:]):
+        for name, text_value in zip(fields, words[3:]):
             if not re.fullmatch(NUMBER, text_value):
                 raise StudyError(f"{where}: {name} is {text_value!r}, not a number")
             values[name] = float(text_value)
-        found[index] = judge(cases[index], values, vdd, f"case {index} ({cases[index]})")
+        found[index] = judge_case(cases[index], values, vdd, f"case {index} ({cases[index]})")
     missing = [index for index in range(len(cases)) if index not in found]
     if missing:
         raise StudyError(f"no result for case {missing[0]} ({cases[missing[0]]})"
                          + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     return [found[index] for index in range(len(cases))]
+
+
+def read_outcomes(text, cases, vdd):
+    return read_case_lines(text, cases, vdd, FIELDS, judge, "seu")
 
 
 def figures(outcomes):

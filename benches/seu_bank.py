@@ -1,6 +1,5 @@
 """Strikes on the shared clock nets of signoff's extracted swb_bank6 with the clock held (review R3, R14)."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,10 +10,12 @@ sys.path.insert(0, str(ROOT))
 from benches.dice_bank import (  # noqa: E402
     BITS, DATA_DELAY_NS, EDGE_NS, HELD, PERIOD_NS, Q_LOAD_FF, source_edge,
 )
-from benches.seu import CHARGES_FC, FALL_PS, RISE_PS, TRAN_STEP_PS, peak_a, strike_netlist  # noqa: E402
+from benches.seu import (  # noqa: E402
+    CHARGES_FC, FALL_PS, RISE_PS, TAG, TRAN_STEP_PS, peak_a, read_case_lines, strike_netlist,
+)
 from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH, signoff_environment  # noqa: E402
 from swathbank import rules  # noqa: E402
-from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice  # noqa: E402
+from swathbank.spice import StudyError, check_errors, run_ngspice  # noqa: E402
 
 CELL = "swb_bank6"
 CLOCK_NETS = ("ckn", "ckp")
@@ -44,8 +45,6 @@ LANDED = 0.1
 
 # undecided Q around VDD/2
 UNDECIDED = 0.1
-
-TAG = "@"
 
 
 @dataclass(frozen=True)
@@ -221,34 +220,7 @@ def judge(case, values, vdd, where):
 
 
 def read_outcomes(text, cases, vdd):
-    check_errors(text, "seu_bank")
-    found = {}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("meas") and stripped.endswith("failed!"):
-            raise StudyError(f"line {line_number}: failed measure: {stripped}")
-        words = stripped.split()
-        if len(words) < 2 or words[0] != TAG or words[1] != "case":
-            continue
-        where = f"line {line_number}"
-        if len(words) != 3 + len(FIELDS):
-            raise StudyError(f"{where}: case line has {len(words) - 3} values, not {len(FIELDS)}")
-        if not re.fullmatch(r"\d+", words[2]) or int(words[2]) >= len(cases):
-            raise StudyError(f"{where}: {words[2]!r} is not a case that was run")
-        index = int(words[2])
-        if index in found:
-            raise StudyError(f"{where}: case {index} reported twice")
-        values = {}
-        for name, value in zip(FIELDS, words[3:]):
-            if not re.fullmatch(NUMBER, value):
-                raise StudyError(f"{where}: {name} is {value!r}, not a number")
-            values[name] = float(value)
-        found[index] = judge(cases[index], values, vdd, f"case {index} ({cases[index]})")
-    missing = [index for index in range(len(cases)) if index not in found]
-    if missing:
-        raise StudyError(f"no result for case {missing[0]} ({cases[missing[0]]})"
-                         + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
-    return [found[index] for index in range(len(cases))]
+    return read_case_lines(text, cases, vdd, FIELDS, judge, "seu_bank")
 
 
 def figures(outcomes):
