@@ -295,7 +295,7 @@ def test_skew_on_an_rc_ladder_is_its_elmore_spread(tmp_path):
     paths = [EXTRACTED / "swb_ckdrv_1.spice", EXTRACTED / "swb_dice_1.spice"]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
-        pytest.skip(f"{', '.join(missing)} not built; run make extract")
+        pytest.fail(f"{', '.join(missing)} not built; run make extract")
     cells = "\n".join(path.read_text() for path in paths)
     lines = []
     for phase in clocktree.PHASES:
