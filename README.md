@@ -43,8 +43,9 @@ Run the tests:
     make test
 
 `.ci/run` does both on a fresh machine, after installing what they use, and
-prints the wall time of each stage. The characterisation takes about six
-minutes on eight cores.
+prints the wall and processor time of each stage. On eight cores at commit
+4e9b3e7 the characterisation took 381 s (2791 s of processor time) and signoff,
+with the tests beside it, 939 s.
 
 `make bank` tiles the bank `swb_bank6` from the cells' layouts: seven rows with
 an end cap at both ends, bits 0 to 2 below the driver's row and bits 3 to 5 above
