@@ -142,7 +142,7 @@ def strike_netlist(text, cell="swb_dice_1", nodes=STORAGE + WRITERS):
             for field in line.split()[1:]}
     for node in nodes:
         if node not in nets:
-            raise StudyError(f"{cell} has no net {node}; the layout must label every storage node and writer")
+            raise StudyError(f"{cell} has no net {node} to strike; the layout must label every struck net")
     sources = []
     for node in nodes:
         sources.append(strike_source(f"istrike_{node}_down", node, "VGND", f"down_{node}"))
