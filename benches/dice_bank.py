@@ -425,12 +425,11 @@ def expected_lines(bits, runs):
     }
 
 
-def parse_results(text, bits=BITS, runs=RUNS, tag=RESULT_TAG):
-    """Samples, clock figures and supply currents from ngspice's standard output of one corner."""
+def tagged_results(text, tag, kinds, expected):
+    """{kind: {index: {name: value}}} from ngspice's tagged result lines, by the pattern of
+    each kind; every expected line once, every value a number."""
     if not text.strip():
         raise StudyError("ngspice printed nothing")
-    kinds = patterns(tag)
-    expected = expected_lines(bits, runs)
     found = {kind: {} for kind in kinds}
     for line_number, line in enumerate(text.splitlines(), 1):
         where = f"line {line_number}"
@@ -445,19 +444,26 @@ def parse_results(text, bits=BITS, runs=RUNS, tag=RESULT_TAG):
         if not match:
             raise StudyError(f"{where}: garbled result line {stripped!r}")
         index = match["index"]
+        line_name = f"{kind} {index}".rstrip()
         if index not in expected[kind]:
-            raise StudyError(f"{where}: {kind} {index} was not asked for")
+            raise StudyError(f"{where}: {line_name} was not asked for")
         if index in found[kind]:
-            raise StudyError(f"{where}: {kind} {index} reported twice")
+            raise StudyError(f"{where}: {line_name} reported twice")
         values = {name: number(value, name, where) for name, value in match.groupdict().items() if name != "index"}
         found[kind][index] = values
 
-    missing = [f"{kind} {index}" for kind, indices in expected.items()
+    missing = [f"{kind} {index}".rstrip() for kind, indices in expected.items()
                for index in indices if index not in found[kind]]
     if missing:
         shown = ", ".join(missing[:3])
         more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
         raise StudyError(f"missing result lines: {shown}{more}")
+    return found
+
+
+def parse_results(text, bits=BITS, runs=RUNS, tag=RESULT_TAG):
+    """Samples, clock figures and supply currents from ngspice's standard output of one corner."""
+    found = tagged_results(text, tag, patterns(tag), expected_lines(bits, runs))
     return Results(
         samples={int(bit): tuple(values[f"s{cycle}"] for cycle in range(1, SAMPLED + 1))
                  for bit, values in found["samples"].items()},

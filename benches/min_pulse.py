@@ -7,8 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.setup_at_lag import trials  # noqa: E402
 from benches.spice import published_library, signoff_environment  # noqa: E402
-from swathbank.liberty import bank, characterise, decks, grids  # noqa: E402
+from swathbank.liberty import bank, decks, grids  # noqa: E402
 from swathbank.liberty.midpoints import bracket  # noqa: E402
 from swathbank.liberty.reader import parse, table, timing  # noqa: E402
 from swathbank.spice import StudyError, check_errors, run_ngspice  # noqa: E402
@@ -71,18 +72,10 @@ def deck(header, netlist, vdd, clock_slew, widths):
 
 def outcome(text, where, count):
     """Whether each trial passed; the widest must."""
-    found = {}
-    for fields in characterise.tagged(text, "trial", where):
-        if len(fields) != 2:
-            raise StudyError(f"{where}: trial line {' '.join(fields)!r} is not STEP PASSED")
-        if fields[1] not in ("0", "1"):
-            raise StudyError(f"{where}: trial {fields[0]} printed {fields[1]!r}, not 0 or 1")
-        found[int(fields[0])] = fields[1] == "1"
-    if sorted(found) != list(range(count)):
-        raise StudyError(f"{where}: ngspice printed trials {sorted(found)}, not 0 to {count - 1}")
-    if not found[0]:
+    passed = trials(text, where, count)
+    if not passed[0]:
         raise StudyError(f"{where}: the bank does not capture with the widest pulse")
-    return [found[step] for step in range(count)]
+    return passed
 
 
 def main():

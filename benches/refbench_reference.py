@@ -292,34 +292,7 @@ EXPECTED = {"reads": [str(bit) for bit in range(BITS)], "phases": [""], "energy"
 
 def parse_log(text):
     """Reads and supply currents from ngspice's standard output of one bank."""
-    if not text.strip():
-        raise StudyError("ngspice printed nothing")
-    found = {kind: {} for kind in PATTERNS}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        where = f"line {line_number}"
-        stripped = line.strip()
-        if stripped.startswith("meas ") and stripped.endswith("failed!"):
-            raise StudyError(f"{where}: failed measure: {stripped}")
-        if not stripped.startswith(TAG + " "):
-            continue
-
-        kind = stripped[len(TAG):].split()[0]
-        match = PATTERNS[kind].fullmatch(stripped) if kind in PATTERNS else None
-        if not match:
-            raise StudyError(f"{where}: garbled result line {stripped!r}")
-        index = match["index"]
-        line_name = f"{kind} {index}".rstrip()
-        if index not in EXPECTED[kind]:
-            raise StudyError(f"{where}: {line_name} was not asked for")
-        if index in found[kind]:
-            raise StudyError(f"{where}: {line_name} reported twice")
-        found[kind][index] = {name: number(value, name, where)
-                              for name, value in match.groupdict().items() if name != "index"}
-
-    missing = [f"{kind} {index}".rstrip() for kind, indices in EXPECTED.items() for index in indices
-               if index not in found[kind]]
-    if missing:
-        raise StudyError(f"missing result lines: {', '.join(missing)}")
+    found = stimulus.tagged_results(text, TAG, PATTERNS, EXPECTED)
     reads = {int(bit): values for bit, values in found["reads"].items()}
     return Reads(
         voltages={bit: tuple(values[f"q{cycle}"] for cycle in range(1, SAMPLED + 1)) for bit, values in reads.items()},

@@ -47,8 +47,8 @@ def deck(header, netlist, vdd, edge, setup_ns, lag):
     return "\n".join(lines)
 
 
-def outcome(text, where):
-    """Whether the nominal run and the run at the published setup passed."""
+def trials(text, where, count):
+    """Whether each of the deck's trials passed, in order; every trial once."""
     found = {}
     for fields in characterise.tagged(text, "trial", where):
         if len(fields) != 2:
@@ -56,11 +56,18 @@ def outcome(text, where):
         if fields[1] not in ("0", "1"):
             raise StudyError(f"{where}: trial {fields[0]} printed {fields[1]!r}, not 0 or 1")
         found[int(fields[0])] = fields[1] == "1"
-    if sorted(found) != [0, 1]:
-        raise StudyError(f"{where}: ngspice printed trials {sorted(found)}, not 0 and 1")
-    if not found[0]:
+    if sorted(found) != list(range(count)):
+        steps = "0 and 1" if count == 2 else f"0 to {count - 1}"
+        raise StudyError(f"{where}: ngspice printed trials {sorted(found)}, not {steps}")
+    return [found[step] for step in range(count)]
+
+
+def outcome(text, where):
+    """Whether the run at the published setup passed, after the nominal run did."""
+    nominal, published = trials(text, where, 2)
+    if not nominal:
         raise StudyError(f"{where}: the core does not capture with D {grids.SEARCH_MARGIN_NS:g} ns early")
-    return found[1]
+    return published
 
 
 def main():
