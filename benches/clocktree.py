@@ -14,7 +14,7 @@ from benches.dice_bank import (  # noqa: E402
 from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH, published_library, signoff_environment  # noqa: E402
 from swathbank import rules, tiler  # noqa: E402
 from swathbank.liberty.reader import parse  # noqa: E402
-from swathbank.spice import NUMBER, StudyError, check_errors, number, run_ngspice  # noqa: E402
+from swathbank.spice import NUMBER, StudyError, check_errors, number, run_ngspice, subcircuit_bounds  # noqa: E402
 
 TAG = "@"
 PHASES = ("ckn", "ckp")
@@ -377,13 +377,7 @@ def clock_probes(text, cell=tiler.BLOCK):
     """The probes of a C-only netlist of the bank; stops where the netlist has resistors or
     lacks a clock net, since then the driver's output and the far core's pins are not one node."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line + " ", re.I)), None)
-    if start is None:
-        raise StudyError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise StudyError(f"subcircuit {cell} has no .ends")
+    start, end = subcircuit_bounds(lines, cell)
     body = [line.split() for line in lines[start + 1:end] if line.strip() and not line.lstrip().startswith("*")]
     resistors = [words[0] for words in body if words[0][0] in "rR"]
     if resistors:

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.spice import signoff_environment  # noqa: E402
-from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice  # noqa: E402
+from swathbank.spice import NUMBER, StudyError, check_errors, run_ngspice, subcircuit_bounds  # noqa: E402
 from swathbank.wiring import STORAGE, WRITERS  # noqa: E402
 
 # struck nodes are the storage nodes and writers that the core labels in its top cell
@@ -130,13 +130,7 @@ def strike_netlist(text, cell="swb_dice_1", nodes=STORAGE + WRITERS):
     """The netlist with two strike sources on each struck node of `cell`, at zero until the
     deck sets one of them."""
     lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line + " ", re.I)), None)
-    if start is None:
-        raise StudyError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise StudyError(f"subcircuit {cell} has no .ends")
+    start, end = subcircuit_bounds(lines, cell)
     body = lines[start:end]
     nets = {field for line in body[1:] if line.strip() and not line.lstrip().startswith("*")
             for field in line.split()[1:]}

@@ -46,6 +46,18 @@ def check_errors(text, corner):
         raise StudyError(f"{corner}: ngspice reported {errors[0]!r}{more}")
 
 
+def subcircuit_bounds(lines, cell):
+    """Indices of a subcircuit's .subckt line and of its .ends line."""
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line + " ", re.I)), None)
+    if start is None:
+        raise StudyError(f"the netlist has no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise StudyError(f"subcircuit {cell} has no .ends")
+    return start, end
+
+
 # running
 
 def environment(folder):
