@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.dice_bank import (  # noqa: E402
-    BITS, DATA_DELAY_NS, EDGE_NS, PERIOD_NS, Q_LOAD_FF, SETTLING, balance, source_edge,
+    BITS, DATA_DELAY_NS, EDGE_NS, PERIOD_NS, Q_LOAD_FF, SETTLING, balance, source_edge, tree_lines,
 )
-from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH, published_library, signoff_environment  # noqa: E402
+from benches.spice import published_library, signoff_environment  # noqa: E402
 from swathbank import rules, tiler  # noqa: E402
 from swathbank.liberty.reader import parse  # noqa: E402
 from swathbank.spice import NUMBER, StudyError, check_errors, number, run_ngspice, subcircuit_bounds  # noqa: E402
@@ -88,8 +88,6 @@ def hold_levels(bit):
 
 def circuit(header, netlist, title):
     """Supplies, the reference tree inverter, the bank and its data, up to the analysis."""
-    delay = source_edge(0) - EDGE_NS / 2
-    edge = f"{EDGE_NS * 1e3:g}p"
     return [
         title,
         f".include {header}",
@@ -100,10 +98,7 @@ def circuit(header, netlist, title):
         "vpwr vpwr 0 {vdd}",
         "vtree vtree 0 {vdd}",
         "",
-        f"* reference tree inverter from an ideal {1 / PERIOD_NS:g} GHz clock; CLK rises on the source's falling edge",
-        f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {edge} {edge} {{period/2-{edge}}} {{period}})",
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        *tree_lines(),
         "",
         "* bank with equal loads on Q",
         "xbank clk " + " ".join(f"d{bit}" for bit in range(BITS)) + " "

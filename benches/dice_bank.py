@@ -260,15 +260,22 @@ def check_bits(bits):
         raise StudyError(f"the bank has 1 to {BITS} cores, not {bits}")
 
 
+def tree_inverter():
+    """The reference tree inverter from src to CLK, on the supply vtree."""
+    return [
+        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+    ]
+
+
 def tree_lines():
-    """The ideal clock source and the reference tree inverter, on the supply vtree; CLK is its output."""
+    """The ideal clock source of the deck parameter period and the reference tree inverter."""
     delay = source_edge(0) - EDGE_NS / 2
     return [
         "* reference tree inverter from an ideal 1 GHz clock; CLK rises on the source's falling edge",
         f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p "
         f"{{period/2-{EDGE_NS * 1e3:g}p}} {{period}})",
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        *tree_inverter(),
     ]
 
 

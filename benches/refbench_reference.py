@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import dice_bank as stimulus  # noqa: E402
 from benches.seu_study import KIT_CELL, kit_netlist, plain  # noqa: E402
-from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH  # noqa: E402
 from swathbank import rules  # noqa: E402
 from swathbank.spice import Corner, StudyError, check_errors, kit_models, number, run_ngspice, run_pool  # noqa: E402
 
@@ -193,8 +192,6 @@ def write_deck(models, title, phases=("ckn", "ckp"), cells="cells.spice"):
     """The bench on bank6 of cells; phases are the bank's CKN and CKP nets, or bit 0's."""
     start, stop = stimulus.energy_window()
     window = f"from={start:g}n to={stop:g}n"
-    delay = stimulus.source_edge(0) - stimulus.EDGE_NS / 2
-    edge_ps = stimulus.EDGE_NS * 1e3
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines = [
         title,
@@ -210,10 +207,7 @@ def write_deck(models, title, phases=("ckn", "ckp"), cells="cells.spice"):
         "vpwr vpwr 0 {vdd}",
         "vtree vtree 0 {vdd}",
         "",
-        "* tree inverter from an ideal 1 GHz clock; CLK rises on the source's falling edge",
-        f"vsrc src 0 pulse({{vdd}} 0 {delay:g}n {edge_ps:g}p {edge_ps:g}p {{period/2-{edge_ps:g}p}} {{period}})",
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        *stimulus.tree_lines(),
         "",
         "* bank, q unloaded",
         f"xbank {' '.join(BANK_PORTS[:-1])} vpwr bank6",

@@ -8,13 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.dice_bank import (  # noqa: E402
-    BITS, DATA_DELAY_NS, EDGE_NS, HELD, PERIOD_NS, Q_LOAD_FF, source_edge,
+    BITS, DATA_DELAY_NS, EDGE_NS, HELD, PERIOD_NS, Q_LOAD_FF, source_edge, tree_inverter,
 )
 from benches.seu import (  # noqa: E402
     CHARGES_FC, FALL_PS, RISE_PS, TAG, TRAN_STEP_PS, peak_a, read_case_lines, strike_netlist,
 )
-from benches.spice import TREE_N_WIDTH, TREE_P_WIDTH, signoff_environment  # noqa: E402
-from swathbank import rules  # noqa: E402
+from benches.spice import signoff_environment  # noqa: E402
 from swathbank.spice import StudyError, check_errors, run_ngspice  # noqa: E402
 
 CELL = "swb_bank6"
@@ -138,8 +137,7 @@ def deck(header, netlist, cases):
         "",
         "* reference tree inverter; CLK rises on the source's falling edge",
         clock_source(),
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        *tree_inverter(),
         "",
         f"xbank {ports} {CELL}",
         *(f"cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(BITS)),

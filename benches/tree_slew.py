@@ -8,11 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.dice_bank import (  # noqa: E402
-    BITS, EDGE_NS, PERIOD_NS, Q_LOAD_FF, SETTLING, data_source, source_edge)
+    BITS, PERIOD_NS, Q_LOAD_FF, SETTLING, data_source, source_edge, tree_lines,
+)
 from benches.spice import (  # noqa: E402
-    CORNERS, TREE_N_WIDTH, TREE_P_WIDTH, StudyError, check_errors, kit_models, number, run_corners,
+    CORNERS, StudyError, check_errors, kit_models, number, run_corners,
     run_ngspice)
-from swathbank import rules  # noqa: E402
 from swathbank.liberty.grids import SLEW_HIGH, SLEW_LOW  # noqa: E402
 
 BANK = ROOT / "build" / "extracted" / "swb_bank6.spice"
@@ -34,13 +34,11 @@ def deck(corner, models, netlist):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         ".param toggling=1",
+        f".param period={PERIOD_NS:g}n",
         f".include {netlist}",
         "vpwr vpwr 0 {vdd}",
         "vtree vtree 0 {vdd}",
-        f"vsrc src 0 pulse({{vdd}} 0 {source_edge(0) - EDGE_NS / 2:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p "
-        f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)",
-        f"xtree_n clk src 0 0 {rules.NFET} w={TREE_N_WIDTH:g} l={rules.GATE_LENGTH:g}",
-        f"xtree_p clk src vtree vtree {rules.PFET} w={TREE_P_WIDTH:g} l={rules.GATE_LENGTH:g}",
+        *tree_lines(),
         f"xbank clk {' '.join(f'd{bit}' for bit in range(BITS))} {' '.join(f'q{bit}' for bit in range(BITS))} "
         "vpwr 0 swb_bank6",
         *(f"cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(BITS)),
