@@ -129,6 +129,12 @@ compare: venv
 midpoints: extract venv
 	$(PYTHON) -m swathbank.liberty.midpoints
 
+# the driver's first table entry and the bank's setup at a 0.5 ns CLK edge, simulated again
+# at finer steps against the committed typical Liberty, about four minutes on one core
+.PHONY: recheck
+recheck: extract venv
+	$(PYTHON) benches/recheck.py
+
 # critical charges of the kit's dfxtp_1 and of the core's master writer pair at tt, about
 # three minutes
 .PHONY: seu-study

@@ -64,7 +64,7 @@ def clock_to_q(clock_slew, load_pf):
     return (clock, data), moves, end + SETTLE_NS
 
 
-def table_deck(setting, slews, loads):
+def table_deck(setting, slews, loads, step=PRINT_STEP):
     """CLK to every Q and the clock's own energy, one transient a grid point."""
     sources, _, _ = clock_to_q(slews[0], loads[0])
     lines = header(setting, f"{NAME} clock to Q table", circuit(sources, loads[0]), sources)
@@ -76,7 +76,7 @@ def table_deck(setting, slews, loads):
             rise, fall, still = (clock.start(f"up{index}") - 0.05 for index in (1, 2, 3))
             still_down = clock.start("down2") - 0.05
             lines += alter(circuit(sources, load))
-            lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
+            lines += ["reset", f"tran {step} {stop:.6g}n"]
             for bit in range(BITS):
                 lines += edge_measures(f"q{bit}_rise", "clk", "rise", f"q{bit}", "rise", setting.vdd, rise)
                 lines += edge_measures(f"q{bit}_fall", "clk", "rise", f"q{bit}", "fall", setting.vdd, fall)
@@ -107,9 +107,9 @@ def pin_events(data_slew):
     return (clock, data), starts, time
 
 
-def pins_deck(setting, slews, load):
+def pins_deck(setting, slews, load, step=PRINT_STEP):
     """The six D pins' energy in both clock states and their charge, all moving together."""
-    return decks.pins_deck(setting, f"{NAME} data pins", pin_events, instance(), slews, load)
+    return decks.pins_deck(setting, f"{NAME} data pins", pin_events, instance(), slews, load, step)
 
 
 # leakage
@@ -188,7 +188,7 @@ def search_events(kind, edge, clock_slew, data_slew, try_ns, top_ns):
     return (clock, data), middle, max(end, middle + try_ns + data_ramp) + SEARCH_SETTLE_NS
 
 
-def trial_lines(kind, edge, vdd, middle, stop, data_ramp):
+def trial_lines(kind, edge, vdd, middle, stop, data_ramp, step=SEARCH_STEP):
     """One trial at the value in `try`: the slowest Q's delay at step 0 is the nominal, and
     `passed` says whether every Q holds the captured value by the nominal plus the pushout."""
     middle_level = level(vdd, 50)
@@ -202,7 +202,7 @@ def trial_lines(kind, edge, vdd, middle, stop, data_ramp):
         "  alterparam d_move0=$&move",
         "  alterparam d_move1=$&move_end",
         "  reset",
-        f"  tran {SEARCH_STEP} {stop:.6g}n",
+        f"  tran {step} {stop:.6g}n",
         "  if step = 0",
         "    let nominal = 0",
     ]
@@ -224,7 +224,7 @@ def trial_lines(kind, edge, vdd, middle, stop, data_ramp):
     return lines
 
 
-def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, steps):
+def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, steps, step=SEARCH_STEP):
     """Bisections of setup or hold for one D edge over the constraint grid, every bit at once."""
     bracket = bracket_ns(clock_slews[0], data_slews[0], margin)
     sources, _, _ = search_events(kind, edge, clock_slews[0], data_slews[0], bracket[1], bracket[1])
@@ -236,7 +236,7 @@ def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, step
             sources, middle, stop = search_events(kind, edge, clock_slew, data_slew, bracket[1], bracket[1])
             lines += alter(circuit(sources, load))
             lines.append(f"let middle = {middle * 1e-9:.9g}")
-            trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew))
+            trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew), step)
             lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, steps,
                                lambda body, trial=trial: body.extend(trial))
             lines.append(f"echo {TAG} nominal {i}_{j} $&nominal")
@@ -245,10 +245,10 @@ def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, step
 
 # minimum pulse widths
 
-def pulse_deck(setting, kind, clock_slews, load, margin, steps):
+def pulse_deck(setting, kind, clock_slews, load, margin, steps, step=SEARCH_STEP):
     """CLK's high or low pulse width over its transition, every bit at once."""
     return decks.pulse_deck(setting, f"{NAME} {kind} pulse search", kind, (("vclk", "clk", False),), instance(),
-                            tuple(f"q{bit}" for bit in range(BITS)), clock_slews, load, margin, steps)
+                            tuple(f"q{bit}" for bit in range(BITS)), clock_slews, load, margin, steps, step)
 
 
 # jobs and reading

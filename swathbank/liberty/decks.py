@@ -1,5 +1,6 @@
 """ngspice decks of the characteriser, one deck for a whole table or a whole set of searches."""
 
+import math
 from dataclasses import dataclass, field
 
 from swathbank.liberty.grids import SLEW_HIGH, SLEW_LOW
@@ -157,7 +158,7 @@ def driver_clock(slew):
     return clock, end + SETTLE_NS
 
 
-def driver_table(setting, slews, loads):
+def driver_table(setting, slews, loads, step=PRINT_STEP):
     """CLK rises and then falls with both outputs loaded alike, one transient a grid point."""
     clock, _ = driver_clock(slews[0])
     lines = header(setting, "swb_ckdrv_1 delay, transition and energy table",
@@ -173,7 +174,7 @@ def driver_table(setting, slews, loads):
         fall = clock.start("clk_fall") - 0.05
         for j, load in enumerate(loads):
             lines += alter(clock.parameters() + [("load", load * 1e3, "f")])
-            lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
+            lines += ["reset", f"tran {step} {stop:.6g}n"]
             lines += edge_measures("ckn_fall", "clk", "rise", "ckn", "fall", setting.vdd, 0)
             lines += edge_measures("ckp_rise", "clk", "rise", "ckp", "rise", setting.vdd, 0)
             lines += edge_measures("ckn_rise", "clk", "fall", "ckn", "rise", setting.vdd, fall)
@@ -228,7 +229,7 @@ def core_clock_to_q(clock_slew):
     return (ckp, ckn, data), moves, end + SETTLE_NS
 
 
-def core_table(setting, slews, loads):
+def core_table(setting, slews, loads, step=PRINT_STEP):
     """CKP to Q and the clock's own energy, one transient a grid point; CKN is CKP's complement."""
     sources, _, _ = core_clock_to_q(slews[0])
     lines = header(setting, "swb_dice_1 clock to Q table", circuit(sources, loads[0]), sources)
@@ -240,7 +241,7 @@ def core_table(setting, slews, loads):
         still_down = ckp.start("down2") - 0.05
         for j, load in enumerate(loads):
             lines += alter(circuit(sources, load))
-            lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
+            lines += ["reset", f"tran {step} {stop:.6g}n"]
             lines += edge_measures("q_rise", "ckp", "rise", "q", "rise", setting.vdd, rise)
             lines += edge_measures("q_fall", "ckp", "rise", "q", "fall", setting.vdd, fall)
             lines += window_measures("q_rise", "vpwr", rise, moves[1] - 0.05)
@@ -288,7 +289,7 @@ def core_pin_events(data_slew):
     return (ckp, ckn, data), starts, time
 
 
-def pins_deck(setting, title, events, circuit_lines, slews, load):
+def pins_deck(setting, title, events, circuit_lines, slews, load, step=PRINT_STEP):
     """D's energy and charge in every window of PIN_EVENTS, one transient an input
     transition; events(slew) gives the sources, the events' start times and the stop."""
     sources, _, _ = events(slews[0])
@@ -297,7 +298,7 @@ def pins_deck(setting, title, events, circuit_lines, slews, load):
     for i, slew in enumerate(slews):
         sources, starts, stop = events(slew)
         lines += alter(circuit(sources, load))
-        lines += ["reset", f"tran {PRINT_STEP} {stop:.6g}n"]
+        lines += ["reset", f"tran {step} {stop:.6g}n"]
         ends = [start - 0.05 for start in starts[1:]] + [stop]
         for index, (_, name, _) in enumerate(PIN_EVENTS[1:], 1):
             for source in ("vpwr", "vd"):
@@ -306,10 +307,10 @@ def pins_deck(setting, title, events, circuit_lines, slews, load):
     return deck(lines)
 
 
-def core_pins(setting, slews, load):
+def core_pins(setting, slews, load, step=PRINT_STEP):
     """D's energy in both clock states and its charge, and the supply current in each state."""
     return pins_deck(setting, "swb_dice_1 data pin and leakage", core_pin_events,
-                     ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], slews, load)
+                     ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], slews, load, step)
 
 
 # leakage
@@ -423,6 +424,11 @@ def bisection(name, low, high, steps, trial):
     return lines
 
 
+def halvings(low, high, resolution):
+    """Halvings of a bracket that leave it no wider than the resolution."""
+    return max(1, math.ceil(math.log2((high - low) / resolution)))
+
+
 def captured(kind, edge):
     """The value the capture edge must store: D's moving edge ends there for setup, starts there for hold."""
     return int((edge == "rise") == (kind == "setup"))
@@ -451,7 +457,7 @@ def bracket_ns(clock_slew, data_slew, margin):
     return -top, top
 
 
-def trial_lines(kind, edge, vdd, middle, stop, data_ramp):
+def trial_lines(kind, edge, vdd, middle, stop, data_ramp, step=SEARCH_STEP):
     """One trial at the value in `try`: D moves, Q's delay is kept at step 0 as the nominal,
     and `passed` says whether Q holds the captured value by the nominal plus the pushout."""
     middle_level = level(vdd, 50)
@@ -465,7 +471,7 @@ def trial_lines(kind, edge, vdd, middle, stop, data_ramp):
         "  alterparam d_move0=$&move",
         "  alterparam d_move1=$&move_end",
         "  reset",
-        f"  tran {SEARCH_STEP} {stop:.6g}n",
+        f"  tran {step} {stop:.6g}n",
         "  if step = 0",
         f"    meas tran q_delay trig v(ckp) val={middle_level} rise=1 td={start} "
         f"targ v(q) val={middle_level} {q_sense}=1 td={start}",
@@ -478,7 +484,7 @@ def trial_lines(kind, edge, vdd, middle, stop, data_ramp):
     ]
 
 
-def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin, steps):
+def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin, steps, step=SEARCH_STEP):
     """Bisections of setup or hold for one D edge and one lag over the constraint grid."""
     bracket = bracket_ns(clock_slews[0], data_slews[0], margin)
     sources, _, _ = search_events(kind, edge, clock_slews[0], data_slews[0], lag, bracket[1], bracket[1])
@@ -491,7 +497,7 @@ def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin,
                                                   bracket[1])
             lines += alter(circuit(sources, load))
             lines.append(f"let middle = {middle * 1e-9:.9g}")
-            trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew))
+            trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew), step)
             lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, steps,
                                lambda body, trial=trial: body.extend(trial))
             lines.append(f"echo {TAG} nominal {i}_{j} $&nominal")
@@ -589,12 +595,12 @@ def pulse_bracket_ns(clock_slew, margin):
     return 0.0, margin + ramp_ns(clock_slew)
 
 
-def pulse_trial_lines(clock, outputs, vdd, times, ramp):
+def pulse_trial_lines(clock, outputs, vdd, times, ramp, step=SEARCH_STEP):
     """One trial at the width in `try`. At step 0 the slowest output's delay from the
     capturing rise is kept as the nominal for each written value. `passed` says whether every
     output has the new value by the nominal plus the pushout, and keeps it."""
     middle_level = level(vdd, 50)
-    lines = ["  alterparam width=$&try", "  reset", f"  tran {SEARCH_STEP} {times['stop']:.6g}n",
+    lines = ["  alterparam width=$&try", "  reset", f"  tran {step} {times['stop']:.6g}n",
              "  if step = 0"]
     for written, rise, sense in (("one", "first", "rise"), ("zero", "second", "fall")):
         start = f"{times[rise]:.6g}n"
@@ -625,7 +631,8 @@ def pulse_trial_lines(clock, outputs, vdd, times, ramp):
     return lines
 
 
-def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews, load, margin, steps):
+def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews, load, margin, steps,
+               step=SEARCH_STEP):
     """Bisections of the high or low pulse width over the clock's transition.
 
     clocks lists (source, node, inverted) of the clock pins, the first being the one that
@@ -641,15 +648,15 @@ def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews
         low, top = pulse_bracket_ns(clock_slew, margin)
         parameters, data, times = pulse_parameters(kind, clock_slew, top)
         lines += alter(parameters + data.parameters())
-        trial = pulse_trial_lines(clocks[0][1], outputs, setting.vdd, times, ramp_ns(clock_slew))
+        trial = pulse_trial_lines(clocks[0][1], outputs, setting.vdd, times, ramp_ns(clock_slew), step)
         lines += bisection(f"{i}", low * 1e-9, top * 1e-9, steps, lambda body, trial=trial: body.extend(trial))
         lines.append(f"echo {TAG} nominal {i} $&nominal_one $&nominal_zero")
     return deck(lines)
 
 
-def core_pulse(setting, kind, clock_slews, load, margin, steps):
+def core_pulse(setting, kind, clock_slews, load, margin, steps, step=SEARCH_STEP):
     """The core's CKP pulse width, with CKN its exact complement."""
     clocks = (("vckp", "ckp", False), ("vckn", "ckn", True))
     return pulse_deck(setting, f"swb_dice_1 {kind} pulse search", kind, clocks,
                       ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], ("q",), clock_slews, load,
-                      margin, steps)
+                      margin, steps, step)
