@@ -135,6 +135,12 @@ midpoints: extract venv
 recheck: extract venv
 	$(PYTHON) benches/recheck.py
 
+# the whole characterisation again with every ngspice step 2.5 times finer, each timing
+# table against the committed Liberty; about three times as long as `make lib`
+.PHONY: steps
+steps: extract venv
+	$(PYTHON) -m swathbank.liberty.steps
+
 # critical charges of the kit's dfxtp_1 and of the core's master writer pair at tt, about
 # three minutes
 .PHONY: seu-study

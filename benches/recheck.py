@@ -107,7 +107,7 @@ def bank_setup_deck(setting, published_ns, edge="rise", entry=BANK_SETUP_ENTRY):
 
 
 def bank_setup_row(text, published_ns, edge, where, entry=BANK_SETUP_ENTRY):
-    search = characterise.read_searches(text, (1, 1), bank_setup_halvings(entry), where)[0, 0]
+    search = characterise.read_searches(text, (1, 1), RESOLUTION_NS, where)[0, 0]
     outcomes = characterise.tagged(text, "published", where)
     if len(outcomes) != 1 or outcomes[0] not in (["0"], ["1"]):
         raise StudyError(f"{where}: the trial at the published setup printed {outcomes!r}, not one 0 or 1")

@@ -36,26 +36,26 @@ module swb_bank6 (
     end
 
     specify
-        (posedge CLK => (Q0 +: D0)) = (0.5021, 0.4431);
-        $setuphold(posedge CLK, posedge D0, 0.1776, -0.0323);
-        $setuphold(posedge CLK, negedge D0, 0.1776, -0.0646);
-        (posedge CLK => (Q1 +: D1)) = (0.5021, 0.4431);
-        $setuphold(posedge CLK, posedge D1, 0.1776, -0.0323);
-        $setuphold(posedge CLK, negedge D1, 0.1776, -0.0646);
-        (posedge CLK => (Q2 +: D2)) = (0.5021, 0.4431);
-        $setuphold(posedge CLK, posedge D2, 0.1776, -0.0323);
-        $setuphold(posedge CLK, negedge D2, 0.1776, -0.0646);
-        (posedge CLK => (Q3 +: D3)) = (0.5021, 0.4431);
-        $setuphold(posedge CLK, posedge D3, 0.1776, -0.0323);
-        $setuphold(posedge CLK, negedge D3, 0.1776, -0.0646);
-        (posedge CLK => (Q4 +: D4)) = (0.5021, 0.4431);
-        $setuphold(posedge CLK, posedge D4, 0.1776, -0.0323);
-        $setuphold(posedge CLK, negedge D4, 0.1776, -0.0646);
-        (posedge CLK => (Q5 +: D5)) = (0.5021, 0.4431);
-        $setuphold(posedge CLK, posedge D5, 0.1776, -0.0323);
-        $setuphold(posedge CLK, negedge D5, 0.1776, -0.0646);
-        $width(posedge CLK, 0.2422);
-        $width(negedge CLK, 0.2583);
+        (posedge CLK => (Q0 +: D0)) = (0.5019, 0.4431);
+        $setuphold(posedge CLK, posedge D0, 0.1726, -0.0368);
+        $setuphold(posedge CLK, negedge D0, 0.1721, -0.0631);
+        (posedge CLK => (Q1 +: D1)) = (0.5019, 0.4431);
+        $setuphold(posedge CLK, posedge D1, 0.1726, -0.0368);
+        $setuphold(posedge CLK, negedge D1, 0.1721, -0.0631);
+        (posedge CLK => (Q2 +: D2)) = (0.5019, 0.4431);
+        $setuphold(posedge CLK, posedge D2, 0.1726, -0.0368);
+        $setuphold(posedge CLK, negedge D2, 0.1721, -0.0631);
+        (posedge CLK => (Q3 +: D3)) = (0.5019, 0.4431);
+        $setuphold(posedge CLK, posedge D3, 0.1726, -0.0368);
+        $setuphold(posedge CLK, negedge D3, 0.1721, -0.0631);
+        (posedge CLK => (Q4 +: D4)) = (0.5019, 0.4431);
+        $setuphold(posedge CLK, posedge D4, 0.1726, -0.0368);
+        $setuphold(posedge CLK, negedge D4, 0.1721, -0.0631);
+        (posedge CLK => (Q5 +: D5)) = (0.5019, 0.4431);
+        $setuphold(posedge CLK, posedge D5, 0.1726, -0.0368);
+        $setuphold(posedge CLK, negedge D5, 0.1721, -0.0631);
+        $width(posedge CLK, 0.2346);
+        $width(negedge CLK, 0.2553);
     endspecify
 
 endmodule

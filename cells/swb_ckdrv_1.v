@@ -19,8 +19,8 @@ module swb_ckdrv_1 (
     assign CKP = CLK;
 
     specify
-        (CLK => CKN) = (0.0452, 0.0342);
-        (CLK => CKP) = (0.1067, 0.1270);
+        (CLK => CKN) = (0.0454, 0.0345);
+        (CLK => CKP) = (0.1066, 0.1272);
     endspecify
 
 endmodule

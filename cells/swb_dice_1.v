@@ -21,11 +21,11 @@ module swb_dice_1 (
         Q <= D;
 
     specify
-        (posedge CKP => (Q +: D)) = (0.2484, 0.2448);
-        $setuphold(posedge CKP, posedge D, 0.3376, -0.0695);
-        $setuphold(posedge CKP, negedge D, 0.3932, -0.1529);
-        $width(posedge CKP, 0.1826);
-        $width(negedge CKP, 0.2947);
+        (posedge CKP => (Q +: D)) = (0.2483, 0.2449);
+        $setuphold(posedge CKP, posedge D, 0.3326, -0.0705);
+        $setuphold(posedge CKP, negedge D, 0.3892, -0.1559);
+        $width(posedge CKP, 0.1847);
+        $width(negedge CKP, 0.2916);
     endspecify
 
 endmodule

@@ -22,37 +22,67 @@ def run_bisection(tmp_path, threshold, low=-1e-9, high=1e-9, steps=6):
     return run.stdout
 
 
-def test_the_bisection_stops_at_its_step_count_and_brackets_the_threshold(tmp_path):
+# six halvings of a bracket 2 ns wide
+RESOLUTION_NS = 2.0 / 2 ** 6
+
+
+def test_a_bracket_is_halved_until_it_is_no_wider_than_the_resolution():
+    assert decks.halvings(-1.0, 1.0, RESOLUTION_NS) == 6
+    assert decks.halvings(-1.0, 1.0001, RESOLUTION_NS) == 7
+    assert decks.halvings(0.0, 1.0, 2.0) == 1
+
+
+def test_the_bisection_stops_at_the_resolution_and_brackets_the_threshold(tmp_path):
     output = run_bisection(tmp_path, 0.3e-9)
-    found = read_searches(output, (1, 1), 6, "test")[0, 0]
+    found = read_searches(output, (1, 1), RESOLUTION_NS, "test")[0, 0]
     assert found.trials == 7
     assert found.low < 0.3 <= found.high
-    assert found.high - found.low == pytest.approx(2.0 / 2 ** 6)
+    assert found.high - found.low == pytest.approx(RESOLUTION_NS)
+
+
+def test_a_search_wider_than_the_resolution_is_an_error(tmp_path):
+    output = run_bisection(tmp_path, 0.3e-9)
+    with pytest.raises(StudyError, match="wider than 15.625 ps"):
+        read_searches(output, (1, 1), RESOLUTION_NS / 2, "test")
 
 
 def test_a_bisection_that_fails_at_the_top_is_undecided(tmp_path):
     output = run_bisection(tmp_path, 2e-9)
     with pytest.raises(StudyError, match="fails at the top of its bracket"):
-        read_searches(output, (1, 1), 6, "test")
+        read_searches(output, (1, 1), RESOLUTION_NS, "test")
 
 
 def test_a_bisection_that_never_fails_has_no_bracket(tmp_path):
     output = run_bisection(tmp_path, -2e-9)
     with pytest.raises(StudyError, match="passes at every trial"):
-        read_searches(output, (1, 1), 6, "test")
+        read_searches(output, (1, 1), RESOLUTION_NS, "test")
+
+
+def search_lines(steps=(0, 1, 2), low="0", high="1e-10"):
+    tries = {0: ("2e-10", 1), 1: ("1e-10", 1), 2: ("0", 0)}
+    return [f"@ trial 0_0 {step} {tries[step][0]} {tries[step][1]}" for step in steps] + [
+        f"@ bracket 0_0 {low} {high} 1"]
+
+
+def test_a_search_read_from_its_lines():
+    found = read_searches("\n".join(search_lines()), (1, 1), 0.1, "test")[0, 0]
+    assert (found.low, found.high, found.trials) == (0, pytest.approx(0.1), 3)
 
 
 def test_a_search_with_a_trial_missing_is_an_error():
-    lines = [f"@ trial 0_0 {step} 1e-10 1" for step in range(5)] + ["@ trial 0_0 6 1e-10 0",
-                                                                   "@ bracket 0_0 0 1e-10 1"]
-    with pytest.raises(StudyError, match="ran 6 trials, not 7"):
-        read_searches("\n".join(lines), (1, 1), 6, "test")
+    with pytest.raises(StudyError, match="printed trials \\[0, 2\\], not 0 to 1 in order"):
+        read_searches("\n".join(search_lines(steps=(0, 2))), (1, 1), 0.1, "test")
+
+
+@pytest.mark.parametrize("low, high", [("0", "2e-10"), ("1e-10", "1e-10")])
+def test_a_bracket_that_its_trials_do_not_end_in_is_an_error(low, high):
+    with pytest.raises(StudyError, match="trials do not end in"):
+        read_searches("\n".join(search_lines(low=low, high=high)), (1, 1), 0.2, "test")
 
 
 def test_a_grid_point_without_a_bracket_is_an_error():
-    lines = [f"@ trial 0_0 {step} 1e-10 {int(step < 6)}" for step in range(7)] + ["@ bracket 0_0 0 1e-10 1"]
     with pytest.raises(StudyError, match="no bracket for 1 grid points, first \\(0, 1\\)"):
-        read_searches("\n".join(lines), (1, 2), 6, "test")
+        read_searches("\n".join(search_lines()), (1, 2), 0.1, "test")
 
 
 # worst over the lags

@@ -122,28 +122,37 @@ def test_an_output_that_flips_back_fails(tmp_path):
 
 # reading the searches
 
+# four halvings from 0 to 1 ns of a width that passes from 0.12 ns
+RESOLUTION_NS = 1 / 2 ** 4
+
+
 def pulse_output(points, decided=1):
     lines = []
     for point in range(points):
-        lines += [f"@ trial {point} {step} {1e-9 / 2 ** step:g} {int(step < 3)}" for step in range(5)]
-        lines.append(f"@ bracket {point} 6e-11 1.2e-10 {decided}")
+        low, high = 0.0, 1e-9
+        for step in range(5):
+            value = high if step == 0 else (low + high) / 2
+            passed = value >= 0.12e-9
+            lines.append(f"@ trial {point} {step} {value:g} {int(passed)}")
+            low, high = (low, value) if passed else (value, high)
+        lines.append(f"@ bracket {point} {low:g} {high:g} {decided}")
     return "\n".join(lines)
 
 
 def test_the_pulse_searches_are_read_by_transition():
-    found = read_searches(pulse_output(3), (3,), 4, "test")
+    found = read_searches(pulse_output(3), (3,), RESOLUTION_NS, "test")
     assert sorted(found) == [(0,), (1,), (2,)]
-    assert found[2,].high == pytest.approx(0.12)
+    assert found[2,].high == pytest.approx(0.125)
 
 
 def test_a_missing_pulse_bracket_is_an_error():
     with pytest.raises(StudyError, match="no bracket for 1 grid points, first \\(2,\\)"):
-        read_searches(pulse_output(2), (3,), 4, "test")
+        read_searches(pulse_output(2), (3,), RESOLUTION_NS, "test")
 
 
 def test_an_undecided_pulse_search_is_an_error():
     with pytest.raises(StudyError, match="fails at the top of its bracket"):
-        read_searches(pulse_output(3, decided=0), (3,), 4, "test")
+        read_searches(pulse_output(3, decided=0), (3,), RESOLUTION_NS, "test")
 
 
 # the Liberty group

@@ -120,3 +120,14 @@ def test_the_bank_search_ends_within_its_resolution():
     low, high = decks.bracket_ns(*recheck.bank_setup_slews(recheck.BANK_SETUP_ENTRY), 1.0)
     width = (high - low) / 2 ** recheck.bank_setup_halvings(recheck.BANK_SETUP_ENTRY)
     assert recheck.RESOLUTION_NS / 2 < width <= recheck.RESOLUTION_NS
+
+
+def picoseconds(step):
+    assert step.endswith("p")
+    return float(step[:-1])
+
+
+def test_the_recheck_steps_are_finer_than_the_characteriser_s():
+    assert picoseconds(recheck.TABLE_STEP) < picoseconds(decks.DRIVER_STEP)
+    assert picoseconds(recheck.SEARCH_STEP) <= 5 and picoseconds(recheck.SEARCH_STEP) < picoseconds(decks.SEARCH_STEP)
+    assert recheck.RESOLUTION_NS <= 0.002

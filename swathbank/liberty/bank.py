@@ -4,9 +4,9 @@ import re
 
 from swathbank.liberty import decks, grids
 from swathbank.liberty.decks import (
-    CLOCK_SLEW_NS, DATA_SLEW_NS, PIN_EVENTS, PRINT_STEP, PUSHOUT, SEARCH_SETTLE_NS, SEARCH_STEP, TAG, Source,
-    alter, arc_names, bisection, bracket_ns, captured, circuit, deck, echo, edge_measures, header, kept, level,
-    operating_point, ramp_ns, window_measures, window_names)
+    BANK_STEP, CLOCK_SLEW_NS, DATA_SLEW_NS, PIN_EVENTS, PUSHOUT, SEARCH_SETTLE_NS, SEARCH_STEP, TAG, Source,
+    alter, arc_names, bisection, bracket_ns, captured, circuit, deck, echo, edge_measures, halvings, header, kept,
+    level, operating_point, ramp_ns, window_measures, window_names)
 from swathbank.spice import StudyError
 
 NAME = "swb_bank6"
@@ -64,7 +64,7 @@ def clock_to_q(clock_slew, load_pf):
     return (clock, data), moves, end + SETTLE_NS
 
 
-def table_deck(setting, slews, loads, step=PRINT_STEP):
+def table_deck(setting, slews, loads, step=BANK_STEP):
     """CLK to every Q and the clock's own energy, one transient a grid point."""
     sources, _, _ = clock_to_q(slews[0], loads[0])
     lines = header(setting, f"{NAME} clock to Q table", circuit(sources, loads[0]), sources)
@@ -107,7 +107,7 @@ def pin_events(data_slew):
     return (clock, data), starts, time
 
 
-def pins_deck(setting, slews, load, step=PRINT_STEP):
+def pins_deck(setting, slews, load, step=BANK_STEP):
     """The six D pins' energy in both clock states and their charge, all moving together."""
     return decks.pins_deck(setting, f"{NAME} data pins", pin_events, instance(), slews, load, step)
 
@@ -224,7 +224,7 @@ def trial_lines(kind, edge, vdd, middle, stop, data_ramp, step=SEARCH_STEP):
     return lines
 
 
-def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, steps, step=SEARCH_STEP):
+def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, resolution, step=SEARCH_STEP):
     """Bisections of setup or hold for one D edge over the constraint grid, every bit at once."""
     bracket = bracket_ns(clock_slews[0], data_slews[0], margin)
     sources, _, _ = search_events(kind, edge, clock_slews[0], data_slews[0], bracket[1], bracket[1])
@@ -237,7 +237,7 @@ def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, step
             lines += alter(circuit(sources, load))
             lines.append(f"let middle = {middle * 1e-9:.9g}")
             trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew), step)
-            lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, steps,
+            lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, halvings(*bracket, resolution),
                                lambda body, trial=trial: body.extend(trial))
             lines.append(f"echo {TAG} nominal {i}_{j} $&nominal")
     return deck(lines)
@@ -245,10 +245,10 @@ def search_deck(setting, kind, edge, clock_slews, data_slews, load, margin, step
 
 # minimum pulse widths
 
-def pulse_deck(setting, kind, clock_slews, load, margin, steps, step=SEARCH_STEP):
+def pulse_deck(setting, kind, clock_slews, load, margin, resolution, step=SEARCH_STEP):
     """CLK's high or low pulse width over its transition, every bit at once."""
     return decks.pulse_deck(setting, f"{NAME} {kind} pulse search", kind, (("vclk", "clk", False),), instance(),
-                            tuple(f"q{bit}" for bit in range(BITS)), clock_slews, load, margin, steps, step)
+                            tuple(f"q{bit}" for bit in range(BITS)), clock_slews, load, margin, resolution, step)
 
 
 # jobs and reading
@@ -257,23 +257,25 @@ KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 
 
-def jobs(setting):
-    """(name, deck) of every bank run at one corner."""
+def jobs(setting, finer=1.0):
+    """(name, deck) of every bank run at one corner, with every step `finer` times finer."""
     try:
         text = open(setting.netlist).read()
     except OSError:
         raise StudyError(f"netlist {setting.netlist} not found; run `make extract`") from None
+    table_step, search_step = decks.largest_step("bank", finer), decks.largest_step("search", finer)
     listed = [
-        ("bank", table_deck(setting, grids.BANK_SLEWS, grids.BANK_LOADS)),
-        ("bank_pins", pins_deck(setting, grids.BANK_SLEWS, grids.SEARCH_LOAD)),
+        ("bank", table_deck(setting, grids.BANK_SLEWS, grids.BANK_LOADS, table_step)),
+        ("bank_pins", pins_deck(setting, grids.BANK_SLEWS, grids.SEARCH_LOAD, table_step)),
         ("bank_leakage", leakage_deck(setting, storage_nets(text))),
     ]
     for kind in KINDS:
         for edge in EDGES:
             listed.append((f"bank_{kind}_{edge}", search_deck(
                 setting, kind, edge, grids.BANK_CONSTRAINT_SLEWS, grids.BANK_CONSTRAINT_SLEWS,
-                grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.BANK_SEARCH_STEPS)))
+                grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_RESOLUTION_NS, search_step)))
     for kind in decks.PULSE_KINDS:
         listed.append((f"bank_pulse_{kind}", pulse_deck(setting, kind, grids.BANK_PULSE_SLEWS, grids.SEARCH_LOAD,
-                                                        grids.SEARCH_MARGIN_NS, grids.BANK_SEARCH_STEPS)))
+                                                        grids.SEARCH_MARGIN_NS, grids.SEARCH_RESOLUTION_NS,
+                                                        search_step)))
     return listed

@@ -1,6 +1,7 @@
 """Characterise swb_ckdrv_1, swb_dice_1 and swb_bank6 on their extracted netlists and write Liberty."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -68,16 +69,19 @@ def settings(corner, netlists, models):
     }
 
 
-def jobs(corner, netlists, models):
+def jobs(corner, netlists, models, finer=1.0):
+    """Every run at one corner, with every ngspice step `finer` times finer than the shipped."""
     setting = settings(corner, netlists, models)
     for cell in CELLS:
         if not Path(setting[cell].netlist).is_file():
             raise StudyError(f"netlist {setting[cell].netlist} not found; run `make extract`")
     core = setting["swb_dice_1"]
+    step = {kind: decks.largest_step(kind, finer) for kind in decks.STEP_PS}
     listed = [
-        Job(corner, "driver", decks.driver_table(setting["swb_ckdrv_1"], grids.SLEWS, grids.DRIVER_LOADS)),
-        Job(corner, "core", decks.core_table(core, grids.SLEWS, grids.CORE_LOADS)),
-        Job(corner, "pins", decks.core_pins(core, grids.SLEWS, grids.SEARCH_LOAD)),
+        Job(corner, "driver", decks.driver_table(setting["swb_ckdrv_1"], grids.SLEWS, grids.DRIVER_LOADS,
+                                                 step["driver"])),
+        Job(corner, "core", decks.core_table(core, grids.SLEWS, grids.CORE_LOADS, step["core"])),
+        Job(corner, "pins", decks.core_pins(core, grids.SLEWS, grids.SEARCH_LOAD, step["core"])),
         Job(corner, "driver_leakage", decks.driver_leakage(setting["swb_ckdrv_1"])),
         Job(corner, "core_leakage", decks.core_leakage(core)),
     ]
@@ -86,11 +90,12 @@ def jobs(corner, netlists, models):
             for lag_name, lag in grids.LAGS_PS[corner].items():
                 listed.append(Job(corner, f"{kind}_{edge}_{lag_name}", decks.search_deck(
                     core, kind, edge, lag, grids.CONSTRAINT_SLEWS, grids.CONSTRAINT_SLEWS,
-                    grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_STEPS)))
+                    grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_RESOLUTION_NS, step["search"])))
     for kind in decks.PULSE_KINDS:
         listed.append(Job(corner, f"pulse_{kind}", decks.core_pulse(
-            core, kind, grids.PULSE_SLEWS, grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_STEPS)))
-    listed += [Job(corner, name, text) for name, text in bank.jobs(setting[bank.NAME])]
+            core, kind, grids.PULSE_SLEWS, grids.SEARCH_LOAD, grids.SEARCH_MARGIN_NS, grids.SEARCH_RESOLUTION_NS,
+            step["search"])))
+    listed += [Job(corner, name, text) for name, text in bank.jobs(setting[bank.NAME], finer)]
     return listed
 
 
@@ -171,8 +176,9 @@ def read_grid(text, name, shape, names, where):
     return table
 
 
-def read_searches(text, shape, steps, where):
-    """Brackets of a search deck by grid point, checked against the trials printed."""
+def read_searches(text, shape, resolution, where):
+    """Brackets of a search deck by grid point, each no wider than the resolution in ns and
+    checked against the trials printed."""
     trials = {}
     for fields in tagged(text, "trial", where):
         if len(fields) != 4:
@@ -188,12 +194,19 @@ def read_searches(text, shape, steps, where):
         if not decided:
             raise StudyError(f"{where}: search {name} fails at the top of its bracket, {high * 1e9:g} ns")
         done = trials.get(name, [])
-        if [step for step, *_ in done] != list(range(steps + 1)):
-            raise StudyError(f"{where}: search {name} ran {len(done)} trials, not {steps + 1}")
-        if not done[0][2]:
+        if [step for step, *_ in done] != list(range(len(done))):
+            raise StudyError(f"{where}: search {name} printed trials {[step for step, *_ in done]}, "
+                             f"not 0 to {len(done) - 1} in order")
+        if not done or not done[0][2]:
             raise StudyError(f"{where}: search {name} fails at the top of its bracket")
         if all(passed for *_, passed in done):
             raise StudyError(f"{where}: search {name} passes at every trial; the bracket holds no failure")
+        if not (math.isclose(high, min(value for _, value, passed in done if passed), rel_tol=1e-6)
+                and math.isclose(low, max(value for _, value, passed in done if not passed), rel_tol=1e-6)):
+            raise StudyError(f"{where}: search {name} printed a bracket that its trials do not end in")
+        if (high - low) * 1e9 > resolution * 1.001:
+            raise StudyError(f"{where}: search {name} ends {(high - low) * 1e12:.3g} ps wide, wider than "
+                             f"{resolution * 1e3:g} ps")
         brackets[tuple(int(part) for part in name.split("_"))] = Search(low * 1e9, high * 1e9, len(done))
     missing = sorted(grid_points(shape) - set(brackets))
     if missing:
@@ -220,10 +233,11 @@ def read_corner(corner, outputs):
             for lag_name in grids.LAGS_PS[corner]:
                 name = f"{kind}_{edge}_{lag_name}"
                 result.searches[kind, edge, lag_name] = read_searches(
-                    outputs[corner, name], shape, grids.SEARCH_STEPS, f"{corner} {name}")
+                    outputs[corner, name], shape, grids.SEARCH_RESOLUTION_NS, f"{corner} {name}")
     for kind in decks.PULSE_KINDS:
         name = f"pulse_{kind}"
-        result.pulses[kind] = read_searches(outputs[corner, name], (len(grids.PULSE_SLEWS),), grids.SEARCH_STEPS,
+        result.pulses[kind] = read_searches(outputs[corner, name], (len(grids.PULSE_SLEWS),),
+                                            grids.SEARCH_RESOLUTION_NS,
                                             f"{corner} {name}")
 
     # bank
@@ -238,11 +252,11 @@ def read_corner(corner, outputs):
         for edge in bank.EDGES:
             name = f"bank_{kind}_{edge}"
             result.bank_searches[kind, edge] = read_searches(
-                outputs[corner, name], shape, grids.BANK_SEARCH_STEPS, f"{corner} {name}")
+                outputs[corner, name], shape, grids.SEARCH_RESOLUTION_NS, f"{corner} {name}")
     for kind in decks.PULSE_KINDS:
         name = f"bank_pulse_{kind}"
         result.bank_pulses[kind] = read_searches(outputs[corner, name], (len(grids.BANK_PULSE_SLEWS),),
-                                                 grids.BANK_SEARCH_STEPS, f"{corner} {name}")
+                                                 grids.SEARCH_RESOLUTION_NS, f"{corner} {name}")
     return result
 
 
@@ -258,11 +272,11 @@ def read_logs(listed, work):
     return outputs
 
 
-def characterise(corners, netlists, work, workers, models=None, from_logs=False):
+def characterise(corners, netlists, work, workers, models=None, from_logs=False, finer=1.0):
     models = Path(models or kit_models())
     if not models.is_file():
         raise StudyError(f"model library {models} not found, check PDK_ROOT")
-    listed = [job for corner in corners for job in jobs(corner, netlists, models)]
+    listed = [job for corner in corners for job in jobs(corner, netlists, models, finer)]
     outputs = read_logs(listed, work) if from_logs else run_jobs(listed, work, workers)
     return {corner: read_corner(corner, outputs) for corner in corners}
 

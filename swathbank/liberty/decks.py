@@ -8,11 +8,22 @@ from swathbank.liberty.grids import SLEW_HIGH, SLEW_LOW
 # every figure a deck prints is a line: @ NAME INDEX... VALUE...
 TAG = "@"
 
-# Transients record at this step, which also bounds ngspice's own. The tables' delays and
-# transitions moved by up to 1.5 % at 25 ps and 7 % at 50 ps against 10 ps. The searches
-# only read Q's level, and their brackets moved by at most one step at 50 ps.
-PRINT_STEP = "10p"
-SEARCH_STEP = "50p"
+# ngspice's largest step in ps, for each cell's tables and for every search. Transients
+# record at this step too. The driver's CKN edge takes only 7 ps from 20 to 80 % at its
+# first entry, so its tables take the finest step. A search reads Q's level at one time,
+# and a coarse step moves the time at which a latch resolves. `make steps` runs the whole
+# characterisation again with every step finer (doc/results.rst).
+STEP_PS = {"driver": 1.0, "core": 5.0, "bank": 5.0, "search": 5.0}
+
+
+def largest_step(kind, finer=1.0):
+    return f"{STEP_PS[kind] / finer:g}p"
+
+
+DRIVER_STEP = largest_step("driver")
+CORE_STEP = largest_step("core")
+BANK_STEP = largest_step("bank")
+SEARCH_STEP = largest_step("search")
 
 # from an input edge's end to the next event, long enough for the slowest output
 SETTLE_NS = 3.5
@@ -158,7 +169,7 @@ def driver_clock(slew):
     return clock, end + SETTLE_NS
 
 
-def driver_table(setting, slews, loads, step=PRINT_STEP):
+def driver_table(setting, slews, loads, step=DRIVER_STEP):
     """CLK rises and then falls with both outputs loaded alike, one transient a grid point."""
     clock, _ = driver_clock(slews[0])
     lines = header(setting, "swb_ckdrv_1 delay, transition and energy table",
@@ -229,7 +240,7 @@ def core_clock_to_q(clock_slew):
     return (ckp, ckn, data), moves, end + SETTLE_NS
 
 
-def core_table(setting, slews, loads, step=PRINT_STEP):
+def core_table(setting, slews, loads, step=CORE_STEP):
     """CKP to Q and the clock's own energy, one transient a grid point; CKN is CKP's complement."""
     sources, _, _ = core_clock_to_q(slews[0])
     lines = header(setting, "swb_dice_1 clock to Q table", circuit(sources, loads[0]), sources)
@@ -289,7 +300,7 @@ def core_pin_events(data_slew):
     return (ckp, ckn, data), starts, time
 
 
-def pins_deck(setting, title, events, circuit_lines, slews, load, step=PRINT_STEP):
+def pins_deck(setting, title, events, circuit_lines, slews, load, step):
     """D's energy and charge in every window of PIN_EVENTS, one transient an input
     transition; events(slew) gives the sources, the events' start times and the stop."""
     sources, _, _ = events(slews[0])
@@ -307,7 +318,7 @@ def pins_deck(setting, title, events, circuit_lines, slews, load, step=PRINT_STE
     return deck(lines)
 
 
-def core_pins(setting, slews, load, step=PRINT_STEP):
+def core_pins(setting, slews, load, step=CORE_STEP):
     """D's energy in both clock states and its charge, and the supply current in each state."""
     return pins_deck(setting, "swb_dice_1 data pin and leakage", core_pin_events,
                      ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], slews, load, step)
@@ -484,7 +495,7 @@ def trial_lines(kind, edge, vdd, middle, stop, data_ramp, step=SEARCH_STEP):
     ]
 
 
-def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin, steps, step=SEARCH_STEP):
+def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin, resolution, step=SEARCH_STEP):
     """Bisections of setup or hold for one D edge and one lag over the constraint grid."""
     bracket = bracket_ns(clock_slews[0], data_slews[0], margin)
     sources, _, _ = search_events(kind, edge, clock_slews[0], data_slews[0], lag, bracket[1], bracket[1])
@@ -498,7 +509,7 @@ def search_deck(setting, kind, edge, lag, clock_slews, data_slews, load, margin,
             lines += alter(circuit(sources, load))
             lines.append(f"let middle = {middle * 1e-9:.9g}")
             trial = trial_lines(kind, edge, setting.vdd, middle, stop, ramp_ns(data_slew), step)
-            lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, steps,
+            lines += bisection(f"{i}_{j}", bracket[0] * 1e-9, bracket[1] * 1e-9, halvings(*bracket, resolution),
                                lambda body, trial=trial: body.extend(trial))
             lines.append(f"echo {TAG} nominal {i}_{j} $&nominal")
     return deck(lines)
@@ -631,7 +642,7 @@ def pulse_trial_lines(clock, outputs, vdd, times, ramp, step=SEARCH_STEP):
     return lines
 
 
-def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews, load, margin, steps,
+def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews, load, margin, resolution,
                step=SEARCH_STEP):
     """Bisections of the high or low pulse width over the clock's transition.
 
@@ -649,14 +660,15 @@ def pulse_deck(setting, title, kind, clocks, circuit_lines, outputs, clock_slews
         parameters, data, times = pulse_parameters(kind, clock_slew, top)
         lines += alter(parameters + data.parameters())
         trial = pulse_trial_lines(clocks[0][1], outputs, setting.vdd, times, ramp_ns(clock_slew), step)
-        lines += bisection(f"{i}", low * 1e-9, top * 1e-9, steps, lambda body, trial=trial: body.extend(trial))
+        lines += bisection(f"{i}", low * 1e-9, top * 1e-9, halvings(low, top, resolution),
+                           lambda body, trial=trial: body.extend(trial))
         lines.append(f"echo {TAG} nominal {i} $&nominal_one $&nominal_zero")
     return deck(lines)
 
 
-def core_pulse(setting, kind, clock_slews, load, margin, steps, step=SEARCH_STEP):
+def core_pulse(setting, kind, clock_slews, load, margin, resolution, step=SEARCH_STEP):
     """The core's CKP pulse width, with CKN its exact complement."""
     clocks = (("vckp", "ckp", False), ("vckn", "ckn", True))
     return pulse_deck(setting, f"swb_dice_1 {kind} pulse search", kind, clocks,
                       ["cq q 0 {load}", "xdut d ckn ckp q vpwr 0 swb_dice_1"], ("q",), clock_slews, load,
-                      margin, steps, step)
+                      margin, resolution, step)

@@ -21,11 +21,12 @@ CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
 # Q's load during the setup and hold searches, pF
 SEARCH_LOAD = 0.002
 
-# Searches start at the top of the bracket, which must pass, and halve it this many
-# times. The bracket reaches this far past both edges' full ramps, so that slow edges
-# still start in a passing place. The pass side of the last bracket is published.
+# Searches start at the top of the bracket, which must pass, and halve it until it is no
+# wider than the resolution. The bracket reaches this far past both edges' full ramps, so
+# that slow edges still start in a passing place. The pass side of the last bracket is
+# published, so a published constraint lies at most the resolution above the cell's own.
 SEARCH_MARGIN_NS = 1.0
-SEARCH_STEPS = 10
+SEARCH_RESOLUTION_NS = 0.001
 
 # CKP after CKN at 50 % on CLK's rising and falling edge, ps, from `make lag-range` at
 # commit b233dd3: none (CKN the exact complement), the smallest and the largest of the
@@ -35,13 +36,12 @@ LAGS_PS = {
     "ss": {"none": (0.0, 0.0), "smallest": (129.9, 141.9), "largest": (145.1, 145.4)},
 }
 
-# swb_bank6, whose extracted netlist of 300 devices takes about 15 s a table point and
-# 3.5 s a search trial at tt: CLK transitions, Q loads, the constraint grid and the
-# searches' steps are fewer than the cores'
+# swb_bank6, whose extracted netlist of 300 devices takes about 20 s a table point and
+# 8 s a search trial at tt: its CLK transitions, Q loads and constraint grid are fewer
+# than the cores'
 BANK_SLEWS = (0.02, 0.2, 1.0)
 BANK_LOADS = (0.0005, 0.004, 0.02)
 BANK_CONSTRAINT_SLEWS = (0.02, 0.5)
-BANK_SEARCH_STEPS = 7
 
 # minimum pulse widths: clock transition, ns. The reference tree inverter's CLK rise on the
 # extracted bank is TREE_SLEW_NS from 20 to 80 % (`make tree-slew`), and the bank's grid
