@@ -135,7 +135,7 @@ lands the item stays on ``signoff/pending`` with a reason.
      - Signoff's liberty and arcs checks on the Liberty of ``swb_bank6``
        (exists), which ``swathbank/liberty/bank.py`` characterises on the
        extracted bank with its own driver. Against CLK its published setup at
-       ss is 306.8 ps (``doc/results.rst``, "Bank"). Since commit ``3ec50ba``
+       ss is 305.3 ps (``doc/results.rst``, "Bank"). Since commit ``3ec50ba``
        it also publishes minimum pulse widths on CLK, and ``signoff run
        signoff/swathbank.toml --only liberty,arcs`` at that commit passes 47
        of 47 liberty items and 213 of 213 arcs. The ``refbench`` bench runs the
@@ -337,10 +337,10 @@ lands the item stays on ``signoff/pending`` with a reason.
      - ``min_pulse_width`` groups on CKP of ``swb_dice_1`` and CLK of
        ``swb_bank6`` at tt and ss since commit ``3ec50ba``, which signoff's
        arcs check simulates at the first entry and passes (exists).
-       ``bank6_min_high_ss`` (``benches/min_pulse.py``) reads 416.1 ps at ss
+       ``bank6_min_high_ss`` (``benches/min_pulse.py``) reads 407.2 ps at ss
        against 300 ps and is on ``signoff/pending``. The tree's 421.4 ps of
        high pulse (``make tree-slew`` at commit ``455ad3e``) clears the bank's
-       need by 5 ps. The core's floorplan study reports the pulse for each
+       need by 14 ps. The core's floorplan study reports the pulse for each
        candidate (step 5, not built yet).
    * - R33
      - The 2-core CI tally was already 57.6 minutes, and the next steps add
@@ -362,5 +362,11 @@ lands the item stays on ``signoff/pending`` with a reason.
      - The bank's pulse tables run over CLK transitions of 20 ps and 0.2 ns,
        at or above the tree's 192.4 ps CLK rise at ss from ``make tree-slew``,
        and ``bank6_min_high_ss`` interpolates the table at 192.4 ps (exists).
-       At ss the bank needs 403.6 ps of high pulse with a 20 ps edge and
-       416.7 ps with a 0.2 ns edge (commit ``3ec50ba``).
+       At ss the bank needs 399.6 ps of high pulse with a 20 ps edge and
+       407.6 ps with a 0.2 ns edge (commit ``5d04ac8``).
+   * - R35
+     - A 50 ps search step published a bank setup at which the bank fails,
+       and a 10 ps table step slowed the driver's fastest edges by 2.1 ps.
+     - high
+     - Finer steps, and searches halved to 1 ps.
+     - ``make recheck`` and its tests (exists).

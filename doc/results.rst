@@ -152,8 +152,8 @@ each from ``signoff run signoff/swathbank.toml`` (the second
 column's energies and balances from ``make dice-bench-extracted`` at the same
 commit, whose bank energy agrees with the bench's to 0.1 fJ). Setup and hold
 are the published Liberty figures at ss at the first constraint entry, from
-the Liberty of the same commits (the first core's from ``71ed4cc``), beside
-the kit's ``dfxtp_1`` from ``make compare``.
+the Liberty of the same commits (the first core's from ``71ed4cc`` and the wide
+core's from ``5d04ac8``), beside the kit's ``dfxtp_1`` from ``make compare``.
 
 .. list-table::
    :header-rows: 1
@@ -222,13 +222,13 @@ the kit's ``dfxtp_1`` from ``make compare``.
      - 637.4, 792.3
      - 593.7, 700.9
      - 601.7, 730.7
-     - 542.1, 625.5
+     - 542.1, 623.5
      - 122.8, 260.2
    * - hold at ss, D rising, D falling (ps)
      - -170.8, -430.9
      - -158.9, -345.5
      - -158.9, -345.5
-     - -113.2, -256.2
+     - -114.2, -257.1
      - -67.6, -96.9
 
 The resized driver brings CKN back within 15 % at ss and keeps the R16 sum at a
@@ -1125,12 +1125,12 @@ characteriser drives every D from one source and loads every Q alike, so one
 transient gives all six bits. Each published delay and transition is the
 slowest bit's, and the setup and hold searches pass only when all six bits
 capture. Its grid is smaller than the cells': three CLK transitions (20 ps,
-0.2 ns and 1 ns) by three loads (0.5, 4 and 20 fF), two by two transitions for
-the constraints, and seven halvings. After each rising CLK edge the table waits
-3 ns and 0.3 ns more for each fF of Q's load, 9 ns at 20 fF, so that the energy
-window holds the whole of six Q edges at ss, and the writer stops where a Q
-window ends with more than 1 uA still flowing. At the first entry, from the
-Liberty of commit ``3745a6c``:
+0.2 ns and 1 ns) by three loads (0.5, 4 and 20 fF), and two by two transitions
+for the constraints, searched to 1 ps as the core's are. After each rising CLK
+edge the table waits 3 ns and 0.3 ns more for each fF of Q's load, 9 ns at
+20 fF, so that the energy window holds the whole of six Q edges at ss, and the
+writer stops where a Q window ends with more than 1 uA still flowing. At the
+first entry, from the Liberty of commit ``5d04ac8``:
 
 .. list-table::
    :header-rows: 1
@@ -1139,14 +1139,14 @@ Liberty of commit ``3745a6c``:
      - tt
      - ss
    * - CLK to Q, Q rising, Q falling (ps)
-     - 298.8, 307.2
-     - 486.9, 511.8
+     - 298.9, 307.4
+     - 487.1, 512.1
    * - setup, D rising, D falling (ps)
-     - 177.6, 177.6
-     - 306.8, 306.8
+     - 172.6, 172.1
+     - 305.3, 299.2
    * - hold, D rising, D falling (ps)
-     - -32.3, -64.6
-     - -48.4, -96.9
+     - -36.8, -63.1
+     - -62.6, -99.4
    * - CLK capacitance (fF)
      - 29.1
      - 28.6
@@ -1157,13 +1157,13 @@ Liberty of commit ``3745a6c``:
      - 20.0
      - 16.9
    * - CLK energy, rising and falling edge, data held (fJ)
-     - 265.6, 360.0
-     - 212.4, 285.3
+     - 265.4, 360.1
+     - 212.1, 285.3
    * - Q energy of one bit, rising and falling, beyond its load (fJ)
      - 42.9, 39.4
      - 34.1, 31.5
 
-Against CLK the bank's setup at ss is 306.8 ps, since CKP reaches the cores a
+Against CLK the bank's setup at ss is 305.3 ps, since CKP reaches the cores a
 driver delay after CLK, and it fits in a 500 ps phase where the core's own setup
 against CKP does not. The six bits' Q falls spread over up to 17.3 ps at ss and
 10.1 ps at tt, at the largest load, with bit 2 the slowest, so the published
@@ -1187,7 +1187,7 @@ their figures. ``refbench`` comes from ``signoff sim signoff/swathbank.toml
 refbench --corner tt`` and ``--corner ss --samples 0`` at commit ``ab942f2``,
 ``clocktree`` from ``signoff sim signoff/swathbank.toml clocktree`` at commit
 ``6a5cc52``, and the pulse width from ``benches/min_pulse.py`` on the Liberty
-of commit ``3ec50ba``.
+of commit ``5d04ac8``.
 
 .. list-table::
    :header-rows: 1
@@ -1230,12 +1230,12 @@ of commit ``3ec50ba``.
      - 154.7
    * - published CLK high pulse at the tree's transition (ps)
      - ``bank6_min_high_ss``, at most 300 at ss
-     - 255.5
-     - 416.1
+     - 253.0
+     - 407.2
 
 Only the samples and the mismatch rows pass. At ss every read whose bit
 changes finds Q late, which also sets the negative margin, and the bank needs
-416 ps of CLK high pulse where the tree gives 421 ps. The energy is twice the
+407 ps of CLK high pulse where the tree gives 421 ps. The energy is twice the
 bound at tt, and the clock alone, with every data input held, spends more than
 the bound. These rows stay on ``signoff/pending`` with their figures until the
 core's third drawing (step 5 of the plan).
@@ -1575,7 +1575,7 @@ Both cells have Liberty at the two corners of the specification,
 ``make lib`` writes them with ``swathbank/liberty/characterise.py``, which runs
 ngspice on the netlists that ``signoff extract`` writes, with the kit's combined
 models. Every figure in this section comes from the Liberty of commit
-``b68d286``, and ``make compare`` and ``make midpoints`` at that commit print
+``5d04ac8``, and ``make compare`` and ``make midpoints`` at that commit print
 the tables below.
 
 How the figures are measured
@@ -1584,7 +1584,9 @@ How the figures are measured
 Each table, and each set of searches for one D edge and one lag, is one ngspice
 process with a ``.control`` loop, so the models load once per table (review
 R5). The runs share a pool as large as the cores the process may use, one
-thread and one run folder each.
+thread and one run folder each. ngspice's largest step is 1 ps in the driver's
+tables, whose CKN edge takes only 7 ps from 20 % to 80 % at the first entry,
+and 5 ps in the core's and the bank's tables and in every search.
 
 .. list-table::
    :header-rows: 1
@@ -1596,12 +1598,13 @@ thread and one run folder each.
        straight input ramp. Ten input transitions from 10 ps to 1.5 ns by
        eight loads. The core's CKN is CKP's exact complement here.
    * - setup, hold
-     - Bisection of D's 50 % time against CKP's, ten halvings from the top
-       of a bracket that must pass. A trial passes when Q holds the new value
-       at its nominal delay plus 10 %. Three CKP by three D transitions, each
-       searched with CKN leading CKP by no lag and by the driver's smallest
-       and largest lag at that corner (review R13). The worst of the three is
-       published.
+     - Bisection of D's 50 % time against CKP's, from the top of a bracket
+       that must pass, halved until it is 1 ps wide or less. The passing end
+       is published, so it lies at most 1 ps above the cell's own figure. A
+       trial passes when Q holds the new value at its nominal delay plus
+       10 %. Three CKP by three D transitions, each searched with CKN leading
+       CKP by no lag and by the driver's smallest and largest lag at that
+       corner (review R13). The worst of the three is published.
    * - capacitance
      - Charge from the pin's source over the swing, at an 80 ps input
        transition. CKN and CKP are driven together.
@@ -1626,7 +1629,7 @@ load, and their constraint tables start at 10 ps on both pins, so the figures
 below are read there without interpolation. The core's clock is CKP. The kit's
 ``sky130_fd_sc_hd__dfxtp_1`` comes from its own ``tt_025C_1v80`` and
 ``ss_100C_1v60`` libraries. The figures are from ``make compare`` at commit
-``5ece9bf``, on the wide core and the resized driver.
+``5d04ac8``, on the wide core and the resized driver.
 
 .. list-table::
    :header-rows: 1
@@ -1637,34 +1640,34 @@ below are read there without interpolation. The core's clock is CKP. The kit's
      - ``swb_dice_1`` ss
      - ``dfxtp_1`` ss
    * - clock to Q, Q rising (ps)
-     - 161.8
+     - 162.0
      - 269.2
-     - 285.8
+     - 286.2
      - 565.7
    * - clock to Q, Q falling (ps)
-     - 182.3
+     - 182.5
      - 265.2
-     - 318.3
+     - 318.7
      - 523.4
    * - setup, D rising (ps)
-     - 337.6
+     - 332.6
      - 50.8
      - 542.1
      - 122.8
    * - setup, D falling (ps)
-     - 393.2
+     - 389.2
      - 103.3
-     - 625.5
+     - 623.5
      - 260.2
    * - hold, D rising (ps)
-     - -69.5
+     - -70.5
      - -28.5
-     - -113.2
+     - -114.2
      - -67.6
    * - hold, D falling (ps)
-     - -152.9
+     - -155.9
      - -46.8
-     - -256.2
+     - -257.1
      - -96.9
    * - D capacitance (fF)
      - 6.4
@@ -1698,7 +1701,7 @@ The wide core's clock to Q is shorter than the kit flop's. Its setup is still
 five to seven times longer, since a write must turn all four nodes of the
 master's ring, two of them through the ring itself, and those storage nodes
 carry 2 to 4 fF of wiring. The wider writers took 60 to 105 ps off the setup at
-ss, but at 542 to 626 ps it is still longer than the 500 ps clock phase at
+ss, but at 542 to 624 ps it is still longer than the 500 ps clock phase at
 1 GHz, so the row ``dice_setup_ss`` (at most 400 ps) stays on
 ``signoff/pending``. The bank on the driver still captures every sample at ss,
 since its data changes 0.3 ns after the clock edge and so has most of a period
@@ -1719,9 +1722,9 @@ Lag and the published setup
 
 At the first constraint entry the setup grows with the lag and the hold falls
 with it, so the published setup comes from the largest lag and the published
-hold from no lag. For a falling D at tt the setup is 403.1 ps with no lag,
-444.8 ps at the smallest lag and 458.7 ps at the largest, and the hold is in
-the same order -236.3, -250.2 and -252.2 ps.
+hold from no lag. For a falling D at tt the setup is 291.9 ps with no lag,
+373.3 ps at the smallest lag and 389.2 ps at the largest, and the hold is in
+the same order -155.9, -180.7 and -184.7 ps.
 
 The spec row ``dice_setup_at_lag`` runs ``benches/setup_at_lag.py`` under
 signoff at both corners. It moves D by the published setup before CKP at the
@@ -1742,10 +1745,10 @@ constraint. The tables run over the clock's transition and carry
 
 Each table is one ngspice process with one bisection per clock transition on the
 extracted netlist. The bracket runs from a pulse of no width to one 1 ns longer
-than the clock's ramp, which must pass, and the passing end of the last bracket
-is published. The core takes ten halvings and the bank seven. The high-pulse test
-writes the slave. The clock stays low while the master takes D, then rises, stays
-high for the trial's width and falls. The low-pulse test writes the master. D
+than the clock's ramp, which must pass, and it is halved until it is 1 ps wide
+or less. The passing end of the last bracket is published. The high-pulse test
+writes the slave. The clock stays low while the master takes D, then rises,
+stays high for the trial's width and falls. The low-pulse test writes the master. D
 moves while the clock is high, and the clock goes low for the trial's width
 before the capturing rise. Each trial writes a 1 and then a 0, after a wide
 pulse that stores the first 0. It passes when every Q has its new value by its
@@ -1777,9 +1780,8 @@ inverter at 1 GHz, with the source, data and Q loads of ``benches/dice_bank.py``
      - 421.4
 
 The bank's pulse grid is therefore 20 ps and 0.2 ns, and the core's 20 ps,
-0.2 ns and 0.5 ns. The published widths, from
-``python -m swathbank.liberty.characterise --jobs 3`` at commit ``ac2b4b1``
-(committed as ``3ec50ba``):
+0.2 ns and 0.5 ns. The published widths, from ``make lib`` at commit
+``5d04ac8``:
 
 .. list-table::
    :header-rows: 1
@@ -1790,46 +1792,46 @@ The bank's pulse grid is therefore 20 ps and 0.2 ns, and the core's 20 ps,
      - ss (ps)
    * - ``swb_dice_1`` CKP high
      - 20 ps, 0.2 ns, 0.5 ns
-     - 182.6, 350.3, 603.4
-     - 311.8, 468.7, 775.2
+     - 184.7, 348.3, 603.4
+     - 313.8, 468.1, 774.3
    * - ``swb_dice_1`` CKP low
      - 20 ps, 0.2 ns, 0.5 ns
-     - 294.7, 324.2, 506.7
-     - 478.3, 484.4, 685.7
+     - 291.6, 325.5, 508.5
+     - 475.8, 478.5, 685.7
    * - ``swb_bank6`` CLK high
      - 20 ps, 0.2 ns
-     - 242.2, 260.4
-     - 403.6, 416.7
+     - 234.6, 259.8
+     - 399.6, 407.6
    * - ``swb_bank6`` CLK low
      - 20 ps, 0.2 ns
-     - 258.3, 291.7
-     - 419.8, 427.1
+     - 255.3, 290.4
+     - 417.8, 423.2
 
 The spec row ``bank6_min_high_ss`` runs ``benches/min_pulse.py``, which reads
 the bank's high pulse at the tree's transition from the published table by
-linear interpolation, as static timing does. At ss that is 416.1 ps against the
+linear interpolation, as static timing does. At ss that is 407.2 ps against the
 300 ps bound, so the row stays on ``signoff/pending``. The tree's 421.4 ps of
-high pulse clears it by only 5 ps. The bench also runs the bank on signoff's
+high pulse clears it by only 14 ps. The bench also runs the bank on signoff's
 netlist at the published width of the grid point at or above the tree's
 transition, which must pass, and 30 % short of it, which must fail. Its test
 does the same at tt on ``build/extracted``.
 
-At commit ``3ec50ba``, ``signoff run signoff/swathbank.toml --only
-liberty,arcs`` passes both checks. OpenSTA and Yosys read the new groups without
-a warning. The arcs check simulates each of the eight pulse tables at its first
+At commit ``5d04ac8``, ``signoff run signoff/swathbank.toml`` passes the
+liberty and arcs checks. OpenSTA and Yosys read the pulse groups without a
+warning. The arcs check simulates each of the eight pulse tables at its first
 entry, a 20 ps edge, and finds the cell working 5 % over the published width and
 disturbed 30 % under it. The bank's CLK high pulse at ss, for example, works at
-423.8 ps and is disturbed at 282.6 ps.
+419.6 ps and is disturbed at 279.7 ps.
 
-The characterisation of both corners took 3097.8 s of processor time, user and
-system time from ``/usr/bin/time -v``, and 20.3 minutes on three cores. The
-eight pulse searches take 306.5 s of it, 233.9 s in the bank's four and 72.6 s
-in the core's four, from the same decks run again one at a time under
-``/usr/bin/time``.
+The characterisation of both corners at commit ``5d04ac8`` took 9758 s of
+processor time, user and system time from ``/usr/bin/time -v``, and
+23.0 minutes on eight cores. The eight pulse searches took about 1353 s of it,
+1175 s in the bank's four and 178 s in the core's four, from each run's wall
+time while eight runs shared the eight cores.
 
-With a 0.2 ns edge on CKP the core alone needs 468.7 ps of high pulse at ss,
+With a 0.2 ns edge on CKP the core alone needs 468.1 ps of high pulse at ss,
 more than the bank needs with a 0.2 ns edge on CLK. In the bank CKP comes from
-the driver, whose own Liberty gives CKP edges of 72 to 97 ps at ss for CLK
+the driver, whose own Liberty gives CKP edges of 71 to 99 ps at ss for CLK
 edges of 0.16 to 0.32 ns into 45 to 70 fF.
 
 ``tests/test_liberty_pulse.py`` runs a trial's pass rule on decks whose outputs
@@ -1849,21 +1851,65 @@ where it is over 2 ps. The first grid, with eight transitions up to 0.64 ns
 and then 1.5 ns, missed 5 % in two tables. CLK to CKN falling at tt was
 9.8 % off between 0.64 and 1.5 ns, and CKP's fall transition at ss 5.6 % off
 between 0.32 and 0.64 ns. With 0.45 ns and 1.0 ns added, the worst of the 24
-tables is 2.3 %, CKN's rise transition at ss.
+tables at commit ``5d04ac8`` is 2.3 %, CLK to CKN falling at tt.
 
 Checks of the characteriser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Signoff's liberty, arcs and logic checks pass on both files, so its fresh
-ngspice runs agree with the tables' delays, transitions, constraints,
-capacitances, energies and leakage. ``tests/test_liberty.py`` runs the deck's
-bisection on a circuit without devices and checks that it stops after its step
-count with a bracket that holds the threshold, and that a search that fails at
-its top or never fails is an error. ``tests/test_liberty_figures.py`` compares
-the CLK capacitance, 19.1 fF, with its gate area times Cox, 17.4 fF. It also
-compares the driver's internal energy per cycle at the first entry, 143.2 fJ,
-with C V^2 of CLKB and of CKN's and CKP's own junctions and wiring, 110.5 fJ.
-Both bounds break at a factor of 2 either way.
+ngspice runs agree with the tables where it simulates them. That is one grid
+point a table and the first entry of each constraint, so two studies of ours
+look further.
+
+``make recheck`` (``benches/recheck.py``) simulates two entries of the typical
+Liberty again at finer steps than the characteriser's. It runs the driver's
+first table entry, a 10 ps CLK edge into 1 fF, with a 0.25 ps step. It bisects
+the bank's rising-D setup at a 0.5 ns CLK edge and a 20 ps D edge with a 2 ps
+step to a bracket of 1.4 ps, and then runs one trial at the published setup,
+which must pass. Each figure must lie within 5 % or 2 ps of its published
+value. ``tests/test_recheck.py`` runs it at tt on ``build/extracted``. At
+commit ``5d04ac8`` it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Published (ps)
+     - Again (ps)
+   * - ``swb_ckdrv_1`` CKN rise delay, transition
+     - 15.04, 9.15
+     - 15.04, 9.13
+   * - ``swb_ckdrv_1`` CKN fall delay, transition
+     - 14.35, 7.03
+     - 14.35, 7.00
+   * - ``swb_ckdrv_1`` CKP rise delay, transition
+     - 76.14, 18.56
+     - 76.13, 18.54
+   * - ``swb_ckdrv_1`` CKP fall delay, transition
+     - 90.03, 18.45
+     - 90.05, 18.43
+   * - ``swb_bank6`` setup, D rising
+     - 49.69
+     - 50.39
+
+The bank's bisection ends between 48.99 and 50.39 ps. The published setup,
+searched with a 5 ps step, lies inside that bracket, and the bank works at it
+with a 2 ps step.
+
+``make steps`` (``swathbank/liberty/steps.py``) runs the whole
+characterisation again with every ngspice step 2.5 times finer, 0.4 ps in the
+driver's tables and 2 ps elsewhere, and compares each delay, transition,
+constraint and pulse-width table entry by entry with the committed Liberty.
+
+``tests/test_liberty.py`` runs the deck's bisection on a circuit without
+devices and checks that it stops once its bracket is no wider than the
+resolution and holds the threshold, and that a search that fails at its top,
+never fails, or prints a bracket that its trials do not end in is an error.
+``tests/test_liberty_figures.py`` compares the CLK capacitance, 28.7 fF at tt,
+with its gate area times Cox, 26.5 fF. It also compares the driver's internal
+energy per cycle at the first entry, 175.8 fJ, with C V^2 of CLKB and of CKN's
+and CKP's own junctions and wiring, 132.2 fJ. Both bounds break at a factor
+of 2 either way.
 
 Reference bench as given
 ------------------------

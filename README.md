@@ -95,7 +95,11 @@ writers as drawn and two width steps wider, about 16 minutes on seven cores)
 master writer pair), `make clocktree-causes` (the bank's Q skew with each core's
 coupling to CKN and CKP cut back to a lone core's), `make tree-slew` (the
 reference tree inverter's CLK edges
-on the extracted bank, which set the bank's pulse-width grid) and
+on the extracted bank, which set the bank's pulse-width grid), `make recheck`
+(the driver's first table entry and the bank's setup at a 0.5 ns CLK edge,
+simulated again at finer steps against the typical Liberty), `make steps` (the
+whole characterisation again with every ngspice step 2.5 times finer, each
+timing table against the committed Liberty) and
 `make refbench-reference` (the reference document's bench on its three example
 banks, beside its published figures).
 Those on extracted netlists first run `signoff extract`, which writes the
