@@ -370,3 +370,9 @@ lands the item stays on ``signoff/pending`` with a reason.
      - high
      - Finer steps, and searches halved to 1 ps.
      - ``make recheck`` and its tests (exists).
+   * - R36
+     - A user who loads Q with a few fF, or runs the slow process cold, is
+       timed by figures that were not searched there.
+     - medium
+     - The results state the searches' Q load and the two corners.
+     - ``doc/results.rst``, "Liberty views" (exists).

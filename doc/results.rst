@@ -1570,8 +1570,12 @@ the figures above.
 Liberty views
 -------------
 
-Both cells have Liberty at the two corners of the specification,
+The cells and the bank have Liberty at the two corners of the specification,
 ``lib/swathbank__tt_025C_1v80.lib`` and ``lib/swathbank__ss_100C_1v60.lib``.
+The library is characterised at these two corners only, tt at 1.8 V and 25 C
+and ss at 1.6 V and 100 C. At the slow process a cold die is slower, and the
+bank fails the reference bench at 1 GHz at ss, 1.6 V and -40 C, so the ss files
+do not bound operation below 100 C.
 ``make lib`` writes them with ``swathbank/liberty/characterise.py``, which runs
 ngspice on the netlists that ``signoff extract`` writes, with the kit's combined
 models. Every figure in this section comes from the Liberty of commit
@@ -1604,7 +1608,9 @@ and 5 ps in the core's and the bank's tables and in every search.
        trial passes when Q holds the new value at its nominal delay plus
        10 %. Three CKP by three D transitions, each searched with CKN leading
        CKP by no lag and by the driver's smallest and largest lag at that
-       corner (review R13). The worst of the three is published.
+       corner (review R13). The worst of the three is published. Q carries
+       2 fF in every search, and the published setup, hold and pulse widths
+       are for that load and were not searched at any other.
    * - capacitance
      - Charge from the pin's source over the swing, at an 80 ps input
        transition. CKN and CKP are driven together.
@@ -1741,7 +1747,8 @@ pin, CKP and CLK, as the kit's flip-flops do on CLK. Each is a
 with the high pulse as its rise constraint and the low pulse as its fall
 constraint. The tables run over the clock's transition and carry
 ``violation_delay_degrade_pct : 10``. A width is the time between the pulse's
-50 % crossings.
+50 % crossings. Like setup and hold, the widths were searched with 2 fF on Q
+and at no other load, and a heavier Q needs a wider clock pulse.
 
 Each table is one ngspice process with one bisection per clock transition on the
 extracted netlist. The bracket runs from a pulse of no width to one 1 ns longer
