@@ -135,7 +135,7 @@ midpoints: extract venv
 recheck: extract venv
 	$(PYTHON) benches/recheck.py
 
-# the whole characterisation again with every ngspice step 2.5 times finer, each timing
+# the whole characterisation again with every ngspice step twice as fine, each timing
 # table against the committed Liberty; about three times as long as `make lib`
 .PHONY: steps
 steps: extract venv

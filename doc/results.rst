@@ -1904,8 +1904,8 @@ searched with a 5 ps step, lies inside that bracket, and the bank works at it
 with a 2 ps step.
 
 ``make steps`` (``swathbank/liberty/steps.py``) runs the whole
-characterisation again with every ngspice step 2.5 times finer, 0.4 ps in the
-driver's tables and 2 ps elsewhere, and compares each delay, transition,
+characterisation again with every ngspice step twice as fine, 0.5 ps in the
+driver's tables and 2.5 ps elsewhere, and compares each delay, transition,
 constraint and pulse-width table entry by entry with the committed Liberty.
 
 ``tests/test_liberty.py`` runs the deck's bisection on a circuit without

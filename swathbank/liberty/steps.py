@@ -11,8 +11,9 @@ from swathbank.liberty.reader import parse, table
 from swathbank.liberty.writer import write_library
 from swathbank.spice import StudyError
 
-# every step of decks.STEP_PS divided by this
-FINER = 2.5
+# Every step of decks.STEP_PS is divided by this. At 2.5, a 2 ps step made ngspice stop
+# with a time step too small in some search trials that 1, 2.5, 3, 4 and 5 ps ran through.
+FINER = 2.0
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 

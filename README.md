@@ -98,7 +98,7 @@ reference tree inverter's CLK edges
 on the extracted bank, which set the bank's pulse-width grid), `make recheck`
 (the driver's first table entry and the bank's setup at a 0.5 ns CLK edge,
 simulated again at finer steps against the typical Liberty), `make steps` (the
-whole characterisation again with every ngspice step 2.5 times finer, each
+whole characterisation again with every ngspice step twice as fine, each
 timing table against the committed Liberty) and
 `make refbench-reference` (the reference document's bench on its three example
 banks, beside its published figures).
