@@ -20,8 +20,8 @@ SEARCH_STEP = "2p"
 RESOLUTION_NS = 0.002
 
 # The driver's first table entry has its fastest edges, a 10 ps CLK into 1 fF. The bank's
-# entry is a 0.5 ns CLK edge and a 20 ps D edge, where its rising-D setup is most sensitive
-# to the step.
+# entry is a 0.5 ns CLK edge and a 20 ps D edge, whose rising-D setup a 50 ps step put
+# 5.6 ps short.
 DRIVER_ENTRY = (0, 0)
 BANK_SETUP_ENTRY = (1, 0)
 
