@@ -65,7 +65,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.v swathbank/lef.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m swathbank.lef $< --verilog cells/$*.v -o $@
 
-# Liberty at tt and ss from the extracted netlists, about 12 minutes on two cores
+# Liberty at tt and ss from the extracted netlists, about 23 minutes on eight cores
 lib: $(LIBRARIES)
 
 # signoff extracts every cell of the configuration, the bank too
@@ -135,7 +135,7 @@ midpoints: extract venv
 recheck: extract venv
 	$(PYTHON) benches/recheck.py
 
-# the whole characterisation again with every ngspice step twice as fine, each timing
+# the whole characterisation again with every ngspice step about twice as fine, each timing
 # table against the committed Liberty; about three times as long as `make lib`
 .PHONY: steps
 steps: extract venv

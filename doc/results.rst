@@ -1904,9 +1904,17 @@ searched with a 5 ps step, lies inside that bracket, and the bank works at it
 with a 2 ps step.
 
 ``make steps`` (``swathbank/liberty/steps.py``) runs the whole
-characterisation again with every ngspice step twice as fine, 0.5 ps in the
-driver's tables and 2.5 ps elsewhere, and compares each delay, transition,
-constraint and pulse-width table entry by entry with the committed Liberty.
+characterisation again with every ngspice step divided by 2.001, about 0.5 ps
+in the driver's tables and 2.5 ps elsewhere, and compares each delay, transition,
+constraint and pulse-width table entry by entry with the committed Liberty. At
+tt, from ``python -m swathbank.liberty.steps --corner tt`` on the Liberty of
+``5d04ac8``, no table is past 5 % or 2 ps. The delays and transitions move by
+at most 0.20 ps. The bank's setup and hold do not move, and its pulse widths
+move by at most 0.65 ps. The core's constraints move by at most 0.70 ps. Its
+setup for a rising D at a 0.5 ns CKP edge and a 10 ps D edge is one of those,
+and the finer run puts it 0.70 ps later, so the published figure is that much
+short, inside the 1 ps of either search's last bracket. The study was not run
+at ss, where it takes as long again.
 
 ``tests/test_liberty.py`` runs the deck's bisection on a circuit without
 devices and checks that it stops once its bracket is no wider than the

@@ -63,6 +63,14 @@ def test_the_worst_entry_is_found_in_either_order():
     assert one[0] == pytest.approx(1 / 0.11) and other[0] == pytest.approx(5 / 0.45)
 
 
+def test_within_the_floor_the_largest_difference_is_reported_in_either_order():
+    one = worst_of(library(["0.1005, 0.2", "0.3, 0.401"]))["cell Q CLK rising_edge cell_rise"]
+    other = worst_of(library(["0.101, 0.2", "0.3, 0.4005"]))["cell Q CLK rising_edge cell_rise"]
+    assert one[0] == other[0] == 0
+    assert one[1][:2] == (1, 1)
+    assert other[1][:2] == (0, 0)
+
+
 def test_a_table_missing_from_the_finer_run_is_an_error():
     with pytest.raises(StudyError, match="tables differ"):
         steps.compare(SHIPPED, library(["0.1, 0.2", "0.3, 0.4"], pin="QN"))

@@ -12,7 +12,9 @@ TAG = "@"
 # record at this step too. The driver's CKN edge takes only 7 ps from 20 to 80 % at its
 # first entry, so its tables take the finest step. A search reads Q's level at one time,
 # and a coarse step moves the time at which a latch resolves. `make steps` runs the whole
-# characterisation again with every step finer (doc/results.rst).
+# characterisation again with every step finer (doc/results.rst). At 2 and 2.5 ps ngspice
+# stopped a few search trials with a time step too small. Such a trial's measures find no
+# data, and the characteriser fails on their errors rather than publish.
 STEP_PS = {"driver": 1.0, "core": 5.0, "bank": 5.0, "search": 5.0}
 
 

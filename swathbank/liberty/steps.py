@@ -11,9 +11,10 @@ from swathbank.liberty.reader import parse, table
 from swathbank.liberty.writer import write_library
 from swathbank.spice import StudyError
 
-# Every step of decks.STEP_PS is divided by this. At 2.5, a 2 ps step made ngspice stop
-# with a time step too small in some search trials that 1, 2.5, 3, 4 and 5 ps ran through.
-FINER = 2.0
+# Every step of decks.STEP_PS is divided by this. Factors of 2 and 2.5 made ngspice stop
+# some search trials with a time step too small on the D source, and one such trial ran
+# through at 1.999 ps, so the factor is kept off round numbers.
+FINER = 2.001
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 
@@ -39,7 +40,8 @@ def timing_tables(text):
 
 
 def compare(shipped_text, finer_text):
-    """Each table's worst error against the finer run, as (key, (percent, (i, j, shipped, finer)))."""
+    """Each table's worst error against the finer run, as (key, (percent, (i, j, shipped, finer))).
+    Within the floor every error is zero, so the largest difference picks the entry there."""
     shipped, finer = timing_tables(shipped_text), timing_tables(finer_text)
     if set(shipped) != set(finer):
         raise StudyError(f"the two runs' tables differ: {sorted(set(shipped) ^ set(finer))[:3]}")
@@ -48,9 +50,10 @@ def compare(shipped_text, finer_text):
         other = finer[key]
         if [len(row) for row in rows] != [len(row) for row in other]:
             raise StudyError(f"{key} has another shape in the finer run")
-        errors = [(error(other[i][j], value), (i, j, value, other[i][j]))
+        errors = [((error(other[i][j], value), abs(other[i][j] - value)), (i, j, value, other[i][j]))
                   for i, row in enumerate(rows) for j, value in enumerate(row)]
-        results.append((key, worst(errors)))
+        (percent, _), place = worst(errors)
+        results.append((key, (percent, place)))
     return results
 
 

@@ -44,8 +44,8 @@ Run the tests:
 
 `.ci/run` does both on a fresh machine, after installing what they use, and
 prints the wall and processor time of each stage. On eight cores at commit
-4e9b3e7 the characterisation took 381 s (2791 s of processor time) and signoff,
-with the tests beside it, 939 s.
+5d04ac8 the characterisation took 1380 s (9758 s of processor time), from
+`/usr/bin/time -v` on `python -m swathbank.liberty.characterise`.
 
 `make bank` tiles the bank `swb_bank6` from the cells' layouts: seven rows with
 an end cap at both ends, bits 0 to 2 below the driver's row and bits 3 to 5 above
@@ -98,7 +98,7 @@ reference tree inverter's CLK edges
 on the extracted bank, which set the bank's pulse-width grid), `make recheck`
 (the driver's first table entry and the bank's setup at a 0.5 ns CLK edge,
 simulated again at finer steps against the typical Liberty), `make steps` (the
-whole characterisation again with every ngspice step twice as fine, each
+whole characterisation again with every ngspice step about twice as fine, each
 timing table against the committed Liberty) and
 `make refbench-reference` (the reference document's bench on its three example
 banks, beside its published figures).
