@@ -76,6 +76,14 @@ def test_a_table_missing_from_the_finer_run_is_an_error():
         steps.compare(SHIPPED, library(["0.1, 0.2", "0.3, 0.4"], pin="QN"))
 
 
+def test_a_table_given_twice_is_an_error():
+    doubled = SHIPPED.replace('pin ("Q")', 'pin ("Q") { timing () { related_pin : "CLK"; '
+                              'timing_type : "rising_edge"; cell_rise ("delay") { values("0.1"); } } }\n'
+                              '            pin ("Q")', 1)
+    with pytest.raises(StudyError, match="two tables cell Q CLK rising_edge cell_rise"):
+        steps.compare(doubled, SHIPPED)
+
+
 def test_a_table_of_another_shape_is_an_error():
     with pytest.raises(StudyError, match="another shape"):
         steps.compare(SHIPPED, library(["0.1, 0.2, 0.25", "0.3, 0.4, 0.45"]))
